@@ -1,0 +1,67 @@
+apusc converter bench
+.include ../circuits/apusc.sp
+.include bench_parts.sp
+
+.param vref=0.5 iload=100u
+.param range={vref >= 0.6 ? 1 : 0}
+.param period=50n release=1.02u tstop=13.05u
+
+* supplies through metal
+Vsupply supply 0 {vdd}
+Rvin supply VIN sky130_fd_pr__res_generic_m4 w=2 l=20
+Vcontrol control 0 {vdd}
+Rvddc control VDDC sky130_fd_pr__res_generic_m4 w=1 l=20
+Vlogic VLOG 0 {vdd}
+
+* clock, reference and mode through real drivers
+Vclock clock_raw 0 pulse(0 {vdd} 10n 0.3n 0.3n {period/2-0.3n} {period})
+XCK clock_raw 0 0 VLOG VLOG CK sky130_fd_sc_hd__buf_4
+Vreference reference 0 {vref}
+XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
+Vrange range_raw 0 {range*vdd}
+XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+Vreset reset_raw 0 pwl(0 0 {release} 0 {release+0.3n} {vdd})
+XRST reset_raw 0 0 VLOG VLOG RST_N sky130_fd_sc_hd__buf_1
+Vhold HOLD 0 0
+Vcode_in CODE_IN 0 0
+
+* device under test
+XDUT VIN VDDC 0 VOUT VREF CK RANGE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN CODE3 CODE2 CODE1 CODE0 calibration_logic
+
+* load
+XDECAP VOUT 0 decap_array
+RSINK VOUT sink sky130_fd_pr__res_generic_m1 w=1 l=8
+Vsink sink sink_i 0
+Isink sink_i 0 {iload}
+
+.csparam vref_value={vref} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
+.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+
+.control
+save v(VOUT) v(VREF) v(CODE3) v(CODE2) v(CODE1) v(CODE0) i(Vsupply) i(Vcontrol) i(Vsink)
+tran 0.1n $&stop_value
+
+* write the figures' raw material
+let vout = v(VOUT)
+let vref_pin = v(VREF)
+let code3 = v(CODE3)
+let code2 = v(CODE2)
+let code1 = v(CODE1)
+let code0 = v(CODE0)
+let e_supply = integ(-supply_value*(i(Vsupply) + i(Vcontrol)))
+let e_load = integ(v(VOUT)*i(Vsink))
+linearize vout vref_pin e_supply e_load code3 code2 code1 code0
+set wr_singlescale
+set wr_vecnames
+wrdata converter.dat vout vref_pin e_supply e_load code3 code2 code1 code0
+let threshold_value = supply_value/2
+echo "vref = $&vref_value" > converter.meta
+echo "period = $&period_value" >> converter.meta
+echo "release = $&release_value" >> converter.meta
+echo "threshold = $&threshold_value" >> converter.meta
+echo "window_start_cycle = 200" >> converter.meta
+echo "window_end_cycle = 240" >> converter.meta
+echo "widest_span = 0.8e-6" >> converter.meta
+.endc
+.end

@@ -1,0 +1,83 @@
+* Clocked comparator
+
+.subckt comparator VDDC GND CK VREF VOUT FIRE_NOW FIRE
+
+* Invert the clock for the tail and the reset switches
+XMCKP CK_B CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCKN CK_B CK GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Delay the release of the integration nodes
+* The tail turns on first while X_FIRE and X_SKIP are still held low, so the channel charge that the
+* input pair draws from its drains at turn-on goes to ground and not into the integration.
+XMDP1 CK_D1 CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDN1 CK_D1 CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP2 CK_BD CK_D1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMDN2 CK_BD CK_D1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Tail switch
+XMT TAIL CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Input pair
+* Pelgrom: 10.89 mV um for pfet_01v8_lvt gives 2.4 mV a device and 3.4 mV for the pair at 20 um2.
+XM1 X_FIRE VOUT TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 X_SKIP VREF TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Cross-coupled latch
+XM3 OUT_FIRE OUT_SKIP X_FIRE VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 OUT_SKIP OUT_FIRE X_SKIP VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 OUT_FIRE OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 OUT_SKIP OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Reset switches, all four nodes low while CK is low
+XMR1 X_FIRE CK_BD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 X_SKIP CK_BD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR3 OUT_FIRE CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR4 OUT_SKIP CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Sense both outputs with equal high-threshold inverters
+* A long weak pull-down keeps the common-mode rise of the losing output from flipping the inverter.
+XMI1P FIRE_B OUT_FIRE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1N FIRE_B OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI2P SKIP_B OUT_SKIP VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2N SKIP_B OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Drive FIRE_NOW
+XMD1P FIRE_NOW FIRE_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1N FIRE_NOW FIRE_B GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Buffer the set and clear inputs of the latch
+XMS1P SET FIRE_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS1N SET FIRE_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2P CLEAR SKIP_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS2N CLEAR SKIP_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* NOR latch, Q = NOR(CLEAR, Q_B) and Q_B = NOR(SET, Q)
+XMQP1 QP1 CLEAR VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMQP2 Q Q_B QP1 VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMQN1 Q CLEAR GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN2 Q Q_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP1 BP1 SET VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBP2 Q_B Q BP1 VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBN1 Q_B SET GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBN2 Q_B Q GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Drive FIRE
+XMFP FIRE Q_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMFN FIRE Q_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Reference hold capacitor
+* 40 pF takes the kickback of the input pair through the 10 kohm reference feed. The bottom plate
+* (metal 3) sits on GND, so its substrate capacitance is shorted and needs no estimate.
+XCREF VREF GND sky130_fd_pr__cap_mim_m3_1 w=141 l=141
+
+* Estimated wiring
+CwireTail TAIL GND 2f
+CwireXFire X_FIRE GND 1f
+CwireXSkip X_SKIP GND 1f
+CwireOutFire OUT_FIRE GND 2f
+CwireOutSkip OUT_SKIP GND 2f
+CwireClock CK_B GND 3f
+CwireVref VREF GND 5f
+CwireVout VOUT GND 5f
+
+.ends comparator

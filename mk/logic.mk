@@ -1,0 +1,42 @@
+# Calibration logic: Icarus testbench and d_cosim library
+
+LOGIC_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+
+LOGIC_RTL := $(LOGIC_ROOT)/rtl/pulse_calibration.sv
+LOGIC_COSIM_RTL := $(LOGIC_ROOT)/rtl/pulse_calibration_cosim.sv
+LOGIC_TB := $(LOGIC_ROOT)/tests/logic/pulse_calibration_tb.sv
+LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
+COSIM_BUILD := $(LOGIC_ROOT)/build/cosim
+COSIM_LIB := $(COSIM_BUILD)/pulse_calibration_cosim.so
+
+.PHONY: logic-test cosim cosim-smoke
+
+logic-test: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
+	vvp -n $<
+
+$(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -o $@ $(LOGIC_RTL) $(LOGIC_TB)
+
+cosim: $(COSIM_LIB)
+
+# Build from a fresh folder because vlnggen refuses to run beside an old inputs.h.
+# vlnggen takes its library name from a .v source only, so the .sv build comes
+# out as a bare .so and is renamed.
+$(COSIM_LIB): $(LOGIC_RTL) $(LOGIC_COSIM_RTL)
+	rm -rf $(COSIM_BUILD)
+	mkdir -p $(COSIM_BUILD)
+	cd $(COSIM_BUILD) && ngspice -b $(VLNGGEN) -- --top-module pulse_calibration_cosim \
+		-Wno-fatal $(LOGIC_COSIM_RTL) $(LOGIC_RTL) > vlnggen.log 2>&1 ; \
+		status=$$? ; cat vlnggen.log ; test $$status -eq 0
+	test -f $(COSIM_BUILD)/.so
+	mv $(COSIM_BUILD)/.so $@
+
+# Write the project root into the deck, as a bench runner does for $ROOT
+cosim-smoke: $(COSIM_LIB)
+	sed 's|$$ROOT|$(LOGIC_ROOT)|g' $(LOGIC_ROOT)/tests/cosim/cosim_smoke.sp > $(COSIM_BUILD)/cosim_smoke.sp
+	cd $(COSIM_BUILD) && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1 ; \
+		status=$$? ; grep -E '^[a-z_]+ = ' cosim_smoke.log ; test $$status -eq 0
+	grep -q '^code_reset = 15$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^final_code = 9$$' $(COSIM_BUILD)/cosim_smoke.log

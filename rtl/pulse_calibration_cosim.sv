@@ -1,0 +1,21 @@
+// Pulse-width calibration for d_cosim
+
+`timescale 1ns / 1ps
+
+module pulse_calibration_cosim (
+    input  logic [8:0] IN,
+    output logic [3:0] OUT
+);
+
+    // Pack into one vector each because vlnggen reorders ports
+    pulse_calibration calibration (
+        .CK     (IN[8]),
+        .RST_N  (IN[7]),
+        .FIRE   (IN[6]),
+        .RANGE  (IN[5]),
+        .HOLD   (IN[4]),
+        .CODE_IN(IN[3:0]),
+        .CODE   (OUT)
+    );
+
+endmodule

@@ -1,0 +1,78 @@
+# Converter bench figures
+
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
+namespace eval converter {}
+
+# Compute every figure from one run's table and meta
+proc converter::figures {table meta} {
+    set times [waveform::column $table time]
+    set vout [waveform::column $table vout]
+    set vrefPin [waveform::column $table vref_pin]
+    set supplyEnergy [waveform::column $table e_supply]
+    set loadEnergy [waveform::column $table e_load]
+    set bits {}
+    foreach name {code3 code2 code1 code0} {
+        lappend bits [waveform::column $table $name]
+    }
+
+    set vref [waveform::meta $meta vref]
+    set period [waveform::meta $meta period]
+    set release [waveform::meta $meta release]
+    set threshold [waveform::meta $meta threshold]
+    set from [expr {$release + [waveform::meta $meta window_start_cycle] * $period}]
+    set to [expr {$release + [waveform::meta $meta window_end_cycle] * $period}]
+    set widestFrom [expr {$release - [waveform::meta $meta widest_span]}]
+
+    # Ripple now and at the widest code
+    set ripple [waveform::peak_to_peak $times $vout $from $to]
+    set widest [waveform::peak_to_peak $times $vout $widestFrom $release]
+    if {$widest <= 0} {
+        error "converter: widest-code ripple is not positive"
+    }
+
+    # Mean, kick and efficiency over the window
+    set mean [waveform::mean $times $vout $from $to]
+    set kickHigh [expr {[waveform::maximum $times $vrefPin $from $to] - $vref}]
+    set kickLow [expr {$vref - [waveform::minimum $times $vrefPin $from $to]}]
+    set drawn [waveform::increase $times $supplyEnergy $from $to]
+    set delivered [waveform::increase $times $loadEnergy $from $to]
+    if {$drawn <= 0} {
+        error "converter: no energy drawn from the supplies in the window"
+    }
+
+    # Last code change, counted in cycles after the release of reset
+    set change [waveform::last_change $times $bits $threshold $release]
+    set cycles [expr {int(ceil(($change - $release) / $period - 1e-9))}]
+    set lastIndex [expr {[llength $times] - 1}]
+
+    return [dict create \
+        ripple_mv [expr {1000.0 * $ripple}] \
+        widest_ripple_mv [expr {1000.0 * $widest}] \
+        reduction_pct [expr {100.0 * (1.0 - $ripple / $widest)}] \
+        mean_error_mv [expr {1000.0 * abs($mean - $vref)}] \
+        vref_kick_mv [expr {1000.0 * max($kickHigh, $kickLow)}] \
+        efficiency_pct [expr {100.0 * $delivered / $drawn}] \
+        cal_cycles $cycles \
+        final_code [waveform::code_at_sample $bits $lastIndex $threshold]]
+}
+
+proc converter::main {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "converter: SIGNOFF_DIR is not set"
+    }
+    set directory $::env(SIGNOFF_DIR)
+    puts "reading [file join $directory converter.dat]"
+    set table [waveform::read_table [file join $directory converter.dat]]
+    set meta [waveform::read_meta [file join $directory converter.meta]]
+    dict for {name value} [figures $table $meta] {
+        waveform::report $name $value
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch converter::main message]} {
+        puts stderr $message
+        exit 1
+    }
+}
