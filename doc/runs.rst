@@ -4,7 +4,7 @@ Run records
 Converter bench CPU time
 ------------------------
 
-``signoff sim signoff/apusc.toml converter --corner tt_27C_1v80`` ran the four converter runs of the typical corner (0.5 V at 100 uA, 0.7 V at 300 uA, 0.45 V and 0.7 V at 100 uA) in 820 CPU seconds and 3 minutes 35 seconds of wall time. That is about 205 CPU seconds for one 13 us whole-circuit run with the logic through d_cosim, inside the budget of 5 CPU minutes. The load bench is not built, so no load run has been timed. The time of a whole CI run is not recorded yet.
+``signoff sim signoff/apusc.toml converter --corner tt_27C_1v80`` ran the four converter runs of the typical corner (0.5 V at 100 uA, 0.7 V at 300 uA, 0.45 V and 0.7 V at 100 uA) in 820 CPU seconds and 3 minutes 35 seconds of wall time. That is about 205 CPU seconds for one 13 us whole-circuit run with the logic through d_cosim, inside the budget of 5 CPU minutes. The load bench is not built, so no load run has been timed. One run of `.ci/run` on a clean clone with an empty HOME, with 8 cores, started at 14:26:45 and its log was last written at 14:30:46 (wall clock of the machine). signoff's spec check took 233 s of it.
 
 Switch sizing
 -------------
