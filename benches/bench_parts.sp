@@ -1,10 +1,11 @@
 * apusc bench load and feeds
 
 * output decoupling, 1 nF or more from 0.45 to 0.7 V
-* lvt gates stay inverted across the output range (5.8 to 7.2 fF/um2 over the corners). The kit's
-* mult is used because mismatch of a decoupling array does not matter.
+* lvt gates stay inverted across the output range. The kit's mult scales only the mismatch term,
+* so m sets the count and mult follows it. 3420 units gave 0.996 nF at 0.45 V when slow and cold,
+* so the array carries 3600.
 .subckt decap_array VOUT GND
-XD GND VOUT GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 mult=3420 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XD GND VOUT GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 m=3600 mult=3600 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .ends decap_array
 
 * calibration logic in ngspice
