@@ -33,9 +33,14 @@ $(COSIM_LIB): $(LOGIC_RTL) $(LOGIC_COSIM_RTL)
 	test -f $(COSIM_BUILD)/.so
 	mv $(COSIM_BUILD)/.so $@
 
-# Write the project root into the deck, as a bench runner does for $ROOT
+# Write the project root into the deck, as a bench runner does for $ROOT.
+# The library path is replaced first, so the deck loads COSIM_LIB even when
+# it is built outside build/cosim.
 cosim-smoke: $(COSIM_LIB)
-	sed 's|$$ROOT|$(LOGIC_ROOT)|g' $(LOGIC_ROOT)/tests/cosim/cosim_smoke.sp > $(COSIM_BUILD)/cosim_smoke.sp
+	sed -e 's|$$ROOT/build/cosim/pulse_calibration_cosim.so|$(COSIM_LIB)|' \
+		-e 's|$$ROOT|$(LOGIC_ROOT)|g' \
+		$(LOGIC_ROOT)/tests/cosim/cosim_smoke.sp > $(COSIM_BUILD)/cosim_smoke.sp
+	grep -q 'simulation="$(COSIM_LIB)"' $(COSIM_BUILD)/cosim_smoke.sp
 	cd $(COSIM_BUILD) && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1 ; \
 		status=$$? ; grep -E '^[a-z_]+ = ' cosim_smoke.log ; test $$status -eq 0
 	grep -q '^code_reset = 15$$' $(COSIM_BUILD)/cosim_smoke.log

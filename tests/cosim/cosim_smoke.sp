@@ -38,6 +38,7 @@ Aout [c3 c2 c1 c0 fire] [code3 code2 code1 code0 fire_a] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1p t_rise=100p t_fall=100p)
 
 .control
+set num_threads=1
 tran 1n 7u
 let code = code3 * 8 + code2 * 4 + code1 * 2 + code0
 meas tran code_reset find code at=900n

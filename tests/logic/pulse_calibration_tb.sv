@@ -7,6 +7,8 @@ module pulse_calibration_tb;
     localparam real PERIOD = 50.0;
     localparam int SEARCH_CYCLES = 96;
     localparam int RECOVERY_LIMIT = 12;
+    localparam int SETTLE_LIMIT = 200;
+    localparam int HOLD_CHECK_CYCLES = 400;
 
     logic       ck = 1'b0;
     logic       rst_n;
@@ -25,6 +27,13 @@ module pulse_calibration_tb;
                         4200, 5000, 6000, 7200, 8600, 10400, 12400, 14900};
     int deficit = 0;
     int recovery;
+
+    // Load of 500 between codes 0 and 1, which fire 81% and 44% of cycles
+    int straddle_charge [16] = '{620, 1140, 1700, 2300, 3000, 3800, 4700, 5700,
+                                 6800, 8000, 9300, 10700, 12200, 13800, 15500, 17300};
+    localparam int STRADDLE_LOAD = 500;
+    localparam int STRADDLE_STEP_LOAD = 1500;
+    bit straddle = 0;
 
     // Scripted run from code 11 after a quiet window
     bit pattern [12] = '{1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 0, 1};
@@ -45,6 +54,11 @@ module pulse_calibration_tb;
 
     always #(PERIOD / 2) ck = ~ck;
 
+    // Look up the charge of the plant in use
+    function automatic int plant_charge(input logic [3:0] code_now);
+        return straddle ? straddle_charge[code_now] : charge[code_now];
+    endfunction
+
     // Decide a few ns after the rising edge, as the comparator latch does
     always @(posedge ck) begin
         logic [3:0] code_at_edge;
@@ -53,7 +67,7 @@ module pulse_calibration_tb;
         if (use_plant) begin
             decision = deficit > 0;
             if (decision && !$isunknown(code_at_edge))
-                deficit -= charge[code_at_edge];
+                deficit -= plant_charge(code_at_edge);
             deficit += load;
         end else begin
             decision = scripted_fire;
@@ -85,6 +99,41 @@ module pulse_calibration_tb;
     task automatic cycles(input int count);
         repeat (count) next_cycle();
     endtask
+
+    // Fire as the pattern says, one character a cycle, and check the code
+    // Call it just after a falling edge, so the plant reads each decision
+    // at the rising edge before the code moves.
+    task automatic play(input string pattern, input logic [3:0] expected);
+        use_plant = 0;
+        for (int i = 0; i < pattern.len(); i++) begin
+            scripted_fire = pattern[i] == "1";
+            next_cycle();
+            if (code !== expected) begin
+                check($sformatf("cycle %0d of pattern %s", i + 1, pattern), expected);
+                break;
+            end
+        end
+    endtask
+
+    // Apply a code through HOLD for one edge, so tracking starts afresh from it
+    task automatic hold_at(input logic [3:0] value);
+        use_plant = 0;
+        scripted_fire = 1'b0;
+        @(posedge ck);
+        #10;
+        hold = 1'b1;
+        code_in = value;
+        next_cycle();
+        check("code applied through HOLD", value);
+        hold = 1'b0;
+    endtask
+
+    // Repeat a pattern unit
+    function automatic string times(input string unit, input int count);
+        string result = "";
+        repeat (count) result = {result, unit};
+        return result;
+    endfunction
 
     // Widest code whose pulse still leaves at least 8 firings in 16
     function automatic int known_answer(input int per_cycle);
@@ -134,6 +183,35 @@ module pulse_calibration_tb;
                 break;
             end
         end
+    endtask
+
+    // Run from reset and find the last change of the code
+    task automatic straddle_case();
+        logic [3:0] previous;
+        int last_change = 0;
+        int tracking_changes = 0;
+        $display("straddle: load %0d between codes 0 and 1, from reset", STRADDLE_LOAD);
+        use_plant = 1;
+        straddle = 1;
+        load = STRADDLE_LOAD;
+        reset_release(4);
+        previous = code;
+        for (int i = 1; i <= HOLD_CHECK_CYCLES; i++) begin
+            next_cycle();
+            if (code !== previous) begin
+                last_change = i;
+                if (i > SEARCH_CYCLES) tracking_changes++;
+            end
+            previous = code;
+        end
+        $display("  straddle_settle_cycles = %0d", last_change);
+        $display("  code %0d at cycle %0d, %0d tracking changes",
+                 code, HOLD_CHECK_CYCLES, tracking_changes);
+        if (last_change > SETTLE_LIMIT) begin
+            failures++;
+            $display("  FAIL code still moved at cycle %0d, limit %0d", last_change, SETTLE_LIMIT);
+        end
+        check("straddle code held at the narrower code", 4'd0);
     endtask
 
     initial begin
@@ -249,6 +327,9 @@ module pulse_calibration_tb;
         end
         check("narrowed after one quiet window", 4'd11);
 
+        // Let the mark of code 12 expire before the widening rule
+        play(times("10", 16), 4'd11);
+
         // Widening rule from a known code
         $display("widen: a run of four and each firing after it");
         begin
@@ -300,6 +381,61 @@ module pulse_calibration_tb;
             end
             check("settled after the step", 4'd9);
         end
+
+        // Load between two codes
+        straddle_case();
+
+        // Load step from the pinned code
+        $display("straddle step: load from %0d to %0d at the pinned code",
+                 STRADDLE_LOAD, STRADDLE_STEP_LOAD);
+        load = STRADDLE_STEP_LOAD;
+        recovery = -1;
+        for (int i = 1; i <= 40; i++) begin
+            next_cycle();
+            if (recovery < 0 && plant_charge(code) >= load) recovery = i;
+        end
+        $display("  straddle_step_recovery_cycles = %0d", recovery);
+        if (recovery < 0 || recovery > RECOVERY_LIMIT) begin
+            failures++;
+            $display("  FAIL recovery took %0d cycles, limit %0d", recovery, RECOVERY_LIMIT);
+        end
+        straddle = 0;
+
+        // A return after 33 cycles follows the normal rules
+        $display("hysteresis: a return after 33 cycles is not pinned");
+        hold_at(4'd6);
+        play({times("1000", 3), "100"}, 4'd6);
+        play("0", 4'd5);
+        play({times("10", 14), "0111"}, 4'd5);
+        play("1", 4'd6);
+
+        // A return within 32 cycles pins the narrower code
+        $display("hysteresis: a return after 32 cycles pins code 5");
+        hold_at(4'd6);
+        play({times("1000", 3), "100"}, 4'd6);
+        play("0", 4'd5);
+        play({times("10", 14), "1111"}, 4'd5);
+
+        // Runs of four and windows of 4 to 7 firings leave it pinned
+        $display("hysteresis: pinned code holds under runs of four and sparse windows");
+        play(times("11110", 4), 4'd5);
+        play(times("1000", 8), 4'd5);
+
+        // Eight consecutive firings release it one code wider
+        $display("hysteresis: eight consecutive firings widen the pinned code");
+        play("1111111", 4'd5);
+        play("1", 4'd6);
+
+        // A quick return pins again, and three firings in a window release it
+        $display("hysteresis: a window of three firings narrows the pinned code");
+        play({times("0001", 3), "000"}, 4'd6);
+        play("1", 4'd5);
+        play({times("0100", 3), "000"}, 4'd5);
+        play("0", 4'd4);
+
+        // Normal narrowing after the release
+        play({times("0100", 3), "010"}, 4'd4);
+        play("0", 4'd3);
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
