@@ -1,107 +1,75 @@
-Comparator testbench
-
-.param vdd=1.8 vref=0.5
-.param period=50n first=5n cycles=8
+apusc comparator bench
 .include ../circuits/comparator.sp
+.include ../circuits/nonoverlap.sp
+.include ../circuits/switch_matrix.sp
+.include bench_parts.sp
 
-* Supplies
-Vlogic VLOGIC 0 {vdd}
-Vsupply VSUPPLY 0 {vdd}
-Rsupply VSUPPLY VDDC sky130_fd_pr__res_generic_m4 w=2 l=100
+.param vref=0.5 overdrive=2m
 
-* Clock through a kit buffer
-Vclock CK_IN 0 pulse(0 {vdd} {first} 100p 100p {period/2-100p} {period})
-XCKBUF CK_IN 0 0 VLOGIC VLOGIC CK sky130_fd_sc_hd__buf_4
+* VREF settles with a time constant near 1.5 us under the kick, so 60 cycles are run.
+.param period=50n first=10n cycles=60
 
-* Reference through 10 kohm
-Vref REF_SRC 0 {vref}
-XRREF REF_SRC VREF 0 sky130_fd_pr__res_high_po_0p35 l=9.8
+* supplies through metal
+* The phase generator has a rail of its own so that the supply current is the comparator's alone.
+Vsupply supply 0 {vdd}
+Rvddc supply VDDC sky130_fd_pr__res_generic_m4 w=2 l=100
+Vdrive drive 0 {vdd}
+Rdrive drive VDRIVE sky130_fd_pr__res_generic_m4 w=2 l=20
+Vpower power 0 {vdd}
+Rvin power VIN sky130_fd_pr__res_generic_m4 w=2 l=20
+Vlogic VLOG 0 {vdd}
 
-* Input below the reference on even cycles and above it on odd ones, switched in mid-reset
-Vout OUT_SRC 0 pulse({vref-2m} {vref+2m} {first+35n} 1n 1n {period-1n} {2*period})
-XROUT OUT_SRC VOUT 0 sky130_fd_pr__res_high_po_5p73 l=1
+* clock, pulse former output and range through kit buffers
+* PW_N stays high, so S1 never conducts and the switch matrix is only the drivers' load.
+Vclock clock_raw 0 pulse(0 {vdd} {first} 0.3n 0.3n {period/2-0.3n} {period})
+XCK clock_raw 0 0 VLOG VLOG CK sky130_fd_sc_hd__buf_4
+Vpulse pulse_raw 0 {vdd}
+XPW pulse_raw 0 0 VLOG VLOG PW_N sky130_fd_sc_hd__buf_1
+Vrange range_raw 0 0
+XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
 
+* reference through 10 kohm
+Vreference reference 0 {vref}
+XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
+
+* output below the reference in even cycles and above it in odd ones
+* The level changes 10 ns into the low phase. The source reaches the decoupling array through
+* 0.24 ohm of metal 4, so the input pair's gate charge lands on the array as in the converter.
+Voutput output 0 pulse({vref-overdrive} {vref+overdrive} {first+period/2+10n} 1n 1n {period-1n} {2*period})
+Routput output VOUT sky130_fd_pr__res_generic_m4 w=10 l=50
+XDECAP VOUT 0 decap_array
+
+* device under test
 XDUT VDDC 0 CK VREF VOUT FIRE_NOW FIRE comparator
 
-* Phase generator gate and calibration logic input buffer
-XGATE FIRE_NOW VLOGIC 0 0 VLOGIC VLOGIC GATE_Y sky130_fd_sc_hd__nand2_1
-XCGATE FIRE_NOW 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-XLOGIC FIRE 0 0 VLOGIC VLOGIC LOGIC_Y sky130_fd_sc_hd__buf_1
+* next stages, the phase generator with its switches and the logic's input buffer
+XPHASE VDRIVE 0 CK FIRE_NOW PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N switch_matrix
+XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
+Cwire_fire_now FIRE_NOW 0 5f
+Cwire_fire FIRE 0 20f
 
-.csparam vdd={vdd} period={period} first={first} cycles={cycles}
-.tran 20p {first+(cycles+1)*period}
+.ic v(XSWITCH.T1)={vref} v(XSWITCH.T2)={vref} v(XSWITCH.B1)=0
+.csparam period_value={period} first_value={first} cycles_value={cycles} supply_value={vdd}
+.csparam stop_value={first+(cycles+0.2)*period}
 
 .control
-set num_threads=1
-save v(ck) v(vref) v(fire_now) v(fire) i(vsupply)
-run
+save v(CK) v(VREF) v(VOUT) v(FIRE_NOW) v(FIRE) i(Vsupply)
+tran 0.05n $&stop_value 0 0.05n
 
-* Walk the cycles
-let half = vdd/2
-let delay_worst = 0
-let kick_worst = 0
-let glitch_worst = 0
-let wrong = 0
-let k = 0
-let firing = 0
-while k < cycles
-  let rise = first + k*period
-  let before = rise - 1n
-  let settle = rise + 22n
-  let held = rise + period - 1n
-  meas tran vbefore find v(vref) at=$&before
-  meas tran vhigh max v(vref) from=$&rise to=$&settle
-  meas tran vlow min v(vref) from=$&rise to=$&settle
-  let kick = max(abs(vhigh - vbefore), abs(vbefore - vlow))
-  if kick > kick_worst
-    let kick_worst = kick
-  end
-  meas tran nowend find v(fire_now) at=$&settle
-  meas tran heldend find v(fire) at=$&held
-  let firing = 1 - firing
-  if firing
-    let start = rise - 2n
-    let delay = 1
-    meas tran delay trig v(ck) val=$&half rise=1 td=$&start targ v(fire_now) val=$&half rise=1 td=$&start
-    if delay > delay_worst
-      let delay_worst = delay
-    end
-    if nowend < 0.9*vdd
-      let wrong = wrong + 1
-    end
-    if heldend < 0.9*vdd
-      let wrong = wrong + 1
-    end
-  else
-    meas tran nowpeak max v(fire_now) from=$&rise to=$&held
-    if nowpeak > glitch_worst
-      let glitch_worst = nowpeak
-    end
-    if nowpeak > 0.1
-      let wrong = wrong + 1
-    end
-    if heldend > 0.1*vdd
-      let wrong = wrong + 1
-    end
-  end
-  let k = k + 1
-end
-
-* Take the mean supply current over whole cycles
-let from = first + period
-let to = first + cycles*period
-meas tran supply avg i(vsupply) from=$&from to=$&to
-
-let delay_ns = delay_worst*1e9
-let kick_mv = kick_worst*1e3
-let current_ua = -supply*1e6
-let skip_peak_mv = glitch_worst*1e3
-let wrong_decisions = wrong
-echo "delay_ns = $&delay_ns"
-echo "kick_mv = $&kick_mv"
-echo "current_ua = $&current_ua"
-echo "skip_peak_mv = $&skip_peak_mv"
-echo "wrong_decisions = $&wrong_decisions"
+* write the table and the timing for the figure script
+let ck = v(CK)
+let vref_pin = v(VREF)
+let vout = v(VOUT)
+let fire_now = v(FIRE_NOW)
+let fire = v(FIRE)
+let supply_current = -i(Vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.dat ck vref_pin vout fire_now fire supply_current
+echo "period = $&period_value" > comparator.meta
+echo "cycles = $&cycles_value" >> comparator.meta
+echo "vdd = $&supply_value" >> comparator.meta
+echo "fire_even = 1" >> comparator.meta
 .endc
-
 .end

@@ -66,9 +66,10 @@ XMFP FIRE Q_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMFN FIRE Q_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Reference hold capacitor
-* 40 pF takes the kickback of the input pair through the 10 kohm reference feed. The bottom plate
-* (metal 3) sits on GND, so its substrate capacitance is shorted and needs no estimate.
-XCREF VREF GND sky130_fd_pr__cap_mim_m3_1 w=141 l=141
+* The input pair's channel forms at every clock rise and draws its charge from VREF. The MIM alone let
+* VREF kick by 3.6 mV at ff_85C_1v98, so an lvt MOS capacitor is placed under it.
+XCREF VREF GND sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF, metal 3 bottom plate on GND, so no substrate estimate
+XCREFMOS GND VREF GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 m=300 mult=300 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 15000 um2 under the MIM, inverted from 0.45 to 0.7 V
 
 * Estimated wiring
 CwireTail TAIL GND 2f

@@ -1,0 +1,64 @@
+apusc fire and no-fire phase bench
+.include ../circuits/apusc.sp
+.include bench_parts.sp
+
+.param vref=0.5 overdrive=5m code=8
+.param period=50n first=10n cycles=12
+
+* supplies through metal
+Vsupply supply 0 {vdd}
+Rvin supply VIN sky130_fd_pr__res_generic_m4 w=2 l=20
+Vcontrol control 0 {vdd}
+Rvddc control VDDC sky130_fd_pr__res_generic_m4 w=1 l=20
+Vlogic VLOG 0 {vdd}
+
+* clock, code and range through kit buffers
+Vclock clock_raw 0 pulse(0 {vdd} {first} 0.3n 0.3n {period/2-0.3n} {period})
+XCK clock_raw 0 0 VLOG VLOG CK sky130_fd_sc_hd__buf_4
+Vcode3 code3_raw 0 {vdd*floor(code/8)}
+Vcode2 code2_raw 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vcode1 code1_raw 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vcode0 code0_raw 0 {vdd*(code-2*floor(code/2))}
+XB3 code3_raw 0 0 VLOG VLOG CODE3 sky130_fd_sc_hd__buf_2
+XB2 code2_raw 0 0 VLOG VLOG CODE2 sky130_fd_sc_hd__buf_2
+XB1 code1_raw 0 0 VLOG VLOG CODE1 sky130_fd_sc_hd__buf_2
+XB0 code0_raw 0 0 VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
+Vrange range_raw 0 0
+XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+
+* reference through 10 kohm
+Vreference reference 0 {vref}
+XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
+
+* output below the reference in even cycles and above it in odd ones
+* The level changes 10 ns into the low phase, once the dump of a firing cycle has settled.
+Voutput output 0 pulse({vref-overdrive} {vref+overdrive} {first+period/2+10n} 1n 1n {period-1n} {2*period})
+Routput output VOUT sky130_fd_pr__res_generic_m4 w=10 l=50
+XDECAP VOUT 0 decap_array
+
+* device under test and the logic's input buffer
+XDUT VIN VDDC 0 VOUT VREF CK RANGE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
+
+.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+.csparam period_value={period} cycles_value={cycles} supply_value={vdd}
+.csparam stop_value={first+(cycles+0.2)*period}
+
+.control
+save v(CK) v(XDUT.P1) v(XDUT.P2) v(XDUT.S1A_N)
+tran 0.05n $&stop_value 0 0.05n
+
+* write the table and the timing for the figure script
+let ck = v(CK)
+let p1 = v(XDUT.P1)
+let p2 = v(XDUT.P2)
+let s1a_n = v(XDUT.S1A_N)
+set wr_singlescale
+set wr_vecnames
+wrdata fire_nofire.dat ck p1 p2 s1a_n
+echo "period = $&period_value" > fire_nofire.meta
+echo "cycles = $&cycles_value" >> fire_nofire.meta
+echo "vdd = $&supply_value" >> fire_nofire.meta
+echo "fire_even = 1" >> fire_nofire.meta
+.endc
+.end
