@@ -116,22 +116,6 @@ proc comparator::figures {table meta} {
         current_ua [expr {1e6 * $supply}]]
 }
 
-proc comparator::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "comparator: SIGNOFF_DIR is not set"
-    }
-    set directory $::env(SIGNOFF_DIR)
-    puts "reading [file join $directory comparator.dat]"
-    set table [waveform::read_table [file join $directory comparator.dat]]
-    set meta [waveform::read_meta [file join $directory comparator.meta]]
-    dict for {name value} [figures $table $meta] {
-        waveform::report $name $value
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch comparator::main message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post comparator comparator::figures
 }

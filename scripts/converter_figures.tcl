@@ -57,22 +57,6 @@ proc converter::figures {table meta} {
         final_code [waveform::code_at_sample $bits $lastIndex $threshold]]
 }
 
-proc converter::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "converter: SIGNOFF_DIR is not set"
-    }
-    set directory $::env(SIGNOFF_DIR)
-    puts "reading [file join $directory converter.dat]"
-    set table [waveform::read_table [file join $directory converter.dat]]
-    set meta [waveform::read_meta [file join $directory converter.meta]]
-    dict for {name value} [figures $table $meta] {
-        waveform::report $name $value
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch converter::main message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post converter converter::figures
 }

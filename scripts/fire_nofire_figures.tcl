@@ -41,22 +41,6 @@ proc fire_nofire::figures {table meta} {
     return [dict create stray_moves $stray missed_fires $missed]
 }
 
-proc fire_nofire::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "fire_nofire: SIGNOFF_DIR is not set"
-    }
-    set directory $::env(SIGNOFF_DIR)
-    puts "reading [file join $directory fire_nofire.dat]"
-    set table [waveform::read_table [file join $directory fire_nofire.dat]]
-    set meta [waveform::read_meta [file join $directory fire_nofire.meta]]
-    dict for {name value} [figures $table $meta] {
-        waveform::report $name $value
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch fire_nofire::main message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post fire_nofire fire_nofire::figures
 }

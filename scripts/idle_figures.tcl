@@ -17,22 +17,6 @@ proc idle::figures {table meta} {
     return [dict create controller_ua [expr {1e6 * $current}]]
 }
 
-proc idle::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "idle: SIGNOFF_DIR is not set"
-    }
-    set directory $::env(SIGNOFF_DIR)
-    puts "reading [file join $directory idle.dat]"
-    set table [waveform::read_table [file join $directory idle.dat]]
-    set meta [waveform::read_meta [file join $directory idle.meta]]
-    dict for {name value} [figures $table $meta] {
-        waveform::report $name $value
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch idle::main message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post idle idle::figures
 }

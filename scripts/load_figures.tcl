@@ -23,22 +23,6 @@ proc load::figures {table meta} {
         droop_mv [expr {1000.0 * ($light - $lowest)}]]
 }
 
-proc load::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "load: SIGNOFF_DIR is not set"
-    }
-    set directory $::env(SIGNOFF_DIR)
-    puts "reading [file join $directory load.dat]"
-    set table [waveform::read_table [file join $directory load.dat]]
-    set meta [waveform::read_meta [file join $directory load.meta]]
-    dict for {name value} [figures $table $meta] {
-        waveform::report $name $value
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch load::main message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post load load::figures
 }

@@ -59,22 +59,6 @@ proc startup::figures {table meta} {
         ibias_ua [expr {1e6 * $final}]]
 }
 
-proc startup::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "startup: SIGNOFF_DIR is not set"
-    }
-    set directory $::env(SIGNOFF_DIR)
-    puts "reading [file join $directory startup.dat]"
-    set table [waveform::read_table [file join $directory startup.dat]]
-    set meta [waveform::read_meta [file join $directory startup.meta]]
-    dict for {name value} [figures $table $meta] {
-        waveform::report $name $value
-    }
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch startup::main message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post startup startup::figures
 }

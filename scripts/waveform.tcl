@@ -191,3 +191,24 @@ proc waveform::last_change {times bitColumns threshold from} {
 proc waveform::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# Compute and print a bench's figures from its run folder
+# Reads STEM.dat and STEM.meta from $SIGNOFF_DIR, and exits 1 on any error so that signoff sees the failure.
+proc waveform::post {stem figures} {
+    set failed [catch {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "$stem: SIGNOFF_DIR is not set"
+        }
+        set directory $::env(SIGNOFF_DIR)
+        puts "reading [file join $directory $stem.dat]"
+        set table [read_table [file join $directory $stem.dat]]
+        set meta [read_meta [file join $directory $stem.meta]]
+        dict for {name value} [{*}$figures $table $meta] {
+            report $name $value
+        }
+    } message]
+    if {$failed} {
+        puts stderr $message
+        exit 1
+    }
+}

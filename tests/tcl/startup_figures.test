@@ -87,5 +87,7 @@ test startup-no-file {a missing table fails} -body {
 test startup-main-no-dir {the script fails without its run folder} -body {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
-    try {startup::main} finally {array set ::env $saved}
+    try {
+        exec tclsh [file join [file dirname [info script]] .. .. scripts startup_figures.tcl] << "" 2>@1
+    } finally {array set ::env $saved}
 } -returnCodes error -match glob -result {*SIGNOFF_DIR*}
