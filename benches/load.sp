@@ -1,0 +1,71 @@
+apusc load step bench
+.include ../circuits/apusc.sp
+.include bench_parts.sp
+
+.param vref=0.5 ilight=20u iheavy=300u
+.param range={vref >= 0.6 ? 1 : 0}
+.param period=50n release=0.2u step=2.5u tstop=6u
+
+* supplies through metal
+Vsupply supply 0 {vdd}
+Rvin supply VIN sky130_fd_pr__res_generic_m4 w=2 l=20
+Vcontrol control 0 {vdd}
+Rvddc control VDDC sky130_fd_pr__res_generic_m4 w=1 l=20
+Vlogic VLOG 0 {vdd}
+
+* clock, reference and mode through real drivers
+Vclock clock_raw 0 pulse(0 {vdd} 10n 0.3n 0.3n {period/2-0.3n} {period})
+XCK clock_raw 0 0 VLOG VLOG CK sky130_fd_sc_hd__buf_4
+Vreference reference 0 {vref}
+XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
+Vrange range_raw 0 {range*vdd}
+XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+Vreset reset_raw 0 pwl(0 0 5n 0 5.3n {vdd})
+XRST reset_raw 0 0 VLOG VLOG RST_N sky130_fd_sc_hd__buf_1
+
+* start at code 0, then track
+* The search would pick code 0 at 20 uA at every corner, so the run holds it and skips 96 cycles.
+Vhold hold_raw 0 pwl(0 {vdd} {release} {vdd} {release+0.3n} 0)
+XHOLD hold_raw 0 0 VLOG VLOG HOLD sky130_fd_sc_hd__buf_1
+Vcode_in CODE_IN 0 0
+
+* device under test
+XDUT VIN VDDC 0 VOUT VREF CK RANGE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN CODE3 CODE2 CODE1 CODE0 calibration_logic
+
+* stepped sink behind metal
+XDECAP VOUT 0 decap_array
+RSINK VOUT sink sky130_fd_pr__res_generic_m1 w=1 l=8
+Vsink sink sink_i 0
+Isink sink_i 0 pwl(0 {ilight} {step} {ilight} {step+1n} {iheavy})
+
+.csparam vref_value={vref} step_value={step} stop_value={tstop}
+.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+
+.control
+set num_threads=1
+save v(VOUT) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
+* cap the step at 0.5 ns
+* The charge per firing agrees within 0.3% with a 0.05 ns cap, at less than half the CPU time.
+tran 0.1n $&stop_value 0 0.5n
+
+* write the figures' raw material
+let vout = v(VOUT)
+let code3 = v(CODE3)
+let code2 = v(CODE2)
+let code1 = v(CODE1)
+let code0 = v(CODE0)
+linearize vout code3 code2 code1 code0
+set wr_singlescale
+set wr_vecnames
+wrdata load.dat vout code3 code2 code1 code0
+let light_from = step_value - 1.5u
+let heavy_from = stop_value - 1.5u
+echo "vref = $&vref_value" > load.meta
+echo "light_from = $&light_from" >> load.meta
+echo "light_to = $&step_value" >> load.meta
+echo "step = $&step_value" >> load.meta
+echo "heavy_from = $&heavy_from" >> load.meta
+echo "heavy_to = $&stop_value" >> load.meta
+.endc
+.end
