@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its locked limits, by reading and hand calculation. Each finding below is carried into the design. The last column names the test or run that covers it, or says plainly that none exists yet.
+The plan was reviewed before design work against the specification and its locked limits, by reading and hand calculation, and again after the first circuit landed, with the landed netlists run at tt_27C_1v80. Each finding below is carried into the design. The last column names the test or run that covers it, or says plainly that none exists yet. Figures come from the schematic unless a row says otherwise.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -12,16 +15,16 @@ The plan was reviewed before design work against the specification and its locke
      - Test or run
    * - A latched decision from the last cycle gated the phases and gave a stray pulse after every firing (ss_m20C_1v62, 0.5 V, 100 uA).
      - high
-     - The phases are gated by FIRE_NOW, the present cycle's output, which is low while CK is low. The held FIRE goes only to the logic. The nonoverlap block gates with CK and FIRE_NOW.
-     - None yet. The fire and no-fire bench is not built.
+     - The phases are gated by FIRE_NOW, the present cycle's output, which is low while CK is low. The held FIRE goes only to the logic.
+     - Fire and no-fire bench at ss_m20C_1v62 (own rows ``fire_nofire_stray`` and ``fire_nofire_missed``), 0 stray moves and 0 missed firings. The planted fault ``held_fire_gating`` gates the phases with the held FIRE and gives 6 stray moves there.
    * - Kickback of the input pair moved VREF by 26 to 34 mV and shifted regulation (ff_85C_1v98).
      - high
-     - 40 pF of MIM on VREF inside the comparator.
-     - The converter bench prints ``vref_kick_mv``. 1.03 mV at tt_27C_1v80 (0.5 V, 100 uA), with a comparator that does not yet decide correctly.
+     - 40 pF of MIM on VREF inside the comparator, with an lvt MOS capacitor under it, because the MIM alone gave 3.57 mV at ff_85C_1v98.
+     - Comparator bench at every corner (own row ``comparator_kick``, 2 mV), 0.27 to 0.95 mV. The converter bench prints ``vref_kick_mv``.
    * - The pulse-width budget left no room for spread and extraction (coarse code 15 at 15.5 ns fast and hot at 1.62 V).
      - high
-     - Fine code 0 at 1.0 ns or less and coarse code 15 at 36 ns or more at tt, a starving current that follows VDDC/R, and the crossings of the specification.
-     - None yet. The pulse bench does not run.
+     - Fine code 0 at 1.0 ns or less and coarse code 15 at 40 ns or more at tt, a starving current that follows VDDC/R, and the crossings of the specification.
+     - Pulse bench at every corner (the four pulse rows). Fine code 0 is 0.55, 0.97 and 0.35 ns and coarse code 15 is 46.8, 74.1 and 34.8 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98. Fast and hot at 1.62 V (run once, outside CI) coarse code 15 is 43.8 ns, and slow and cold at 1.98 V fine code 0 is 0.54 ns. The crossing of passives against transistors has not been run.
    * - The 4-bit code wrapped at both ends.
      - medium
      - The code saturates at 0 and 15.
@@ -29,26 +32,26 @@ The plan was reviewed before design work against the specification and its locke
    * - The converter bench ended before the calibration could be shown settled.
      - medium
      - The bench runs to cycle 240 after reset and reports ``cal_cycles``.
-     - Converter bench, every corner.
+     - Converter bench, every corner (row ``cal_settle``).
    * - A step from 20 to 300 uA sagged about 48 mV.
      - medium
      - After the first widening every further consecutive firing widens again.
-     - Icarus logic test (recovery in 10 cycles against the stand-in plant). The load bench is not built.
+     - Icarus logic test (recovery in 10 cycles against the stand-in plant). The load bench prints the droop, 72 mV at tt_27C_1v80.
    * - The CI time was spent before anything but the converter runs.
      - medium
-     - 5 CPU minutes a whole-circuit run, short held-code runs for the model.
-     - One converter run took about 205 CPU seconds at tt (run record in ``doc/runs.rst``).
+     - 5 CPU minutes a whole-circuit run, the transient step capped at 0.5 ns, the load bench started in HOLD at code 0.
+     - One converter run took about 235 CPU seconds and one load run 117 CPU seconds at tt_27C_1v80 (``doc/runs.rst``).
    * - The dump path was sized four times tighter than needed.
      - low
      - 60 ohm or less through S4, S5 and S6 at ss_m20C_1v62.
-     - Sizing by operating-point runs at ss_m20C_1v62 (``doc/runs.rst``). No bench checks it in CI.
+     - Sizing by operating points at ss_m20C_1v62 (``doc/runs.rst``). No bench checks the dump resistance.
    * - Kind models judges no drawn layout.
      - low
      - The drawn delay generator and bias get a configuration of kind analog.
      - None yet. Nothing is drawn.
 
-Cases from a second review
---------------------------
+Cases from a second review of the plan
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +59,54 @@ Cases from a second review
    * - Failing case
      - Status
    * - The fine range cannot supply 300 uA near 0.6 V fast and hot at 1.62 V if fine code 15 is only 7 ns.
-     - Still open. Charge runs of the switch matrix with ideal gate drive (ff_85C_1v98 models at 1.62 V, 0.6 V) give 9.4 pC at 8 ns and 6.9 pC near 5.5 ns, so fine code 15 must reach about 7 ns there. The delay generator does not yet meet this. No row covers it yet.
+     - Fixed. Fine code 15 carries 9.6 pC at 0.6 V from 1.62 V fast and hot (charge bench, own row ``fine_charge_fast_hot``, 8 pC or more). The converter at 0.59 V and 300 uA there settles at fine code 15 with a mean error of 4.2 mV (own row ``fine_range_heavy``).
    * - The output can sag at 0.7 V, 300 uA slow and cold while every row passes.
-     - Still open. The same charge runs at ss_m20C_1v62, 0.7 V with both S1 segments give 8.7 pC at 8 ns and 11.9 pC at 20 ns against the 7.5 pC needed. No project row holds the mean there yet.
+     - The own row ``mean_error_heavy`` holds the mean error at 0.7 V and 300 uA to 35 mV at every corner, from the efficiency runs. 1.4, 3.0 and 0.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
    * - A fixed coarse capacitor gives a coarse range with no width control.
-     - Fixed in the design. The delay generator scales the starving current with RANGE and has no fixed coarse capacitor.
+     - Fixed. The delay generator scales the starving current with RANGE (21 fine legs against 4 coarse ones) and has no fixed coarse capacitor. The pulse bench at tt_27C_1v80 gives a coarse step of 2.88 to 3.09 ns against a fine step of 0.44 to 0.60 ns, monotonic over 16 codes in each range.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The output decoupling was 0.35 pF instead of 1 nF, because the kit's ``mult`` scales only mismatch, and VOUT fell to -0.40 V in every P1 (converter bench, tt_27C_1v80, 0.5 V, 100 uA).
+     - high
+     - The array is sized with ``m`` and ``mult`` together. 3420 units gave 0.996 nF at 0.45 V at ss_m20C_1v62, so it has 3600.
+     - Decap bench at every corner (own row ``decoupling``, 1.0 nF or more), 1.048 nF least at ss_m20C_1v62. The converter bench regulates at tt_27C_1v80 with 11.6 mV of ripple.
+   * - The comparator bench fed VOUT through a bare 57 ohm resistor, the input pair's gate charge lifted VOUT by 31 mV at each clock edge, and every decision read "skip".
+     - high
+     - VOUT is fed through 0.24 ohm of metal onto the decoupling array, and FIRE_NOW drives the phase generator with the switch matrix as its load.
+     - Comparator bench at every corner (own rows ``comparator_decisions``, ``comparator_delay`` at 0.5 and 0.7 V, ``comparator_kick``). 0 wrong decisions, 1.25 ns at tt_27C_1v80 and 2.87 ns worst (ss_m20C_1v62, 0.7 V).
+   * - The pulse bench did not run (a resistor model instanced as a subcircuit, braces inside ``.control``).
+     - medium
+     - The deck is mended and listed with the four pulse rows.
+     - Pulse bench at every corner. At tt_27C_1v80 fine 0.55 to 8.88 ns and coarse 2.26 to 46.8 ns, monotonic.
+   * - Tracking hops between two fine codes and never settles (ff_85C_1v98, 0.5 V, 100 uA, code 0 moving 3.1 pC and code 1 5.7 pC).
+     - medium
+     - The tracking holds hysteresis. A step back to the code left within 32 cycles pins the narrower code, which only 8 consecutive firings or a window with fewer than 4 firings release. The fine step stays at 0.7 ns or less at tt.
+     - Icarus straddle case (own row ``logic_straddle_settle``), settled at cycle 120 and held to cycle 400, against 390 cycles and 30 changes without the hysteresis. The planted fault ``logic_return_mark`` breaks the return mark and fails the logic bench.
+   * - The coarse budget did not add up (36 ns at tt times 0.55 is under 20 ns).
+     - low
+     - Coarse code 15 at 40 ns or more at tt, and a coarse step about 5 times the fine step.
+     - Pulse bench at every corner. Coarse code 15 is 46.8 ns at tt_27C_1v80 and 34.8 ns at ff_85C_1v98, with a coarse step of 2.88 to 3.09 ns at tt.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Taken literally, the hysteresis pins a code that is too wide after a load step. From code 0 a step of the stand-in plant's load from 510 to 2550 widens on each firing to code 12, narrows to 11 within 32 cycles, and pins code 11, which fires on about 35% of cycles and is never released.
+     - medium
+     - Widening on each firing after the fourth of a run leaves no mark, so only the first widening of a run and a narrowing count as leaving a code.
+     - Icarus step case, settles at code 9 again after 10 cycles.

@@ -1,10 +1,14 @@
 Run records
 ===========
 
-Converter bench CPU time
-------------------------
+Whole-circuit run time
+----------------------
 
-``signoff sim signoff/apusc.toml converter --corner tt_27C_1v80`` ran the four converter runs of the typical corner (0.5 V at 100 uA, 0.7 V at 300 uA, 0.45 V and 0.7 V at 100 uA) in 820 CPU seconds and 3 minutes 35 seconds of wall time. That is about 205 CPU seconds for one 13 us whole-circuit run with the logic through d_cosim, inside the budget of 5 CPU minutes. The load bench is not built, so no load run has been timed. One run of `.ci/run` on a clean clone with an empty HOME, with 8 cores, started at 14:26:45 and its log was last written at 14:30:46 (wall clock of the machine). signoff's spec check took 233 s of it.
+Each whole-circuit bench caps the transient step at 0.5 ns. The cap was chosen from the first 1.1 us of the converter bench at tt_27C_1v80 (0.5 V, 100 uA, code 15 under reset), run with caps of 0.05, 0.1, 0.2 and 0.5 ns (``signoff sim``, design decks that are not committed). The charge drawn from VIN over the last 16 cycles of the reset was 39.61, 39.60, 39.73 and 39.69 pC. The peak-to-peak output over the same cycles was 28.46 mV with the two finer caps and 30.79 and 30.74 mV with the two coarser ones. The charge agrees within 0.3%, so the switches and the pulse are resolved. The ripple differs because the comparator samples VOUT at a different point of the droop, and a firing then starts up to one cycle of droop (4.2 mV at 100 uA) lower. Any change of the circuit or the step moves the ripple by that much, so a ripple figure carries about 4 mV of pattern spread.
+
+With the 0.1 ns cap a 13 us converter run at tt_27C_1v80 (0.5 V, 100 uA) took 415 CPU seconds, over the budget of 5 CPU minutes. With the 0.5 ns cap it takes about 235 CPU seconds (``signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vref=0.5 --at iload=100u``, two runs in 472 s on one core, the second at 1.62 V). The 0.7 V, 300 uA point took about 256 CPU seconds a run. One 6 us load run at tt_27C_1v80 took 117 CPU seconds (``signoff sim signoff/apusc.toml load --corner tt_27C_1v80 --samples 0``).
+
+These times are for one run on an otherwise idle machine. With eight runs at once on eight cores, as CI runs them, a converter run took 404 to 534 s of wall time and a load run about 175 s, because the cores then share the memory bandwidth. The converter and load benches therefore carry a time-out of 10 minutes a run.
 
 Switch sizing
 -------------
@@ -16,4 +20,4 @@ Charge per pulse of the switch matrix was taken with ideal gate drive in a desig
 Output decoupling
 -----------------
 
-The bench's decoupling array uses nfet_01v8_lvt gates, which give 5.8 to 7.2 fF/um2 from 0.45 to 0.7 V at the three corners (operating points). The array of 171,000 um2 therefore holds at least 1 nF across the output range. No bench prints this in CI yet.
+The benches' decoupling array is built of nfet_01v8_lvt gates of 10 by 5 um, sized with ``m`` and ``mult`` together because the kit's ``mult`` alone scales only the mismatch term. The decap bench ramps the array from 0.4 to 0.75 V at 0.25 V/us through a metal resistor and takes the capacitance from the current at six levels from 0.45 to 0.7 V. With 3420 units it gave 1.047 to 1.235 nF at tt_27C_1v80, 1.082 to 1.233 nF at ff_85C_1v98, and 0.996 to 1.236 nF at ss_m20C_1v62, under 1.0 nF at 0.45 V when slow and cold. With 3600 units it gives 1.048 to 1.302 nF at ss_m20C_1v62 (``signoff sim signoff/apusc.toml decap``, one corner a run). CI holds the least value to 1.0 nF at every corner (own row ``decoupling``).

@@ -10,10 +10,18 @@ LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 COSIM_BUILD := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB := $(COSIM_BUILD)/pulse_calibration_cosim.so
 
-.PHONY: logic-test cosim cosim-smoke
+.PHONY: logic-test logic-bench cosim cosim-smoke
 
 logic-test: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
 	vvp -n $<
+
+# Print the testbench's figures for signoff
+# A failing case must reach signoff as a figure, so the exit status of vvp is
+# not used here. A run that prints no figures still fails.
+logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
+	vvp -n $< > $(LOGIC_BUILD)/logic-bench.log 2>&1 ; cat $(LOGIC_BUILD)/logic-bench.log
+	grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
+	grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 
 $(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	mkdir -p $(LOGIC_BUILD)
