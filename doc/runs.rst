@@ -8,7 +8,7 @@ Each whole-circuit bench caps the transient step at 0.5 ns. The cap was chosen f
 
 With the 0.1 ns cap a 13 us converter run at tt_27C_1v80 (0.5 V, 100 uA) took 415 CPU seconds, over the budget of 5 CPU minutes. With the 0.5 ns cap it takes about 235 CPU seconds (``signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vref=0.5 --at iload=100u``, two runs in 472 s on one core, the second at 1.62 V). The 0.7 V, 300 uA point took about 256 CPU seconds a run. One 6 us load run at tt_27C_1v80 took 117 CPU seconds (``signoff sim signoff/apusc.toml load --corner tt_27C_1v80 --samples 0``).
 
-These times are for one run on an otherwise idle machine. With eight runs at once on eight cores, as CI runs them, a converter run took 404 to 534 s of wall time and a load run about 175 s, because the cores then share the memory bandwidth. The converter and load benches therefore carry a time-out of 10 minutes a run.
+These times are for one run on an otherwise idle machine. With eight runs at once on eight cores, as CI runs them, a converter run took 404 to 534 s of wall time and a load run about 175 s, because the cores then share the memory bandwidth. The converter and load benches therefore carry a time-out of 15 minutes a run.
 
 Switch sizing
 -------------
