@@ -10,6 +10,11 @@ With the 0.1 ns cap a 13 us converter run at tt_27C_1v80 (0.5 V, 100 uA) took 41
 
 These times are for one run on an otherwise idle machine. With eight runs at once on eight cores, as CI runs them, a converter run took 404 to 534 s of wall time and a load run about 175 s, because the cores then share the memory bandwidth. The converter and load benches therefore carry a time-out of 15 minutes a run.
 
+CI time
+-------
+
+One run of ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 16 minutes 11 seconds of wall time and 98 CPU minutes. signoff's spec check took 866 s and its fault check 89 s. That run failed only on the planted fault ``logic_return_mark``, which signoff then saw as a crash of the logic bench (``doc/failures/logic-bench-exit.md``). The bench has been mended since, and the fault was caught in a fault run of its own.
+
 Switch sizing
 -------------
 

@@ -16,10 +16,10 @@ logic-test: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
 	vvp -n $<
 
 # Print the testbench's figures for signoff
-# A failing case must reach signoff as a figure, so the exit status of vvp is
-# not used here. A run that prints no figures still fails.
+# A failing case must reach signoff as a figure, so the testbench ends without
+# a fatal stop here. A run that prints no figures still fails.
 logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
-	vvp -n $< > $(LOGIC_BUILD)/logic-bench.log 2>&1 ; cat $(LOGIC_BUILD)/logic-bench.log
+	vvp -n $< +no_fatal > $(LOGIC_BUILD)/logic-bench.log 2>&1 ; status=$$? ; cat $(LOGIC_BUILD)/logic-bench.log ; test $$status -eq 0
 	grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 	grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 

@@ -439,7 +439,10 @@ module pulse_calibration_tb;
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
-        if (failures != 0 || reset_unknowns != 0)
+        // Stop with an error unless only the figures are wanted
+        // signoff judges the figures and takes a fatal stop for a run that
+        // could not complete, so its bench passes +no_fatal.
+        if ((failures != 0 || reset_unknowns != 0) && !$test$plusargs("no_fatal"))
             $fatal(1, "pulse_calibration testbench failed");
         $finish;
     end

@@ -10,4 +10,4 @@ The signoff bench ran `make logic-test`, which runs the Icarus testbench and sto
 
 ## Fix
 
-The signoff bench runs `make -f mk/logic.mk logic-bench`, which prints the testbench's output, ignores vvp's exit status, and fails only when the `failures` or `reset_unknowns` line is missing. A failing case therefore reaches the `logic_bench` row as a figure. `make test` still runs `logic-test`, which fails on any failing case. Applied to a copy, the planted fault now gives `failures = 13` from `logic-bench` with exit status 0.
+The signoff bench runs `make -f mk/logic.mk logic-bench`, which runs the testbench with `+no_fatal`. With that plusarg a failing case ends the run with `$finish` after the figures are printed, so it reaches the `logic_bench` row as a figure, while a crash of vvp or a missing `failures` or `reset_unknowns` line still fails the bench. A first fix that only ignored vvp's exit status was not enough, because signoff also rejects a run whose output has a line that starts with `FATAL`. `make test` still runs `logic-test`, which stops with an error on any failing case. Applied to a copy, the planted fault now gives `failures = 13` from `logic-bench` with exit status 0, and `logic-test` fails.
