@@ -3,56 +3,56 @@
 .subckt comparator VDDC GND CK VREF VOUT FIRE_NOW FIRE
 
 * Invert the clock for the tail and the reset switches
-XMCKP CK_B CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCKP CK_B CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 to 1 for equal edges on the tail and reset gates
 XMCKN CK_B CK GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Delay the release of the integration nodes
 * The tail turns on first while X_FIRE and X_SKIP are still held low, so the channel charge that the
 * input pair draws from its drains at turn-on goes to ground and not into the integration.
-XMDP1 CK_D1 CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP1 CK_D1 CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, the delay is what is wanted
 XMDN1 CK_D1 CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDP2 CK_BD CK_D1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMDN2 CK_BD CK_D1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Tail switch
-XMT TAIL CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT TAIL CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short and wide so its drop stays small against the pair's headroom at VREF 0.7 V
 
 * Input pair
 * Pelgrom: 10.89 mV um for pfet_01v8_lvt gives 2.4 mV a device and 3.4 mV for the pair at 20 um2.
-XM1 X_FIRE VOUT TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1 X_FIRE VOUT TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 um2 each for about 3.4 mV of pair offset sigma
 XM2 X_SKIP VREF TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Cross-coupled latch
-XM3 OUT_FIRE OUT_SKIP X_FIRE VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 OUT_FIRE OUT_SKIP X_FIRE VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length for fast regeneration
 XM4 OUT_SKIP OUT_FIRE X_SKIP VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5 OUT_FIRE OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 OUT_SKIP OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reset switches, all four nodes low while CK is low
-XMR1 X_FIRE CK_BD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR1 X_FIRE CK_BD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, these nodes hold a few femtofarads
 XMR2 X_SKIP CK_BD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR3 OUT_FIRE CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR4 OUT_SKIP CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Sense both outputs with equal high-threshold inverters
 * A long weak pull-down keeps the common-mode rise of the losing output from flipping the inverter.
-XMI1P FIRE_B OUT_FIRE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1P FIRE_B OUT_FIRE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-up with a weak long pull-down puts the trip point high
 XMI1N FIRE_B OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI2P SKIP_B OUT_SKIP VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2N SKIP_B OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Drive FIRE_NOW
-XMD1P FIRE_NOW FIRE_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1P FIRE_NOW FIRE_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the phase generator's clock gate and its wire
 XMD1N FIRE_NOW FIRE_B GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Buffer the set and clear inputs of the latch
-XMS1P SET FIRE_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS1P SET FIRE_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, drives only the latch inputs
 XMS1N SET FIRE_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2P CLEAR SKIP_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMS2N CLEAR SKIP_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NOR latch, Q = NOR(CLEAR, Q_B) and Q_B = NOR(SET, Q)
-XMQP1 QP1 CLEAR VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMQP1 QP1 CLEAR VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ near minimum, FIRE goes only to the logic
 XMQP2 Q Q_B QP1 VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMQN1 Q CLEAR GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN2 Q Q_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -62,7 +62,7 @@ XMBN1 Q_B SET GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMBN2 Q_B Q GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Drive FIRE
-XMFP FIRE Q_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMFP FIRE Q_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the logic's input buffer
 XMFN FIRE Q_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Reference hold capacitor
