@@ -22,6 +22,16 @@ proc startup::figures {table meta} {
     }
     set limit [expr {$band * $final}]
 
+    # Read the current where the ramp starts, which shows that the bias starts from zero
+    if {[lindex $times 0] > $rampStart || $stop <= $rampStart} {
+        error "startup: the run does not span the start of the ramp at $rampStart s"
+    }
+    set start [lindex $currents 0]
+    foreach time $times current $currents {
+        if {$time > $rampStart} break
+        set start $current
+    }
+
     # Find the last sample outside the band
     set last -1
     set index 0
@@ -56,6 +66,7 @@ proc startup::figures {table meta} {
 
     return [dict create \
         settle_us [expr {1e6 * max(0.0, $settle - $rampStart)}] \
+        ibias_start_ua [expr {1e6 * $start}] \
         ibias_ua [expr {1e6 * $final}]]
 }
 

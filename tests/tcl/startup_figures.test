@@ -60,6 +60,16 @@ test startup-ramp-offset {the time counts from the ramp's start, not from zero} 
     near [dict get $figures settle_us] [expr {0.1 + 0.2 * log(10)}] 0.002
 } 1
 
+test startup-start-current {the current at the ramp's start is read there, not at the end} {
+    set shape {0.5e-6 + 3.5e-6 * (1 - exp(-$x / 200.0))}
+    set figures [startup::figures [synthetic_current $shape] $::meta]
+    list [near [dict get $figures ibias_start_ua] 0.5 0.001] [near [dict get $figures ibias_ua] 4.0 0.001]
+} {1 1}
+
+test startup-starts-late {a run that begins after the ramp's start fails} -body {
+    startup::figures [synthetic_current {4e-6 * (1 - exp(-$x / 200.0))}] [dict create ramp_start -1e-7 ramp_time 1e-6]
+} -returnCodes error -match glob -result {*does not span*}
+
 test startup-never-starts {a bias that stays at zero fails} -body {
     startup::figures [synthetic_current {0.0}] $::meta
 } -returnCodes error -match glob -result {*never started*}
