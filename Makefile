@@ -5,6 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all sim test tcl-test signoff-run pending
 
@@ -26,7 +27,7 @@ tcl-test:
 	tclsh tests/tcl/all.tcl
 
 # Run every configuration whole, then print what is still open
-signoff-run: all
+signoff-run: all layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

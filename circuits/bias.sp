@@ -14,6 +14,4 @@ XRES2 R2 GND GND sky130_fd_pr__res_high_po_0p35 l=60
 XOUT0 IBIAS REF VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same units as the diode, one to one
 XOUT1 IBIAS REF VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wiring
-Cwireref REF GND 2f
 .ends bias

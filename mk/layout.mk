@@ -1,0 +1,31 @@
+# Layout of the drawn core
+
+LAYOUT_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+LAYOUT_BUILD := $(LAYOUT_ROOT)/build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := bias
+
+.PHONY: layout
+
+layout: $(DRAWN:%=$(LAYOUT_BUILD)/%.gds)
+
+# Name a block's GDS from the project's root too
+build/layout/%.gds: $(LAYOUT_BUILD)/%.gds ;
+
+# Draw a block from its script
+# Magic runs in the build folder, so the generators' cells and any stray file stay out of the sources.
+$(LAYOUT_BUILD)/%.gds: $(LAYOUT_ROOT)/layout/%.tcl
+	rm -rf $(LAYOUT_BUILD)/$*
+	mkdir -p $(LAYOUT_BUILD)/$*
+	cd $(LAYOUT_BUILD)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $< > magic.log 2>&1 < /dev/null ; \
+		status=$$? ; tail -n 5 magic.log ; test $$status -eq 0
+	! grep -n 'Error parsing' $(LAYOUT_BUILD)/$*/magic.log
+	test -s $(LAYOUT_BUILD)/$*/$*.gds
+	cp $(LAYOUT_BUILD)/$*/$*.gds $@
+
+# Draw the pictures that the documents show
+.PHONY: pictures
+pictures: layout
+	for block in $(DRAWN); do \
+		$(PYTHON_EXE) $(LAYOUT_ROOT)/layout/picture.py $(LAYOUT_BUILD)/$$block.gds $(LAYOUT_ROOT)/doc/plots/$${block}_layout.png || exit 1; \
+	done
