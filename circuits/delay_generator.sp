@@ -83,7 +83,7 @@ XCAP3_6 GND BANK3 GND GND sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd
 XCAP3_7 GND BANK3 GND GND sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * threshold inverter, NMOS heavy so that it trips near a gate-source drop
-XTHP DET RAMP VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, a weak pull-up for a low trip point
+XTHP DET RAMP VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow for a low trip point, at minimum length because the drawn DET and RAMP wiring made a 0.5 um pull-up hold fine code 0 at 2.3 ns when slow and cold
 XTHN DET RAMP GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBUFP DLY_N DET VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the slow edge before the NAND
 XBUFN DLY_N DET GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -94,9 +94,4 @@ XNANDP2 OUT_N DLY_N VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XNANDN1 OUT_N IN STACK GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNANDN2 STACK DLY_N GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wiring
-Cwireramp RAMP GND 3.5f
-Cwiretail TAIL GND 1f
-Cwiredet DET GND 0.5f
-Cwireibias IBIAS GND 2f
 .ends delay_generator

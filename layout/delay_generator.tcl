@@ -1,0 +1,428 @@
+# Delay generator layout
+
+drc off
+load delay_generator
+box 0 0 0 0
+
+# Geometry helpers, all in um on the 5 nm grid
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+proc area {x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    area [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+# Place one device from the kit's generator
+# Every device has its own guard ring with metal on the top side, which becomes the row's rail.
+# Face up puts the gate contact on top and aligns the ring's top at edge; face down puts it below
+# and aligns the ring's bottom at edge. The ring centre lies on the generator's fixed box.
+proc place {name kind w l left edge {face up}} {
+    global device
+    if {$face eq "up"} {
+        set contacts {topc 1 botc 0}
+    } else {
+        set contacts {botc 1 topc 0}
+    }
+    area $left 0 $left 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 m 1 {*}$contacts viagt 100
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {[magic::i2u [expr {$x2 - $x1}]] - 0.53}]
+    set height [expr {[magic::i2u [expr {$y2 - $y1}]] - 0.53}]
+    if {$face eq "up"} {
+        set bottom [expr {$edge - $height}]
+    } else {
+        set bottom $edge
+    }
+    move to [on_grid [expr {$left - 0.265}]]um [on_grid [expr {$bottom - 0.265}]]um
+    select clear
+
+    # Record where the terminals are
+    set p [string match pfet* $kind]
+    set centre [expr {$left + $width / 2.0}]
+    set top [expr {$bottom + $height}]
+    if {$face eq "up"} {
+        set gate [expr {$top - ($p ? 0.515 : 0.51)}]
+        set diffTop [expr {$top - ($p ? 0.835 : 0.785)}]
+        set diffBottom [expr {$diffTop - $w}]
+    } else {
+        set gate [expr {$bottom + 0.51}]
+        set diffBottom [expr {$bottom + 0.785}]
+        set diffTop [expr {$diffBottom + $w}]
+    }
+    set device($name) [dict create centre $centre half [expr {$width / 2.0}] \
+        top $top bottom $bottom gate $gate diffTop $diffTop diffBottom $diffBottom \
+        contact [expr {$l / 2.0 + 0.145}] face $face width $width]
+    return [expr {$left + $width}]
+}
+
+proc geometry {name key} {
+    global device
+    return [dict get $device($name) $key]
+}
+
+# Tie a source or drain to the device's own ring with local interconnect
+proc tie {name side} {
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set centre [geometry $name centre]
+    set inner [expr {$centre + $sign * ([geometry $name contact] - 0.085)}]
+    set ring [expr {$centre + $sign * [geometry $name half]}]
+    rect locali [expr {min($inner, $ring)}] [geometry $name diffBottom] \
+        [expr {max($inner, $ring)}] [geometry $name diffTop]
+}
+
+# Tie a dummy gate to the ring beside its contact
+proc tie_gate {name} {
+    set centre [geometry $name centre]
+    set gate [geometry $name gate]
+    if {[geometry $name face] eq "up"} {
+        set ring [geometry $name top]
+    } else {
+        set ring [geometry $name bottom]
+    }
+    rect locali [expr {$centre - 0.2}] [expr {min($gate, $ring)}] \
+        [expr {$centre + 0.2}] [expr {max($gate, $ring)}]
+}
+
+# Drop a via on the gate contact and return its place
+proc gate_pin {name} {
+    set x [geometry $name centre]
+    set y [geometry $name gate]
+    via1 $x $y
+    return [list $x $y]
+}
+
+# Bring a source or drain out below the device to a via at level y
+# Short gates leave the two contacts too close for two vias, so the pads spread to 0.45 um.
+proc sd_pin {name side y} {
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set centre [geometry $name centre]
+    set contact [expr {$centre + $sign * [geometry $name contact]}]
+    set pad [expr {$centre + $sign * max([geometry $name contact], 0.45)}]
+    rect metal1 [expr {$contact - 0.115}] $y [expr {$contact + 0.115}] \
+        [expr {[geometry $name diffTop] - 0.1}]
+    rect metal1 [expr {min($contact, $pad) - 0.115}] [expr {$y - 0.13}] \
+        [expr {max($contact, $pad) + 0.115}] [expr {$y + 0.13}]
+    via1 $pad $y
+    return [list $pad $y]
+}
+
+# Channel bookkeeping
+# Each net has one metal 3 track in a channel. Pins reach their track on a metal 2 stub.
+proc track {channel net y} {
+    global tracks spans
+    set tracks($channel,$net) $y
+    set spans($channel,$net) {}
+}
+
+proc stub {channel net pin} {
+    global tracks spans
+    lassign $pin x y
+    set level $tracks($channel,$net)
+    wire $net $x $y $level 0.1
+    via2 $x $level
+    lappend spans($channel,$net) $x
+}
+
+# Draw a vertical metal 2 wire and keep it for the check against other nets
+proc wire {net x y1 y2 half} {
+    global wires
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    lappend wires [list $net $x $low $high]
+}
+
+# Refuse two nets whose vertical wires or via pads come closer than the metal 2 spacing
+# The wires carry 0.28 um via pads, so centres closer than 0.45 um clash where they overlap in height,
+# unless the two wires are one net on one line.
+proc check_wires {} {
+    global wires
+    set count [llength $wires]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $wires $i] net x low high
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $wires $j] other otherX otherLow otherHigh
+            set distance [expr {abs($x - $otherX)}]
+            if {$distance >= 0.45 || ($net eq $other && $distance < 0.001)} {
+                continue
+            }
+            if {$low < $otherHigh + 0.4 && $otherLow < $high + 0.4} {
+                error "metal 2 of $net and $other clash near x = $x"
+            }
+        }
+    }
+}
+
+proc join_channels {net from to x} {
+    global tracks
+    wire $net $x $tracks($from,$net) $tracks($to,$net) 0.13
+    stub $from $net [list $x $tracks($from,$net)]
+    stub $to $net [list $x $tracks($to,$net)]
+}
+
+proc draw_tracks {} {
+    global tracks spans
+    foreach key [array names tracks] {
+        if {[llength $spans($key)] == 0} {
+            error "track $key has no pin"
+        }
+        set xs [lsort -real $spans($key)]
+        set y $tracks($key)
+        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] \
+            [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
+    }
+}
+
+proc port_label {name layer x y} {
+    area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make
+}
+
+proc track_start {channel net} {
+    global tracks spans
+    return [list [expr {[lindex [lsort -real $spans($channel,$net)] 0] - 0.2}] $tracks($channel,$net)]
+}
+
+set pitch 0.8
+set wires {}
+
+# Mirror row: diode, coarse and fine legs interdigitated, a dummy at each end
+# The two diode units flank the centre and the coarse legs sit in symmetric pairs, so every group
+# shares the row's centroid.
+set mirrorTop 0.0
+set mirrorPattern {X F F F F F C F F C F D F D F C F F C F F F F F X}
+set legNet {D IBIAS C TAIL F FINE}
+set x 0.0
+set index 0
+foreach unit $mirrorPattern {
+    set x [place mirror$index nfet_01v8 1 1 $x $mirrorTop]
+    incr index
+}
+set mirrorRight $x
+
+# Decoupling of the mirror gate, left of the ground spine
+set spine -1.0
+place decap1 nfet_01v8 10 10 -13.43 $mirrorTop
+place decap0 nfet_01v8 10 10 -25.46 $mirrorTop
+
+# Channel below the mirror row
+set mirrorPads [expr {$mirrorTop - 2.26 - 0.3}]
+set level [expr {$mirrorPads - 0.85}]
+foreach net {IBIAS TAIL FINE} {
+    track legs $net $level
+    set level [expr {$level - $pitch}]
+}
+
+# Wire the mirror row
+set index 0
+set first {}
+foreach unit $mirrorPattern {
+    set name mirror$index
+    tie $name left
+    if {$unit eq "X"} {
+        tie $name right
+        tie_gate $name
+    } else {
+        if {$first eq {}} {
+            set first $name
+        }
+        set last $name
+        stub legs [dict get $legNet $unit] [sd_pin $name right $mirrorPads]
+    }
+    incr index
+}
+rect metal1 [expr {[geometry $first centre] - 0.48}] [expr {[geometry $first gate] - 0.115}] \
+    [expr {[geometry $last centre] + 0.48}] [expr {[geometry $last gate] + 0.115}]
+
+# Join the gate line to IBIAS between the two diode units
+set x [expr {[geometry mirror11 centre] + [geometry mirror11 half]}]
+via1 $x [geometry mirror11 gate]
+stub legs IBIAS [list $x [geometry mirror11 gate]]
+
+foreach name {decap0 decap1} {
+    tie $name left
+    tie $name right
+    stub legs IBIAS [gate_pin $name]
+}
+
+# Ground rail of the mirror row and decoupling
+rect metal1 [expr {[geometry decap0 centre] - [geometry decap0 half]}] [expr {$mirrorTop - 0.115}] \
+    $mirrorRight [expr {$mirrorTop + 0.115}]
+
+# Logic row: inverters, switches, threshold, buffer and NAND
+# Devices keep 0.5 um between rings, because rings of unequal height do not abut cleanly. The
+# threshold inverter and buffer sit at the middle with the bank switches either side, bit 0
+# innermost, so that DET is shortest and each bank line grows with its weight.
+set logic {
+    XCODEN0 nfet_01v8 0.42 0.15 CODE_B0 CODE0 GND
+    XCODEN1 nfet_01v8 0.42 0.15 CODE_B1 CODE1 GND
+    XCODEN2 nfet_01v8 0.42 0.15 CODE_B2 CODE2 GND
+    XCODEN3 nfet_01v8 0.42 0.15 CODE_B3 CODE3 GND
+    XRANGEN nfet_01v8 0.42 0.15 RANGE_B RANGE GND
+    XRANGESW nfet_01v8 2 0.15 FINE RANGE_B TAIL
+    XNANDN1 nfet_01v8 1 0.15 OUT_N IN STACK
+    XNANDN2 nfet_01v8 1 0.15 STACK DLY_N GND
+    XDIS nfet_01v8 0.5 0.15 TAIL IN RAMP
+    XSWN3 nfet_01v8 2.52 0.15 RAMP CODE3 BANK3
+    XSWN2 nfet_01v8 1.26 0.15 RAMP CODE2 BANK2
+    XSWN1 nfet_01v8 0.63 0.15 RAMP CODE1 BANK1
+    XSWN0 nfet_01v8 0.42 0.15 RAMP CODE0 BANK0
+    XBUFN nfet_01v8 0.5 0.15 DLY_N DET GND
+    XTHN nfet_01v8 1 0.15 GND RAMP DET
+    XTHP pfet_01v8 0.42 0.15 DET RAMP VDDC
+    XBUFP pfet_01v8 1 0.15 VDDC DET DLY_N
+    XSWP0 pfet_01v8 0.42 0.15 BANK0 CODE_B0 RAMP
+    XSWP1 pfet_01v8 0.63 0.15 BANK1 CODE_B1 RAMP
+    XSWP2 pfet_01v8 1.26 0.15 BANK2 CODE_B2 RAMP
+    XSWP3 pfet_01v8 2.52 0.15 BANK3 CODE_B3 RAMP
+    XPRE pfet_01v8 0.5 0.15 RAMP IN VDDC
+    XNANDP2 pfet_01v8 1 0.15 VDDC DLY_N OUT_N
+    XNANDP1 pfet_01v8 1 0.15 OUT_N IN VDDC
+    XRANGEP pfet_01v8 0.42 0.15 VDDC RANGE RANGE_B
+    XCODEP3 pfet_01v8 0.42 0.15 VDDC CODE3 CODE_B3
+    XCODEP2 pfet_01v8 0.42 0.15 VDDC CODE2 CODE_B2
+    XCODEP1 pfet_01v8 0.42 0.15 VDDC CODE1 CODE_B1
+    XCODEP0 pfet_01v8 0.42 0.15 VDDC CODE0 CODE_B0
+}
+
+# Nets that cross the logic row, each in the gap right of the named device
+set crossings {
+    XCODEN0 CODE_B0 XCODEN1 CODE_B1 XCODEN2 CODE_B2 XCODEN3 CODE_B3 XRANGEN RANGE_B
+    XSWN0 DLY_N XBUFN RAMP XTHN DET XSWP0 BANK0 XSWP1 BANK1 XSWP2 BANK2 XSWP3 BANK3
+}
+
+# Channel between the mirror row and the logic row
+set level [expr {$mirrorTop + 0.9}]
+# DET and RAMP take the tracks nearest the row, a free track apart, because every femtofarad on
+# them lengthens fine code 0. DET is charged by the weak pull-up, so it goes first.
+foreach net {TAIL FINE CODE_B0 CODE_B1 CODE_B2 CODE_B3 RANGE_B STACK OUT_N DLY_N BANK3 BANK2 BANK1 BANK0 RAMP - DET} {
+    if {$net ne "-"} {
+        track drains $net $level
+    }
+    set level [expr {$level + $pitch}]
+}
+set logicPads [expr {$level + 0.2}]
+set logicTop [expr {$logicPads + 0.4 + 2.52 + 1.31}]
+
+set x 0.0
+set previous nfet_01v8
+foreach {name kind w l left gate right} $logic {
+    if {$kind ne $previous} {
+        set nfetRight $x
+        set x [expr {$x + 0.7}]
+        set pfetLeft $x
+        set previous $kind
+    }
+    set rightEdge($name) [place $name $kind $w $l $x $logicTop]
+    set x [expr {$rightEdge($name) + 0.5}]
+}
+set logicRight [expr {$x - 0.5}]
+
+# Channel between the logic row and the bank
+set level [expr {$logicTop + 0.9}]
+foreach net {DET - RAMP DLY_N IN CODE0 CODE1 CODE2 CODE3 RANGE RANGE_B CODE_B0 CODE_B1 CODE_B2 CODE_B3 BANK3 BANK2 BANK1 BANK0} {
+    if {$net ne "-"} {
+        track gates $net $level
+    }
+    set level [expr {$level + $pitch}]
+}
+set bankBottom [expr {$level - $pitch + 0.2 + 0.9}]
+
+# Wire the logic row
+foreach {name kind w l left gate right} $logic {
+    set supply [expr {$kind eq "nfet_01v8" ? "GND" : "VDDC"}]
+    stub gates $gate [gate_pin $name]
+    foreach side {left right} net [list $left $right] {
+        if {$net eq $supply} {
+            tie $name $side
+        } else {
+            stub drains $net [sd_pin $name $side $logicPads]
+        }
+    }
+}
+rect metal1 -1.3 [expr {$logicTop - 0.115}] [expr {$nfetRight - 0.2}] [expr {$logicTop + 0.115}]
+rect metal1 [expr {$pfetLeft + 0.2}] [expr {$logicTop - 0.115}] $logicRight [expr {$logicTop + 0.115}]
+
+# Capacitor bank: 15 units in a common-centroid row, a dummy at each end
+# Bit 0 takes the centre, and each other bit takes pairs placed symmetrically about it. The row is
+# centred half a unit left of the crossing of bank line 0, which keeps every bank line clear of the
+# crossings.
+set bankPattern {X 3 3 3 2 3 2 1 0 1 2 3 2 3 3 3 X}
+set x [on_grid [expr {$rightEdge(XSWP0) + 0.25 - 8.0 * 2.43}]]
+set bankLeft $x
+set index 0
+foreach unit $bankPattern {
+    set x [place bank$index nfet_01v8 2.1 1 $x $bankBottom down]
+    incr index
+}
+set bankRight $x
+set bankTop [geometry bank0 top]
+
+set index 0
+foreach unit $bankPattern {
+    set name bank$index
+    tie $name left
+    tie $name right
+    if {$unit eq "X"} {
+        tie_gate $name
+    } else {
+        stub gates BANK$unit [gate_pin $name]
+    }
+    incr index
+}
+rect metal1 -1.3 [expr {$bankTop - 0.115}] $bankRight [expr {$bankTop + 0.115}]
+
+# Join the two logic channels in the gaps of the logic row
+foreach {name net} $crossings {
+    join_channels $net drains gates [expr {$rightEdge($name) + 0.25}]
+}
+
+# Join the leg channel to the logic channel at mirror unit boundaries next to the range switch
+foreach net {TAIL FINE} offset {2 3} {
+    set unit [expr {int(($rightEdge(XRANGESW) + 0.25) / 2.43) + $offset}]
+    join_channels $net legs drains [expr {[geometry mirror$unit centre] + [geometry mirror$unit half]}]
+}
+draw_tracks
+
+# Ground spine on metal 2 through the three rails
+wire GND $spine $mirrorTop $bankTop 0.13
+foreach rail [list $mirrorTop $logicTop $bankTop] {
+    via1 $spine $rail
+}
+check_wires
+
+# Ports
+foreach net {IN CODE0 CODE1 CODE2 CODE3 RANGE} {
+    port_label $net metal3 {*}[track_start gates $net]
+}
+port_label OUT_N metal3 {*}[track_start drains OUT_N]
+port_label IBIAS metal3 {*}[track_start legs IBIAS]
+port_label VDDC metal1 [expr {$logicRight - 0.3}] $logicTop
+port_label GND metal2 $spine [expr {$logicTop + 0.5}]
+
+select clear
+gds write delay_generator
+quit -noprompt
