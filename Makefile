@@ -6,6 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/corners.mk
 
 .PHONY: all sim test tcl-test signoff-run pending
 
