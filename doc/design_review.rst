@@ -24,7 +24,7 @@ Review of the plan
    * - The pulse-width budget left no room for spread and extraction (coarse code 15 at 15.5 ns fast and hot at 1.62 V).
      - high
      - Fine code 0 at 1.0 ns or less and coarse code 15 at 40 ns or more at tt, a starving current that follows VDDC/R, and the crossings of the specification.
-     - Pulse bench at every corner (the four pulse rows). Fine code 0 is 0.55, 0.97 and 0.35 ns and coarse code 15 is 46.8, 74.1 and 34.8 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98. Fast and hot at 1.62 V (run once, outside CI) coarse code 15 is 43.8 ns, and slow and cold at 1.98 V fine code 0 is 0.54 ns. The crossing of passives against transistors has not been run.
+     - Pulse bench at every corner (the four pulse rows). Fine code 0 is 0.55, 0.97 and 0.35 ns and coarse code 15 is 46.8, 74.1 and 34.8 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98. Those are schematic figures from before the block was drawn. The four crossings of the specification's ranges (``make crossings``, schematic without wire loads, outside CI) give fine code 0 at 0.39 ns or less and coarse code 15 at 37.2 ns or more, with both ranges monotonic.
    * - The 4-bit code wrapped at both ends.
      - medium
      - The code saturates at 0 and 15.
@@ -110,3 +110,23 @@ Found while building
      - medium
      - Widening on each firing after the fourth of a run leaves no mark, so only the first widening of a run and a narrowing count as leaving a code.
      - Icarus step case, settles at code 9 again after 10 cycles.
+   * - The first drawn delay generator ran RAMP, DET and the bank lines the full width of the block twice. Extraction gave 44 fF on RAMP and 25 fF on DET against estimates of 3.5 and 0.5 fF, and fine code 0 rose to 3.73, 6.69 and 2.49 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
+     - high
+     - Each net crosses the logic row beside its own device, with the threshold inverter in the middle and bit 0 of the bank innermost, which brings RAMP to 17.8 fF and DET to 3.8 fF. The pull-up of the threshold inverter goes from 0.5 to 0.15 um long, because it charged the drawn DET too slowly when slow and cold.
+     - Pulse bench on the extracted layout at every corner (``signoff/delay_generator.toml`` and the four pulse rows in ``signoff/apusc.toml``). The planted fault ``bank_bit2_on_code3`` is made alike in the schematic and the layout and fails the fine monotonic row.
+   * - Extraction puts 9.5, 12.0, 17.5 and 23.6 fF on the bank lines of bits 0 to 3, so the binary weights are no longer exact and the coarse step ranges from 1.8 to 3.5 ns at tt_27C_1v80.
+     - low
+     - Open. Both ranges stay monotonic at every corner. A step that varies this much widens the band in which tracking pins a code.
+     - Pulse bench, extracted, at every corner (least steps).
+   * - The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80, against the plan's budget of 4 mV. Swapping one device group at a time to a mismatch-free copy shows that the input pair adds about 1 mV and the minimum-size latch with its clock, reset and sense devices sets the rest.
+     - high
+     - Open, and listed in ``signoff/pending``. A larger latch or more gain before it must still decide within 3 ns at ss_m20C_1v62, where 2.87 ns at 0.7 V leaves 0.13 ns. The mean output row with its four locked samples is met at every corner, but three sigma of offset alone is about 27 mV.
+     - ``make comparator-offset`` (outside CI, about 65 CPU minutes).
+   * - With the 0.5 ns step cap of the whole-circuit benches, the offset bench at tt_27C_1v80 without mismatch fired 7.7 and 8.2 mV above VREF, skipped 4.4 mV below it, and changed its decision four times on one ramp. The comparator's own benches use 0.05 ns, where the decisions are exact.
+     - medium
+     - Open. Decisions within about 8 mV of VREF in the converter, load and idle benches are set by the time step, so their ripple and mean error figures carry that error. A 0.05 ns cap over the whole run costs about ten times the CPU time, and a fine cap around each clock edge has not been tried.
+     - Offset bench with the coarse cap (design run, not in CI).
+   * - Fine code 15 carries 8.90 pC at 0.6 V, fast and hot at 1.62 V, with the drawn delay generator, against 9.6 pC on the schematic. At the crossing ``ff_85C_1v62`` the schematic without wire loads gives 7.90 pC.
+     - low
+     - None needed. The crossing is the same point as the own row ``fine_charge_fast_hot``, which is judged on the extracted layout and met with 11% to spare.
+     - Charge bench, extracted, at ff_85C_1v98 and 1.62 V (own row ``fine_charge_fast_hot``).

@@ -13,7 +13,17 @@ These times are for one run on an otherwise idle machine. With eight runs at onc
 CI time
 -------
 
-One run of ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 16 minutes 11 seconds of wall time and 98 CPU minutes. signoff's spec check took 866 s and its fault check 89 s. That run failed only on the planted fault ``logic_return_mark``, which signoff then saw as a crash of the logic bench (``doc/failures/logic-bench-exit.md``). The bench has been mended since, and the fault was caught in a fault run of its own.
+One run of ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 26 minutes 34 seconds of wall time and 160 CPU minutes. signoff's spec check of ``signoff/apusc.toml`` took 1305 s and its fault check 149 s. The two analog configurations of the drawn blocks took about two minutes together, most of it the pulse bench at three corners. A run before the coarse-range row was split into a nominal row at every corner and a mismatch row at tt_27C_1v80 took 24 minutes 28 seconds, with the same figures for every other row. The budget is 30 minutes on 8 cores.
+
+Mismatch of the coarse range
+----------------------------
+
+CI holds the mean output at 0.65 V in the coarse range at every corner without mismatch, and with four mismatch samples at tt_27C_1v80 only, because four samples at every corner would take CI past its budget. Four samples were run once at each corner outside CI (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 4``), before the delay generator and the bias were drawn, so on their schematics. The worst mean error was 15.3 mV at tt_27C_1v80, 8.3 mV at ss_m20C_1v62 and 16.8 mV at ff_85C_1v98, where coarse code 0 overshoots at 20 uA. These runs have not been repeated on the extracted layout.
+
+Runs outside CI
+---------------
+
+``make comparator-offset`` takes about 65 CPU minutes for its 20 samples, because the offset bench caps the step at 0.05 ns. ``make crossings`` runs 20 short bench runs, one for each block and crossing.
 
 Switch sizing
 -------------

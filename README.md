@@ -17,24 +17,24 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-The IP is not signed off. The whole converter runs at transistor level with its calibration logic in ngspice, and every row of the specification that has its bench is met at all three corners on the schematic. The real-number model, the layout of the delay generator and its bias, and the routed logic are not built yet, so their rows stand in `signoff/pending`, which `make test` prints with every other open item.
+The IP is not signed off. The whole converter runs at transistor level with its calibration logic in ngspice, the delay generator and its bias are drawn, and every row of the specification that has its bench is met at all three corners. The real-number model and the routed logic are not built yet, so their rows stand in `signoff/pending`, which `make test` prints with every other open item. The comparator's offset is over the plan's budget (see below).
 
-Figures from the schematic at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low):
+The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of this revision, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 11.6 mV | 9.8 mV | 11.3 mV |
+| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 11.1 mV | 9.5 mV | 11.4 mV |
 | Ripple, stretch row | 15 mV or less | met | met | met |
-| Ripple reduction against code 15, typical | 40% or more | 53.3% | | |
-| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 62.1% | 71.7% | 52.6% |
-| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 14.7 mV | 7.2 mV | 15.1 mV |
-| Mean output at 0.5 V, 100 uA | within 35 mV | 0.4 mV | 0.8 mV | 0.6 mV |
-| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.5 and 1.4 mV | | |
+| Ripple reduction against code 15, typical | 40% or more | 55.3% | | |
+| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 64.8% | 71.5% | 49.1% |
+| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 13.1 mV | 8.5 mV | 14.3 mV |
+| Mean output at 0.5 V, 100 uA | within 35 mV | 0.8 mV | 0.7 mV | 1.0 mV |
+| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.9 and 1.5 mV | | |
 | Calibration from reset | 200 cycles or less | 72 | 72 | 72 |
 | Controller current without load, typical | 60 uA or less | 12.3 uA | | |
-| Fine pulse width at code 0 | 2 ns or less | 0.55 ns | 0.97 ns | 0.35 ns |
-| Coarse pulse width at code 15 | 20 ns or more | 46.8 ns | 74.1 ns | 34.8 ns |
-| Least step from code to code, fine and coarse | above 0 | 0.44 and 2.88 ns | 0.81 and 4.52 ns | 0.33 and 2.16 ns |
+| Fine pulse width at code 0 | 2 ns or less | 0.72 ns | 1.30 ns | 0.48 ns |
+| Coarse pulse width at code 15 | 20 ns or more | 46.4 ns | 72.4 ns | 34.3 ns |
+| Least step from code to code, fine and coarse | above 0 | 0.27 and 1.80 ns | 0.61 and 3.42 ns | 0.21 and 1.37 ns |
 | Bias settled after a 1 us VIN ramp | 3 us or less | 0.96 us | 0.97 us | 0.95 us |
 | Model ripple against the transistors | within 20% | not built | | |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
@@ -44,9 +44,11 @@ The project's own rows hold the cases that the specification's rows could miss:
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Mean output at 0.7 V, 300 uA | within 35 mV | 1.4 mV | 3.0 mV | 0.4 mV |
-| Mean output at 0.59 V, 300 uA, fine range, VIN 1.62 V | within 35 mV | | | 4.2 mV |
-| Charge of fine code 15 at 0.6 V, VIN 1.62 V | 8 pC or more | | | 9.6 pC |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range | within 35 mV | 6.3 mV | 5.9 mV | 6.7 mV |
+| The same with 4 mismatch samples | within 35 mV | 16.8 mV | | |
+| Mean output at 0.7 V, 300 uA | within 35 mV | 1.1 mV | 3.1 mV | 5.0 mV |
+| Mean output at 0.59 V, 300 uA, fine range, VIN 1.62 V | within 35 mV | | | 4.7 mV |
+| Charge of fine code 15 at 0.6 V, VIN 1.62 V | 8 pC or more | | | 8.90 pC |
 | Output decoupling of the benches, 0.45 to 0.7 V | 1.0 nF or more | 1.10 nF | 1.05 nF | 1.14 nF |
 | Comparator wrong decisions at 2 mV, VREF 0.5 and 0.7 V | 0 | 0 | 0 | 0 |
 | Comparator decision time at 2 mV | 3 ns or less | 1.34 ns | 2.87 ns | 0.93 ns |
@@ -54,7 +56,11 @@ The project's own rows hold the cases that the specification's rows could miss:
 | Stray and missed phase moves, alternate fire and no-fire cycles | 0 | | 0 and 0 | |
 | Calibration settling with the load between codes 0 and 1, Icarus | 200 cycles or less | 120 | | |
 
-Each figure comes from `signoff sim signoff/apusc.toml BENCH --corner CORNER`, one bench at one corner a run, on the sources of this revision, and CI makes them again with `signoff run`. The load bench also prints the droop after the step from 20 to 300 uA, which is 70 to 152 mV over the mismatch samples at tt_27C_1v80. Nothing is drawn yet, so the pulse and start-up rows are judged on the schematic, not on an extracted layout.
+The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.30 and 0.49 ns, and `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, at tt, ss and ff. Both are clean in DRC and match in LVS.
+
+The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80 (`make comparator-offset`, schematic), against the plan's budget of 4 mV, and the worst sample is -22.3 mV. The mean output rows are met with their mismatch samples, but three sigma of offset alone is about 27 mV, so the comparator's latch must be resized before the mean output can be relied on over a large population (Comparator offset, section Results). The whole-circuit benches cap the time step at 0.5 ns, which resolves a comparator decision only to about 8 mV, so their ripple and mean figures carry that error (Design review, section Found while building).
+
+The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results. Each block's shortest bench meets its rows there, except the charge of fine code 15 on the delay generator's schematic at fast and hot, 1.62 V, which the extracted layout meets with 8.90 pC.
 
 `make sim` runs the converter bench at tt_27C_1v80, 0.5 V and 100 uA, prints its figures and draws `build/sim/converter_tt.png`. The copy below was drawn by `scripts/plot_converter.tcl` from the run that `make sim` made on the sources of this revision. The top panel shows the search from code 15 and the settled code, and the lower panels show a few cycles at code 15 and at the calibrated code, where the comparator gates the cycles and S1's pulse follows the code.
 
@@ -75,9 +81,30 @@ Reset sets the code to 15, the widest pulse. After reset a successive-approximat
 
 The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 is low. The pin keeps the code from hopping between two neighbours when the load lies between them. Widening on each further firing of a run does not count as leaving a code, so the overshoot after a load step is never pinned.
 
+## Layout of the core
+
+The delay generator and its bias are drawn with Magic from the PDK's device generators by the scripts in `layout/`, and `make layout` writes their GDS into `build/layout/`. Every bench in `signoff/apusc.toml` then simulates both blocks from Magic's extraction (capacitance only), while the comparator, the phase generator and the switch matrix are still simulated from their schematics with estimated wire loads.
+
+![Delay generator layout](doc/plots/delay_generator_layout.png)
+
+The delay generator is drawn in three rows. The capacitor bank at the top holds its 15 units in a common-centroid row with bit 0 at the centre and a dummy at each end. The logic row in the middle places the threshold inverter and its buffer at the centre with the bank switches either side, bit 0 innermost, so that DET is the shortest net and each bank line grows with its weight. The mirror row at the bottom interdigitates the two diode units, the four coarse legs and the 17 fine legs with a dummy at each end, and the two mirror-gate capacitors sit at its left. Nets run on metal 3 tracks in the channels between the rows and cross the logic row beside their own devices.
+
+![Bias layout](doc/plots/bias_layout.png)
+
+The bias places its four PMOS units as diode, output, output, diode in one n-well, with a dummy at each end, above a row of five res_high_po segments of which the outer two are dummies. The resistor's guard ring is the block's substrate tap.
+
+Each drawn block has a configuration of kind analog of its own (`signoff/delay_generator.toml`, `signoff/bias.toml`) that holds its DRC in the PDK's KLayout deck and Magic's full rules, its LVS against the schematic, and one row on the block alone. The pictures are drawn by `layout/picture.py` with `make pictures`.
+
+| Block | Area | Extracted wiring | DRC | LVS |
+|---|---|---|---|---|
+| delay_generator | 4364 um2 | 256 fF | clean | match |
+| bias | 766 um2 | 24 fF | clean | match |
+
+These figures come from the same run of `.ci/run` as the status tables.
+
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tcl with tcltest, GNU make, the sky130A PDK under `$PDK_ROOT`, gnuplot for the plot of `make sim`, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tcl with tcltest, GNU make, the sky130A PDK under `$PDK_ROOT`, gnuplot for the plot of `make sim`, Magic for the layout, KLayout's Python module for the layout pictures, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Commands
 
@@ -85,7 +112,11 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 |---|---|
 | `make` | builds the calibration logic for ngspice's d_cosim (`build/cosim/`) |
 | `make sim` | runs the converter bench at tt_27C_1v80 (0.5 V, 100 uA), prints its figures and rows, and plots VOUT, CODE, FIRE, P1 and the S1 gate into `build/sim/converter_tt.png`. A missed row is printed, and only a run that cannot complete is an error |
-| `make test` | runs the Tcl measurement tests, the Icarus logic test, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the delay generator and the bias with Magic into `build/layout/` |
+| `make pictures` | draws the committed layout pictures in `doc/plots/` from the GDS |
+| `make crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI |
+| `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80, outside CI |
+| `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` runs `make test` on a clean clone.
 
@@ -94,9 +125,11 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `apusc.sp` |
+| `layout/` | Magic scripts that draw the delay generator and the bias from the PDK's device generators, and the picture script |
 | `benches/` | ngspice decks that signoff runs |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `scripts/` | Tcl measurements that turn bench output into figures |
 | `tests/` | tcltest tests, the Icarus testbench, the d_cosim smoke deck, test inputs, and the planted faults that signoff applies to a copy (`tests/faults/`) |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the whole converter, and the drawn delay generator and bias each alone), the copy of the locked limits, and the pending list |
+| `mk/` | make rules for the logic, the layout, and the runs outside CI with their configuration |
 | `doc/` | the review table, design failures and run records |
