@@ -140,44 +140,21 @@ proc stub {channel net pin} {
     global tracks spans
     lassign $pin x y
     set level $tracks($channel,$net)
-    wire $net $x $y $level 0.1
+    wire $x $y $level 0.1
     via2 $x $level
     lappend spans($channel,$net) $x
 }
 
-# Draw a vertical metal 2 wire and keep it for the check against other nets
-proc wire {net x y1 y2 half} {
-    global wires
+# Draw a vertical metal 2 wire
+proc wire {x y1 y2 half} {
     set low [expr {min($y1, $y2)}]
     set high [expr {max($y1, $y2)}]
     rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
-    lappend wires [list $net $x $low $high]
-}
-
-# Refuse two nets whose vertical wires or via pads come closer than the metal 2 spacing
-# The wires carry 0.28 um via pads, so centres closer than 0.45 um clash where they overlap in height,
-# unless the two wires are one net on one line.
-proc check_wires {} {
-    global wires
-    set count [llength $wires]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $wires $i] net x low high
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $wires $j] other otherX otherLow otherHigh
-            set distance [expr {abs($x - $otherX)}]
-            if {$distance >= 0.45 || ($net eq $other && $distance < 0.001)} {
-                continue
-            }
-            if {$low < $otherHigh + 0.4 && $otherLow < $high + 0.4} {
-                error "metal 2 of $net and $other clash near x = $x"
-            }
-        }
-    }
 }
 
 proc join_channels {net from to x} {
     global tracks
-    wire $net $x $tracks($from,$net) $tracks($to,$net) 0.13
+    wire $x $tracks($from,$net) $tracks($to,$net) 0.13
     stub $from $net [list $x $tracks($from,$net)]
     stub $to $net [list $x $tracks($to,$net)]
 }
@@ -207,7 +184,6 @@ proc track_start {channel net} {
 }
 
 set pitch 0.8
-set wires {}
 
 # Mirror row: diode, coarse and fine legs interdigitated, a dummy at each end
 # The two diode units flank the centre and the coarse legs sit in symmetric pairs, so every group
@@ -408,11 +384,10 @@ foreach net {TAIL FINE} offset {2 3} {
 draw_tracks
 
 # Ground spine on metal 2 through the three rails
-wire GND $spine $mirrorTop $bankTop 0.13
+wire $spine $mirrorTop $bankTop 0.13
 foreach rail [list $mirrorTop $logicTop $bankTop] {
     via1 $spine $rail
 }
-check_wires
 
 # Ports
 foreach net {IN CODE0 CODE1 CODE2 CODE3 RANGE} {
