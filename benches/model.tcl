@@ -1,0 +1,188 @@
+# apusc model characterisation and agreement
+
+set root [pwd]
+source [file join $root scripts spice_run.tcl]
+source [file join $root scripts model_figures.tcl]
+source [file join $root scripts comparator_figures.tcl]
+source [file join $root scripts comparator_offset_figures.tcl]
+
+set leafCells {switch_matrix comparator nonoverlap delay_generator bias}
+set kitCells {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+
+# Output points of each range's sweep, and the point that the agreement is judged at
+set sweepPoints {0 {0.45 0.5 0.6} 1 {0.6 0.65 0.7}}
+set agreementVref 0.5
+set agreementLoad 100e-6
+
+proc say {text} {
+    puts $text
+    flush stdout
+}
+
+# Run one bench in a folder of its own and read back its table
+proc run_bench {name bench overrides} {
+    global folder includes root leafCells
+    set runFolder [file join $folder $name]
+    file mkdir $runFolder
+    spice_run::init $runFolder $root
+    spice_run::deck [file join $root benches $bench] [file join $runFolder $name.sp] \
+        $includes $overrides $root $leafCells
+    say "running $name"
+    set started [clock milliseconds]
+    set log [spice_run::run $runFolder [file join $runFolder $name.sp]]
+    say "  $name done in [expr {([clock milliseconds] - $started) / 1000}] s"
+    return [list $runFolder $log]
+}
+
+proc read_run {runFolder stem} {
+    return [list [waveform::read_table [file join $runFolder $stem.dat]] \
+                 [waveform::read_meta [file join $runFolder $stem.meta]]]
+}
+
+proc number_list {values} {
+    set out {}
+    foreach value $values {lappend out [format %.6g $value]}
+    return [join $out " "]
+}
+
+# Name each cell of the run's netlist, with how it was extracted
+proc netlist_cells {netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach {match cell} [regexp -all -inline -line {^\* (\w.*)$} $text] {
+        if {![string match "The cells of*" $cell]} {lappend cells $cell}
+    }
+    return [join $cells "; "]
+}
+
+# Write the model's parameter file
+proc write_params {path corner params sweeps cells} {
+    set out [open $path w]
+    puts $out "# apusc model parameters at $corner"
+    puts $out "# Written by benches/model.tcl from the block runs of the model bench at this corner."
+    puts $out "# Cells: $cells"
+    foreach key {vin vddc comparator_delay comparator_offset comparator_charge idle_charge flying} {
+        puts $out "$key [format %.6g [dict get $params $key]]"
+    }
+    set levels [dict get $params decap]
+    puts $out "decap [expr {[llength $levels] / 2}] [number_list $levels]"
+    foreach {rangeBit points} $sweeps {
+        set index 0
+        foreach sweep $points {
+            set vout [dict get $sweep vout]
+            set headroom [expr {[dict get $params vin] - 2.0 * $vout}]
+            puts $out "point $rangeBit $index [number_list [list $vout \
+                [dict get $sweep dump_tau1] [dict get $sweep dump_tau2] \
+                [dict get $sweep p2_off] [dict get $sweep p2_on]]]"
+            foreach code [dict get $sweep codes] {
+                puts $out "  [number_list [list \
+                    [expr {[dict get $code q_out] / $headroom}] \
+                    [expr {[dict get $code q_vin] / $headroom}] \
+                    [dict get $code q_vddc]]]"
+            }
+            incr index
+        }
+    }
+    close $out
+}
+
+# Compile the model and its run once for this corner
+proc build_model {} {
+    global root folder
+    set binary [file join $folder model_run.vvp]
+    exec iverilog -g2012 -Wall -o $binary \
+        [file join $root rtl pulse_calibration.sv] \
+        [file join $root model apusc_model.sv] \
+        [file join $root model model_run.sv] 2>@1
+    return $binary
+}
+
+proc run_model {binary params arguments} {
+    set text [exec vvp -n $binary +apusc_params=$params {*}$arguments 2>@1]
+    return [model_figures::model_output $text {code cal_cycles ripple_mv mean_error_mv efficiency_pct}]
+}
+
+set failed [catch {
+    foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists ::env($variable)]} {error "model: $variable is not set"}
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set corner $::env(SIGNOFF_CORNER)
+    set vdd $::env(SIGNOFF_VDD)
+    spice_run::kit_cells $kitCells [file join $folder kit_cells.spice]
+    set includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $folder kit_cells.spice]]
+
+    # Comparator delay at 2 mV and its supply charge per cycle
+    lassign [run_bench comparator comparator.sp {vref 0.5 cycles 24}] runFolder
+    set comparator [comparator::figures {*}[read_run $runFolder comparator]]
+    set delay [expr {1e-9 * [dict get $comparator delay_ns]}]
+    say "  comparator delay [format %.3f [dict get $comparator delay_ns]] ns, [format %.2f [dict get $comparator current_ua]] uA"
+
+    # Comparator offset from a slow ramp across VREF
+    lassign [run_bench offset comparator_offset.sp {span 4m step 0.5m}] runFolder
+    set offset [comparator_offset::figures {*}[read_run $runFolder comparator_offset]]
+    say "  comparator offset [format %.2f [dict get $offset offset_mv]] mV"
+
+    # Output decoupling over the output range
+    lassign [run_bench decap decap.sp {}] runFolder log
+    set decap [model_figures::decoupling $log]
+
+    # Charge per firing over the codes at each output point of each range
+    set sweeps {}
+    foreach {rangeBit points} $sweepPoints {
+        set swept {}
+        foreach vout $points {
+            set name sweep_${rangeBit}_$vout
+            lassign [run_bench $name charge_sweep.sp [list vref $vout range $rangeBit decision $delay]] runFolder
+            set sweep [model_figures::sweep {*}[read_run $runFolder charge_sweep]]
+            lappend swept $sweep
+            say [format "  range %d at %.2f V: code 0 %.2f pC, code 15 %.2f pC out, dump %.2f and %.2f ns" \
+                $rangeBit $vout [expr {1e12 * [dict get [lindex [dict get $sweep codes] 0] q_out]}] \
+                [expr {1e12 * [dict get [lindex [dict get $sweep codes] 15] q_out]}] \
+                [expr {1e9 * [dict get $sweep dump_tau1]}] [expr {1e9 * [dict get $sweep dump_tau2]}]]
+        }
+        lappend sweeps $rangeBit $swept
+    }
+
+    # Write the parameters where the model and make map find them
+    set idle [dict get [lindex [dict get $sweeps 0] 1] idle_vddc]
+    set flying [dict get [lindex [dict get $sweeps 0] 1] flying]
+    set params [dict create vin $vdd vddc $vdd comparator_delay $delay \
+        comparator_offset [expr {1e-3 * [dict get $offset offset_mv]}] \
+        comparator_charge [expr {1e-6 * [dict get $comparator current_ua] * 50e-9}] \
+        idle_charge $idle flying $flying decap $decap]
+    set paramFile [file join $folder apusc_model.params]
+    write_params $paramFile $corner $params $sweeps [netlist_cells $::env(SIGNOFF_NETLIST)]
+    set shared [file join $root build model $corner]
+    file mkdir $shared
+    file copy -force $paramFile [file join $shared apusc_model.params]
+    say "parameters written to build/model/$corner/apusc_model.params"
+
+    # Calibrate the model at the agreement point
+    set binary [build_model]
+    set model [run_model $binary $paramFile [list +vref=$agreementVref +iload=$agreementLoad]]
+    set code [dict get $model code]
+    say "  model: code $code, ripple [dict get $model ripple_mv] mV, settled after [dict get $model cal_cycles] cycles"
+
+    # Hold the transistors at the model's code for 2 us
+    lassign [run_bench held held.sp [list vref $agreementVref iload [format %g $agreementLoad] code $code]] runFolder
+    lassign [read_run $runFolder held] table meta
+    set times [waveform::column $table time]
+    set transistors [expr {1e3 * [waveform::peak_to_peak $times [waveform::column $table vout] \
+        [waveform::meta $meta from] [waveform::meta $meta to]]}]
+    say "  transistors at code $code: ripple [format %.3f $transistors] mV"
+
+    set error [model_figures::ripple_error [dict get $model ripple_mv] $transistors]
+    waveform::report model_code $code
+    waveform::report model_ripple_mv [dict get $model ripple_mv]
+    waveform::report transistor_ripple_mv $transistors
+    waveform::report ripple_error_pct $error
+    waveform::report comparator_delay_ns [dict get $comparator delay_ns]
+    waveform::report comparator_offset_mv [dict get $offset offset_mv]
+} message]
+if {$failed} {
+    puts stderr "model: $message"
+    exit 1
+}

@@ -1,0 +1,1 @@
+* parts of the test case

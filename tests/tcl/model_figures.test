@@ -1,0 +1,168 @@
+# Model parameter tests
+
+source [file join [file dirname [file normalize [info script]]] .. .. scripts model_figures.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] .. cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Build a charge sweep on a 50 ps grid
+# Code k delivers (k + 1) pC to the output and takes half of it from VIN. The controller draws
+# 0.3 pC a cycle and 0.1 pC more in a firing cycle. CK rises 0.2 ns into each cycle, P2 falls
+# 1.5 ns after it in firing cycles and rises 0.6 ns after CK falls, and the excess on the
+# flying capacitors decays with 3 ns on C1 and 1.5 ns on C2.
+proc synthetic_sweep {{tau1 3e-9} {tau2 1.5e-9} {reverse 0}} {
+    set period 50e-9
+    set first 10e-9
+    set idle 2
+    set start 3
+    set cycles [expr {$start + 16}]
+    set vdd 1.8
+    set vout 0.5
+    set flying 100e-12
+    set table [dict create time {} q_vin {} q_vddc {} q_out {} ck {} p2 {} vout {} t1 {} t2 {} b1 {}]
+    set stop [expr {$first + $cycles * $period}]
+    set steps [expr {int(round($stop / 50e-12))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set time [expr {$step * 50e-12}]
+        set cycle [expr {int(floor(($time - $first) / $period))}]
+        set into [expr {$time - $first - $cycle * $period}]
+        set qVin 0.0
+        set qVddc [expr {max(0.0, ($time - $first) / $period) * 0.3e-12}]
+        set qOut 0.0
+        for {set c $idle} {$c < $cycles && $c <= $cycle} {incr c} {
+            set code [expr {$c - $start}]
+            if {$code < 0} {set code 0}
+            if {$reverse} {set code [expr {15 - $code}]}
+            set charge [expr {($code + 1) * 1e-12}]
+            set fraction [expr {$c < $cycle ? 1.0 : ($into >= 20e-9 ? 1.0 : 0.0)}]
+            set qVin [expr {$qVin + 0.5 * $charge * $fraction}]
+            set qVddc [expr {$qVddc + 0.1e-12 * $fraction}]
+            set dumped [expr {$c < $cycle ? 1.0 : ($into >= 26e-9 ? 1.0 - exp(-($into - 26e-9) / 2e-9) : 0.0)}]
+            set qOut [expr {$qOut + $charge * $dumped}]
+        }
+        set clock [expr {$time >= $first && $into >= 0.2e-9 && $into < 25.2e-9 ? $vdd : 0.0}]
+        set firing [expr {$cycle >= $idle && $cycle < $cycles}]
+        set p2 [expr {$firing && $into >= 1.7e-9 && $into < 25.8e-9 ? 0.0 : $vdd}]
+        set code [expr {max(0, $cycle - $start)}]
+        if {$reverse} {set code [expr {15 - $code}]}
+        set peak [expr {($code + 1) * 1e-12 / 2.0 / $flying}]
+        set excess1 0.0
+        set excess2 0.0
+        if {$firing && $into >= 25.8e-9} {
+            set excess1 [expr {$peak * exp(-($into - 25.8e-9) / $tau1)}]
+            set excess2 [expr {$peak * exp(-($into - 25.8e-9) / $tau2)}]
+        } elseif {$firing && $into >= 20e-9} {
+            set excess1 $peak
+            set excess2 $peak
+        }
+        foreach name {time q_vin q_vddc q_out ck p2} value [list $time $qVin $qVddc $qOut $clock $p2] {
+            dict lappend table $name $value
+        }
+        dict lappend table vout $vout
+        dict lappend table b1 0.1
+        dict lappend table t1 [expr {$vout + 0.1 + $excess1}]
+        dict lappend table t2 [expr {$vout + $excess2}]
+    }
+    set meta [dict create period $period first $first idle $idle start $start vdd $vdd vout $vout range 0]
+    return [list $table $meta]
+}
+
+set sweep [model_figures::sweep {*}[synthetic_sweep]]
+
+test sweep-charge-per-code {each code's charge to the output and from VIN is read back} {
+    set codes [dict get $sweep codes]
+    list [near [dict get [lindex $codes 0] q_out] 1e-12 0.01e-12] \
+         [near [dict get [lindex $codes 15] q_out] 16e-12 0.05e-12] \
+         [near [dict get [lindex $codes 7] q_vin] 4e-12 0.01e-12]
+} {1 1 1}
+
+test sweep-controller-charge {the idle cycle's controller charge is taken off each firing} {
+    list [near [dict get $sweep idle_vddc] 0.3e-12 0.005e-12] \
+         [near [dict get [lindex [dict get $sweep codes] 9] q_vddc] 0.1e-12 0.005e-12]
+} {1 1}
+
+test sweep-dump-time-constants {the two dump paths keep their own time constants} {
+    list [near [dict get $sweep dump_tau1] 3e-9 0.06e-9] [near [dict get $sweep dump_tau2] 1.5e-9 0.06e-9]
+} {1 1}
+
+test sweep-dump-doubled {a time constant twice as long is read twice as long} {
+    set slow [model_figures::sweep {*}[synthetic_sweep 6e-9 3e-9]]
+    list [near [dict get $slow dump_tau1] 6e-9 0.12e-9] [near [dict get $slow dump_tau2] 3e-9 0.06e-9]
+} {1 1}
+
+test sweep-phases {P2 leaves 1.5 ns after the clock rises and returns 0.6 ns after it falls} {
+    list [near [dict get $sweep p2_off] 1.5e-9 0.06e-9] [near [dict get $sweep p2_on] 0.6e-9 0.06e-9]
+} {1 1}
+
+test sweep-flying-capacitance {the flying capacitance comes from the charge and the excess} {
+    near [dict get $sweep flying] 100e-12 2e-12
+} 1
+
+test sweep-reversed-codes {a sweep whose code 15 carries least is refused} -body {
+    model_figures::sweep {*}[synthetic_sweep 3e-9 1.5e-9 1]
+} -returnCodes error -match glob -result {*code 15 delivers no more charge*}
+
+test sweep-missing-column {a table without the dump nodes is refused} -body {
+    lassign [synthetic_sweep] table meta
+    model_figures::sweep [dict remove $table t2] $meta
+} -returnCodes error -match glob -result {*no column t2*}
+
+test sweep-no-idle-cycle {a sweep without an idle cycle is refused} -body {
+    lassign [synthetic_sweep] table meta
+    model_figures::sweep $table [dict replace $meta idle 0]
+} -returnCodes error -match glob -result {*idle cycle*}
+
+test decay-no-excess {a node that never rises above the output is refused} -body {
+    model_figures::decay_tau {0 1e-9 2e-9 3e-9} {0 0 0 0} 0 3e-9
+} -returnCodes error -match glob -result {*no excess*}
+
+test crossings-direction {rising and falling crossings are told apart} {
+    set times {0 1 2 3 4}
+    set values {0 2 0 2 0}
+    list [model_figures::crossings $times $values 1 1] [model_figures::crossings $times $values 1 0]
+} {{0.5 2.5} {1.5 3.5}}
+
+test decoupling-levels {every level line of the decoupling bench is read} {
+    set levels [model_figures::decoupling "level 0.45 V: 1.10 nF\nlevel 0.5 V: 1.16 nF\nmin_nf = 1.10\n"]
+    list [llength $levels] [lindex $levels 2] [near [lindex $levels 1] 1.10e-9 1e-15] [near [lindex $levels 3] 1.16e-9 1e-15]
+} {4 0.5 1 1}
+
+test decoupling-missing {a log with one level is refused} -body {
+    model_figures::decoupling "level 0.45 V: 1.10 nF\n"
+} -returnCodes error -match glob -result {*fewer than two levels*}
+
+test ripple-error-both-orders {a model above or below the transistors gives the same error} {
+    list [model_figures::ripple_error 12.0 10.0] [model_figures::ripple_error 8.0 10.0]
+} {20.0 20.0}
+
+test ripple-error-relative {the error is taken against the transistors, not the model} {
+    model_figures::ripple_error 10.0 8.0
+} 25.0
+
+test ripple-error-garbled {a ripple that is not a number is refused} -body {
+    model_figures::ripple_error 10.0 nan
+} -returnCodes error -match glob -result {*not a number*}
+
+test ripple-error-zero {a transistor ripple of zero is refused} -body {
+    model_figures::ripple_error 10.0 0.0
+} -returnCodes error -match glob -result {*cannot be compared*}
+
+test model-output-read {the model's figures are read by name} {
+    set figures [model_figures::model_output "code = 3\nripple_mv = 9.2126\nnoise line\n" {code ripple_mv}]
+    list [dict get $figures code] [dict get $figures ripple_mv]
+} {3 9.2126}
+
+test model-output-missing {a run that printed no ripple is refused} -body {
+    model_figures::model_output "code = 3\n" {code ripple_mv}
+} -returnCodes error -match glob -result {*printed no ripple_mv*}
+
+test model-output-garbled {a figure that is not a number is refused} -body {
+    model_figures::model_output "code = 3\nripple_mv = -nan\n" {code ripple_mv}
+} -returnCodes error -match glob -result {*ripple_mv = -nan*}
+
+test model-output-repeated {a figure printed twice is refused} -body {
+    model_figures::model_output "code = 3\ncode = 4\n" {code}
+} -returnCodes error -match glob -result {*code twice*}
