@@ -6,26 +6,38 @@ VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 LOGIC_RTL := $(LOGIC_ROOT)/rtl/pulse_calibration.sv
 LOGIC_COSIM_RTL := $(LOGIC_ROOT)/rtl/pulse_calibration_cosim.sv
 LOGIC_TB := $(LOGIC_ROOT)/tests/logic/pulse_calibration_tb.sv
+LOGIC_MODEL := $(LOGIC_ROOT)/model/apusc_model.sv
+LOGIC_PARAMS ?= $(LOGIC_ROOT)/model/params/tt_27C_1v80.params
 LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 COSIM_BUILD := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB := $(COSIM_BUILD)/pulse_calibration_cosim.so
 
-.PHONY: logic-test logic-bench cosim cosim-smoke
+.PHONY: logic-test logic-inputs logic-bench cosim cosim-smoke
 
-logic-test: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
-	vvp -n $<
+logic-test: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS) logic-inputs
+	vvp -n $< +apusc_params=$(LOGIC_PARAMS)
+
+# Check that a parameter file cut short stops the testbench
+logic-inputs: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
+	@echo "logic inputs: a parameter file cut short must stop the testbench"
+	if vvp -n $< +apusc_params=$(LOGIC_ROOT)/tests/cases/logic_short_table.params \
+		> $(LOGIC_BUILD)/logic-inputs.log 2>&1 ; then \
+		cat $(LOGIC_BUILD)/logic-inputs.log ; exit 1 ; fi
+	grep -q 'parameter file' $(LOGIC_BUILD)/logic-inputs.log
 
 # Print the testbench's figures for signoff
 # A failing case must reach signoff as a figure, so the testbench ends without
 # a fatal stop here. A run that prints no figures still fails.
-logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
-	vvp -n $< +no_fatal > $(LOGIC_BUILD)/logic-bench.log 2>&1 ; status=$$? ; cat $(LOGIC_BUILD)/logic-bench.log ; test $$status -eq 0
+logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS)
+	vvp -n $< +apusc_params=$(LOGIC_PARAMS) +no_fatal > $(LOGIC_BUILD)/logic-bench.log 2>&1 ; \
+		status=$$? ; cat $(LOGIC_BUILD)/logic-bench.log ; test $$status -eq 0
 	grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 	grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
+	grep -q '^ *straddle_settle_cycles = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 
-$(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+$(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB)
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -o $@ $(LOGIC_RTL) $(LOGIC_TB)
+	iverilog -g2012 -Wall -o $@ $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB)
 
 cosim: $(COSIM_LIB)
 

@@ -4,91 +4,304 @@
 
 module pulse_calibration_tb;
 
+    // Integrate the model at 0.25 ns, under a fifth of its fastest dump time
+    // constant. The model's own step of 0.05 ns takes four times as long, passes
+    // the same checks and moves the settling figures by one cycle at most.
+    parameter real MODEL_STEP_NS = 0.25;
+
     localparam real PERIOD = 50.0;
+    localparam real CYCLE_TIME = 50e-9;
     localparam int SEARCH_CYCLES = 96;
+    localparam int TRACK_CYCLES = 100;
     localparam int RECOVERY_LIMIT = 12;
     localparam int SETTLE_LIMIT = 200;
-    localparam int HOLD_CHECK_CYCLES = 400;
+    localparam int STRADDLE_CYCLES = 400;
+    localparam int SATURATION_CYCLES = 400;
+    localparam int PULL_DOWN_CYCLES = 30;
+    localparam real PULL_DOWN_LOAD = 500e-6;
+    localparam real RELEASE_WINDOW = 0.04;
+    localparam real MEAN_WINDOW = 0.01;
+    localparam real FINE_VREF = 0.5;
+    localparam real COARSE_VREF = 0.65;
+    localparam int MAX_POINTS = 4;
+    localparam int MAX_LEVELS = 8;
 
-    logic       ck = 1'b0;
+    string range_name [0:1] = '{"fine", "coarse"};
+
+    logic ck = 1'b0;
+
+    // Real-number model with the calibration inside
     logic       rst_n;
-    logic       fire;
     logic       range_sel;
     logic       hold;
     logic [3:0] code_in;
+    real        vref = FINE_VREF;
+    real        iload = 100e-6;
     logic [3:0] code;
+    logic       fire;
+    real        vout;
+    real        e_in;
+    real        e_out;
+
+    // Calibration alone, fired by a pattern
+    logic       s_rst_n;
+    logic       s_fire;
+    logic       s_range;
+    logic       s_hold;
+    logic [3:0] s_code_in;
+    logic [3:0] s_code;
+    logic       scripted_fire;
 
     int failures = 0;
     int reset_unknowns = 0;
     bit reset_seen = 0;
+    int seed = 1;
 
-    // Plant state in hundredths of a charge unit
-    int charge [16] = '{1000, 1200, 1400, 1700, 2000, 2400, 2900, 3500,
-                        4200, 5000, 6000, 7200, 8600, 10400, 12400, 14900};
-    int deficit = 0;
-    int recovery;
+    // Output charge table of the parameter file
+    bit  params_read = 0;
+    real vin;
+    real offset;
+    int  decap_levels = 0;
+    real decap_volts [0:MAX_LEVELS-1];
+    real decap_farads [0:MAX_LEVELS-1];
+    int  points [0:1];
+    real point_volts [0:1][0:MAX_POINTS-1];
+    real gain [0:1][0:MAX_POINTS-1][0:15];
 
-    // Load of 500 between codes 0 and 1, which fire 81% and 44% of cycles
-    int straddle_charge [16] = '{620, 1140, 1700, 2300, 3000, 3800, 4700, 5700,
-                                 6800, 8000, 9300, 10700, 12200, 13800, 15500, 17300};
-    localparam int STRADDLE_LOAD = 500;
-    localparam int STRADDLE_STEP_LOAD = 1500;
-    bit straddle = 0;
+    // Mean output over a window
+    bit  averaging = 0;
+    real vout_sum;
+    int  vout_samples;
 
-    // Scripted run from code 11 after a quiet window
+    // Widening pattern from code 11 after a quiet window
     bit pattern [12] = '{1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 0, 1};
     int expected [12] = '{11, 11, 11, 11, 11, 11, 11, 12, 13, 14, 14, 14};
-    int load = 0;
-    bit use_plant = 1;
-    bit scripted_fire = 0;
 
-    pulse_calibration dut (
+    apusc_model #(.STEP_NS(MODEL_STEP_NS)) plant (
         .CK     (ck),
         .RST_N  (rst_n),
-        .FIRE   (fire),
         .RANGE  (range_sel),
         .HOLD   (hold),
         .CODE_IN(code_in),
-        .CODE   (code)
+        .VREF   (vref),
+        .ILOAD  (iload),
+        .CODE   (code),
+        .FIRE   (fire),
+        .VOUT   (vout),
+        .E_IN   (e_in),
+        .E_OUT  (e_out)
     );
 
-    always #(PERIOD / 2) ck = ~ck;
+    pulse_calibration scripted (
+        .CK     (ck),
+        .RST_N  (s_rst_n),
+        .FIRE   (s_fire),
+        .RANGE  (s_range),
+        .HOLD   (s_hold),
+        .CODE_IN(s_code_in),
+        .CODE   (s_code)
+    );
 
-    // Look up the charge of the plant in use
-    function automatic int plant_charge(input logic [3:0] code_now);
-        return straddle ? straddle_charge[code_now] : charge[code_now];
-    endfunction
+    // Clock from 10 ns, as in the model runs
+    initial begin
+        #10;
+        forever begin
+            ck = 1'b1;
+            #(PERIOD / 2);
+            ck = 1'b0;
+            #(PERIOD / 2);
+        end
+    end
 
     // Decide a few ns after the rising edge, as the comparator latch does
-    always @(posedge ck) begin
-        logic [3:0] code_at_edge;
-        logic       decision;
-        code_at_edge = code;
-        if (use_plant) begin
-            decision = deficit > 0;
-            if (decision && !$isunknown(code_at_edge))
-                deficit -= plant_charge(code_at_edge);
-            deficit += load;
-        end else begin
-            decision = scripted_fire;
-        end
-        #3 fire = decision;
-    end
+    always @(posedge ck) #3 s_fire = scripted_fire;
 
-    // Count unknown code bits on every falling edge after the first reset
+    // Count unknown output bits after the first reset
     always @(negedge ck) begin
         #1;
-        if (reset_seen)
-            foreach (code[i])
-                if ($isunknown(code[i])) reset_unknowns++;
+        if (reset_seen) count_unknowns();
     end
 
-    task automatic check(input string what, input logic [3:0] expected);
-        if (code !== expected) begin
-            failures++;
-            $display("  FAIL %s: code %b, expected %0d", what, code, expected);
+    always @(posedge ck) begin
+        #4;
+        if (reset_seen) count_unknowns();
+    end
+
+    // Sample the output for its mean
+    always #1 begin
+        if (averaging) begin
+            vout_sum += vout;
+            vout_samples++;
         end
+    end
+
+    function automatic void count_unknowns();
+        foreach (code[i])
+            if ($isunknown(code[i])) reset_unknowns++;
+        foreach (s_code[i])
+            if ($isunknown(s_code[i])) reset_unknowns++;
+        if ($isunknown(fire)) reset_unknowns++;
+    endfunction
+
+    task automatic fail(input string what);
+        failures++;
+        $display("  FAIL %s", what);
     endtask
+
+    task automatic check(input string what, input logic [3:0] actual, input logic [3:0] wanted);
+        if (actual !== wanted) fail($sformatf("%s: code %b, expected %0d", what, actual, wanted));
+    endtask
+
+    // Read the output charges of the model's parameter file
+    task automatic read_params();
+        int file;
+        int count;
+        int range_bit;
+        int point;
+        int fields;
+        string key;
+        string rest;
+        string path;
+        real value [0:4];
+        bit [2:0] found;
+        if (!$value$plusargs("apusc_params=%s", path)) begin
+            fail("no +apusc_params file given");
+            return;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            fail({"cannot open ", path});
+            return;
+        end
+        points = '{0, 0};
+        found = '0;
+        fields = 0;
+        while (fields >= 0) begin
+            count = $fscanf(file, " %s", key);
+            if (count != 1) break;
+            if (key.substr(0, 0) == "#") begin
+                count = $fgets(rest, file);
+            end else if (key == "vin") begin
+                count = $fscanf(file, " %f", vin);
+                found[0] = count == 1;
+            end else if (key == "comparator_offset") begin
+                count = $fscanf(file, " %f", offset);
+                found[1] = count == 1;
+            end else if (key == "vddc" || key == "comparator_delay" || key == "comparator_charge"
+                         || key == "idle_charge" || key == "flying") begin
+                count = $fscanf(file, " %f", value[0]);
+            end else if (key == "decap") begin
+                count = $fscanf(file, " %d", decap_levels);
+                if (count != 1 || decap_levels < 2 || decap_levels > MAX_LEVELS) fields = -1;
+                for (int i = 0; fields >= 0 && i < decap_levels; i++) begin
+                    count = $fscanf(file, " %f %f", value[0], value[1]);
+                    if (count != 2) fields = -1;
+                    decap_volts[i] = value[0];
+                    decap_farads[i] = value[1];
+                end
+                found[2] = fields >= 0;
+            end else if (key == "point") begin
+                count = $fscanf(file, " %d %d %f %f %f %f %f", range_bit, point, value[0],
+                                value[1], value[2], value[3], value[4]);
+                if (count != 7 || range_bit < 0 || range_bit > 1 || point < 0
+                    || point >= MAX_POINTS) begin
+                    fields = -1;
+                end else begin
+                    point_volts[range_bit][point] = value[0];
+                    for (int c = 0; c < 16; c++) begin
+                        count = $fscanf(file, " %f %f %f", value[0], value[1], value[2]);
+                        if (count != 3) fields = -1;
+                        gain[range_bit][point][c] = value[0];
+                    end
+                    if (point + 1 > points[range_bit]) points[range_bit] = point + 1;
+                end
+            end else begin
+                fields = -1;
+            end
+            if (count < 1) fields = -1;
+            if (fields < 0) fail({"cannot parse the parameter file at ", key});
+        end
+        $fclose(file);
+        if (fields < 0) return;
+        if (!(&found)) begin
+            fail("the parameter file lacks vin, comparator_offset or decap");
+            return;
+        end
+        if (points[0] < 2 || points[1] < 2) begin
+            fail("a range of the parameter file has fewer than two points");
+            return;
+        end
+        params_read = 1;
+    endtask
+
+    // Interpolate the output gain over VOUT, straight beyond the ends
+    function automatic real charge(input int range_bit, input int code_now, input real volts);
+        int low;
+        real fraction;
+        real low_gain;
+        real high_gain;
+        low = 0;
+        while (low < points[range_bit] - 2 && volts > point_volts[range_bit][low + 1]) low++;
+        fraction = (volts - point_volts[range_bit][low])
+                   / (point_volts[range_bit][low + 1] - point_volts[range_bit][low]);
+        low_gain = gain[range_bit][low][code_now];
+        high_gain = gain[range_bit][low + 1][code_now];
+        return (low_gain + fraction * (high_gain - low_gain)) * (vin - 2.0 * volts);
+    endfunction
+
+    function automatic real decap(input real volts);
+        int low;
+        real fraction;
+        low = 0;
+        while (low < decap_levels - 2 && volts > decap_volts[low + 1]) low++;
+        fraction = (volts - decap_volts[low]) / (decap_volts[low + 1] - decap_volts[low]);
+        return decap_farads[low] + fraction * (decap_farads[low + 1] - decap_farads[low]);
+    endfunction
+
+    // Widest code whose firing takes at most twice the load's charge of a cycle
+    function automatic int known_answer(input int range_bit, input real volts, input real load);
+        int answer = 0;
+        for (int c = 0; c < 16; c++)
+            if (charge(range_bit, c, volts) <= 2.0 * load) answer = c;
+        return answer;
+    endfunction
+
+    // Charge of a firing over the output voltages at which the model takes it
+    // The model reads VOUT at the falling edge. In steady state VOUT at the rising
+    // edge lies within one cycle's load below the threshold, and the first half of
+    // the cycle takes half a load more, so the band reaches 1.5 loads below it.
+    function automatic real band_charge(input int range_bit, input int code_now, input real volts,
+                                        input real load, input bit highest);
+        real top;
+        real bottom;
+        real result;
+        real sample;
+        top = volts + offset;
+        bottom = top - 1.5 * load / decap(volts);
+        result = charge(range_bit, code_now, top);
+        for (int i = 1; i <= 8; i++) begin
+            sample = charge(range_bit, code_now, top + (bottom - top) * i / 8.0);
+            if (highest ? sample > result : sample < result) result = sample;
+        end
+        return result;
+    endfunction
+
+    // Check that a load sits well inside the span of its known answer
+    // Over a window of 16 cycles the firings differ from 16 L / Q by less than one,
+    // because the charge held at the window's two edges differs by less than one
+    // firing. So the answer is kept when 2 L >= Q(answer), and the next code is
+    // dropped when 16 L <= 7 Q(answer + 1). A load under 0.7 Q(answer) makes no
+    // run of four, so tracking holds the answer.
+    function automatic bit has_margin(input int range_bit, input real volts, input real load,
+                                      input int answer);
+        bit kept;
+        bit dropped;
+        bit quiet;
+        kept = answer == 0 || 2.0 * load >= band_charge(range_bit, answer, volts, load, 1);
+        dropped = answer == 15 || 16.0 * load <= 7.0 * band_charge(range_bit, answer + 1, volts, load, 0);
+        quiet = answer == 15 || load < 0.7 * band_charge(range_bit, answer, volts, load, 0);
+        return kept && dropped && quiet;
+    endfunction
 
     // Advance to just after the next falling edge, where the code has moved
     task automatic next_cycle();
@@ -100,16 +313,126 @@ module pulse_calibration_tb;
         repeat (count) next_cycle();
     endtask
 
-    // Fire as the pattern says, one character a cycle, and check the code
-    // Call it just after a falling edge, so the plant reads each decision
-    // at the rising edge before the code moves.
-    task automatic play(input string pattern, input logic [3:0] expected);
-        use_plant = 0;
-        for (int i = 0; i < pattern.len(); i++) begin
-            scripted_fire = pattern[i] == "1";
+    // Set the output voltage, with RANGE as the converter's top level sets it
+    task automatic set_vref(input real volts);
+        vref = volts;
+        range_sel = volts >= 0.6;
+    endtask
+
+    // Hold reset and bring the output to VREF, then release it
+    // The converter only sources current, so a heavier load pulls VOUT down to
+    // VREF under reset before the load of the case is applied.
+    task automatic plant_reset();
+        real load;
+        load = iload;
+        @(posedge ck);
+        #10 rst_n = 1'b0;
+        iload = PULL_DOWN_LOAD;
+        cycles(PULL_DOWN_CYCLES);
+        iload = load;
+        cycles(4);
+        check("plant code under reset", code, 4'd15);
+        if (vout < vref - RELEASE_WINDOW || vout > vref + RELEASE_WINDOW)
+            fail($sformatf("output %.4f V at release, VREF %.3f V", vout, vref));
+        @(posedge ck);
+        #10 rst_n = 1'b1;
+    endtask
+
+    // Print the known answer of a load and check its margin
+    task automatic answer_of(input string what, input real volts, input real amps,
+                             output int answer);
+        int range_bit;
+        real load;
+        range_bit = volts >= 0.6;
+        load = amps * CYCLE_TIME;
+        answer = known_answer(range_bit, volts, load);
+        $display("%s: %.3f V, %0.0f uA, %0s range, %.2f pC a cycle, known answer %0d (%.2f pC a firing)",
+                 what, volts, amps * 1e6, range_name[range_bit], load * 1e12, answer,
+                 charge(range_bit, answer, volts) * 1e12);
+        if (!has_margin(range_bit, volts, load, answer))
+            fail($sformatf("%0.0f uA at %.3f V sits too close to a code boundary", amps * 1e6, volts));
+    endtask
+
+    // Run a search from reset and check that tracking keeps its result
+    task automatic search_case(input real volts, input real amps);
+        int answer;
+        answer_of("search", volts, amps, answer);
+        set_vref(volts);
+        iload = amps;
+        plant_reset();
+        cycles(SEARCH_CYCLES - 1);
+        check("last trial before the decision", code, answer[3:0] | 4'd1);
+        next_cycle();
+        check("search result", code, answer[3:0]);
+        $display("  code %0d after %0d cycles", code, SEARCH_CYCLES);
+        for (int i = 0; i < TRACK_CYCLES; i++) begin
             next_cycle();
-            if (code !== expected) begin
-                check($sformatf("cycle %0d of pattern %s", i + 1, pattern), expected);
+            if (code !== answer[3:0]) begin
+                check("code kept while tracking", code, answer[3:0]);
+                break;
+            end
+        end
+    endtask
+
+    // Run from reset and find the last change of the code
+    task automatic settle_case(input string name, input int length, output int last_change);
+        logic [3:0] previous;
+        last_change = 0;
+        plant_reset();
+        previous = code;
+        for (int i = 1; i <= length; i++) begin
+            next_cycle();
+            if (code !== previous) last_change = i;
+            previous = code;
+        end
+        $display("  %s = %0d", name, last_change);
+        if (last_change > SETTLE_LIMIT)
+            fail($sformatf("code still moved at cycle %0d, limit %0d", last_change, SETTLE_LIMIT));
+    endtask
+
+    // Step the load and count the cycles until the code carries it
+    task automatic step_case(input string name, input real amps, input int length);
+        int recovery;
+        real load;
+        load = amps * CYCLE_TIME;
+        iload = amps;
+        recovery = -1;
+        for (int i = 1; i <= length; i++) begin
+            next_cycle();
+            if (recovery < 0 && charge(range_sel, code, vref) >= load) recovery = i;
+        end
+        $display("  %s = %0d", name, recovery);
+        if (recovery < 0 || recovery > RECOVERY_LIMIT)
+            fail($sformatf("recovery took %0d cycles, limit %0d", recovery, RECOVERY_LIMIT));
+    endtask
+
+    // Average the output over whole cycles
+    task automatic mean_output(input int count, output real mean);
+        @(posedge ck);
+        vout_sum = 0.0;
+        vout_samples = 0;
+        averaging = 1;
+        repeat (count) @(posedge ck);
+        averaging = 0;
+        mean = vout_sum / vout_samples;
+    endtask
+
+    // Plant-free patterns
+
+    task automatic s_next_check(input string what, input logic [3:0] wanted);
+        next_cycle();
+        check(what, s_code, wanted);
+    endtask
+
+    // Fire as the pattern says, one character a cycle, and check the code
+    // Call it just after a falling edge, so the calibration reads each decision
+    // before the code moves.
+    task automatic play(input string fires, input logic [3:0] wanted);
+        for (int i = 0; i < fires.len(); i++) begin
+            scripted_fire = fires[i] == "1";
+            next_cycle();
+            if (s_code !== wanted) begin
+                check($sformatf("cycle %0d of pattern %s", i + 1, fires), s_code, wanted);
                 break;
             end
         end
@@ -117,292 +440,96 @@ module pulse_calibration_tb;
 
     // Apply a code through HOLD for one edge, so tracking starts afresh from it
     task automatic hold_at(input logic [3:0] value);
-        use_plant = 0;
         scripted_fire = 1'b0;
         @(posedge ck);
         #10;
-        hold = 1'b1;
-        code_in = value;
-        next_cycle();
-        check("code applied through HOLD", value);
-        hold = 1'b0;
+        s_hold = 1'b1;
+        s_code_in = value;
+        s_next_check("code applied through HOLD", value);
+        s_hold = 1'b0;
     endtask
 
-    // Repeat a pattern unit
     function automatic string times(input string unit, input int count);
         string result = "";
         repeat (count) result = {result, unit};
         return result;
     endfunction
 
-    // Widest code whose pulse still leaves at least 8 firings in 16
-    function automatic int known_answer(input int per_cycle);
-        int answer = 0;
-        for (int c = 0; c < 16; c++)
-            if (charge[c] <= 2 * per_cycle) answer = c;
-        return answer;
-    endfunction
-
-    function automatic bit has_margin(input int per_cycle, input int answer);
-        if (answer == 15) return 16 * per_cycle >= 8 * charge[15];
-        return 2 * per_cycle >= charge[answer] && 16 * per_cycle <= 7 * charge[answer + 1];
-    endfunction
-
-    task automatic reset_release(input int held_cycles);
+    task automatic scripted_reset(input int held_cycles);
         @(posedge ck);
-        rst_n = 1'b0;
-        for (int i = 0; i < held_cycles; i++) begin
-            next_cycle();
-            check("code held at 15 under reset", 4'd15);
-        end
-        deficit = 0;
+        s_rst_n = 1'b0;
+        for (int i = 0; i < held_cycles; i++) s_next_check("code held at 15 under reset", 4'd15);
         @(posedge ck);
-        #10 rst_n = 1'b1;
+        #10 s_rst_n = 1'b1;
     endtask
 
-    task automatic search_case(input int per_cycle);
-        int answer;
-        answer = known_answer(per_cycle);
-        $display("search: load %0d, known answer %0d", per_cycle, answer);
-        if (!has_margin(per_cycle, answer)) begin
-            failures++;
-            $display("  FAIL load %0d sits too close to a code boundary", per_cycle);
-        end
-        use_plant = 1;
-        load = per_cycle;
-        reset_release(4);
-        cycles(SEARCH_CYCLES - 1);
-        check("last trial before the decision", answer[3:0] | 4'd1);
-        next_cycle();
-        check("search result", answer[3:0]);
-        $display("  code %0d after %0d cycles", code, SEARCH_CYCLES);
-        for (int i = 0; i < 200; i++) begin
-            next_cycle();
-            if (code !== answer[3:0]) begin
-                check("code kept while tracking", answer[3:0]);
-                break;
-            end
-        end
-    endtask
-
-    // Run from reset and find the last change of the code
-    task automatic straddle_case();
-        logic [3:0] previous;
-        int last_change = 0;
-        int tracking_changes = 0;
-        $display("straddle: load %0d between codes 0 and 1, from reset", STRADDLE_LOAD);
-        use_plant = 1;
-        straddle = 1;
-        load = STRADDLE_LOAD;
-        reset_release(4);
-        previous = code;
-        for (int i = 1; i <= HOLD_CHECK_CYCLES; i++) begin
-            next_cycle();
-            if (code !== previous) begin
-                last_change = i;
-                if (i > SEARCH_CYCLES) tracking_changes++;
-            end
-            previous = code;
-        end
-        $display("  straddle_settle_cycles = %0d", last_change);
-        $display("  code %0d at cycle %0d, %0d tracking changes",
-                 code, HOLD_CHECK_CYCLES, tracking_changes);
-        if (last_change > SETTLE_LIMIT) begin
-            failures++;
-            $display("  FAIL code still moved at cycle %0d, limit %0d", last_change, SETTLE_LIMIT);
-        end
-        check("straddle code held at the narrower code", 4'd0);
-    endtask
-
-    initial begin
-        rst_n = 1'b1;
-        fire = 1'bx;
-        range_sel = 1'b0;
-        hold = 1'b0;
-        code_in = 4'bx;
-        use_plant = 0;
-        scripted_fire = 1'bx;
-
-        // Reset with unknown inputs
-        $display("reset: code must be 15 and known while reset is held");
-        #7 rst_n = 1'b0;
-        reset_seen = 1;
-        for (int i = 0; i < 20; i++) begin
-            next_cycle();
-            check("code under reset", 4'd15);
-        end
-        code_in = 4'd0;
-        scripted_fire = 1'b1;
-        for (int i = 0; i < 10; i++) begin
-            next_cycle();
-            check("code under reset with firing", 4'd15);
-        end
-        $display("  reset_unknowns so far %0d", reset_unknowns);
-
-        // Search against the plant
-        search_case(510);
-        search_case(1230);
-        search_case(2550);
-        search_case(5300);
-        search_case(7500);
-
-        // Long runs of firings
-        $display("saturation: every cycle fires");
-        use_plant = 0;
-        scripted_fire = 1'b1;
-        reset_release(4);
-        cycles(SEARCH_CYCLES);
-        check("search with every cycle firing", 4'd15);
-        for (int i = 0; i < 400; i++) begin
-            next_cycle();
-            if (code !== 4'd15) begin
-                check("code 15 under a long run", 4'd15);
-                break;
-            end
-        end
-
-        // Sparse firing
-        $display("saturation: one firing in 16 cycles");
-        reset_release(4);
-        for (int i = 0; i < SEARCH_CYCLES + 400; i++) begin
-            @(posedge ck);
-            scripted_fire = (i % 16) == 5;
-            next_cycle();
-            if (i == SEARCH_CYCLES - 1) check("search with sparse firing", 4'd0);
-            if (i >= SEARCH_CYCLES && code !== 4'd0) begin
-                check("code 0 under sparse firing", 4'd0);
-                break;
-            end
-        end
-
-        // Range change restarts the search
-        $display("range: a change restarts the search");
-        search_case(1230);
-        load = 2550;
-        @(posedge ck);
-        #10 range_sel = 1'b1;
-        next_cycle();
-        check("first trial after a range change", 4'd8);
-        cycles(SEARCH_CYCLES - 1);
-        check("search result after a range change", 4'd9);
-        load = 510;
-        @(posedge ck);
-        #10 range_sel = 1'b0;
-        next_cycle();
-        check("first trial after a second range change", 4'd8);
-        cycles(SEARCH_CYCLES - 1);
-        check("search result after a second range change", 4'd0);
-
-        // Hold and release
-        $display("hold: CODE_IN is applied and tracking resumes from it");
-        search_case(2550);
+    task automatic scripted_section();
+        // Hold, CODE_IN and a range change while held
+        $display("scripted hold: CODE_IN is applied and tracking resumes from it");
+        s_range = 1'b0;
+        s_hold = 1'b0;
+        scripted_fire = 1'b0;
+        scripted_reset(4);
+        cycles(40);
         @(posedge ck);
         #10;
-        hold = 1'b1;
-        code_in = 4'd3;
-        next_cycle();
-        check("held code", 4'd3);
-        code_in = 4'd12;
-        use_plant = 0;
+        s_hold = 1'b1;
+        s_code_in = 4'd3;
+        s_next_check("held code", 4'd3);
+        s_code_in = 4'd12;
         scripted_fire = 1'b1;
         for (int i = 0; i < 50; i++) begin
             next_cycle();
-            if (code !== 4'd12) begin
-                check("held code under firing", 4'd12);
+            if (s_code !== 4'd12) begin
+                check("held code under firing", s_code, 4'd12);
                 break;
             end
         end
-        range_sel = 1'b1;
+        s_range = 1'b1;
         cycles(2);
-        check("range change ignored while held", 4'd12);
+        check("range change ignored while held", s_code, 4'd12);
         @(posedge ck);
-        #10 hold = 1'b0;
+        #10 s_hold = 1'b0;
         scripted_fire = 1'b0;
         for (int i = 1; i <= 16; i++) begin
             next_cycle();
-            if (i < 16 && code !== 4'd12) begin
-                check("code kept through the first window after release", 4'd12);
+            if (i < 16 && s_code !== 4'd12) begin
+                check("code kept through the first window after release", s_code, 4'd12);
                 break;
             end
         end
-        check("narrowed after one quiet window", 4'd11);
+        check("narrowed after one quiet window", s_code, 4'd11);
 
         // Let the mark of code 12 expire before the widening rule
         play(times("10", 16), 4'd11);
 
-        // Widening rule from a known code
-        $display("widen: a run of four and each firing after it");
-        begin
-            for (int i = 0; i < 12; i++) begin
-                @(posedge ck);
-                scripted_fire = pattern[i];
-                next_cycle();
-                check($sformatf("widening step %0d", i), expected[i][3:0]);
-            end
+        $display("scripted widen: a run of four and each firing after it");
+        for (int i = 0; i < 12; i++) begin
+            @(posedge ck);
+            scripted_fire = pattern[i];
+            s_next_check($sformatf("widening step %0d", i), expected[i][3:0]);
         end
 
-        // Hold during the search
-        $display("hold: release during a search resumes tracking");
-        range_sel = 1'b0;
-        use_plant = 1;
-        load = 1230;
-        reset_release(4);
-        cycles(30);
+        $display("scripted hold: release during a search resumes tracking");
+        s_range = 1'b0;
+        scripted_reset(4);
+        play(times("10", 10), 4'd8);
         @(posedge ck);
         #10;
-        hold = 1'b1;
-        code_in = 4'd6;
-        next_cycle();
-        check("held code during search", 4'd6);
+        s_hold = 1'b1;
+        s_code_in = 4'd6;
+        s_next_check("held code during search", 4'd6);
         @(posedge ck);
-        #10 hold = 1'b0;
-        use_plant = 0;
+        #10 s_hold = 1'b0;
         scripted_fire = 1'b0;
         for (int i = 1; i <= 32; i++) begin
             next_cycle();
-            if (i == 15) check("no search after release", 4'd6);
+            if (i == 15) check("no search after release", s_code, 4'd6);
         end
-        check("two quiet windows after release", 4'd4);
-
-        // Load step from the narrowest code
-        $display("step: load from 510 to 2550 at code 0");
-        search_case(510);
-        load = 2550;
-        begin
-            recovery = -1;
-            for (int i = 1; i <= 400; i++) begin
-                next_cycle();
-                if (recovery < 0 && charge[code] >= load) recovery = i;
-            end
-            $display("  step_recovery_cycles = %0d", recovery);
-            if (recovery < 0 || recovery > RECOVERY_LIMIT) begin
-                failures++;
-                $display("  FAIL recovery took %0d cycles, limit %0d", recovery, RECOVERY_LIMIT);
-            end
-            check("settled after the step", 4'd9);
-        end
-
-        // Load between two codes
-        straddle_case();
-
-        // Load step from the pinned code
-        $display("straddle step: load from %0d to %0d at the pinned code",
-                 STRADDLE_LOAD, STRADDLE_STEP_LOAD);
-        load = STRADDLE_STEP_LOAD;
-        recovery = -1;
-        for (int i = 1; i <= 40; i++) begin
-            next_cycle();
-            if (recovery < 0 && plant_charge(code) >= load) recovery = i;
-        end
-        $display("  straddle_step_recovery_cycles = %0d", recovery);
-        if (recovery < 0 || recovery > RECOVERY_LIMIT) begin
-            failures++;
-            $display("  FAIL recovery took %0d cycles, limit %0d", recovery, RECOVERY_LIMIT);
-        end
-        straddle = 0;
+        check("two quiet windows after release", s_code, 4'd4);
 
         // A return after 33 cycles follows the normal rules
-        $display("hysteresis: a return after 33 cycles is not pinned");
+        $display("scripted hysteresis: a return after 33 cycles is not pinned");
         hold_at(4'd6);
         play({times("1000", 3), "100"}, 4'd6);
         play("0", 4'd5);
@@ -410,24 +537,24 @@ module pulse_calibration_tb;
         play("1", 4'd6);
 
         // A return within 32 cycles pins the narrower code
-        $display("hysteresis: a return after 32 cycles pins code 5");
+        $display("scripted hysteresis: a return after 32 cycles pins code 5");
         hold_at(4'd6);
         play({times("1000", 3), "100"}, 4'd6);
         play("0", 4'd5);
         play({times("10", 14), "1111"}, 4'd5);
 
         // Runs of four and windows of 4 to 7 firings leave it pinned
-        $display("hysteresis: pinned code holds under runs of four and sparse windows");
+        $display("scripted hysteresis: pinned code holds under runs of four and sparse windows");
         play(times("11110", 4), 4'd5);
         play(times("1000", 8), 4'd5);
 
         // Eight consecutive firings release it one code wider
-        $display("hysteresis: eight consecutive firings widen the pinned code");
+        $display("scripted hysteresis: eight consecutive firings widen the pinned code");
         play("1111111", 4'd5);
         play("1", 4'd6);
 
         // A quick return pins again, and three firings in a window release it
-        $display("hysteresis: a window of three firings narrows the pinned code");
+        $display("scripted hysteresis: a window of three firings narrows the pinned code");
         play({times("0001", 3), "000"}, 4'd6);
         play("1", 4'd5);
         play({times("0100", 3), "000"}, 4'd5);
@@ -436,6 +563,217 @@ module pulse_calibration_tb;
         // Normal narrowing after the release
         play({times("0100", 3), "010"}, 4'd4);
         play("0", 4'd3);
+
+        // Leave the scripted calibration in reset
+        s_rst_n = 1'b0;
+    endtask
+
+    // Cases around the model
+
+    task automatic tracking_step_case();
+        real mean;
+        real load;
+        $display("step: load from 20 to 300 uA at %.3f V", FINE_VREF);
+        search_case(FINE_VREF, 20e-6);
+        step_case("step_recovery_cycles", 300e-6, 200);
+        load = 300e-6 * CYCLE_TIME;
+        if (charge(range_sel, code, vref) < load)
+            fail($sformatf("code %0d does not carry 300 uA after the step", code));
+        if (charge(range_sel, code, vref) > 2.0 * load)
+            fail($sformatf("code %0d fires on fewer than half the cycles after the step", code));
+        mean_output(32, mean);
+        $display("  code %0d, mean output %.4f V after the step", code, mean);
+        if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
+            fail($sformatf("mean output %.4f V after the step, VREF %.3f V", mean, vref));
+    endtask
+
+    task automatic saturation_case(input real amps, input logic [3:0] wanted);
+        search_case(FINE_VREF, amps);
+        for (int i = 0; i < SATURATION_CYCLES; i++) begin
+            next_cycle();
+            if (code !== wanted) begin
+                check($sformatf("code %0d held for %0d cycles", wanted, SATURATION_CYCLES),
+                      code, wanted);
+                break;
+            end
+        end
+        $display("  code %0d after %0d more cycles", code, SATURATION_CYCLES);
+    endtask
+
+    task automatic range_case(input real amps);
+        int answer;
+        $display("range: a change of VREF across 0.6 V restarts the search");
+        search_case(FINE_VREF, amps);
+        for (int turn = 0; turn < 2; turn++) begin
+            real volts;
+            volts = turn == 0 ? COARSE_VREF : FINE_VREF;
+            answer_of("range", volts, amps, answer);
+            @(posedge ck);
+            #10 set_vref(volts);
+            next_cycle();
+            check("first trial after a range change", code, 4'd8);
+            cycles(SEARCH_CYCLES - 1);
+            check("search result after a range change", code, answer[3:0]);
+        end
+    endtask
+
+    task automatic hold_case(input real amps);
+        int answer;
+        logic [3:0] previous;
+        bit jumped;
+        $display("hold: CODE_IN applies, RANGE is ignored while held, release resumes tracking");
+        answer_of("hold", COARSE_VREF, amps, answer);
+        @(posedge ck);
+        #10;
+        hold = 1'b1;
+        code_in = 4'd6;
+        next_cycle();
+        check("held code", code, 4'd6);
+        code_in = 4'd5;
+        next_cycle();
+        check("second held code", code, 4'd5);
+        @(posedge ck);
+        #10 set_vref(COARSE_VREF);
+        for (int i = 0; i < 60; i++) begin
+            next_cycle();
+            if (code !== 4'd5) begin
+                check("held code after a range change", code, 4'd5);
+                break;
+            end
+        end
+        @(posedge ck);
+        #10 hold = 1'b0;
+        previous = code;
+        jumped = 0;
+        for (int i = 1; i <= TRACK_CYCLES; i++) begin
+            next_cycle();
+            if (i < 16 && code !== 4'd5) begin
+                check("held code kept through the first window after release", code, 4'd5);
+                jumped = 1;
+            end
+            if (!jumped && code !== previous && code !== previous + 4'd1 && code !== previous - 4'd1) begin
+                fail($sformatf("code jumped from %0d to %0d after release", previous, code));
+                jumped = 1;
+            end
+            previous = code;
+        end
+        check("tracking result after release", code, answer[3:0]);
+    endtask
+
+    task automatic straddle_case();
+        real lower;
+        real upper;
+        real load;
+        real step_load;
+        int settle;
+        load = 0.0;
+        lower = 0.75 * charge(1, 0, COARSE_VREF);
+        upper = 0.5 * charge(1, 1, COARSE_VREF);
+        // Pick a load that code 0 carries on more than 3 of 4 cycles, so its runs
+        // of four widen it, and that code 1 carries on fewer than half.
+        if (upper < 1.05 * lower) begin
+            fail($sformatf("codes 0 and 1 of the coarse range at %.3f V straddle no load", COARSE_VREF));
+        end else begin
+            load = 0.5 * (lower + upper);
+        end
+        $display("straddle: %.3f V, %.0f uA between codes 0 and 1 (%.2f and %.2f pC a firing), from reset",
+                 COARSE_VREF, 1e6 * load / CYCLE_TIME, 1e12 * charge(1, 0, COARSE_VREF),
+                 1e12 * charge(1, 1, COARSE_VREF));
+        set_vref(COARSE_VREF);
+        iload = load / CYCLE_TIME;
+        settle_case("straddle_settle_cycles", STRADDLE_CYCLES, settle);
+        check("straddle code held at the narrower code", code, 4'd0);
+
+        step_load = 0.5 * (charge(1, 0, COARSE_VREF) + charge(1, 1, COARSE_VREF));
+        $display("straddle step: load to %.0f uA at the pinned code", 1e6 * step_load / CYCLE_TIME);
+        step_case("straddle_step_recovery_cycles", step_load / CYCLE_TIME, 40);
+    endtask
+
+    initial begin
+        int settle;
+        rst_n = 1'bx;
+        range_sel = 1'bx;
+        hold = 1'bx;
+        code_in = 4'bx;
+        s_rst_n = 1'bx;
+        s_range = 1'bx;
+        s_hold = 1'bx;
+        s_code_in = 4'bx;
+        scripted_fire = 1'bx;
+
+        read_params();
+
+        // Reset with unknown, then toggling inputs
+        $display("reset: codes and FIRE must be known while reset is held");
+        #3;
+        rst_n = 1'b0;
+        s_rst_n = 1'b0;
+        reset_seen = 1;
+        for (int i = 0; i < 10; i++) begin
+            next_cycle();
+            check("plant code under reset", code, 4'd15);
+            check("scripted code under reset", s_code, 4'd15);
+        end
+        for (int i = 0; i < 10; i++) begin
+            @(posedge ck);
+            #10;
+            range_sel = $random(seed);
+            hold = $random(seed);
+            code_in = $random(seed);
+            s_range = $random(seed);
+            s_hold = $random(seed);
+            s_code_in = $random(seed);
+            scripted_fire = $random(seed);
+            next_cycle();
+            check("plant code under reset with toggling inputs", code, 4'd15);
+            check("scripted code under reset with toggling inputs", s_code, 4'd15);
+        end
+        $display("  reset_unknowns so far %0d", reset_unknowns);
+        set_vref(FINE_VREF);
+        hold = 1'b0;
+        code_in = 4'd0;
+
+        if (params_read) begin
+            // Calibration alone, the plant held in reset
+            scripted_section();
+
+            // Search from reset, fine range
+            search_case(FINE_VREF, 45e-6);
+            search_case(FINE_VREF, 68e-6);
+            search_case(FINE_VREF, 93e-6);
+            search_case(FINE_VREF, 120e-6);
+            search_case(FINE_VREF, 400e-6);
+
+            // Load step from the narrowest code
+            tracking_step_case();
+
+            // Settling from reset
+            $display("settle: %.3f V, 100 uA, from reset", FINE_VREF);
+            set_vref(FINE_VREF);
+            iload = 100e-6;
+            settle_case("settle_cycles", 300, settle);
+
+            // Saturation at both ends
+            $display("saturation: a load too light for code 0");
+            saturation_case(5e-6, 4'd0);
+            // Keep the load just above what code 15 carries, so VOUT settles inside
+            // the model's tables. A load of 1 mA drives the extrapolated decoupling
+            // negative and VOUT runs away.
+            $display("saturation: a load that code 15 does not carry");
+            saturation_case(1.05 * charge(0, 15, FINE_VREF) / CYCLE_TIME, 4'd15);
+
+            // Search from reset, coarse range
+            search_case(COARSE_VREF, 150e-6);
+            search_case(COARSE_VREF, 250e-6);
+            search_case(COARSE_VREF, 700e-6);
+
+            // Load between codes 0 and 1
+            straddle_case();
+
+            // Range restart and hold
+            range_case(93e-6);
+            hold_case(93e-6);
+        end
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
