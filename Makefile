@@ -7,6 +7,9 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 include mk/logic.mk
 include mk/layout.mk
 include mk/corners.mk
+include mk/flow.mk
+include mk/datasheet.mk
+include mk/model.mk
 
 .PHONY: all sim test tcl-test signoff-run pending
 

@@ -124,8 +124,16 @@ Found while building
      - ``make comparator-offset`` (outside CI, about 65 CPU minutes).
    * - With the 0.5 ns step cap of the whole-circuit benches, the offset bench at tt_27C_1v80 without mismatch fired 7.7 and 8.2 mV above VREF, skipped 4.4 mV below it, and changed its decision four times on one ramp. The comparator's own benches use 0.05 ns, where the decisions are exact.
      - medium
-     - Open. Decisions within about 8 mV of VREF in the converter, load and idle benches are set by the time step, so their ripple and mean error figures carry that error. A 0.05 ns cap over the whole run costs about ten times the CPU time, and a fine cap around each clock edge has not been tried.
-     - Offset bench with the coarse cap (design run, not in CI).
+     - Open. Decisions within about 8 mV of VREF in the converter, load and idle benches are set by the time step, so their ripple and mean error figures carry that error. A 0.05 ns cap over the whole run costs about ten times the CPU time, and a fine cap around each clock edge has not been tried. The 2 us held-code run of the model bench caps the step at 0.05 ns. At ff_85C_1v98, 0.5 V, 100 uA and code 3 it gives 9.4 mV of ripple where the same run at 0.5 ns gave 16.5 mV, with decisions that followed VOUT cycle by cycle instead of skipping at 5 to 9 mV below VREF. The converter's ripple figures are therefore pessimistic.
+     - Offset bench with the coarse cap (design run, not in CI). Held-code run of the model bench at both caps (design run at ff_85C_1v98).
+   * - The input pair's channel charge pulls the comparator's integration nodes X_FIRE and X_SKIP to about -0.77 V at tt_27C_1v80 when the tail turns on, where the drain junctions clamp them, although their reset is released late (CK_BD) to avoid it. The 0.42 um reset switches cannot sink that charge in the 0.1 ns of delay.
+     - low
+     - Open. The decisions, delay and kick rows are met, but an uneven split of that charge may add to the offset. The noise estimate takes its window from the moment the nodes recover.
+     - Noise bench (``noise``), which measures the integration window from the transient.
+   * - After a load step from 20 to 300 uA at 0.5 V the output droops by 58.5 mV and is back at VREF after 15.8 cycles at tt_27C_1v80, where the plan expected about 10 cycles and 48 mV. Widening on each firing takes the code from 0 to 14 in 13 cycles, and the output crosses VREF only once the widened pulses have paid back the droop.
+     - low
+     - None needed for the specification, whose mean output row takes each load's mean once tracking has settled and is met at every corner. The droop is given in the datasheet.
+     - Load step plot (``make plot-load-step``), load bench without mismatch at tt_27C_1v80.
    * - Fine code 15 carries 8.90 pC at 0.6 V, fast and hot at 1.62 V, with the drawn delay generator, against 9.6 pC on the schematic. At the crossing ``ff_85C_1v62`` the schematic without wire loads gives 7.90 pC.
      - low
      - None needed. The crossing is the same point as the own row ``fine_charge_fast_hot``, which is judged on the extracted layout and met with 11% to spare.
