@@ -104,7 +104,7 @@ These figures come from the same run of `.ci/run` as the status tables.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tcl with tcltest, GNU make, the sky130A PDK under `$PDK_ROOT`, gnuplot for the plot of `make sim`, Magic for the layout, KLayout's Python module for the layout pictures, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tcl with tcltest, GNU make, the sky130A PDK under `$PDK_ROOT`, gnuplot for the plots, Magic for the layout, KLayout and its Python module for the flow's DRC and the layout pictures, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for the logic, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Commands
 
@@ -116,6 +116,12 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make pictures` | draws the committed layout pictures in `doc/plots/` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI |
 | `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80, outside CI |
+| `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
+| `make map` | runs the real-number model alone over load and output at each corner and writes `doc/model_map.rst` and its two plots |
+| `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
+| `make noise` | runs the noise estimate at the three corners |
+| `make plot-pulse`, `make plot-load-step` | rerun the pulse bench and the load step and redraw their plots in `doc/plots/` |
 | `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` runs `make test` on a clean clone.
@@ -128,8 +134,10 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `layout/` | Magic scripts that draw the delay generator and the bias from the PDK's device generators, and the picture script |
 | `benches/` | ngspice decks that signoff runs |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `model/` | the real-number model, its run harness, and the parameters of each corner that the model bench wrote |
+| `flow/` | the script, constraints and configuration that take the calibration logic through OpenROAD |
 | `scripts/` | Tcl measurements that turn bench output into figures |
 | `tests/` | tcltest tests, the Icarus testbench, the d_cosim smoke deck, test inputs, and the planted faults that signoff applies to a copy (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (the whole converter, and the drawn delay generator and bias each alone), the copy of the locked limits, and the pending list |
 | `mk/` | make rules for the logic, the layout, and the runs outside CI with their configuration |
-| `doc/` | the review table, design failures and run records |
+| `doc/` | the datasheet, the model map, the noise estimate, the review table, design failures and run records |

@@ -1,0 +1,171 @@
+# apusc datasheet
+
+apusc is a 2:1 switched-capacitor step-down converter on the SKY130A PDK for the near-threshold core domain of an accelerator tile. It takes 1.62 to 1.98 V at VIN and regulates VOUT between 0.45 and 0.7 V, with an output ripple of 30 mV or less at 0.5 V. It regulates by pulse density and pulse width modulation. On each rising edge of the 20 MHz clock a StrongARM comparator decides whether the cycle fires. A firing cycle charges two 100 pF MIM flying capacitors in series from VIN through the switch S1, which conducts only for a pulse whose width a 4-bit code sets, and then dumps them in parallel into VOUT. The calibration logic picks the widest code that still fires on at least 8 of 16 cycles, so each pulse carries about twice the charge that the load takes in a cycle. The technique follows "A Variable Output Voltage Switched-Capacitor DC-DC Converter with Pulse Density and Width Modulation (PDWM) for 57% Ripple Reduction at Low Output Voltage" (IEICE Transactions on Electronics, 2011), sections on the PDWM principle and the pulse width control circuit.
+
+```
+             +------------+ FIRE_NOW +------------+ P1 P2 S1A_N S1B_N +---------------+
+ VREF, VOUT >| comparator |--------->| nonoverlap |------------------>| switch_matrix |--> VOUT
+ CK -------->| + SR latch |    CK -->| + drivers  |                   | S1 S2 S4 S5 S6|<-- VIN
+             +-----+------+          +--+-----^---+                   | C1 C2 (MIM)   |
+                   | FIRE            P1 |     | PW_N                  +---------------+
+                   v                    v     |
+          +-------------------+ CODE +-----------------+  IBIAS  +------+
+ RANGE -->| pulse_calibration |----->| delay_generator |<--------| bias |
+ RST_N -->|  (SystemVerilog)  |      | (RANGE too)     |         +------+
+          +-------------------+      +-----------------+
+```
+
+The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibration logic is the module `pulse_calibration` in `rtl/pulse_calibration.sv`, and `model/apusc_model.sv` is a real-number model of both for your chip-level simulations.
+
+## Ports
+
+### Analog core `apusc`
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | power stage input, S1 source |
+| VDDC | supply | same as VIN | comparator, phase generator, delay generator and bias |
+| GND | supply | 0 V | ground, and the bottom plate of C2 |
+| VOUT | output | 0.45 to 0.7 V | regulated output to the core domain |
+| VREF | input | 0.45 to 0.7 V | target for VOUT, held on 40 pF inside the comparator |
+| CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
+| RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above |
+| CODE3 to CODE0 | input | VDDC logic levels | pulse width code from the calibration logic, CODE3 the most significant |
+| FIRE | output | VDDC logic levels | decision of the last clock edge, held by the SR latch for the calibration logic |
+
+VIN and VDDC may be tied to one supply, as every testbench does. They are separate pins so that the controller's current can be measured apart. VOUT must be decoupled by at least 1 nF at the load (the testbenches use a MOS array of 1.05 nF or more over the output range). VREF must come from a source of 10 kohm or less; the testbenches use 10 kohm of res_high_po.
+
+### Calibration logic `pulse_calibration`
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CK | input | 1 | the converter's clock; the code and the counters move on its falling edge |
+| RST_N | input | 1 | asynchronous reset, active low, sets the code to 15 |
+| FIRE | input | 1 | the converter's FIRE |
+| RANGE | input | 1 | the converter's RANGE; a change restarts the search |
+| HOLD | input | 1 | applies CODE_IN while asserted |
+| CODE_IN | input | 4 | code applied under HOLD |
+| CODE | output | 4 | pulse width code to the converter's CODE3 to CODE0 |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VIN and VDDC | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VREF and VOUT | 0.45 | | 0.7 | V |
+| Load current | 20 | | 300 | uA |
+| Clock frequency | | 20 | | MHz |
+| Output decoupling | 1.0 | | | nF |
+
+Every figure in this datasheet is taken at the three corners tt_27C_1v80, ss_m20C_1v62 (slow devices, -20 C, 1.62 V, resistors and capacitors high) and ff_85C_1v98 (fast devices, 85 C, 1.98 V, resistors and capacitors low).
+
+## Calibration
+
+After reset the code is 15, the widest pulse. A successive-approximation search then tries each bit from the top. It waits 8 cycles, counts firings over the next 16, and keeps the bit when at least 8 fired, so the search ends 96 cycles after reset. Tracking then follows the load:
+
+| Event | Action |
+|---|---|
+| A 16-cycle window with fewer than 8 firings | the code narrows by one |
+| Four consecutive firings | the code widens by one, and again on every further consecutive firing |
+| A step back to the code left within the last 32 cycles | the narrower code of the two is pinned |
+| While pinned, 8 consecutive firings, or a window with fewer than 4 firings | the code widens or narrows by one and tracking is free again |
+| A change of RANGE | the search starts again from code 8 |
+| HOLD asserted | CODE_IN is applied, and tracking resumes from it when HOLD is released |
+
+The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 is low, so a pulse never changes width in flight. You set RANGE from VREF: low below 0.6 V and high from 0.6 V. The logic holds one register that you can see:
+
+| Register | Width | Reset | Access |
+|---|---|---|---|
+| CODE | 4 | 15 | read on CODE, written through HOLD and CODE_IN |
+
+## Electrical characteristics
+
+The table gives every row of the specification and of the project's own checks, with its limit and its least, typical and greatest value over the three corners. Typ is the worst value at tt_27C_1v80 where a row is judged at several points there. Source says whether the figure comes from transistors (with the delay generator and the bias simulated from their extracted layout and the other blocks from their schematics), from the extracted blocks alone, from the model against transistors, or from the logic.
+
+<!-- rows: written by scripts/datasheet_rows.tcl -->
+<!-- end of rows -->
+
+## Real-number model
+
+`model/apusc_model.sv` models the converter with its calibration logic for chip-level simulation. It reads like its equations. At each rising edge of CK the comparator compares VOUT with VREF plus its offset, and its held output FIRE follows after the comparator's delay. In a firing cycle the flying capacitors leave the output when P2 falls, and at the falling edge of CK they return charged by
+
+Q = G(code, range, VOUT) (VIN - 2 VOUT)
+
+where G is the charge per pulse delivered to the output per volt of headroom, tabulated for every code of both ranges at a few output voltages and interpolated between them. Each flying capacitor then dumps into VOUT through its own path with its own time constant, and the output node integrates C dV/dt = i1 + i2 - ILOAD with the decoupling capacitance at the present VOUT. E_IN counts the energy drawn from VIN and VDDC (the charge of each pulse from VIN, the gate charge of each firing, and the comparator's and the idle controller's charge in every cycle) and E_OUT the energy delivered to the load, so their ratio over a window is the efficiency.
+
+| Port | Type | Function |
+|---|---|---|
+| CK, RST_N, RANGE, HOLD, CODE_IN | logic | as on the core and the calibration logic |
+| VREF | real input | reference in volts |
+| ILOAD | real input | load current in amperes |
+| CODE, FIRE | logic output | as on the calibration logic and the core |
+| VOUT | real output | output in volts |
+| E_IN, E_OUT | real output | energy drawn and delivered since time 0, in joules |
+
+The model reads its parameters from the file named by the plusarg `+apusc_params=FILE` (or its parameter PARAMS). `model/params/` holds one file for each corner, written by the model testbench (`benches/model.tcl`) from block runs at that corner with `make model-params`:
+
+| Parameter | Block run that sets it |
+|---|---|
+| Charge per pulse from VIN and to VOUT, and gate charge, for every code of both ranges | charge sweep of the switch matrix, phase generator, delay generator and bias with VOUT held, at 0.45, 0.5 and 0.6 V (fine) and 0.6, 0.65 and 0.7 V (coarse) |
+| Dump time constant of each flying capacitor, and the flying capacitance | the same sweep, from the decay of each capacitor's excess voltage after P2 rises |
+| Delay of P2's fall after CK and of its rise after CK falls | the same sweep |
+| Comparator delay and supply charge per cycle | comparator testbench at 2 mV of overdrive |
+| Comparator offset | comparator offset testbench without mismatch |
+| Controller charge of an idle cycle | the idle cycles at the start of the charge sweep |
+| Output decoupling against VOUT | decoupling testbench |
+
+The model is checked against transistors once a CI run at each corner. The model testbench runs the model's calibration at 0.5 V and 100 uA from reset, then holds the transistors at the code the model picked for 2 us and compares the peak-to-peak output ripple. The transistor run caps the step at 0.05 ns, because at the 0.5 ns of the whole-circuit testbenches the comparator misjudges VOUT by up to about 8 mV and the ripple reads high (16.5 against 9.4 mV at ff_85C_1v98, code 3). The agreement row is in the table above.
+
+The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V) at each corner and writes the ripple and efficiency map into the Model map document, with these plots:
+
+![Ripple map, model](plots/model_ripple_map.png)
+
+![Efficiency map, model](plots/model_efficiency_map.png)
+
+## Pulse width
+
+The delay generator's pulse width against code, from the pulse testbench on the extracted delay generator and bias (`make plot-pulse`):
+
+![Pulse width against code](plots/pulse_width.png)
+
+Fine code 0 is 0.72, 1.30 and 0.48 ns and coarse code 15 is 46.4, 72.4 and 34.3 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98. Both ranges are monotonic at every corner. P1 cuts pulses longer than about 22 ns, so only the lower coarse codes act in the loop.
+
+## Ripple against code
+
+The model held at each fine code at 0.5 V and 100 uA (`make plot-ripple-code`). Codes too narrow to carry 100 uA let VOUT fall and are left out:
+
+![Ripple against code](plots/ripple_code.png)
+
+## Load step
+
+A step of the load from 20 to 300 uA at 0.5 V, tt_27C_1v80, transistors with the delay generator and the bias extracted and without mismatch (`make plot-load-step`). The output droops by 58.5 mV, lowest 8.7 cycles after the step, while the code widens from 0 to 14, and is back at VREF after 15.8 cycles. The code then settles at 13.
+
+![Load step](plots/load_step.png)
+
+## Noise
+
+The noise of the firing threshold is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's input pair and the sample that its reset switches leave set it, and the reference feed adds little. Referred to VOUT it is 0.80, 1.08 and 0.96 mV rms at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (testbench `noise`, VREF 0.5 V, schematics of the comparator, phase generator and switch matrix). Six sigma of the worst case added to the worst ripple stays under the ripple row's 30 mV. The Noise estimate document gives the method and what it leaves out. The project's own row `threshold_noise` holds it to 2 mV in CI.
+
+## Layout
+
+The delay generator and its bias are drawn with Magic from the PDK's device generators (`make layout`), clean in DRC and matched in LVS. Every testbench simulates them from their extraction, capacitance only.
+
+![Delay generator layout](plots/delay_generator_layout.png)
+
+![Bias layout](plots/bias_layout.png)
+
+| Block | Area | Extracted wiring |
+|---|---|---|
+| delay_generator | 4364 um2 | 256 fF |
+| bias | 766 um2 | 24 fF |
+
+The calibration logic goes through the stock OpenROAD flow on sky130hd (`make flow`), routed with no violation and timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate. LVS of the routed logic is not run, because the flow's `make lvs` fails as installed.
+
+## Not met, and limits of this datasheet
+
+- The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80 (`make comparator-offset`, schematic), against the design budget of 4 mV. The mean output rows are met with their mismatch samples, but three sigma of offset alone is about 27 mV, so over a large population the mean output can approach the specification's 35 mV.
+- The comparator, the phase generator and the switch matrix are simulated from their schematics with estimated wire loads. They are not drawn.
+- The whole-circuit testbenches cap the step at 0.5 ns, which resolves a comparator decision only to about 8 mV, so their ripple and mean error figures are pessimistic by up to that much.
+- The noise figures are estimates from `.noise` and no transient carries noise.
+- LVS of the routed logic is not run.
