@@ -13,7 +13,7 @@ These times are for one run on an otherwise idle machine. With eight runs at onc
 CI time
 -------
 
-One run of ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 26 minutes 34 seconds of wall time and 160 CPU minutes. signoff's spec check of ``signoff/apusc.toml`` took 1305 s and its fault check 149 s. The two analog configurations of the drawn blocks took about two minutes together, most of it the pulse bench at three corners. A run before the coarse-range row was split into a nominal row at every corner and a mismatch row at tt_27C_1v80 took 24 minutes 28 seconds, with the same figures for every other row. The budget is 30 minutes on 8 cores.
+One run of ``.ci/run`` on a clean clone of revision 2a9f877 with an empty HOME, on 8 cores, took 31 minutes 6 seconds of wall time and 195 CPU minutes. signoff's spec check of ``signoff/apusc.toml`` took 1538 s and its fault check, with five faults, 175 s. The two analog configurations of the drawn blocks took about 1.5 minutes together. This is 1 minute over the aim of 30 minutes on 8 cores. The run before the model, the noise estimate and the routed logic were added to CI took 25 minutes 8 seconds and 143 CPU minutes, so the model bench (about 5 CPU minutes a corner), the flow (about 4) and the logic bench around the model account for the rise. signoff started the model bench after the converter and load runs, so its held-code runs at the 0.05 ns cap fell at the end of the spec check. The aim could be met again by fewer offset and sweep cycles in the model bench, which has not been tried.
 
 Mismatch of the coarse range
 ----------------------------
@@ -36,3 +36,19 @@ Output decoupling
 -----------------
 
 The benches' decoupling array is built of nfet_01v8_lvt gates of 10 by 5 um, sized with ``m`` and ``mult`` together because the kit's ``mult`` alone scales only the mismatch term. The decap bench ramps the array from 0.4 to 0.75 V at 0.25 V/us through a metal resistor and takes the capacitance from the current at six levels from 0.45 to 0.7 V. With 3420 units it gave 1.047 to 1.235 nF at tt_27C_1v80, 1.082 to 1.233 nF at ff_85C_1v98, and 0.996 to 1.236 nF at ss_m20C_1v62, under 1.0 nF at 0.45 V when slow and cold. With 3600 units it gives 1.048 to 1.302 nF at ss_m20C_1v62 (``signoff sim signoff/apusc.toml decap``, one corner a run). CI holds the least value to 1.0 nF at every corner (own row ``decoupling``).
+
+Model bench
+-----------
+
+The model bench (``benches/model.tcl``) runs, at each corner, the comparator testbench for 24 cycles, the offset testbench on a ramp of 4 mV either side of VREF, the decoupling testbench, six charge sweeps (fine range at 0.45, 0.5 and 0.6 V, coarse range at 0.6, 0.65 and 0.7 V), the model's calibration, and a 2 us transistor run held at the model's code. On one core with two other corners running beside it, a corner took about 28 s for the comparator, 55 to 68 s for the offset, 12 to 25 s for each sweep and about 100 s for the held run (``make model-params``).
+
+The charge sweeps cap the step at 0.2 ns, because the charge per firing agrees within 0.3% with a 0.05 ns cap (Whole-circuit run time, above). The held run caps it at 0.05 ns. At ff_85C_1v98, 0.5 V, 100 uA and code 3 the held run gave 16.5 mV of ripple with a 0.5 ns cap, where the comparator skipped cycles with VOUT 5 to 9 mV below VREF, and 9.41 mV with a 0.05 ns cap, against 9.49 mV from the model. The fine cap costs about 93 CPU seconds a run.
+
+The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make -f mk/logic.mk logic-bench LOGIC_PARAMS=...``), it gave 6 and 3 failures, every one a load that lies too close to a code boundary of that corner, or a straddle load that the slow corner's codes 0 and 1 do not bracket. The logic has no analog corner, so CI runs it with the typical parameters only.
+
+``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
+
+Routed logic
+------------
+
+``make flow`` took 157 to 192 s of wall time on two cores and 222 s on one, most of it in detailed routing. The logic synthesises to 225 cells, 39 of them flip-flops.

@@ -105,11 +105,16 @@ proc datasheet_rows::figure {value} {
 }
 
 # Where a row's figure comes from
+# signoff's netlist column says schematic whenever any cell of a run is, so the source follows the
+# blocks that each testbench simulates.
 proc datasheet_rows::source {figure netlists} {
     switch -glob -- $figure {
         model.* {return "model against transistors"}
         logic.* {return "RTL in Icarus"}
         flow.* {return "routed logic"}
+        decap.* {return "testbench load, transistors"}
+        pulse.* - startup.* {return "extracted"}
+        comparator.* - noise.* - fire_nofire.* {return "schematic"}
     }
     if {[lsort -unique $netlists] eq "extracted"} {return "extracted"}
     return "transistors, delay generator and bias extracted"

@@ -48,3 +48,10 @@ test values-garbled {a value that is not a number is refused} -body {
 test values-missing {a missing values file is refused} -body {
     datasheet_rows::values [file join $cases none.csv]
 } -returnCodes error -match glob -result {*cannot read*}
+
+test source-by-testbench {each testbench's figure names the blocks it simulates} {
+    list [datasheet_rows::source pulse.fine_min_ns {schematic}] \
+         [datasheet_rows::source comparator.delay_ns {schematic}] \
+         [datasheet_rows::source converter.ripple_mv {schematic}] \
+         [datasheet_rows::source model.ripple_error_pct {schematic}]
+} {extracted schematic {transistors, delay generator and bias extracted} {model against transistors}}

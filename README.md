@@ -17,9 +17,9 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-The IP is not signed off. The whole converter runs at transistor level with its calibration logic in ngspice, the delay generator and its bias are drawn, and every row of the specification that has its bench is met at all three corners. The real-number model and the routed logic are not built yet, so their rows stand in `signoff/pending`, which `make test` prints with every other open item. The comparator's offset is over the plan's budget (see below).
+Every configuration in `signoff/` ends in SIGNOFF PASS: the whole converter with its real-number model and routed calibration logic (`signoff/apusc.toml`), and the drawn delay generator and bias each alone. Every row of the specification is met at all three corners, and the four kinds of planted fault are caught. One item of the design plan stays open in `signoff/pending`, which `make test` prints: the comparator's offset is over the plan's budget (see below). The datasheet is `doc/datasheet.md`.
 
-The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of this revision, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
+The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 2a9f877 (the commits after it change only documents), at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -36,9 +36,10 @@ The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/
 | Coarse pulse width at code 15 | 20 ns or more | 46.4 ns | 72.4 ns | 34.3 ns |
 | Least step from code to code, fine and coarse | above 0 | 0.27 and 1.80 ns | 0.61 and 3.42 ns | 0.21 and 1.37 ns |
 | Bias settled after a 1 us VIN ramp | 3 us or less | 0.96 us | 0.97 us | 0.95 us |
-| Model ripple against the transistors | within 20% | not built | | |
+| Model ripple against the transistors, held at the model's code | within 20% | 0.3% | 5.4% | 0.8% |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
-| Routed logic, slack and violations | | not built | | |
+| Routed logic, worst setup and hold slack at the slow and fast libraries, 5% derate | 0 ns or more | 11.13 and 0.21 ns | | |
+| Routed logic, routing, antenna and DRC violations | 0 | 0 | | |
 
 The project's own rows hold the cases that the specification's rows could miss:
 
@@ -54,7 +55,8 @@ The project's own rows hold the cases that the specification's rows could miss:
 | Comparator decision time at 2 mV | 3 ns or less | 1.34 ns | 2.87 ns | 0.93 ns |
 | VREF kick during a decision | 2 mV or less | 0.59 mV | 0.27 mV | 0.95 mV |
 | Stray and missed phase moves, alternate fire and no-fire cycles | 0 | | 0 and 0 | |
-| Calibration settling with the load between codes 0 and 1, Icarus | 200 cycles or less | 120 | | |
+| Calibration settling with the load between codes 0 and 1, Icarus, model as plant | 200 cycles or less | 119 | | |
+| Comparator and reference noise referred to VOUT, estimate from .noise | 2 mV or less | 0.80 mV | 1.08 mV | 0.96 mV |
 
 The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.30 and 0.49 ns, and `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, at tt, ss and ff. Both are clean in DRC and match in LVS.
 

@@ -81,9 +81,46 @@ The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 i
 
 ## Electrical characteristics
 
-The table gives every row of the specification and of the project's own checks, with its limit and its least, typical and greatest value over the three corners. Typ is the worst value at tt_27C_1v80 where a row is judged at several points there. Source says whether the figure comes from transistors (with the delay generator and the bias simulated from their extracted layout and the other blocks from their schematics), from the extracted blocks alone, from the model against transistors, or from the logic.
+The table gives every row of the specification and of the project's own checks, with its limit and its least, typical and greatest value over the three corners. Typ is the worst value at tt_27C_1v80 where a row is judged at several points there, and is left blank for a row that is judged only at another corner. Source says whether the figure comes from transistors (with the delay generator and the bias simulated from their extracted layout and the other blocks from their schematics), from the extracted blocks alone, from the model against transistors, or from the logic.
 
 <!-- rows: written by scripts/datasheet_rows.tcl -->
+| Row | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output ripple at 0.5 V, 100 uA, calibrated code | at most 30 | 9.48 | 11.1 | 11.4 | mV | transistors, delay generator and bias extracted |
+| Output ripple at 0.5 V, 100 uA, calibrated code (stretch) | at most 15 (stretch) | 9.48 | 11.1 | 11.4 | mV | transistors, delay generator and bias extracted |
+| Ripple reduction at 0.5 V, 100 uA, against the widest code | at least 40 | 55.3 | 55.3 | 55.3 | % | transistors, delay generator and bias extracted |
+| Efficiency at 0.7 V, 300 uA, controller included | at least 40 | 49.1 | 64.8 | 71.5 | % | transistors, delay generator and bias extracted |
+| Calibration from reset settles within 200 cycles | at most 200 | 72 | 72 | 72 | cycles | transistors, delay generator and bias extracted |
+| Mean output at 0.5 V, 100 uA, after calibration, from VREF | at most 35 | 0.73 | 0.85 | 1.00 | mV | transistors, delay generator and bias extracted |
+| Mean output at both ends of the output range, 100 uA, from VREF | at most 35 | 0.94 | 1.46 | 1.46 | mV | transistors, delay generator and bias extracted |
+| Mean output from 20 to 300 uA within 35 mV of VREF, with mismatch, untrimmed | at most 35 | 3.70 | 13.1 | 14.3 | mV | transistors, delay generator and bias extracted |
+| Controller current without load | at most 60 | 12.3 | 12.3 | 12.3 | uA | transistors, delay generator and bias extracted |
+| Pulse width never falls from one fine code to the next | at least 0 | 0.21 | 0.27 | 0.61 | ns | extracted |
+| Pulse width never falls from one coarse code to the next | at least 0 | 1.37 | 1.80 | 3.42 | ns | extracted |
+| Fine range minimum pulse width | at most 2 | 0.48 | 0.72 | 1.30 | ns | extracted |
+| Coarse range maximum pulse width | at least 20 | 34.3 | 46.4 | 72.4 | ns | extracted |
+| Bias current within 10% of final, from the start of a 1 us VIN ramp | at most 3 | 0.95 | 0.96 | 0.97 | us | extracted |
+| Model ripple at 0.5 V, 100 uA, against the transistors | at most 20 | 0.33 | 0.33 | 5.39 | % | model against transistors |
+| Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
+| Output bits still unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 11.1 | 11.1 | 11.1 | ns | routed logic |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.21 | 0.21 | 0.21 | ns | routed logic |
+| Routing and DRC violations of the routed calibration logic | at most 0 | 0 | 0 | 0 | count | routed logic |
+| Last code change after reset with the load between codes 0 and 1, Icarus | at most 200 | 119 | 119 | 119 | cycles | RTL in Icarus |
+| Mean output at 0.7 V, 300 uA, from VREF, from the efficiency runs | at most 35 | 1.08 | 1.08 | 4.97 | mV | transistors, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, untrimmed | at most 35 | 5.93 | 6.30 | 6.70 | mV | transistors, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, with mismatch, untrimmed | at most 35 | 8.46 | 16.8 | 16.8 | mV | transistors, delay generator and bias extracted |
+| Mean output at 0.59 V, 300 uA, fine range, from VREF, fast and hot at 1.62 V | at most 35 | 4.74 |  | 4.74 | mV | transistors, delay generator and bias extracted |
+| Comparator cycles with a wrong FIRE_NOW or held FIRE, 2 mV from VREF on alternate cycles | at most 0 | 0 | 0 | 0 | count | schematic |
+| Comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive | at most 3 | 0.93 | 1.34 | 2.87 | ns | schematic |
+| VREF deviation during a decision, through the 10 kohm reference feed | at most 2 | 0.11 | 0.59 | 0.95 | mV | schematic |
+| No-fire cycles in which P1, P2 or S1A_N moved by more than 10% of the supply | at most 0 | 0 |  | 0 | count | schematic |
+| Firing cycles in which P1 did not rise or S1A_N did not fall | at most 0 | 0 |  | 0 | count | schematic |
+| Charge from VIN at fine code 15, VOUT 0.6 V, VIN 1.62 V, fast and hot | at least 8 | 8.90 |  | 8.90 | pC | transistors, delay generator and bias extracted |
+| Comparator and reference noise referred to VOUT, an estimate from .noise | at most 2000 | 801 | 801 | 1076 | uV | schematic |
+| Output decoupling array of the benches, least capacitance from 0.45 to 0.7 V | at least 1.0 | 1.05 | 1.10 | 1.14 | nF | testbench load, transistors |
+
+Every figure in this table comes from the run of `.ci/run` on a clean clone of revision 2a9f877, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
 <!-- end of rows -->
 
 ## Real-number model
@@ -115,7 +152,15 @@ The model reads its parameters from the file named by the plusarg `+apusc_params
 | Controller charge of an idle cycle | the idle cycles at the start of the charge sweep |
 | Output decoupling against VOUT | decoupling testbench |
 
-The model is checked against transistors once a CI run at each corner. The model testbench runs the model's calibration at 0.5 V and 100 uA from reset, then holds the transistors at the code the model picked for 2 us and compares the peak-to-peak output ripple. The transistor run caps the step at 0.05 ns, because at the 0.5 ns of the whole-circuit testbenches the comparator misjudges VOUT by up to about 8 mV and the ripple reads high (16.5 against 9.4 mV at ff_85C_1v98, code 3). The agreement row is in the table above.
+The model is checked against transistors once a CI run at each corner. The model testbench runs the model's calibration at 0.5 V and 100 uA from reset, then holds the transistors at the code the model picked for 2 us and compares the peak-to-peak output ripple. The transistor run caps the step at 0.05 ns, because at the 0.5 ns of the whole-circuit testbenches the comparator misjudges VOUT by up to about 8 mV and the ripple reads high (16.5 against 9.4 mV at ff_85C_1v98, code 3). In the CI run named under the table above, all three corners held the transistors at code 3:
+
+| Corner | Model ripple | Transistor ripple | Difference |
+|---|---|---|---|
+| tt_27C_1v80 | 9.22 mV | 9.19 mV | 0.3% |
+| ss_m20C_1v62 | 9.59 mV | 9.10 mV | 5.4% |
+| ff_85C_1v98 | 9.49 mV | 9.41 mV | 0.8% |
+
+The model's efficiency at 0.7 V and 300 uA (62.2, 70.6 and 49.3% in the Model map) lies within 3 points of the transistors' 64.8, 71.5 and 49.1%, although the efficiency is not part of the agreement row. Note that at 300 uA and 0.45 to 0.5 V the model's ripple reaches 30.6 to 31.8 mV at the three corners. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.6 mV.
 
 The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V) at each corner and writes the ripple and efficiency map into the Model map document, with these plots:
 
@@ -169,3 +214,5 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 - The whole-circuit testbenches cap the step at 0.5 ns, which resolves a comparator decision only to about 8 mV, so their ripple and mean error figures are pessimistic by up to that much.
 - The noise figures are estimates from `.noise` and no transient carries noise.
 - LVS of the routed logic is not run.
+- At 300 uA and 0.45 to 0.5 V the model gives up to 31.8 mV of ripple, just over the 30 mV that the ripple row sets at 100 uA. No row judges that point, and no transistor run has checked it.
+- The testbench loads of the logic bench are chosen for the tt_27C_1v80 model parameters. CI runs the logic only with those.
