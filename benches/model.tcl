@@ -116,7 +116,9 @@ set failed [catch {
 
     # Comparator delay at 2 mV and its supply charge per cycle
     lassign [run_bench comparator comparator.sp {vref 0.5 cycles 24}] runFolder
-    set comparator [comparator::figures {*}[read_run $runFolder comparator]]
+    lassign [read_run $runFolder comparator] table meta
+    set comparator [comparator::figures $table $meta]
+    set comparatorCharge [expr {1e-6 * [dict get $comparator current_ua] * [waveform::meta $meta period]}]
     set delay [expr {1e-9 * [dict get $comparator delay_ns]}]
     say "  comparator delay [format %.3f [dict get $comparator delay_ns]] ns, [format %.2f [dict get $comparator current_ua]] uA"
 
@@ -147,11 +149,13 @@ set failed [catch {
     }
 
     # Write the parameters where the model and make map find them
-    set idle [dict get [lindex [dict get $sweeps 0] 1] idle_vddc]
-    set flying [dict get [lindex [dict get $sweeps 0] 1] flying]
+    # Take the idle charge and the flying capacitance from the fine sweep at the agreement point
+    set agreementSweep [lindex [dict get $sweeps 0] [lsearch -exact [dict get $sweepPoints 0] $agreementVref]]
+    set idle [dict get $agreementSweep idle_vddc]
+    set flying [dict get $agreementSweep flying]
     set params [dict create vin $vdd vddc $vdd comparator_delay $delay \
         comparator_offset [expr {1e-3 * [dict get $offset offset_mv]}] \
-        comparator_charge [expr {1e-6 * [dict get $comparator current_ua] * 50e-9}] \
+        comparator_charge $comparatorCharge \
         idle_charge $idle flying $flying decap $decap]
     set paramFile [file join $folder apusc_model.params]
     write_params $paramFile $corner $params $sweeps [netlist_cells $::env(SIGNOFF_NETLIST)]

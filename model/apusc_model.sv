@@ -50,13 +50,6 @@ module apusc_model #(
     real vfly2;
     logic connected;
     logic fired;
-    logic decision;
-    int range_bit;
-    int code_now;
-    real charge;
-    real current1;
-    real current2;
-    real dt;
 
     pulse_calibration calibration (
         .CK     (CK),
@@ -220,7 +213,9 @@ module apusc_model #(
 
     // Decide at the clock's rise, and take the flying capacitors off the output when firing
     // The comparator samples VOUT at the edge, and its held output FIRE follows its delay.
-    always @(posedge CK) begin
+    always @(posedge CK) begin : sample
+        logic decision;
+        int range_bit;
         decision = VOUT < VREF + comparator_offset;
         range_bit = RANGE;
         fired <= decision;
@@ -232,7 +227,10 @@ module apusc_model #(
 
     // End the pulse at the clock's fall and return the charged capacitors to the output
     // The code is read before the calibration moves it on this edge.
-    always @(negedge CK) begin
+    always @(negedge CK) begin : pulse
+        int range_bit;
+        int code_now;
+        real charge;
         range_bit = RANGE;
         code_now = CODE;
         if (fired) begin
@@ -247,7 +245,11 @@ module apusc_model #(
 
     // Integrate the output and the dump currents
     // C dV/dt = i1 + i2 - ILOAD, with each flying capacitor dumping through its own path.
-    always #(STEP_NS) begin
+    always #(STEP_NS) begin : integrate
+        int range_bit;
+        real dt;
+        real current1;
+        real current2;
         dt = STEP_NS * NS;
         range_bit = RANGE;
         current1 = 0.0;
