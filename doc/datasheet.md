@@ -194,7 +194,7 @@ The noise of the firing threshold is an estimate from `.noise`, because ngspice 
 
 ## Layout
 
-The delay generator and its bias are drawn with Magic from the PDK's device generators (`make layout`), clean in DRC and matched in LVS. Every testbench simulates them from their extraction, capacitance only.
+The delay generator and its bias are drawn with Magic from the PDK's device generators (`make layout`). Every testbench simulates them from their extraction, capacitance only.
 
 ![Delay generator layout](plots/delay_generator_layout.png)
 
@@ -204,6 +204,8 @@ The delay generator and its bias are drawn with Magic from the PDK's device gene
 |---|---|---|
 | delay_generator | 4364 um2 | 256 fF |
 | bias | 766 um2 | 24 fF |
+
+The areas and wiring were taken from the CI run in which the blocks were first drawn and extracted, and the layout scripts have not changed since. In the CI run named under the table of rows, `signoff/delay_generator.toml` and `signoff/bias.toml` found both blocks clean in DRC and matched in LVS.
 
 The calibration logic goes through the stock OpenROAD flow on sky130hd (`make flow`), routed with no violation and timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate. LVS of the routed logic is not run, because the flow's `make lvs` fails as installed.
 
