@@ -13,7 +13,7 @@ These times are for one run on an otherwise idle machine. With eight runs at onc
 CI time
 -------
 
-One run of ``.ci/run`` on a clean clone of revision 2a9f877 with an empty HOME, on 8 cores, took 31 minutes 6 seconds of wall time and 195 CPU minutes. signoff's spec check of ``signoff/apusc.toml`` took 1538 s and its fault check, with five faults, 175 s. The two analog configurations of the drawn blocks took about 1.5 minutes together. This is 1 minute over the aim of 30 minutes on 8 cores. The run before the model, the noise estimate and the routed logic were added to CI took 25 minutes 8 seconds and 143 CPU minutes, so the model bench (about 5 CPU minutes a corner), the flow (about 4) and the logic bench around the model account for the rise. signoff started the model bench after the converter and load runs, so its held-code runs at the 0.05 ns cap fell at the end of the spec check. The aim could be met again by fewer offset and sweep cycles in the model bench, which has not been tried.
+One run of ``.ci/run`` on a clean clone of revision 2a9f877 with an empty HOME, on 8 cores, took 31 minutes 6 seconds of wall time and 195 CPU minutes. signoff's spec check of ``signoff/apusc.toml`` took 1538 s and its fault check, with five faults, 175 s. The two analog configurations of the drawn blocks took about 1.5 minutes together. This is 1 minute over the aim of 30 minutes on 8 cores. The run before the model, the noise estimate and the routed logic were added to CI took 25 minutes 8 seconds and 143 CPU minutes, so the model bench (about 5 CPU minutes a corner), the flow (about 4) and the logic bench around the model account for the rise. signoff started the model bench after the converter and load runs, so its held-code runs at the 0.05 ns cap fell at the end of the spec check. A second run of ``.ci/run`` on a clean clone of revision f82dab3, which adds documents, Tcl tests, the datasheet's row script and a tidying of the model and its bench to 2a9f877, took 28 minutes 10 seconds and 177 CPU minutes, with the spec check at 1388 s and the fault check at 168 s, and gave every figure of values.csv exactly as before. The wall time therefore varies by about 3 minutes from run to run on this machine, and the aim of 30 minutes is met only with little margin. Fewer offset and sweep cycles in the model bench would give some back, which has not been tried.
 
 Mismatch of the coarse range
 ----------------------------

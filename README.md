@@ -19,7 +19,7 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 Every configuration in `signoff/` ends in SIGNOFF PASS: the whole converter with its real-number model and routed calibration logic (`signoff/apusc.toml`), and the drawn delay generator and bias each alone. Every row of the specification is met at all three corners, and the four kinds of planted fault are caught. One item of the design plan stays open in `signoff/pending`, which `make test` prints: the comparator's offset is over the plan's budget (see below). The datasheet is `doc/datasheet.md`.
 
-The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 2a9f877 (the commits after it change only documents, the datasheet script and the Tcl tests), at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
+The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 2a9f877, and again of f82dab3 with every figure the same, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
