@@ -9,12 +9,12 @@ XD GND VOUT GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 m=3600 mult=3600 ad=2.9
 .ends decap_array
 
 * calibration logic in ngspice
-* CK, RST_N, FIRE, RANGE, HOLD and CODE_IN enter through adc bridges, the code leaves through dac
+* TWO_CODE, CK, RST_N, FIRE, RANGE, HOLD and CODE_IN enter through adc bridges, the code leaves through dac
 * bridges into kit buffers on the logic supply.
-.subckt calibration_logic VLOG GND CK RST_N FIRE RANGE HOLD CI3 CI2 CI1 CI0 CODE3 CODE2 CODE1 CODE0
+.subckt calibration_logic VLOG GND CK RST_N FIRE RANGE HOLD CI3 CI2 CI1 CI0 TWO_CODE CODE3 CODE2 CODE1 CODE0
 XFIREBUF FIRE GND GND VLOG VLOG fire_in sky130_fd_sc_hd__buf_1
-aadc [CK RST_N fire_in RANGE HOLD CI3 CI2 CI1 CI0] [dck drst dfire drange dhold dci3 dci2 dci1 dci0] logic_in
-acal [dck drst dfire drange dhold dci3 dci2 dci1 dci0] [dc3 dc2 dc1 dc0] logic_core
+aadc [TWO_CODE CK RST_N fire_in RANGE HOLD CI3 CI2 CI1 CI0] [dtwo dck drst dfire drange dhold dci3 dci2 dci1 dci0] logic_in
+acal [dtwo dck drst dfire drange dhold dci3 dci2 dci1 dci0] [dc3 dc2 dc1 dc0] logic_core
 adac [dc3 dc2 dc1 dc0] [ac3 ac2 ac1 ac0] logic_out
 XB3 ac3 GND GND VLOG VLOG CODE3 sky130_fd_sc_hd__buf_2
 XB2 ac2 GND GND VLOG VLOG CODE2 sky130_fd_sc_hd__buf_2

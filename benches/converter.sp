@@ -2,9 +2,10 @@ apusc converter bench
 .include ../circuits/apusc.sp
 .include bench_parts.sp
 
-.param vref=0.5 iload=100u
+.param vref=0.5 iload=100u two_code_cycles=0
 .param range={vref >= 0.6 ? 1 : 0}
-.param period=50n release=1.02u tstop=13.05u
+.param period=50n release=1.02u window_end=240
+.param two_code_from={release+window_end*period+20n} tstop={release+(window_end+two_code_cycles)*period+30n}
 
 * supplies through metal
 Vsupply supply 0 {vdd}
@@ -25,9 +26,14 @@ XRST reset_raw 0 0 VLOG VLOG RST_N sky130_fd_sc_hd__buf_1
 Vhold HOLD 0 0
 Vcode_in CODE_IN 0 0
 
+* two-code mode after the default window, when asked for
+* TWO_CODE rises in the low phase after the window, so the default figures see none of it.
+Vtwo_code two_code_raw 0 pwl(0 0 {two_code_from} 0 {two_code_from+0.3n} {two_code_cycles > 0 ? vdd : 0})
+XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
+
 * device under test
-XDUT VIN VDDC 0 VOUT VREF CK RANGE CODE3 CODE2 CODE1 CODE0 FIRE apusc
-XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN CODE3 CODE2 CODE1 CODE0 calibration_logic
+XDUT VIN VDDC 0 VOUT VREF CK RANGE TWO_CODE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE CODE3 CODE2 CODE1 CODE0 calibration_logic
 
 * load
 XDECAP VOUT 0 decap_array
@@ -36,6 +42,7 @@ Vsink sink sink_i 0
 Isink sink_i 0 {iload}
 
 .csparam vref_value={vref} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
+.csparam window_end_value={window_end} two_code_value={two_code_cycles}
 .ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
 
 .control
@@ -69,7 +76,14 @@ echo "period = $&period_value" >> converter.meta
 echo "release = $&release_value" >> converter.meta
 echo "threshold = $&threshold_value" >> converter.meta
 echo "window_start_cycle = 200" >> converter.meta
-echo "window_end_cycle = 240" >> converter.meta
+echo "window_end_cycle = $&window_end_value" >> converter.meta
 echo "widest_span = 0.8e-6" >> converter.meta
+* two-code window, the last 40 cycles of that phase
+if two_code_value > 0
+  let two_code_start = window_end_value + two_code_value - 40
+  let two_code_end = window_end_value + two_code_value
+  echo "two_code_start_cycle = $&two_code_start" >> converter.meta
+  echo "two_code_end_cycle = $&two_code_end" >> converter.meta
+end
 .endc
 .end

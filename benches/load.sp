@@ -29,9 +29,13 @@ Vhold hold_raw 0 pwl(0 {vdd} {release} {vdd} {release+0.3n} 0)
 XHOLD hold_raw 0 0 VLOG VLOG HOLD sky130_fd_sc_hd__buf_1
 Vcode_in CODE_IN 0 0
 
+* default mode
+Vtwo_code two_code_raw 0 0
+XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
+
 * device under test
-XDUT VIN VDDC 0 VOUT VREF CK RANGE CODE3 CODE2 CODE1 CODE0 FIRE apusc
-XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN CODE3 CODE2 CODE1 CODE0 calibration_logic
+XDUT VIN VDDC 0 VOUT VREF CK RANGE TWO_CODE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE CODE3 CODE2 CODE1 CODE0 calibration_logic
 
 * stepped sink behind metal
 XDECAP VOUT 0 decap_array

@@ -41,20 +41,47 @@ proc converter::figures {table meta} {
         error "converter: no energy drawn from the supplies in the window"
     }
 
-    # Last code change, counted in cycles after the release of reset
-    set change [waveform::last_change $times $bits $threshold $release]
-    set cycles [expr {int(ceil(($change - $release) / $period - 1e-9))}]
-    set lastIndex [expr {[llength $times] - 1}]
+    # Efficiency of pulse density alone, at the widest code under reset
+    set widestDrawn [waveform::increase $times $supplyEnergy $widestFrom $release]
+    if {$widestDrawn <= 0} {
+        error "converter: no energy drawn from the supplies at the widest code"
+    }
+    set widestDelivered [waveform::increase $times $loadEnergy $widestFrom $release]
 
-    return [dict create \
+    # Last code change up to the window's end, counted in cycles after the release of reset
+    set change [waveform::last_change $times $bits $threshold $release $to]
+    set cycles [expr {int(ceil(($change - $release) / $period - 1e-9))}]
+    set endIndex [waveform::index_at $times $to]
+
+    set figures [dict create \
         ripple_mv [expr {1000.0 * $ripple}] \
         widest_ripple_mv [expr {1000.0 * $widest}] \
         reduction_pct [expr {100.0 * (1.0 - $ripple / $widest)}] \
         mean_error_mv [expr {1000.0 * abs($mean - $vref)}] \
         vref_kick_mv [expr {1000.0 * max($kickHigh, $kickLow)}] \
         efficiency_pct [expr {100.0 * $delivered / $drawn}] \
+        widest_efficiency_pct [expr {100.0 * $widestDelivered / $widestDrawn}] \
         cal_cycles $cycles \
-        final_code [waveform::code_at_sample $bits $lastIndex $threshold]]
+        final_code [waveform::code_at_sample $bits $endIndex $threshold]]
+
+    # Two-code window, when the run has one
+    if {[dict exists $meta two_code_start_cycle]} {
+        set twoFrom [expr {$release + [waveform::meta $meta two_code_start_cycle] * $period}]
+        set twoTo [expr {$release + [waveform::meta $meta two_code_end_cycle] * $period}]
+        if {$twoFrom < $to || $twoTo <= $twoFrom} {
+            error "converter: two-code window $twoFrom to $twoTo does not follow the default window"
+        }
+        set twoDrawn [waveform::increase $times $supplyEnergy $twoFrom $twoTo]
+        if {$twoDrawn <= 0} {
+            error "converter: no energy drawn from the supplies in the two-code window"
+        }
+        set twoMean [waveform::mean $times $vout $twoFrom $twoTo]
+        dict set figures two_code_ripple_mv [expr {1000.0 * [waveform::peak_to_peak $times $vout $twoFrom $twoTo]}]
+        dict set figures two_code_mean_error_mv [expr {1000.0 * abs($twoMean - $vref)}]
+        dict set figures two_code_efficiency_pct \
+            [expr {100.0 * [waveform::increase $times $loadEnergy $twoFrom $twoTo] / $twoDrawn}]
+    }
+    return $figures
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
