@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 
 # Drive the inputs and load the code
 # Every input reaches the logic through a buf_1 of the kit, and CK through a buf_4, each fed by a 0.1 ns edge.
-set data_inputs [list [get_ports RST_N] [get_ports FIRE] [get_ports RANGE] [get_ports HOLD] [get_ports {CODE_IN[*]}]]
+set data_inputs [list [get_ports RST_N] [get_ports FIRE] [get_ports RANGE] [get_ports HOLD] [get_ports {CODE_IN[*]}] [get_ports TWO_CODE]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X -input_transition_rise 0.1 -input_transition_fall 0.1 [get_ports CK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X -input_transition_rise 0.1 -input_transition_fall 0.1 $data_inputs
 set_load 0.01 [get_ports {CODE[*]}]
@@ -23,9 +23,9 @@ set_input_delay -clock CK -max 3.0 [get_ports FIRE]
 set_input_delay -clock CK -min 0.3 [get_ports FIRE]
 
 # Bound the host controls and the reset
-# RANGE, HOLD, CODE_IN and the release of RST_N change only after a rising edge, so the registers on
+# RANGE, HOLD, CODE_IN, TWO_CODE and the release of RST_N change only after a rising edge, so the registers on
 # the falling edge never see them move.
-set controls [list [get_ports RST_N] [get_ports RANGE] [get_ports HOLD] [get_ports {CODE_IN[*]}]]
+set controls [list [get_ports RST_N] [get_ports RANGE] [get_ports HOLD] [get_ports {CODE_IN[*]}] [get_ports TWO_CODE]]
 set_input_delay -clock CK -max 10.0 $controls
 set_input_delay -clock CK -min 0.0 $controls
 

@@ -11,6 +11,7 @@ module apusc_model #(
     input  logic       RANGE,
     input  logic       HOLD,
     input  logic [3:0] CODE_IN,
+    input  logic       TWO_CODE,
     input  real        VREF,
     input  real        ILOAD,
     output logic [3:0] CODE,
@@ -52,13 +53,14 @@ module apusc_model #(
     logic fired;
 
     pulse_calibration calibration (
-        .CK     (CK),
-        .RST_N  (RST_N),
-        .FIRE   (FIRE),
-        .RANGE  (RANGE),
-        .HOLD   (HOLD),
-        .CODE_IN(CODE_IN),
-        .CODE   (CODE)
+        .CK      (CK),
+        .RST_N   (RST_N),
+        .FIRE    (FIRE),
+        .RANGE   (RANGE),
+        .HOLD    (HOLD),
+        .CODE_IN (CODE_IN),
+        .TWO_CODE(TWO_CODE),
+        .CODE    (CODE)
     );
 
     // Look up one entry of the tables of a sweep point
@@ -131,6 +133,7 @@ module apusc_model #(
         string path;
         logic [6:0] found;
         real value [0:4];
+        real vin_override;
         if (!$value$plusargs("apusc_params=%s", path)) path = PARAMS;
         file = $fopen(path, "r");
         if (file == 0) fail("no such file");
@@ -197,6 +200,12 @@ module apusc_model #(
         $fclose(file);
         if (points[0] == 0 || points[1] == 0) fail("a range has no sweep");
         if (!(&found) || decap_levels < 2) fail("a parameter is missing");
+
+        // Take another input voltage, to which the charge law extrapolates
+        if ($value$plusargs("vin=%f", vin_override)) begin
+            if (vin_override <= 0.0) fail("a bad +vin override");
+            vin = vin_override;
+        end
     endtask
 
     initial begin
@@ -213,15 +222,18 @@ module apusc_model #(
 
     // Decide at the clock's rise, and take the flying capacitors off the output when firing
     // The comparator samples VOUT at the edge, and its held output FIRE follows its delay.
+    // In two-code mode every cycle fires, and the decision only picks the next cycle's code.
     always @(posedge CK) begin : sample
         logic decision;
+        logic firing;
         int range_bit;
         decision = VOUT < VREF + comparator_offset;
+        firing = decision || TWO_CODE === 1'b1;
         range_bit = RANGE;
-        fired <= decision;
+        fired <= firing;
         E_IN = E_IN + vddc * (comparator_charge + idle_charge);
         FIRE <= #(comparator_delay / NS) decision;
-        if (decision)
+        if (firing)
             connected <= #(across_vout(P2_OFF, range_bit, VOUT, 0) / NS) 1'b0;
     end
 

@@ -12,6 +12,7 @@ module model_run;
     logic       range_sel;
     logic       hold = 1'b0;
     logic [3:0] code_in = 4'd0;
+    logic       two_code = 1'b0;
     real        vref = 0.5;
     real        iload = 100e-6;
     logic [3:0] code;
@@ -33,20 +34,22 @@ module model_run;
     real e_in_start;
     real e_out_start;
     logic [3:0] previous;
+    int  mode;
 
     apusc_model dut (
-        .CK     (ck),
-        .RST_N  (rst_n),
-        .RANGE  (range_sel),
-        .HOLD   (hold),
-        .CODE_IN(code_in),
-        .VREF   (vref),
-        .ILOAD  (iload),
-        .CODE   (code),
-        .FIRE   (fire),
-        .VOUT   (vout),
-        .E_IN   (e_in),
-        .E_OUT  (e_out)
+        .CK      (ck),
+        .RST_N   (rst_n),
+        .RANGE   (range_sel),
+        .HOLD    (hold),
+        .CODE_IN (code_in),
+        .TWO_CODE(two_code),
+        .VREF    (vref),
+        .ILOAD   (iload),
+        .CODE    (code),
+        .FIRE    (fire),
+        .VOUT    (vout),
+        .E_IN    (e_in),
+        .E_OUT   (e_out)
     );
 
     // Clock from 10 ns, as in the transistor benches
@@ -93,6 +96,7 @@ module model_run;
         void'($value$plusargs("window_start=%d", window_start));
         void'($value$plusargs("window_end=%d", window_end));
         void'($value$plusargs("held_code=%d", held_code));
+        if ($value$plusargs("two_code=%d", mode)) two_code = mode != 0;
         range_sel = vref >= 0.6;
 
         // Hold a fixed code, or release reset into the search

@@ -9,6 +9,7 @@ module pulse_calibration (
     input  logic       RANGE,
     input  logic       HOLD,
     input  logic [3:0] CODE_IN,
+    input  logic       TWO_CODE,
     output logic [3:0] CODE
 );
 
@@ -20,17 +21,31 @@ module pulse_calibration (
     localparam logic [3:0] RUN_LENGTH = 4'd4;
     localparam logic [3:0] PINNED_RUN_LENGTH = 4'd8;
     localparam logic [5:0] RETURN_SPAN = 6'd32;
+    localparam logic [4:0] ATTACK_FIRST_STEP = 5'd4;
+    localparam logic [4:0] ATTACK_SECOND_STEP = 5'd8;
 
-    logic       searching;
-    logic [3:0] kept;
-    logic [3:0] trial_bit;
-    logic [4:0] cycle;
-    logic [4:0] fire_count;
-    logic [3:0] run;
-    logic       range_seen;
-    logic       pinned;
-    logic [3:0] left_code;
-    logic [5:0] left_age;
+    typedef enum logic [1:0] {
+        CALM,
+        ATTACK_FIRST,
+        ATTACK_SECOND,
+        ATTACK_RETURNED
+    } attack_state_t;
+
+    logic          searching;
+    logic [3:0]    kept;
+    logic [3:0]    trial_bit;
+    logic [4:0]    cycle;
+    logic [4:0]    fire_count;
+    logic [3:0]    run;
+    logic          range_seen;
+    logic          two_code_seen;
+    logic          pinned;
+    logic [3:0]    left_code;
+    logic [5:0]    left_age;
+    logic          armed;
+    attack_state_t attack;
+    logic [3:0]    widened_from;
+    logic [3:0]    attack_from;
 
     logic [4:0] fire_total;
     logic       counting;
@@ -43,6 +58,14 @@ module pulse_calibration (
     logic [3:0] target;
     logic       chained;
     logic       returning;
+    logic       attack_start;
+    logic       attack_second;
+    logic       attack_return;
+    logic [4:0] attack_sum;
+    logic [3:0] attack_code;
+    logic       all_asked;
+    logic       none_asked;
+    logic [3:0] next_base;
 
     // Count the decision held from the last rising edge
     assign counting   = !searching || cycle >= SETTLE_CYCLES;
@@ -62,44 +85,77 @@ module pulse_calibration (
     assign returning = !pinned && (step_up || step_down) && target == left_code
                        && left_age < RETURN_SPAN;
 
+    // Spot a load step and size the attack's widening
+    // A code that fired on fewer than half the cycles lifts the next sample
+    // above VREF, so two consecutive firings after such a window mean that
+    // the load has grown.
+    assign attack_start  = armed && FIRE && run != 4'd0;
+    assign attack_second = attack == ATTACK_FIRST && FIRE;
+    assign attack_return = attack != CALM && attack != ATTACK_FIRST && window_done && sparse
+                           && !run_done;
+    assign attack_sum    = {1'b0, CODE} + (attack_start ? ATTACK_FIRST_STEP : ATTACK_SECOND_STEP);
+    assign attack_code   = attack_sum > 5'd15 ? 4'd15 : attack_sum[3:0];
+
+    // Move the two-code mode's kept code after a window that always or never asked for more
+    assign all_asked  = window_done && fire_total == WINDOW_CYCLES;
+    assign none_asked = window_done && fire_total == 5'd0;
+    assign next_base  = all_asked && kept != 4'd15 ? kept + 4'd1
+                      : none_asked && kept != 4'd0 ? kept - 4'd1 : kept;
+
     // The code moves on the falling edge, while P1 is low, so a pulse in
     // flight never changes width.
     always_ff @(negedge CK or negedge RST_N) begin
         if (!RST_N) begin
-            CODE       <= 4'd15;
-            searching  <= 1'b1;
-            kept       <= 4'd0;
-            trial_bit  <= 4'b1000;
-            cycle      <= 5'd0;
-            fire_count <= 5'd0;
-            run        <= 4'd0;
-            range_seen <= 1'b0;
-            pinned     <= 1'b0;
-            left_code  <= 4'd0;
-            left_age   <= RETURN_SPAN;
+            CODE          <= 4'd15;
+            searching     <= 1'b1;
+            kept          <= 4'd0;
+            trial_bit     <= 4'b1000;
+            cycle         <= 5'd0;
+            fire_count    <= 5'd0;
+            run           <= 4'd0;
+            range_seen    <= 1'b0;
+            two_code_seen <= 1'b0;
+            pinned        <= 1'b0;
+            left_code     <= 4'd0;
+            left_age      <= RETURN_SPAN;
+            armed         <= 1'b0;
+            attack        <= CALM;
+            widened_from  <= 4'd0;
+            attack_from   <= 4'd0;
         end else if (HOLD) begin
             // Apply the held code and resume tracking on release
-            CODE       <= CODE_IN;
-            searching  <= 1'b0;
-            cycle      <= 5'd0;
-            fire_count <= 5'd0;
-            run        <= 4'd0;
-            range_seen <= RANGE;
-            pinned     <= 1'b0;
-            left_age   <= RETURN_SPAN;
+            // In two-code mode CODE_IN is the kept code, and the decision still
+            // picks it or the next code.
+            CODE          <= TWO_CODE && FIRE && CODE_IN != 4'd15 ? CODE_IN + 4'd1 : CODE_IN;
+            kept          <= CODE_IN;
+            searching     <= 1'b0;
+            cycle         <= 5'd0;
+            fire_count    <= 5'd0;
+            run           <= 4'd0;
+            range_seen    <= RANGE;
+            two_code_seen <= TWO_CODE;
+            pinned        <= 1'b0;
+            left_age      <= RETURN_SPAN;
+            armed         <= 1'b0;
+            attack        <= CALM;
         end else if (RANGE != range_seen) begin
             // Restart the search; this edge is the first settling cycle
-            CODE       <= 4'b1000;
-            searching  <= 1'b1;
-            kept       <= 4'd0;
-            trial_bit  <= 4'b1000;
-            cycle      <= 5'd1;
-            fire_count <= 5'd0;
-            run        <= 4'd0;
-            range_seen <= RANGE;
-            pinned     <= 1'b0;
-            left_age   <= RETURN_SPAN;
+            CODE          <= 4'b1000;
+            searching     <= 1'b1;
+            kept          <= 4'd0;
+            trial_bit     <= 4'b1000;
+            cycle         <= 5'd1;
+            fire_count    <= 5'd0;
+            run           <= 4'd0;
+            range_seen    <= RANGE;
+            two_code_seen <= TWO_CODE;
+            pinned        <= 1'b0;
+            left_age      <= RETURN_SPAN;
+            armed         <= 1'b0;
+            attack        <= CALM;
         end else if (searching) begin
+            // Follow the mode pin, because the search is the same in both modes
+            two_code_seen <= TWO_CODE;
             if (cycle == SEARCH_CYCLES - 1) begin
                 // Decide the bit under test
                 kept       <= next_kept;
@@ -117,9 +173,35 @@ module pulse_calibration (
                 cycle      <= cycle + 5'd1;
                 fire_count <= fire_total;
             end
+        end else if (TWO_CODE != two_code_seen) begin
+            // Resume tracking from the present code in the new mode
+            kept          <= CODE;
+            cycle         <= 5'd0;
+            fire_count    <= 5'd0;
+            run           <= 4'd0;
+            two_code_seen <= TWO_CODE;
+            pinned        <= 1'b0;
+            left_age      <= RETURN_SPAN;
+            armed         <= 1'b0;
+            attack        <= CALM;
+        end else if (two_code_seen) begin
+            // Count the windows, and pick the kept code or the next one for the next cycle
+            if (window_done) begin
+                cycle      <= 5'd0;
+                fire_count <= 5'd0;
+            end else begin
+                cycle      <= cycle + 5'd1;
+                fire_count <= fire_total;
+            end
+            kept <= next_base;
+            CODE <= FIRE && next_base != 4'd15 ? next_base + 4'd1 : next_base;
         end else begin
             // Count consecutive firings up to the pinned run
-            if (FIRE) begin
+            // The attack's second step starts a fresh run, so that the firings
+            // that refill the output after the step do not chain the code to 15.
+            if (attack_second) begin
+                run <= 4'd0;
+            end else if (FIRE) begin
                 if (run < PINNED_RUN_LENGTH - 4'd1)
                     run <= run + 4'd1;
             end else begin
@@ -130,8 +212,8 @@ module pulse_calibration (
             if (left_age < RETURN_SPAN)
                 left_age <= left_age + 6'd1;
 
-            // Restart the window after a run or a full window
-            if (run_done || window_done) begin
+            // Restart the window after a run, a full window or an attack's step
+            if (run_done || window_done || attack_start || attack_second) begin
                 cycle      <= 5'd0;
                 fire_count <= 5'd0;
             end else begin
@@ -139,23 +221,61 @@ module pulse_calibration (
                 fire_count <= fire_total;
             end
 
+            // Arm the attack after a sparse window that left the code in place
+            // A window that narrowed the code says nothing yet of the new code.
+            if (window_done && !run_done)
+                armed <= sparse && !pinned && attack == CALM && CODE == 4'd0;
+            if (attack_start || attack_second || step_up)
+                armed <= 1'b0;
+
             // Step the code, saturating at both ends
             // A step back to the code left within RETURN_SPAN cycles pins the
             // narrower code of the pair, which only the pinned run or the
             // pinned window releases. Widening on each further firing of a
-            // run leaves no mark, so an overshoot after a load step is not
-            // pinned at a code that fires too seldom.
-            if (returning) begin
-                pinned <= 1'b1;
-                run    <= 4'd0;
-                if (step_down)
-                    CODE <= target;
-            end else if (run_done || (window_done && sparse)) begin
-                pinned <= 1'b0;
-                if (step_up || step_down) begin
-                    CODE      <= target;
-                    left_code <= CODE;
-                    left_age  <= chained ? RETURN_SPAN : 6'd0;
+            // run, and the attack's widening, leave no mark, so an overshoot
+            // after a load step is not pinned at a code that fires too seldom.
+            if (attack_start) begin
+                CODE         <= attack_code;
+                widened_from <= CODE;
+                attack_from  <= CODE;
+                attack       <= ATTACK_FIRST;
+                left_age     <= RETURN_SPAN;
+            end else if (attack_second) begin
+                CODE         <= attack_code;
+                widened_from <= CODE;
+                attack       <= ATTACK_SECOND;
+                left_age     <= RETURN_SPAN;
+            end else if (attack_return) begin
+                // Return to the code before the last widening, and then to the
+                // code before the attack if the next window is sparse too
+                if (attack == ATTACK_RETURNED) begin
+                    CODE   <= attack_from;
+                    attack <= CALM;
+                end else begin
+                    CODE   <= widened_from;
+                    attack <= ATTACK_RETURNED;
+                end
+                left_code <= CODE;
+                left_age  <= 6'd0;
+            end else begin
+                if (attack == ATTACK_FIRST)
+                    attack <= ATTACK_SECOND;
+                else if (window_done && !sparse)
+                    attack <= CALM;
+                if (returning) begin
+                    pinned <= 1'b1;
+                    run    <= 4'd0;
+                    if (step_down)
+                        CODE <= target;
+                end else if (run_done || (window_done && sparse)) begin
+                    pinned <= 1'b0;
+                    if (step_up || step_down) begin
+                        CODE      <= target;
+                        left_code <= CODE;
+                        left_age  <= chained ? RETURN_SPAN : 6'd0;
+                    end
+                    if (step_up)
+                        widened_from <= CODE;
                 end
             end
         end

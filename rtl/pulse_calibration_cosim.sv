@@ -3,19 +3,20 @@
 `timescale 1ns / 1ps
 
 module pulse_calibration_cosim (
-    input  logic [8:0] IN,
+    input  logic [9:0] IN,
     output logic [3:0] OUT
 );
 
     // Pack into one vector each because vlnggen reorders ports
     pulse_calibration calibration (
-        .CK     (IN[8]),
-        .RST_N  (IN[7]),
-        .FIRE   (IN[6]),
-        .RANGE  (IN[5]),
-        .HOLD   (IN[4]),
-        .CODE_IN(IN[3:0]),
-        .CODE   (OUT)
+        .CK      (IN[8]),
+        .RST_N   (IN[7]),
+        .FIRE    (IN[6]),
+        .RANGE   (IN[5]),
+        .HOLD    (IN[4]),
+        .CODE_IN (IN[3:0]),
+        .TWO_CODE(IN[9]),
+        .CODE    (OUT)
     );
 
 endmodule

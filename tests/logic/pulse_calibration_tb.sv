@@ -35,6 +35,7 @@ module pulse_calibration_tb;
     logic       range_sel;
     logic       hold;
     logic [3:0] code_in;
+    logic       two_code;
     real        vref = FINE_VREF;
     real        iload = 100e-6;
     logic [3:0] code;
@@ -49,6 +50,7 @@ module pulse_calibration_tb;
     logic       s_range;
     logic       s_hold;
     logic [3:0] s_code_in;
+    logic       s_two_code;
     logic [3:0] s_code;
     logic       scripted_fire;
 
@@ -78,28 +80,30 @@ module pulse_calibration_tb;
     int expected [12] = '{11, 11, 11, 11, 11, 11, 11, 12, 13, 14, 14, 14};
 
     apusc_model #(.STEP_NS(MODEL_STEP_NS)) plant (
-        .CK     (ck),
-        .RST_N  (rst_n),
-        .RANGE  (range_sel),
-        .HOLD   (hold),
-        .CODE_IN(code_in),
-        .VREF   (vref),
-        .ILOAD  (iload),
-        .CODE   (code),
-        .FIRE   (fire),
-        .VOUT   (vout),
-        .E_IN   (e_in),
-        .E_OUT  (e_out)
+        .CK      (ck),
+        .RST_N   (rst_n),
+        .RANGE   (range_sel),
+        .HOLD    (hold),
+        .CODE_IN (code_in),
+        .TWO_CODE(two_code),
+        .VREF    (vref),
+        .ILOAD   (iload),
+        .CODE    (code),
+        .FIRE    (fire),
+        .VOUT    (vout),
+        .E_IN    (e_in),
+        .E_OUT   (e_out)
     );
 
     pulse_calibration scripted (
-        .CK     (ck),
-        .RST_N  (s_rst_n),
-        .FIRE   (s_fire),
-        .RANGE  (s_range),
-        .HOLD   (s_hold),
-        .CODE_IN(s_code_in),
-        .CODE   (s_code)
+        .CK      (ck),
+        .RST_N   (s_rst_n),
+        .FIRE    (s_fire),
+        .RANGE   (s_range),
+        .HOLD    (s_hold),
+        .CODE_IN (s_code_in),
+        .TWO_CODE(s_two_code),
+        .CODE    (s_code)
     );
 
     // Clock from 10 ns, as in the model runs
@@ -568,6 +572,141 @@ module pulse_calibration_tb;
         s_rst_n = 1'b0;
     endtask
 
+    // Fire as the pattern says in two-code mode, and check the kept code or the next one
+    task automatic play_two_code(input string fires, input logic [3:0] base);
+        logic [3:0] wanted;
+        for (int i = 0; i < fires.len(); i++) begin
+            scripted_fire = fires[i] == "1";
+            wanted = scripted_fire && base != 4'd15 ? base + 4'd1 : base;
+            next_cycle();
+            if (s_code !== wanted) begin
+                check($sformatf("cycle %0d of two-code pattern %s, kept code %0d", i + 1, fires, base),
+                      s_code, wanted);
+                break;
+            end
+        end
+    endtask
+
+    task automatic scripted_attack_section();
+        s_range = 1'b0;
+        s_hold = 1'b0;
+        s_two_code = 1'b0;
+        scripted_fire = 1'b0;
+        scripted_reset(4);
+        cycles(SEARCH_CYCLES);
+        check("search without firings", s_code, 4'd0);
+
+        $display("scripted attack: after a sparse window at code 0 a pair widens by 4, then by 8");
+        hold_at(4'd0);
+        play(times("1000", 4), 4'd0);
+        play("1", 4'd0);
+        play("1", 4'd4);
+        play("1", 4'd12);
+
+        // A fresh run of four widens by one, and each further firing again
+        play("111", 4'd12);
+        play("1", 4'd13);
+        play("1", 4'd14);
+        play("0", 4'd14);
+
+        $display("scripted attack: sparse windows return to the code before the last widening, then before the attack");
+        play(times("0", 14), 4'd14);
+        play("0", 4'd13);
+        play(times("0", 15), 4'd13);
+        play("0", 4'd0);
+        play(times("0", 16), 4'd0);
+
+        $display("scripted attack: the first step alone, and a window that meets the target ends the attack");
+        hold_at(4'd0);
+        play(times("0100", 4), 4'd0);
+        play("1", 4'd0);
+        play("1", 4'd4);
+        play("0", 4'd4);
+        play(times("10", 7), 4'd4);
+        play("1", 4'd4);
+        play(times("0", 15), 4'd4);
+        play("0", 4'd3);
+
+        $display("scripted attack: no attack after a dense window or a narrowing sparse window");
+        hold_at(4'd3);
+        play(times("10", 8), 4'd3);
+        play("110", 4'd3);
+        hold_at(4'd5);
+        play({times("0001", 3), "000"}, 4'd5);
+        play("1", 4'd4);
+        play("1101", 4'd4);
+
+        s_rst_n = 1'b0;
+    endtask
+
+    task automatic scripted_two_code_section();
+        $display("scripted two-code: the search is the same in both modes");
+        s_range = 1'b0;
+        s_hold = 1'b0;
+        s_two_code = 1'b1;
+        scripted_fire = 1'b0;
+        scripted_reset(4);
+        play(times("1", 23), 4'd8);
+        play("1", 4'd12);
+        play(times("0", 23), 4'd12);
+        play("0", 4'd10);
+        play(times("1", 23), 4'd10);
+        play("1", 4'd11);
+        play(times("0", 23), 4'd11);
+        play("0", 4'd10);
+
+        $display("scripted two-code: the decision picks the kept code or the next one");
+        play_two_code("1011001110", 4'd10);
+
+        $display("scripted two-code: a window that always asks moves the kept code up, and never asks down");
+        hold_at(4'd6);
+        play_two_code(times("1", 15), 4'd6);
+        play_two_code("1", 4'd7);
+        play_two_code(times("1", 15), 4'd7);
+        play_two_code("1", 4'd8);
+        play_two_code(times("0", 15), 4'd8);
+        play_two_code("0", 4'd7);
+        play_two_code({"1", times("0", 14)}, 4'd7);
+        play_two_code("0", 4'd7);
+        play_two_code(times("0", 15), 4'd7);
+        play_two_code("0", 4'd6);
+
+        $display("scripted two-code: the kept code saturates at 0 and 15");
+        hold_at(4'd15);
+        play_two_code(times("1", 32), 4'd15);
+        hold_at(4'd0);
+        play_two_code(times("0", 32), 4'd0);
+
+        $display("scripted two-code: HOLD applies CODE_IN as the kept code");
+        scripted_fire = 1'b1;
+        @(posedge ck);
+        #10;
+        s_hold = 1'b1;
+        s_code_in = 4'd9;
+        s_next_check("held kept code asking for more", 4'd10);
+        scripted_fire = 1'b0;
+        s_next_check("held kept code", 4'd9);
+        s_hold = 1'b0;
+        play_two_code("10", 4'd9);
+
+        $display("scripted two-code: a change of mode resumes tracking from the present code");
+        scripted_fire = 1'b1;
+        next_cycle();
+        check("kept code 9 asking for more", s_code, 4'd10);
+        @(posedge ck);
+        #10 s_two_code = 1'b0;
+        scripted_fire = 1'b0;
+        s_next_check("default mode from the present code", 4'd10);
+        play(times("0", 15), 4'd10);
+        play("0", 4'd9);
+        @(posedge ck);
+        #10 s_two_code = 1'b1;
+        s_next_check("two-code mode from the present code", 4'd9);
+        play_two_code("01", 4'd9);
+        s_two_code = 1'b0;
+        s_rst_n = 1'b0;
+    endtask
+
     // Cases around the model
 
     task automatic tracking_step_case();
@@ -695,10 +834,12 @@ module pulse_calibration_tb;
         range_sel = 1'bx;
         hold = 1'bx;
         code_in = 4'bx;
+        two_code = 1'bx;
         s_rst_n = 1'bx;
         s_range = 1'bx;
         s_hold = 1'bx;
         s_code_in = 4'bx;
+        s_two_code = 1'bx;
         scripted_fire = 1'bx;
 
         read_params();
@@ -720,9 +861,11 @@ module pulse_calibration_tb;
             range_sel = $random(seed);
             hold = $random(seed);
             code_in = $random(seed);
+            two_code = $random(seed);
             s_range = $random(seed);
             s_hold = $random(seed);
             s_code_in = $random(seed);
+            s_two_code = $random(seed);
             scripted_fire = $random(seed);
             next_cycle();
             check("plant code under reset with toggling inputs", code, 4'd15);
@@ -732,10 +875,14 @@ module pulse_calibration_tb;
         set_vref(FINE_VREF);
         hold = 1'b0;
         code_in = 4'd0;
+        two_code = 1'b0;
+        s_two_code = 1'b0;
 
         if (params_read) begin
             // Calibration alone, the plant held in reset
             scripted_section();
+            scripted_attack_section();
+            scripted_two_code_section();
 
             // Search from reset, fine range
             search_case(FINE_VREF, 45e-6);
