@@ -109,6 +109,7 @@ module model_run;
         #1;
 
         $display("code = %0d", code);
+        if (two_code) $display("kept_code = %0d", dut.calibration.kept);
         $display("cal_cycles = %0d", last_change);
         $display("ripple_mv = %.4f", 1e3 * (high - low));
         $display("mean_error_mv = %.4f", 1e3 * ((sum / samples) - vref) * ((sum / samples) >= vref ? 1 : -1));

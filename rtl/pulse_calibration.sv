@@ -46,6 +46,9 @@ module pulse_calibration (
     attack_state_t attack;
     logic [3:0]    widened_from;
     logic [3:0]    attack_from;
+    logic          moved_up;
+    logic          moved_down;
+    logic          waited;
 
     logic [4:0] fire_total;
     logic       counting;
@@ -65,6 +68,8 @@ module pulse_calibration (
     logic [3:0] attack_code;
     logic       all_asked;
     logic       none_asked;
+    logic       base_up;
+    logic       base_down;
     logic [3:0] next_base;
 
     // Count the decision held from the last rising edge
@@ -97,10 +102,14 @@ module pulse_calibration (
     assign attack_code   = attack_sum > 5'd15 ? 4'd15 : attack_sum[3:0];
 
     // Move the two-code mode's kept code after a window that always or never asked for more
+    // A second move the same way waits for a second such window, because the
+    // output still carries the charge that the first wrong code left, and the
+    // next code may take longer than a window to work it off.
     assign all_asked  = window_done && fire_total == WINDOW_CYCLES;
     assign none_asked = window_done && fire_total == 5'd0;
-    assign next_base  = all_asked && kept != 4'd15 ? kept + 4'd1
-                      : none_asked && kept != 4'd0 ? kept - 4'd1 : kept;
+    assign base_up    = all_asked && kept != 4'd15 && (!moved_up || waited);
+    assign base_down  = none_asked && kept != 4'd0 && (!moved_down || waited);
+    assign next_base  = base_up ? kept + 4'd1 : base_down ? kept - 4'd1 : kept;
 
     // The code moves on the falling edge, while P1 is low, so a pulse in
     // flight never changes width.
@@ -122,6 +131,9 @@ module pulse_calibration (
             attack        <= CALM;
             widened_from  <= 4'd0;
             attack_from   <= 4'd0;
+            moved_up      <= 1'b0;
+            moved_down    <= 1'b0;
+            waited        <= 1'b0;
         end else if (HOLD) begin
             // Apply the held code and resume tracking on release
             // In two-code mode CODE_IN is the kept code, and the decision still
@@ -138,6 +150,8 @@ module pulse_calibration (
             left_age      <= RETURN_SPAN;
             armed         <= 1'b0;
             attack        <= CALM;
+            moved_up      <= 1'b0;
+            moved_down    <= 1'b0;
         end else if (RANGE != range_seen) begin
             // Restart the search; this edge is the first settling cycle
             CODE          <= 4'b1000;
@@ -153,6 +167,8 @@ module pulse_calibration (
             left_age      <= RETURN_SPAN;
             armed         <= 1'b0;
             attack        <= CALM;
+            moved_up      <= 1'b0;
+            moved_down    <= 1'b0;
         end else if (searching) begin
             // Follow the mode pin, because the search is the same in both modes
             two_code_seen <= TWO_CODE;
@@ -184,6 +200,8 @@ module pulse_calibration (
             left_age      <= RETURN_SPAN;
             armed         <= 1'b0;
             attack        <= CALM;
+            moved_up      <= 1'b0;
+            moved_down    <= 1'b0;
         end else if (two_code_seen) begin
             // Count the windows, and pick the kept code or the next one for the next cycle
             if (window_done) begin
@@ -195,6 +213,19 @@ module pulse_calibration (
             end
             kept <= next_base;
             CODE <= FIRE && next_base != 4'd15 ? next_base + 4'd1 : next_base;
+
+            // Remember the last move until a window asks both ways
+            if (base_up || base_down) begin
+                moved_up   <= base_up;
+                moved_down <= base_down;
+                waited     <= 1'b0;
+            end else if (all_asked || none_asked) begin
+                waited <= 1'b1;
+            end else if (window_done) begin
+                moved_up   <= 1'b0;
+                moved_down <= 1'b0;
+                waited     <= 1'b0;
+            end
         end else begin
             // Count consecutive firings up to the pinned run
             // The attack's second step starts a fresh run, so that the firings

@@ -662,12 +662,15 @@ module pulse_calibration_tb;
         hold_at(4'd6);
         play_two_code(times("1", 15), 4'd6);
         play_two_code("1", 4'd7);
+
+        $display("scripted two-code: a second move the same way waits for a second window");
+        play_two_code(times("1", 16), 4'd7);
         play_two_code(times("1", 15), 4'd7);
         play_two_code("1", 4'd8);
         play_two_code(times("0", 15), 4'd8);
         play_two_code("0", 4'd7);
-        play_two_code({"1", times("0", 14)}, 4'd7);
-        play_two_code("0", 4'd7);
+        play_two_code(times("0", 16), 4'd7);
+        play_two_code({"1", times("0", 15)}, 4'd7);
         play_two_code(times("0", 15), 4'd7);
         play_two_code("0", 4'd6);
 
