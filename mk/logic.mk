@@ -8,6 +8,7 @@ LOGIC_COSIM_RTL := $(LOGIC_ROOT)/rtl/pulse_calibration_cosim.sv
 LOGIC_TB := $(LOGIC_ROOT)/tests/logic/pulse_calibration_tb.sv
 LOGIC_MODEL := $(LOGIC_ROOT)/model/apusc_model.sv
 LOGIC_PARAMS ?= $(LOGIC_ROOT)/model/params/tt_27C_1v80.params
+LOGIC_STEP_CORNERS ?= ss_m20C_1v62 ff_85C_1v98
 LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 COSIM_BUILD := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB := $(COSIM_BUILD)/pulse_calibration_cosim.so
@@ -27,13 +28,28 @@ logic-inputs: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
 
 # Print the testbench's figures for signoff
 # A failing case must reach signoff as a figure, so the testbench ends without
-# a fatal stop here. A run that prints no figures still fails.
+# a fatal stop here. A run that prints no figures still fails. The typical
+# parameters run every case and the other corners the load steps, and the
+# failures and unknowns of the runs are added into one figure each.
 logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS)
 	vvp -n $< +apusc_params=$(LOGIC_PARAMS) +no_fatal > $(LOGIC_BUILD)/logic-bench.log 2>&1 ; \
-		status=$$? ; cat $(LOGIC_BUILD)/logic-bench.log ; test $$status -eq 0
+		status=$$? ; sed -e 's/^failures = /typical_failures = /' -e 's/^reset_unknowns = /typical_reset_unknowns = /' \
+		$(LOGIC_BUILD)/logic-bench.log ; test $$status -eq 0
 	grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 	grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 	grep -q '^ *straddle_settle_cycles = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
+	for corner in $(LOGIC_STEP_CORNERS) ; do \
+		log=$(LOGIC_BUILD)/logic-bench-$$corner.log ; \
+		vvp -n $< +apusc_params=$(LOGIC_ROOT)/model/params/$$corner.params +corner=$$corner +step_only \
+			+no_fatal > $$log 2>&1 ; status=$$? ; \
+		sed -e "s/^failures = /$${corner}_failures = /" -e "s/^reset_unknowns = /$${corner}_reset_unknowns = /" $$log ; \
+		test $$status -eq 0 || exit 1 ; \
+		grep -q '^failures = [0-9][0-9]*$$' $$log || exit 1 ; \
+		grep -q '^ *step_droop_mv_'$$corner' = ' $$log || exit 1 ; \
+	done
+	@cat $(LOGIC_BUILD)/logic-bench.log $(foreach corner,$(LOGIC_STEP_CORNERS),$(LOGIC_BUILD)/logic-bench-$(corner).log) \
+		| awk '/^failures = / {failures += $$3} /^reset_unknowns = / {unknowns += $$3} \
+			END {print "failures = " failures; print "reset_unknowns = " unknowns}'
 
 $(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB)
 	mkdir -p $(LOGIC_BUILD)

@@ -25,6 +25,10 @@ module pulse_calibration_tb;
     localparam real COARSE_VREF = 0.65;
     localparam int MAX_POINTS = 4;
     localparam int MAX_LEVELS = 8;
+    localparam real HELD_LOW_DEPTH = 0.1;
+    localparam int HELD_LOW_CYCLES = 40;
+    localparam int TWO_CODE_SETTLE_CYCLES = 200;
+    localparam int TWO_CODE_WATCH_CYCLES = 160;
 
     string range_name [0:1] = '{"fine", "coarse"};
 
@@ -58,6 +62,7 @@ module pulse_calibration_tb;
     int reset_unknowns = 0;
     bit reset_seen = 0;
     int seed = 1;
+    string corner = "tt_27C_1v80";
 
     // Output charge table of the parameter file
     bit  params_read = 0;
@@ -326,7 +331,9 @@ module pulse_calibration_tb;
     // Hold reset and bring the output to VREF, then release it
     // The converter only sources current, so a heavier load pulls VOUT down to
     // VREF under reset before the load of the case is applied.
-    task automatic plant_reset();
+    // Under reset two-code mode would fire code 15 on every cycle, so the mode
+    // is applied with the release.
+    task automatic plant_reset(input logic mode = 1'b0);
         real load;
         load = iload;
         @(posedge ck);
@@ -340,6 +347,7 @@ module pulse_calibration_tb;
             fail($sformatf("output %.4f V at release, VREF %.3f V", vout, vref));
         @(posedge ck);
         #10 rst_n = 1'b1;
+        two_code = mode;
     endtask
 
     // Print the known answer of a load and check its margin
@@ -712,13 +720,77 @@ module pulse_calibration_tb;
 
     // Cases around the model
 
+    // Track the output's extremes while a case watches it
+    bit  watching = 0;
+    real watch_low;
+    real watch_high;
+
+    always #0.25 begin
+        if (watching) begin
+            if (vout < watch_low) watch_low = vout;
+            if (vout > watch_high) watch_high = vout;
+        end
+    end
+
+    task automatic watch_start();
+        watch_low = 1e9;
+        watch_high = -1e9;
+        watching = 1;
+    endtask
+
+    // Step the load up and down, and estimate the droop from the cycle charges
+    // The estimate follows the samples at each rising edge with the charge of the
+    // code that fired, and takes half a cycle's load below the lowest sample,
+    // because the dump lands in the second half of the cycle.
     task automatic tracking_step_case();
         real mean;
         real load;
-        $display("step: load from 20 to 300 uA at %.3f V", FINE_VREF);
+        real light;
+        real sample;
+        real lowest;
+        real droop;
+        real estimate;
+        int answer;
+        int start_code;
+        int down_cycles;
+        int limit;
+        int firings;
+        int attack_codes [0:2];
+        logic [3:0] code_now;
+        bit widened;
+        $display("step: load from 20 to 300 uA at %.3f V, %0s", FINE_VREF, corner);
         search_case(FINE_VREF, 20e-6);
-        step_case("step_recovery_cycles", 300e-6, 200);
         load = 300e-6 * CYCLE_TIME;
+        light = 20e-6 * CYCLE_TIME;
+        @(posedge ck);
+        #1 sample = vout;
+        lowest = sample;
+        watch_start();
+        iload = 300e-6;
+        firings = 0;
+        for (int i = 1; i <= 16; i++) begin
+            code_now = code;
+            @(negedge ck);
+            #1;
+            if (fire === 1'b1) begin
+                sample += charge(range_sel, code_now, sample) / decap(sample);
+                if (firings < 3) attack_codes[firings] = code;
+                firings++;
+            end
+            sample -= load / decap(sample);
+            if (sample < lowest) lowest = sample;
+            @(posedge ck);
+            #1;
+        end
+        estimate = 1e3 * (vref - (lowest - 0.5 * load / decap(lowest)));
+        cycles(48);
+        watching = 0;
+        droop = 1e3 * (vref - watch_low);
+        $display("  step_droop_mv_%0s = %.2f", corner, droop);
+        $display("  estimate from the cycle charges %.2f mV, codes %0d, %0d, %0d after the first three firings",
+                 estimate, attack_codes[0], attack_codes[1], attack_codes[2]);
+        if (droop < 0.65 * estimate || droop > 1.5 * estimate)
+            fail($sformatf("droop %.2f mV against %.2f mV from the cycle charges", droop, estimate));
         if (charge(range_sel, code, vref) < load)
             fail($sformatf("code %0d does not carry 300 uA after the step", code));
         if (charge(range_sel, code, vref) > 2.0 * load)
@@ -727,6 +799,113 @@ module pulse_calibration_tb;
         $display("  code %0d, mean output %.4f V after the step", code, mean);
         if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
             fail($sformatf("mean output %.4f V after the step, VREF %.3f V", mean, vref));
+
+        // Narrow one code a window back to the light load's answer
+        answer = known_answer(range_sel, vref, light);
+        start_code = code;
+        limit = 16 * (start_code - answer + 1);
+        $display("step: load from 300 to 20 uA, code %0d to %0d within %0d cycles", start_code, answer, limit);
+        iload = 20e-6;
+        watch_start();
+        down_cycles = -1;
+        widened = 0;
+        for (int i = 1; i <= limit + 64; i++) begin
+            logic [3:0] previous;
+            previous = code;
+            next_cycle();
+            if (code > previous) widened = 1;
+            if (down_cycles < 0 && code == answer) down_cycles = i;
+        end
+        watching = 0;
+        $display("  step_down_cycles = %0d", down_cycles);
+        $display("  highest output %.2f mV above VREF, %.2f mV from one firing of code %0d",
+                 1e3 * (watch_high - vref), 1e3 * charge(range_sel, start_code, vref) / decap(vref), start_code);
+        if (down_cycles < 0 || down_cycles > limit)
+            fail($sformatf("the code took %0d cycles to reach %0d, limit %0d", down_cycles, answer, limit));
+        if (widened) fail("the code widened after the load fell");
+        if (code !== answer[3:0]) check("code after the step down", code, answer[3:0]);
+    endtask
+
+    // Hold the output far below VREF, then release it
+    // At the light load the present code fires sparsely, so the held output
+    // starts an attack, and the return rules bring the code back.
+    task automatic held_low_case();
+        int answer;
+        int returned;
+        int recovered;
+        logic [3:0] earlier;
+        $display("held low: output forced %.0f mV below VREF for %0d cycles at 20 uA, then released",
+                 1e3 * HELD_LOW_DEPTH, HELD_LOW_CYCLES);
+        search_case(FINE_VREF, 20e-6);
+        earlier = code;
+        cycles(32);
+        @(posedge ck);
+        #10 force plant.VOUT = vref - HELD_LOW_DEPTH;
+        cycles(HELD_LOW_CYCLES);
+        $display("  code %0d after %0d cycles held low", code, HELD_LOW_CYCLES);
+        release plant.VOUT;
+        recovered = -1;
+        returned = -1;
+        for (int i = 1; i <= 96; i++) begin
+            next_cycle();
+            if (recovered < 0 && fire === 1'b0) recovered = i;
+            if (recovered >= 0 && returned < 0 && code == earlier) returned = i - recovered;
+        end
+        $display("  held_low_return_cycles = %0d after the output came back in cycle %0d", returned, recovered);
+        if (recovered < 0 || returned < 0 || returned > 2 * 16)
+            fail($sformatf("code %0d did not return to %0d within two windows", code, earlier));
+    endtask
+
+    // Run two-code mode from reset and check the kept code and the ripple
+    // The kept code is the widest that carries no more than the load, and the
+    // ripple is near one cycle's droop plus the step from it to the next code.
+    task automatic two_code_case(input real amps);
+        int answer;
+        int moves;
+        real load;
+        real estimate;
+        real ripple;
+        real search_low;
+        logic [3:0] previous;
+        load = amps * CYCLE_TIME;
+        set_vref(FINE_VREF);
+        answer = 0;
+        for (int c = 0; c < 16; c++)
+            if (charge(range_sel, c, vref) <= load) answer = c;
+        $display("two-code: %.3f V, %.0f uA, %.2f pC a cycle, known kept code %0d (%.2f and %.2f pC)",
+                 vref, 1e6 * amps, 1e12 * load, answer, 1e12 * charge(range_sel, answer, vref),
+                 1e12 * charge(range_sel, answer + 1, vref));
+        iload = amps;
+        plant_reset(1'b1);
+        watch_start();
+        cycles(SEARCH_CYCLES);
+        watching = 0;
+        search_low = watch_low;
+        $display("  kept code %0d after the search", plant.calibration.kept);
+        $display("  two_code_search_droop_mv = %.2f", 1e3 * (vref - search_low));
+        cycles(TWO_CODE_SETTLE_CYCLES);
+        if (plant.calibration.kept !== answer[3:0])
+            fail($sformatf("kept code %0d after %0d cycles, known answer %0d",
+                           plant.calibration.kept, SEARCH_CYCLES + TWO_CODE_SETTLE_CYCLES, answer));
+        moves = 0;
+        previous = plant.calibration.kept;
+        watch_start();
+        for (int i = 0; i < TWO_CODE_WATCH_CYCLES; i++) begin
+            next_cycle();
+            if (plant.calibration.kept !== previous) moves++;
+            previous = plant.calibration.kept;
+        end
+        watching = 0;
+        ripple = 1e3 * (watch_high - watch_low);
+        estimate = 1e3 * (load + charge(range_sel, answer + 1, vref) - charge(range_sel, answer, vref))
+                   / decap(vref);
+        $display("  two_code_ripple_mv = %.2f", ripple);
+        $display("  estimate %.2f mV, the kept code moved %0d times in %0d cycles", estimate, moves,
+                 TWO_CODE_WATCH_CYCLES);
+        if (moves != 0) fail($sformatf("the kept code moved %0d times once settled", moves));
+        if (ripple < 0.5 * estimate || ripple > 1.5 * estimate)
+            fail($sformatf("two-code ripple %.2f mV against an estimate of %.2f mV", ripple, estimate));
+        two_code = 1'b0;
     endtask
 
     task automatic saturation_case(input real amps, input logic [3:0] wanted);
@@ -846,6 +1025,7 @@ module pulse_calibration_tb;
         scripted_fire = 1'bx;
 
         read_params();
+        void'($value$plusargs("corner=%s", corner));
 
         // Reset with unknown, then toggling inputs
         $display("reset: codes and FIRE must be known while reset is held");
@@ -881,7 +1061,10 @@ module pulse_calibration_tb;
         two_code = 1'b0;
         s_two_code = 1'b0;
 
-        if (params_read) begin
+        if (params_read && $test$plusargs("step_only")) begin
+            // Load steps alone, for the other corners
+            tracking_step_case();
+        end else if (params_read) begin
             // Calibration alone, the plant held in reset
             scripted_section();
             scripted_attack_section();
@@ -923,6 +1106,10 @@ module pulse_calibration_tb;
             // Range restart and hold
             range_case(93e-6);
             hold_case(93e-6);
+
+            // Output held low, and two-code mode
+            held_low_case();
+            two_code_case(300e-6);
         end
 
         $display("failures = %0d", failures);
