@@ -11,21 +11,31 @@ include mk/flow.mk
 include mk/datasheet.mk
 include mk/model.mk
 
-.PHONY: all sim test tcl-test signoff-run pending
+.PHONY: all sim test tcl-test signoff-run ci-plot pending
 
 all: cosim
 
 SIM_OUT := build/sim
 SIM_RUN := $(SIM_OUT)/spec/converter/tt_27C_1v80_iload_100u_vdd_1.8_vref_0.5
 
+# Rows that the converter bench's own point (0.5 V, 100 uA) judges
+SIM_ROWS := ripple ripple_stretch ripple_reduction cal_settle regulation
+
 # Run the converter bench at the typical corner, then plot it
 # signoff sim exits 1 when a row is missed and 0 when a run fails, so the
-# figures line decides whether the run completed.
+# figures line decides whether the run completed. signoff sim also holds the
+# figures against rows stated at other points (0.7 V and 300 uA, say), so only
+# the rows of this point are printed as met or missed.
 sim: all
+	mkdir -p build
 	signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vdd=1.8 --at vref=0.5 --at iload=100u \
-		--out $(SIM_OUT) -j 1 | tee build/sim.log ; true
-	@grep -q 'ripple_mv=' build/sim.log || { echo "make sim: the converter run did not complete"; exit 1; }
+		--out $(SIM_OUT) -j 1 > build/sim.log 2>&1 ; true
+	@grep -q 'ripple_mv=' build/sim.log || { cat build/sim.log; echo "make sim: the converter run did not complete"; exit 1; }
+	@awk -v rows=" $(SIM_ROWS) " '/^row / { name = $$2; sub(/,$$/, "", name); \
+		if (index(rows, " " name " ") == 0) { print "row " name ": stated at another point, not judged by this run"; next } } \
+		{ print }' build/sim.log
 	tclsh scripts/plot_converter.tcl $(SIM_RUN) $(SIM_OUT)/converter_tt.png
+	@echo "make sim: plot in $(SIM_OUT)/converter_tt.png"
 
 tcl-test:
 	tclsh tests/tcl/all.tcl
@@ -41,4 +51,19 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: all tcl-test logic-test signoff-run pending
+# Draw the converter plot from the typical run at 0.5 V and 100 uA that signoff run made
+CI_RUNS := build/signoff/apusc/spec/converter
+ci-plot:
+	@picked=""; for meta in $(CI_RUNS)/tt_27C_1v80*/converter.meta; do \
+		test -f "$$meta" || continue; \
+		awk -F' = ' '$$1 == "vref" { v = ($$2 > 0.499 && $$2 < 0.501) } \
+			$$1 == "iload" { i = ($$2 > 0.99e-4 && $$2 < 1.01e-4) } \
+			$$1 == "two_code_start_cycle" { t = 1 } \
+			END { exit !(v && i && !t) }' "$$meta" && picked="$$picked $$(dirname $$meta)"; \
+	done; \
+	set -- $$picked; \
+	test $$# -eq 1 || { echo "ci-plot: found $$# typical runs at 0.5 V and 100 uA in $(CI_RUNS)"; exit 1; }; \
+	mkdir -p build/ci; \
+	tclsh scripts/plot_converter.tcl $$1 build/ci/converter_tt.png && echo "ci-plot: drew build/ci/converter_tt.png from $$1"
+
+test: all tcl-test logic-test signoff-run ci-plot pending

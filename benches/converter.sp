@@ -41,7 +41,7 @@ RSINK VOUT sink sky130_fd_pr__res_generic_m1 w=1 l=8
 Vsink sink sink_i 0
 Isink sink_i 0 {iload}
 
-.csparam vref_value={vref} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
+.csparam vref_value={vref} load_value={iload} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
 .csparam window_end_value={window_end} two_code_value={two_code_cycles}
 .ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
 
@@ -72,6 +72,7 @@ wrdata converter.dat vout vref_pin e_supply e_load code3 code2 code1 code0
 wrdata waves.dat vout fire p1 s1a_n
 let threshold_value = supply_value/2
 echo "vref = $&vref_value" > converter.meta
+echo "iload = $&load_value" >> converter.meta
 echo "period = $&period_value" >> converter.meta
 echo "release = $&release_value" >> converter.meta
 echo "threshold = $&threshold_value" >> converter.meta
