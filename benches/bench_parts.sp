@@ -24,3 +24,13 @@ XB0 ac0 GND GND VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
 .model logic_core d_cosim simulation="$ROOT/build/cosim/pulse_calibration_cosim.so" delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.3n t_fall=0.3n
 .ends calibration_logic
+
+* time points for the comparator's decision
+* The source drives only a resistor and is there for its breakpoints, which force a time point every
+* 0.4 ns in the first 3 ns after each rising CK edge. A StrongARM integrates for about 1 ns, and with
+* the 0.5 ns step cap alone its switching point moved by up to 6 mV. first and period must match the
+* bench's clock.
+.subckt decision_steps GND params: first=10n period=50n
+Vsteps steps GND pwl(0 0 0.4n 1 0.8n 0 1.2n 1 1.6n 0 2n 1 2.4n 0 2.8n 1 {period} 0) r=0 td={first}
+Rsteps steps GND 1k
+.ends decision_steps

@@ -16,6 +16,9 @@ Vlogic VLOG 0 {vdd}
 * clock, reference and mode through real drivers
 Vclock clock_raw 0 pulse(0 {vdd} 10n 0.3n 0.3n {period/2-0.3n} {period})
 XCK clock_raw 0 0 VLOG VLOG CK sky130_fd_sc_hd__buf_4
+
+* time points for each decision
+XSTEPS 0 decision_steps first=10n period={period}
 Vreference reference 0 {vref}
 XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
 Vrange range_raw 0 {range*vdd}
@@ -46,7 +49,8 @@ Isink sink_i 0 pwl(0 {ilight} {step} {ilight} {step+1n} {iheavy})
 set num_threads=1
 save v(VOUT) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 * cap the step at 0.5 ns
-* The charge per firing agrees within 0.3% with a 0.05 ns cap, at less than half the CPU time.
+* The charge per firing agrees within 0.3% with a 0.05 ns cap. The comparator gets its finer time
+* points from XSTEPS, because the cap alone misplaces a decision by several millivolts.
 tran 0.1n $&stop_value 0 0.5n
 
 * write the figures' raw material
