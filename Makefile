@@ -58,7 +58,7 @@ ci-plot:
 		test -f "$$meta" || continue; \
 		awk -F' = ' '$$1 == "vref" { v = ($$2 > 0.499 && $$2 < 0.501) } \
 			$$1 == "iload" { i = ($$2 > 0.99e-4 && $$2 < 1.01e-4) } \
-			$$1 == "two_code_start_cycle" { t = 1 } \
+			$$1 == "two_code" { t = ($$2 > 0.5) } \
 			END { exit !(v && i && !t) }' "$$meta" && picked="$$picked $$(dirname $$meta)"; \
 	done; \
 	set -- $$picked; \

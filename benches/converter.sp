@@ -2,10 +2,9 @@ apusc converter bench
 .include ../circuits/apusc.sp
 .include bench_parts.sp
 
-.param vref=0.5 iload=100u two_code_cycles=0
+.param vref=0.5 iload=100u two_code=0
 .param range={vref >= 0.6 ? 1 : 0}
-.param period=50n release=1.02u window_end=240
-.param two_code_from={release+window_end*period+20n} tstop={release+(window_end+two_code_cycles)*period+30n}
+.param period=50n release=1.02u tstop=13.05u
 
 * supplies through metal
 Vsupply supply 0 {vdd}
@@ -29,9 +28,7 @@ XRST reset_raw 0 0 VLOG VLOG RST_N sky130_fd_sc_hd__buf_1
 Vhold HOLD 0 0
 Vcode_in CODE_IN 0 0
 
-* two-code mode after the default window, when asked for
-* TWO_CODE rises in the low phase after the window, so the default figures see none of it.
-Vtwo_code two_code_raw 0 pwl(0 0 {two_code_from} 0 {two_code_from+0.3n} {two_code_cycles > 0 ? vdd : 0})
+Vtwo_code two_code_raw 0 {two_code*vdd}
 XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
 
 * device under test
@@ -45,7 +42,7 @@ Vsink sink sink_i 0
 Isink sink_i 0 {iload}
 
 .csparam vref_value={vref} load_value={iload} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
-.csparam window_end_value={window_end} two_code_value={two_code_cycles}
+.csparam two_code_value={two_code}
 .ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
 
 .control
@@ -81,14 +78,8 @@ echo "period = $&period_value" >> converter.meta
 echo "release = $&release_value" >> converter.meta
 echo "threshold = $&threshold_value" >> converter.meta
 echo "window_start_cycle = 200" >> converter.meta
-echo "window_end_cycle = $&window_end_value" >> converter.meta
+echo "window_end_cycle = 240" >> converter.meta
 echo "widest_span = 0.8e-6" >> converter.meta
-* two-code window, the last 40 cycles of that phase
-if two_code_value > 0
-  let two_code_start = window_end_value + two_code_value - 40
-  let two_code_end = window_end_value + two_code_value
-  echo "two_code_start_cycle = $&two_code_start" >> converter.meta
-  echo "two_code_end_cycle = $&two_code_end" >> converter.meta
-end
+echo "two_code = $&two_code_value" >> converter.meta
 .endc
 .end

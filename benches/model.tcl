@@ -14,6 +14,11 @@ set sweepPoints {0 {0.45 0.5 0.6} 1 {0.6 0.65 0.7}}
 set agreementVref 0.5
 set agreementLoad 100e-6
 
+# Highest load that the fine range must carry, from the lowest input
+set heavyVref 0.59
+set heavyLoad 300e-6
+set heavyVin 1.62
+
 proc say {text} {
     puts $text
     flush stdout
@@ -178,11 +183,17 @@ set failed [catch {
         [waveform::meta $meta from] [waveform::meta $meta to]]}]
     say "  transistors at code $code: ripple [format %.3f $transistors] mV"
 
+    # Load the fine range with 300 uA at 0.59 V from the lowest input
+    set heavy [run_model $binary $paramFile [list +vref=$heavyVref +iload=$heavyLoad +vin=$heavyVin]]
+    say "  model at $heavyVref V, [expr {1e6 * $heavyLoad}] uA from $heavyVin V: code [dict get $heavy code], mean error [dict get $heavy mean_error_mv] mV"
+
     set error [model_figures::ripple_error [dict get $model ripple_mv] $transistors]
     waveform::report model_code $code
     waveform::report model_ripple_mv [dict get $model ripple_mv]
     waveform::report transistor_ripple_mv $transistors
     waveform::report ripple_error_pct $error
+    waveform::report fine_heavy_code [dict get $heavy code]
+    waveform::report fine_heavy_mean_error_mv [dict get $heavy mean_error_mv]
     waveform::report comparator_delay_ns [dict get $comparator delay_ns]
     waveform::report comparator_offset_mv [dict get $offset offset_mv]
 } message]

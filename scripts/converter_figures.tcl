@@ -48,10 +48,10 @@ proc converter::figures {table meta} {
     }
     set widestDelivered [waveform::increase $times $loadEnergy $widestFrom $release]
 
-    # Last code change up to the window's end, counted in cycles after the release of reset
-    set change [waveform::last_change $times $bits $threshold $release $to]
+    # Last code change, counted in cycles after the release of reset
+    set change [waveform::last_change $times $bits $threshold $release]
     set cycles [expr {int(ceil(($change - $release) / $period - 1e-9))}]
-    set endIndex [waveform::index_at $times $to]
+    set lastIndex [expr {[llength $times] - 1}]
 
     set figures [dict create \
         ripple_mv [expr {1000.0 * $ripple}] \
@@ -62,25 +62,8 @@ proc converter::figures {table meta} {
         efficiency_pct [expr {100.0 * $delivered / $drawn}] \
         widest_efficiency_pct [expr {100.0 * $widestDelivered / $widestDrawn}] \
         cal_cycles $cycles \
-        final_code [waveform::code_at_sample $bits $endIndex $threshold]]
+        final_code [waveform::code_at_sample $bits $lastIndex $threshold]]
 
-    # Two-code window, when the run has one
-    if {[dict exists $meta two_code_start_cycle]} {
-        set twoFrom [expr {$release + [waveform::meta $meta two_code_start_cycle] * $period}]
-        set twoTo [expr {$release + [waveform::meta $meta two_code_end_cycle] * $period}]
-        if {$twoFrom < $to || $twoTo <= $twoFrom} {
-            error "converter: two-code window $twoFrom to $twoTo does not follow the default window"
-        }
-        set twoDrawn [waveform::increase $times $supplyEnergy $twoFrom $twoTo]
-        if {$twoDrawn <= 0} {
-            error "converter: no energy drawn from the supplies in the two-code window"
-        }
-        set twoMean [waveform::mean $times $vout $twoFrom $twoTo]
-        dict set figures two_code_ripple_mv [expr {1000.0 * [waveform::peak_to_peak $times $vout $twoFrom $twoTo]}]
-        dict set figures two_code_mean_error_mv [expr {1000.0 * abs($twoMean - $vref)}]
-        dict set figures two_code_efficiency_pct \
-            [expr {100.0 * [waveform::increase $times $loadEnergy $twoFrom $twoTo] / $twoDrawn}]
-    }
     return $figures
 }
 

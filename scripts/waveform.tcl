@@ -106,21 +106,6 @@ proc waveform::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# Index of the last sample at or before one time
-proc waveform::index_at {times time} {
-    if {$time < [lindex $times 0]} {
-        error "waveform: time $time lies before [lindex $times 0]"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {[lindex $times $high] <= $time} {return $high}
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {set low $middle} else {set high $middle}
-    }
-    return $low
-}
-
 # Samples inside a window, with both ends interpolated
 proc waveform::window {times values from to} {
     if {$to <= $from} {
@@ -182,12 +167,11 @@ proc waveform::code_at_sample {bitColumns index threshold} {
 
 # Time of the last change of a bussed code after a given time
 # Returns the start time when the code never changes.
-proc waveform::last_change {times bitColumns threshold from {to ""}} {
+proc waveform::last_change {times bitColumns threshold from} {
     set last $from
     set previous ""
     set index 0
     foreach time $times {
-        if {$to ne "" && $time > $to} break
         if {$time >= $from} {
             set code [code_at_sample $bitColumns $index $threshold]
             if {$previous ne "" && $code != $previous} {

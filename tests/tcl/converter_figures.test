@@ -9,21 +9,17 @@ proc synthetic_run {args} {
     set options [dict merge {
         widest 0.040 ripple 0.020 offset 0.010 kick_up 0.0015 kick_down 0.0005
         supply_power 2.0 load_power 1.0 settle 4.525e-6 final_code 5
-        widest_supply_power 2.0 two_code 0 two_ripple 0.012 two_offset 0.003 two_supply_power 3.0
+        widest_supply_power 2.0
     } $args]
     dict with options {}
     set vref 0.5
     set table [dict create time {} vout {} vref_pin {} e_supply {} e_load {} code3 {} code2 {} code1 {} code0 {}]
-    set last [expr {$two_code ? 18100 : 13100}]
     set energy 0.0
-    for {set step 0} {$step <= $last} {incr step} {
+    for {set step 0} {$step <= 13100} {incr step} {
         set time [expr {$step * 1e-9}]
         set phase [expr {fmod($time, 50e-9) / 50e-9}]
-        set twoCode [expr {$two_code && $time > 13.04e-6}]
         if {$time < 1e-6} {
             set v [expr {$vref + $widest * ($phase - 0.5)}]
-        } elseif {$twoCode} {
-            set v [expr {$vref + $two_offset + $two_ripple * ($phase - 0.49)}]
         } else {
             set v [expr {$vref + $offset + $ripple * ($phase - 0.49)}]
         }
@@ -34,16 +30,12 @@ proc synthetic_run {args} {
             set code 15
         } elseif {$time < $settle} {
             set code [expr {$step % 2 ? 8 : 12}]
-        } elseif {$twoCode} {
-            set code [expr {$final_code + ($step / 50) % 2}]
         } else {
             set code $final_code
         }
         if {$step > 0} {
             if {$step <= 1000} {
                 set power $widest_supply_power
-            } elseif {$twoCode} {
-                set power $two_supply_power
             } else {
                 set power $supply_power
             }
@@ -123,30 +115,6 @@ test converter-widest-efficiency {a quarter delivered at the widest code is 25 p
     set figures [converter::figures [synthetic_run widest_supply_power 4.0] $::meta]
     list [near [dict get $figures widest_efficiency_pct] 25 0.01] [near [dict get $figures efficiency_pct] 50 0.01]
 } {1 1}
-
-set twoMeta [dict merge $::meta {two_code_start_cycle 300 two_code_end_cycle 340}]
-
-test converter-two-code-window {the two-code window gives its own ripple, mean and efficiency} {
-    set figures [converter::figures [synthetic_run two_code 1] $::twoMeta]
-    list [near [dict get $figures two_code_ripple_mv] 12 0.3] [near [dict get $figures two_code_mean_error_mv] 3 0.1] \
-        [near [dict get $figures two_code_efficiency_pct] 33.33 0.01] [near [dict get $figures ripple_mv] 20 0.5]
-} {1 1 1 1}
-
-test converter-two-code-cal-cycles {codes that alternate after the default window leave cal_cycles alone} {
-    dict get [converter::figures [synthetic_run two_code 1 settle 4.525e-6] $::twoMeta] cal_cycles
-} 71
-
-test converter-two-code-final-code {the final code is the one at the default window's end} {
-    dict get [converter::figures [synthetic_run two_code 1 final_code 6] $::twoMeta] final_code
-} 6
-
-test converter-no-two-code-figures {a run without a two-code window prints no two-code figures} {
-    dict exists [converter::figures [synthetic_run] $::meta] two_code_ripple_mv
-} 0
-
-test converter-two-code-window-order {a two-code window inside the default window fails} -body {
-    converter::figures [synthetic_run two_code 1] [dict merge $::meta {two_code_start_cycle 220 two_code_end_cycle 260}]
-} -returnCodes error -match glob -result {*does not follow*}
 
 test converter-missing-column {a table without the reference pin fails} -body {
     set table [synthetic_run]
