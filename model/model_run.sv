@@ -96,7 +96,7 @@ module model_run;
         void'($value$plusargs("window_start=%d", window_start));
         void'($value$plusargs("window_end=%d", window_end));
         void'($value$plusargs("held_code=%d", held_code));
-        if ($value$plusargs("two_code=%d", mode)) two_code = mode != 0;
+        if (!$value$plusargs("two_code=%d", mode)) mode = 0;
         range_sel = vref >= 0.6;
 
         // Hold a fixed code, or release reset into the search
@@ -104,7 +104,9 @@ module model_run;
             hold = 1'b1;
             code_in = held_code[3:0];
         end
+        // Apply two-code mode with the release, because under reset it would fire code 15 on every cycle
         #(RELEASE) rst_n = 1'b1;
+        two_code = mode != 0;
         wait (cycle == window_end);
         #1;
 

@@ -83,6 +83,39 @@ Reset sets the code to 15, the widest pulse. After reset a successive-approximat
 
 The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 is low. The pin keeps the code from hopping between two neighbours when the load lies between them. Widening on each further firing of a run does not count as leaving a code, so the overshoot after a load step is never pinned.
 
+### Fast attack
+
+A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. Fast attack is always on. It is armed by a window with fewer than 8 firings at code 0, the only sparse window that leaves the code in place, and it is not armed while the code is pinned. A sparse window at a wider code narrows the code, and the narrower code may fire in pairs at the same load.
+
+| Event | Action |
+|---|---|
+| A second consecutive firing while armed | the code widens by 4 |
+| The next firing, if consecutive | the code widens by 8, and a fresh run of four is needed for any further widening |
+| The first window with fewer than 8 firings after an attack | the code returns to the one held before the last widening |
+| A second such window in a row | the code returns to the one held before the attack |
+| A window with 8 or more firings | the attack ends and tracking is plain again |
+
+The attack's widening leaves no mark for the pin. In the model at 0.5 V, a load step from 20 to 300 uA takes the code from 0 to 4 and 12 on the first firings and droops 26.9, 27.8 and 26.6 mV at tt, ss and ff.
+
+### Two-code mode
+
+With TWO_CODE high every cycle fires, and the comparator's decision picks the next cycle's pulse between the kept code K and K + 1. The phase generator then ignores FIRE_NOW.
+
+| Pin | Direction | Function |
+|---|---|---|
+| TWO_CODE | input | high selects two-code mode, low (the default) pulse density with one code. Set it together with the release of RST_N or while tracking. In the d_cosim wrapper it is the top bit, IN[9] |
+
+| Event | Action |
+|---|---|
+| Every falling edge | CODE becomes K + 1 when the decision asked for more (VOUT below VREF), and K otherwise, saturating at 15 |
+| A 16-cycle window that asks for more on every cycle | K moves up by one |
+| A 16-cycle window that never asks | K moves down by one |
+| A second such window the same way since the last move | needed before K moves that way again |
+| A change of TWO_CODE while tracking | tracking resumes from the present code in the new mode, with no search |
+| HOLD asserted | CODE_IN is applied as K |
+
+The search after reset or a change of RANGE is the same in both modes, and its result is K. A move of K waits for a second window when it follows a move the same way, because the output still carries the charge that the wrong code left, and the next code may need more than a window to work it off. Without that wait the model cycles K between 4 and 7 at 0.5 V and 300 uA with 46 mV of ripple. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle. In the model at tt, 0.5 V, K held at 0 still regulates at 90 uA and no longer at 110 uA. In the model at 0.5 V and 300 uA it holds K at 5 with 12.4, 11.8 and 12.3 mV of ripple at tt, ss and ff, against 30.1 to 30.9 mV in the default mode. Note that the search itself fires every cycle at its trial code, and the output falls about 200 mV below VREF during it in the model at tt.
+
 ## Layout of the core
 
 The delay generator and its bias are drawn with Magic from the PDK's device generators by the scripts in `layout/`, and `make layout` writes their GDS into `build/layout/`. Every bench in `signoff/apusc.toml` then simulates both blocks from Magic's extraction (capacitance only), while the comparator, the phase generator and the switch matrix are still simulated from their schematics with estimated wire loads.
