@@ -32,8 +32,8 @@ Vtwo_code two_code_raw 0 {two_code*vdd}
 XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
 
 * device under test
-XDUT VIN VDDC 0 VOUT VREF CK RANGE TWO_CODE CODE3 CODE2 CODE1 CODE0 FIRE apusc
-XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE CODE3 CODE2 CODE1 CODE0 calibration_logic
+XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE calibration_logic
 
 * load
 XDECAP VOUT 0 decap_array

@@ -25,8 +25,8 @@ XB1 code1_raw 0 0 VLOG VLOG CODE1 sky130_fd_sc_hd__buf_2
 XB0 code0_raw 0 0 VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
 Vrange range_raw 0 0
 XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
-Vtwo_code two_code_raw 0 0
-XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
+Vevery every_raw 0 0
+XEVERY every_raw 0 0 VLOG VLOG EVERY_CYCLE sky130_fd_sc_hd__buf_1
 
 * reference through 10 kohm
 Vreference reference 0 {vref}
@@ -39,7 +39,7 @@ Routput output VOUT sky130_fd_pr__res_generic_m4 w=10 l=50
 XDECAP VOUT 0 decap_array
 
 * device under test and the logic's input buffer
-XDUT VIN VDDC 0 VOUT VREF CK RANGE TWO_CODE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
 XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
 
 .ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0

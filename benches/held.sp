@@ -22,8 +22,8 @@ Vreference reference 0 {vref}
 XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
 Vrange range_raw 0 {range*vdd}
 XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
-Vtwo_code two_code_raw 0 0
-XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
+Vevery every_raw 0 0
+XEVERY every_raw 0 0 VLOG VLOG EVERY_CYCLE sky130_fd_sc_hd__buf_1
 
 * code held by the logic's buffers
 Vcode3 code3_raw 0 {bit3*vdd}
@@ -36,7 +36,7 @@ XB1 code1_raw 0 0 VLOG VLOG CODE1 sky130_fd_sc_hd__buf_2
 XB0 code0_raw 0 0 VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
 
 * device under test
-XDUT VIN VDDC 0 VOUT VREF CK RANGE TWO_CODE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
 XFIREBUF FIRE 0 0 VLOG VLOG fire_in sky130_fd_sc_hd__buf_1
 
 * load

@@ -6,9 +6,9 @@
 .include delay_generator.sp
 .include bias.sp
 
-.subckt apusc VIN VDDC GND VOUT VREF CK RANGE TWO_CODE CODE3 CODE2 CODE1 CODE0 FIRE
+.subckt apusc VIN VDDC GND VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE
 xcomparator VDDC GND CK VREF VOUT FIRE_NOW FIRE comparator
-xnonoverlap VDDC GND CK FIRE_NOW TWO_CODE PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
+xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
 xdelay VDDC GND P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 xbias VDDC GND IBIAS bias
 xswitch VIN GND VOUT P1 P2 S1A_N S1B_N switch_matrix

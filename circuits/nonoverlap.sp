@@ -1,16 +1,16 @@
 * apusc phase generator and switch drivers
 
-.subckt nonoverlap VDDC GND CK FIRE_NOW TWO_CODE PW_N RANGE P1 P2 S1A_N S1B_N
+.subckt nonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE P1 P2 S1A_N S1B_N
 
-* gate the clock with the present decision, or pass it in two-code mode
+* gate the clock with the present decision, or pass it while every cycle fires
 * FIRE_NOW is already low while CK is low. CK is still in the gate so that P1 ends at the clock's fall
-* even if the comparator output lags. ENB = NOT(CK AND (FIRE_NOW OR TWO_CODE)).
+* even if the comparator output lags. ENB = NOT(CK AND (FIRE_NOW OR EVERY_CYCLE)).
 XMen_n1 enb CK en_x GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum gate, light load on FIRE_NOW
 XMen_n2 en_x FIRE_NOW GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XMen_n3 en_x TWO_CODE GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as the FIRE_NOW leg, so P1 starts alike in both modes
+XMen_n3 en_x EVERY_CYCLE GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as the FIRE_NOW leg, so P1 starts alike in both modes
 XMen_p1 enb CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen_p2 enb FIRE_NOW en_y VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unchanged, so FIRE_NOW sees the load it had
-XMen_p3 en_y TWO_CODE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds ENB high while CK is high, CK's PMOS makes every rising edge
+XMen_p3 en_y EVERY_CYCLE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds ENB high while CK is high, CK's PMOS makes every rising edge
 XMeni_n en enb GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMeni_p en enb VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 

@@ -51,16 +51,18 @@ module apusc_model #(
     real vfly2;
     logic connected;
     logic fired;
+    logic every_cycle;
 
     pulse_calibration calibration (
-        .CK      (CK),
-        .RST_N   (RST_N),
-        .FIRE    (FIRE),
-        .RANGE   (RANGE),
-        .HOLD    (HOLD),
-        .CODE_IN (CODE_IN),
-        .TWO_CODE(TWO_CODE),
-        .CODE    (CODE)
+        .CK         (CK),
+        .RST_N      (RST_N),
+        .FIRE       (FIRE),
+        .RANGE      (RANGE),
+        .HOLD       (HOLD),
+        .CODE_IN    (CODE_IN),
+        .TWO_CODE   (TWO_CODE),
+        .CODE       (CODE),
+        .EVERY_CYCLE(every_cycle)
     );
 
     // Look up one entry of the tables of a sweep point
@@ -222,13 +224,14 @@ module apusc_model #(
 
     // Decide at the clock's rise, and take the flying capacitors off the output when firing
     // The comparator samples VOUT at the edge, and its held output FIRE follows its delay.
-    // In two-code mode every cycle fires, and the decision only picks the next cycle's code.
+    // Once the logic runs two-code tracking every cycle fires, and the decision only picks the
+    // next cycle's code.
     always @(posedge CK) begin : sample
         logic decision;
         logic firing;
         int range_bit;
         decision = VOUT < VREF + comparator_offset;
-        firing = decision || TWO_CODE === 1'b1;
+        firing = decision || every_cycle === 1'b1;
         range_bit = RANGE;
         fired <= firing;
         E_IN = E_IN + vddc * (comparator_charge + idle_charge);

@@ -10,7 +10,8 @@ module pulse_calibration (
     input  logic       HOLD,
     input  logic [3:0] CODE_IN,
     input  logic       TWO_CODE,
-    output logic [3:0] CODE
+    output logic [3:0] CODE,
+    output logic       EVERY_CYCLE
 );
 
     localparam logic [4:0] SETTLE_CYCLES = 5'd8;
@@ -51,6 +52,7 @@ module pulse_calibration (
     logic          waited;
 
     logic [4:0] fire_total;
+    logic [4:0] search_threshold;
     logic       counting;
     logic [3:0] next_kept;
     logic       run_done;
@@ -75,7 +77,14 @@ module pulse_calibration (
     // Count the decision held from the last rising edge
     assign counting   = !searching || cycle >= SETTLE_CYCLES;
     assign fire_total = fire_count + {4'd0, FIRE && counting};
-    assign next_kept  = fire_total >= FIRE_THRESHOLD ? kept | trial_bit : kept;
+    assign next_kept  = fire_total >= search_threshold ? kept | trial_bit : kept;
+
+    // Gate the phases by the comparator until two-code tracking runs
+    // In two-code mode the search keeps the widest code that still fires on
+    // every counted cycle, which is the widest that carries no more than the
+    // load, and the output stays regulated by pulse density meanwhile.
+    assign search_threshold = two_code_seen ? SEARCH_CYCLES - SETTLE_CYCLES : FIRE_THRESHOLD;
+    assign EVERY_CYCLE      = two_code_seen && !searching;
 
     // Pick the rules of the normal or the pinned state
     assign run_done    = FIRE && run >= (pinned ? PINNED_RUN_LENGTH : RUN_LENGTH) - 4'd1;
@@ -152,8 +161,9 @@ module pulse_calibration (
             attack        <= CALM;
             moved_up      <= 1'b0;
             moved_down    <= 1'b0;
-        end else if (RANGE != range_seen) begin
-            // Restart the search; this edge is the first settling cycle
+        end else if (RANGE != range_seen || (!searching && TWO_CODE != two_code_seen)) begin
+            // Restart the search after a change of range or mode
+            // This edge is the first settling cycle.
             CODE          <= 4'b1000;
             searching     <= 1'b1;
             kept          <= 4'd0;
@@ -189,19 +199,6 @@ module pulse_calibration (
                 cycle      <= cycle + 5'd1;
                 fire_count <= fire_total;
             end
-        end else if (TWO_CODE != two_code_seen) begin
-            // Resume tracking from the present code in the new mode
-            kept          <= CODE;
-            cycle         <= 5'd0;
-            fire_count    <= 5'd0;
-            run           <= 4'd0;
-            two_code_seen <= TWO_CODE;
-            pinned        <= 1'b0;
-            left_age      <= RETURN_SPAN;
-            armed         <= 1'b0;
-            attack        <= CALM;
-            moved_up      <= 1'b0;
-            moved_down    <= 1'b0;
         end else if (two_code_seen) begin
             // Count the windows, and pick the kept code or the next one for the next cycle
             if (window_done) begin

@@ -4,19 +4,20 @@
 
 module pulse_calibration_cosim (
     input  logic [9:0] IN,
-    output logic [3:0] OUT
+    output logic [4:0] OUT
 );
 
     // Pack into one vector each because vlnggen reorders ports
     pulse_calibration calibration (
-        .CK      (IN[8]),
-        .RST_N   (IN[7]),
-        .FIRE    (IN[6]),
-        .RANGE   (IN[5]),
-        .HOLD    (IN[4]),
-        .CODE_IN (IN[3:0]),
-        .TWO_CODE(IN[9]),
-        .CODE    (OUT)
+        .CK         (IN[8]),
+        .RST_N      (IN[7]),
+        .FIRE       (IN[6]),
+        .RANGE      (IN[5]),
+        .HOLD       (IN[4]),
+        .CODE_IN    (IN[3:0]),
+        .TWO_CODE   (IN[9]),
+        .CODE       (OUT[3:0]),
+        .EVERY_CYCLE(OUT[4])
     );
 
 endmodule

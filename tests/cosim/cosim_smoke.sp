@@ -16,7 +16,7 @@ Actl [two_a range_a hold_a codein_a codein_a codein_a codein_a] [two range hold 
 .model bridge_in adc_bridge (in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
 
 * Calibration logic, TWO_CODE first as the wrapper's top bit
-Acal [two ck rst_n fire range hold ci3 ci2 ci1 ci0] [c3 c2 c1 c0] calibration
+Acal [two ck rst_n fire range hold ci3 ci2 ci1 ci0] [every c3 c2 c1 c0] calibration
 .model calibration d_cosim (simulation="$ROOT/build/cosim/pulse_calibration_cosim.so" delay=1n)
 
 * Stand-in comparator fires every other cycle below code 10

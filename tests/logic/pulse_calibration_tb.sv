@@ -56,6 +56,7 @@ module pulse_calibration_tb;
     logic [3:0] s_code_in;
     logic       s_two_code;
     logic [3:0] s_code;
+    logic       s_every;
     logic       scripted_fire;
 
     int failures = 0;
@@ -107,8 +108,9 @@ module pulse_calibration_tb;
         .RANGE   (s_range),
         .HOLD    (s_hold),
         .CODE_IN (s_code_in),
-        .TWO_CODE(s_two_code),
-        .CODE    (s_code)
+        .TWO_CODE   (s_two_code),
+        .CODE       (s_code),
+        .EVERY_CYCLE(s_every)
     );
 
     // Clock from 10 ns, as in the model runs
@@ -150,6 +152,7 @@ module pulse_calibration_tb;
         foreach (s_code[i])
             if ($isunknown(s_code[i])) reset_unknowns++;
         if ($isunknown(fire)) reset_unknowns++;
+        if ($isunknown(s_every)) reset_unknowns++;
     endfunction
 
     task automatic fail(input string what);
@@ -159,6 +162,10 @@ module pulse_calibration_tb;
 
     task automatic check(input string what, input logic [3:0] actual, input logic [3:0] wanted);
         if (actual !== wanted) fail($sformatf("%s: code %b, expected %0d", what, actual, wanted));
+    endtask
+
+    task automatic check_every(input string what, input logic wanted);
+        if (s_every !== wanted) fail($sformatf("%s: EVERY_CYCLE %b, expected %b", what, s_every, wanted));
     endtask
 
     // Read the output charges of the model's parameter file
@@ -700,20 +707,24 @@ module pulse_calibration_tb;
         s_hold = 1'b0;
         play_two_code("10", 4'd9);
 
-        $display("scripted two-code: a change of mode resumes tracking from the present code");
-        scripted_fire = 1'b1;
-        next_cycle();
-        check("kept code 9 asking for more", s_code, 4'd10);
+        $display("scripted two-code: a change of mode restarts the search, and every cycle fires only after it");
+        check_every("every cycle fires while two-code tracking runs", 1'b1);
         @(posedge ck);
         #10 s_two_code = 1'b0;
         scripted_fire = 1'b0;
-        s_next_check("default mode from the present code", 4'd10);
-        play(times("0", 15), 4'd10);
-        play("0", 4'd9);
+        s_next_check("a change to the default mode restarts the search", 4'd8);
+        check_every("the comparator gates the phases in the default mode", 1'b0);
         @(posedge ck);
         #10 s_two_code = 1'b1;
-        s_next_check("two-code mode from the present code", 4'd9);
-        play_two_code("01", 4'd9);
+        play(times("1", 7), 4'd8);
+        check_every("the comparator gates the phases during a two-code search", 1'b0);
+
+        $display("scripted two-code: the search keeps a bit only when every counted cycle fires");
+        play({"0", times("1", 14)}, 4'd8);
+        play("1", 4'd4);
+        check_every("the comparator still gates the phases after the first bit", 1'b0);
+        hold_at(4'd9);
+        check_every("every cycle fires once HOLD ends the search in two-code mode", 1'b1);
         s_two_code = 1'b0;
         s_rst_n = 1'b0;
     endtask
