@@ -8,7 +8,7 @@ DATASHEET_COMMA := ,
 DATASHEET_SPACE := $(subst x,,x) $(subst x,,x)
 DATASHEET_CORNER_LIST := $(subst $(DATASHEET_SPACE),$(DATASHEET_COMMA),$(DATASHEET_CORNERS))
 
-.PHONY: noise plot-pulse plot-load-step datasheet
+.PHONY: noise vref-input plot-pulse plot-load-step datasheet
 
 # Run the noise estimate at the three corners and print its figures
 # The bench has no row, so only a corner without its total is an error.
@@ -19,6 +19,17 @@ noise:
 	@cat $(DATASHEET_OUT)/noise.log
 	@test $$(grep -c 'total_noise_uv=' $(DATASHEET_OUT)/noise.log) -eq 3 || \
 		{ echo "make noise: a corner gave no noise estimate"; exit 1; }
+
+# Run the VREF input bench at the three corners, one at a time, and print its figures
+# The bench has no row, so only a corner without its settling figures is an error.
+vref-input:
+	mkdir -p $(DATASHEET_OUT)
+	rm -rf $(DATASHEET_OUT)/vref_input
+	signoff sim $(DATASHEET_CONFIG) vref_input --corner $(DATASHEET_CORNER_LIST) --out $(DATASHEET_OUT)/vref_input \
+		-j 1 > $(DATASHEET_OUT)/vref_input.log 2>&1 ; true
+	@cat $(DATASHEET_OUT)/vref_input.log
+	@test $$(grep -c 'settle_down_us=' $(DATASHEET_OUT)/vref_input.log) -eq 3 || \
+		{ echo "make vref-input: a corner gave no settling figures"; exit 1; }
 
 # Run the pulse bench on the extracted delay generator and bias, then plot every corner
 # signoff sim exits 1 when a row is missed, so the width tables decide whether the runs completed.
@@ -40,4 +51,4 @@ plot-load-step: all layout
 	@cat $(DATASHEET_OUT)/load_step.log
 	tclsh scripts/plot_load_step.tcl $(DATASHEET_OUT)/load_step/spec/load/tt_27C_1v80_vref_0.5 doc/plots/load_step.png
 
-datasheet: noise plot-pulse plot-load-step
+datasheet: noise vref-input plot-pulse plot-load-step
