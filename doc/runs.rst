@@ -25,6 +25,13 @@ Runs outside CI
 
 ``make comparator-offset`` takes about 65 CPU minutes for its 20 samples, because the offset bench caps the step at 0.05 ns. ``make crossings`` runs 20 short bench runs, one for each block and crossing.
 
+VREF input
+----------
+
+``make vref-input`` runs the testbench ``vref_input`` at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, one corner after the other. Each run takes the capacitance at the VREF pin by ``.ac`` at 0.45, 0.5 and 0.7 V and then two transients of 15.2 us with the step capped at 0.1 ns, one for a source step from 0.5 to 0.58 V and one from 0.5 to 0.42 V. The three corners took 713 CPU seconds together, about 4 minutes a corner, on one core. The figures are in the datasheet, section VREF input.
+
+The pin holds 136.9 pF at 0.5 V at tt_27C_1v80, not the 40 pF of the MIM alone, and the time constant is 1.56 us for the step up and 1.50 us for the step down. The two directions differ by 4% in the time constant and by 8% in the settling, because the MOS capacitor's value follows the voltage, so both are kept. The feed resistance that the same ``.ac`` tables give, worked out by hand from the pin's voltage and current, is 11.2, 12.1 and 10.2 kohm at the three corners, above the 10 kohm that the feed is named for. The step cap of 0.1 ns was not compared with a finer one. It moves where each decision falls, not the RC, and the kick's share of the settled level is under 0.6 mV at every corner.
+
 Switch sizing
 -------------
 

@@ -123,6 +123,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make noise` | runs the noise estimate at the three corners |
+| `make vref-input` | runs the VREF input bench at the three corners, one after the other, and prints the capacitance at the VREF pin and the settling of a VREF step through the 10 kohm feed |
 | `make plot-pulse`, `make plot-load-step` | rerun the pulse bench and the load step and redraw their plots in `doc/plots/` |
 | `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 

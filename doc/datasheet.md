@@ -27,7 +27,7 @@ The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibratio
 | VDDC | supply | same as VIN | comparator, phase generator, delay generator and bias |
 | GND | supply | 0 V | ground, and the bottom plate of C2 |
 | VOUT | output | 0.45 to 0.7 V | regulated output to the core domain |
-| VREF | input | 0.45 to 0.7 V | target for VOUT, held on 40 pF inside the comparator |
+| VREF | input | 0.45 to 0.7 V | target for VOUT, held on 130 to 153 pF inside the comparator (see VREF input) |
 | CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
 | RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above |
 | CODE3 to CODE0 | input | VDDC logic levels | pulse width code from the calibration logic, CODE3 the most significant |
@@ -191,6 +191,22 @@ A step of the load from 20 to 300 uA at 0.5 V, tt_27C_1v80, transistors with the
 ## Noise
 
 The noise of the firing threshold is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's input pair and the sample that its reset switches leave set it, and the reference feed adds little. Referred to VOUT it is 0.80, 1.08 and 0.96 mV rms at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (testbench `noise`, VREF 0.5 V, schematics of the comparator, phase generator and switch matrix). Six sigma of the worst case added to the worst ripple stays under the ripple row's 30 mV. The Noise estimate document gives the method and what it leaves out. The project's own row `threshold_noise` holds it to 2 mV in CI.
+
+## VREF input
+
+VREF is held inside the comparator on a 40 pF MIM with an lvt MOS capacitor of 15000 um2 under it, and the gate of one input device. The MOS capacitor is only partly inverted at the low end of the range, so the capacitance at the pin rises with VREF. Together with the 10 kohm res_high_po feed of the testbenches it sets how fast VOUT can follow a change of VREF. When you step VREF, allow the settling time below before you expect VOUT at its new level.
+
+| Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
+|---|---|---|---|---|
+| Capacitance at the VREF pin, 0.45 V | 131.6 | 131.8 | 130.2 | pF |
+| Capacitance at the VREF pin, 0.5 V | 136.9 | 138.9 | 134.2 | pF |
+| Capacitance at the VREF pin, 0.7 V | 148.3 | 153.0 | 143.6 | pF |
+| Time constant, step from 0.5 to 0.58 V | 1.56 | 1.72 | 1.39 | us |
+| Settling to within 1 mV, step from 0.5 to 0.58 V | 6.94 | 7.66 | 6.17 | us |
+| Time constant, step from 0.5 to 0.42 V | 1.50 | 1.63 | 1.35 | us |
+| Settling to within 1 mV, step from 0.5 to 0.42 V | 6.40 | 6.87 | 5.79 | us |
+
+The figures come from the testbench `vref_input` (`make vref-input`), with the comparator on its schematic, clocked at 20 MHz and loaded by the phase generator and the switch matrix. The capacitance is taken by `.ac` from the current into the pin at 10 kHz, with CK low, and agrees within 0.01% at 100 kHz and 1 MHz. The time constant is the time from the step of the source until the pin has made 63.2% of its move, and the settling is the time until it stays within 1 mV of its final level, both read just before each clock edge, where the comparator samples VREF. The feed's res_high_po reads 11.2, 12.1 and 10.2 kohm at the three corners, so the time constant is the feed resistance times the capacitance. The kick of each decision holds the settled level 0.1 to 0.5 mV below the source.
 
 ## Layout
 
