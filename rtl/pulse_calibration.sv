@@ -19,6 +19,7 @@ module pulse_calibration (
     localparam logic [4:0] WINDOW_CYCLES = 5'd16;
     localparam logic [4:0] FIRE_THRESHOLD = 5'd8;
     localparam logic [4:0] PINNED_FIRE_THRESHOLD = 5'd4;
+    localparam logic [4:0] NARROW_THRESHOLD = 5'd7;
     localparam logic [3:0] RUN_LENGTH = 4'd4;
     localparam logic [3:0] PINNED_RUN_LENGTH = 4'd8;
     localparam logic [5:0] RETURN_SPAN = 6'd32;
@@ -58,6 +59,7 @@ module pulse_calibration (
     logic       run_done;
     logic       window_done;
     logic       sparse;
+    logic       thin;
     logic       step_up;
     logic       step_down;
     logic [3:0] target;
@@ -90,10 +92,15 @@ module pulse_calibration (
     assign run_done    = FIRE && run >= (pinned ? PINNED_RUN_LENGTH : RUN_LENGTH) - 4'd1;
     assign window_done = cycle == WINDOW_CYCLES - 1;
     assign sparse      = fire_total < (pinned ? PINNED_FIRE_THRESHOLD : FIRE_THRESHOLD);
+    // Narrow only below 7 of 16, one firing short of the target
+    // A code that fires exactly every other cycle counts 8 in most windows, and
+    // a single slip of the pattern would otherwise narrow it long after the
+    // search, at a random cycle.
+    assign thin        = fire_total < (pinned ? PINNED_FIRE_THRESHOLD : NARROW_THRESHOLD);
 
     // Propose one step, widening first, and spot a quick return
     assign step_up   = run_done && CODE != 4'd15;
-    assign step_down = !run_done && window_done && sparse && CODE != 4'd0;
+    assign step_down = !run_done && window_done && thin && CODE != 4'd0;
     assign target    = step_up ? CODE + 4'd1 : CODE - 4'd1;
     assign chained   = step_up && !pinned && run >= RUN_LENGTH;
     assign returning = !pinned && (step_up || step_down) && target == left_code
@@ -295,7 +302,7 @@ module pulse_calibration (
                     run    <= 4'd0;
                     if (step_down)
                         CODE <= target;
-                end else if (run_done || (window_done && sparse)) begin
+                end else if (run_done || (window_done && thin)) begin
                     pinned <= 1'b0;
                     if (step_up || step_down) begin
                         CODE      <= target;

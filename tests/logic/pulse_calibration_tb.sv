@@ -1002,7 +1002,9 @@ module pulse_calibration_tb;
         lower = 0.75 * charge(1, 0, COARSE_VREF);
         upper = 0.5 * charge(1, 1, COARSE_VREF);
         // Pick a load that code 0 carries on more than 3 of 4 cycles, so its runs
-        // of four widen it, and that code 1 carries on fewer than half.
+        // of four widen it, and that code 1 carries on fewer than half. Code 1
+        // may then fire just under 8 of 16 and stay, since only fewer than 7
+        // narrow it, so either code is a right answer as long as it holds.
         if (upper < 1.05 * lower) begin
             fail($sformatf("codes 0 and 1 of the coarse range at %.3f V straddle no load", COARSE_VREF));
         end else begin
@@ -1014,7 +1016,8 @@ module pulse_calibration_tb;
         set_vref(COARSE_VREF);
         iload = load / CYCLE_TIME;
         settle_case("straddle_settle_cycles", STRADDLE_CYCLES, settle);
-        check("straddle code held at the narrower code", code, 4'd0);
+        if (code !== 4'd0 && code !== 4'd1)
+            fail($sformatf("straddle code %0d is neither of the two codes around the load", code));
 
         step_load = 0.5 * (charge(1, 0, COARSE_VREF) + charge(1, 1, COARSE_VREF));
         $display("straddle step: load to %.0f uA at the pinned code", 1e6 * step_load / CYCLE_TIME);
