@@ -4,11 +4,137 @@ Run records
 Whole-circuit run time
 ----------------------
 
-Each whole-circuit bench caps the transient step at 0.5 ns. The cap was chosen from the first 1.1 us of the converter bench at tt_27C_1v80 (0.5 V, 100 uA, code 15 under reset), run with caps of 0.05, 0.1, 0.2 and 0.5 ns (``signoff sim``, design decks that are not committed). The charge drawn from VIN over the last 16 cycles of the reset was 39.61, 39.60, 39.73 and 39.69 pC. The peak-to-peak output over the same cycles was 28.46 mV with the two finer caps and 30.79 and 30.74 mV with the two coarser ones. The charge agrees within 0.3%, so the switches and the pulse are resolved. The ripple differs because the comparator samples VOUT at a different point of the droop, and a firing then starts up to one cycle of droop (4.2 mV at 100 uA) lower. Any change of the circuit or the step moves the ripple by that much, so a ripple figure carries about 4 mV of pattern spread.
+Each whole-circuit bench caps the transient step at 0.5 ns, and forces finer time points into each comparator decision (Decision accuracy, below). The cap was chosen from the first 1.1 us of the converter bench at tt_27C_1v80 (0.5 V, 100 uA, code 15 under reset), run with caps of 0.05, 0.1, 0.2 and 0.5 ns (``signoff sim``, design decks that are not committed). The charge drawn from VIN over the last 16 cycles of the reset was 39.61, 39.60, 39.73 and 39.69 pC. The peak-to-peak output over the same cycles was 28.46 mV with the two finer caps and 30.79 and 30.74 mV with the two coarser ones. The charge agrees within 0.3%, so the switches and the pulse are resolved. The ripple differs because the two coarser caps misplace the comparator's decision by several millivolts, as the next section shows. Any change of the circuit or the step moves the ripple by that much, so a ripple figure carries about 4 mV of pattern spread.
 
-With the 0.1 ns cap a 13 us converter run at tt_27C_1v80 (0.5 V, 100 uA) took 415 CPU seconds, over the budget of 5 CPU minutes. With the 0.5 ns cap it takes about 235 CPU seconds (``signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vref=0.5 --at iload=100u``, two runs in 472 s on one core, the second at 1.62 V). The 0.7 V, 300 uA point took about 256 CPU seconds a run. One 6 us load run at tt_27C_1v80 took 117 CPU seconds (``signoff sim signoff/apusc.toml load --corner tt_27C_1v80 --samples 0``).
+With the 0.1 ns cap a 13 us converter run at tt_27C_1v80 (0.5 V, 100 uA) took 415 CPU seconds, over the budget of 5 CPU minutes. With the 0.5 ns cap alone it took about 235 CPU seconds (``signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vref=0.5 --at iload=100u``, two runs in 472 s on one core, the second at 1.62 V). The 0.7 V, 300 uA point took about 256 CPU seconds a run. One 6 us load run at tt_27C_1v80 took 117 CPU seconds (``signoff sim signoff/apusc.toml load --corner tt_27C_1v80 --samples 0``).
 
 These times are for one run on an otherwise idle machine. With eight runs at once on eight cores, as CI runs them, a converter run took 404 to 534 s of wall time and a load run about 175 s, because the cores then share the memory bandwidth. The converter and load benches therefore carry a time-out of 15 minutes a run.
+
+Decision accuracy
+-----------------
+
+The StrongARM comparator integrates for about 1 ns after each rising CK edge, which a step capped at 0.5 ns covers in a few steps. The whole-circuit benches (converter, load, idle and resolution) therefore place ``decision_steps`` from the bench parts, a repeating PWL source that drives only a resistor. Its breakpoints force a time point every 0.4 ns in the first 3 ns after each rising CK edge, and the 0.5 ns cap holds for the rest of the run. The instance takes the clock's start (10 ns) and period (50 ns), so you must change them with the bench's clock.
+
+The resolution bench checks the setting at each corner. It runs the whole converter at fine code 3, fed as in the fire and no-fire bench, and ramps VOUT through 0.24 ohm of metal from 3 mV below VREF (0.5 V) to 5 mV above it over 40 cycles, 0.2 mV a cycle. The switching point is the output, less VREF, midway between the clock edge of the last cycle in which P1 rose and the edge after it. The deck runs the ramp once at the benches' setting and once with a 0.05 ns cap, and the figure script prints both points and ``switch_error_mv``, their difference. A ramp whose first cycle does not fire, whose last cycle fires or whose output moves more than 0.25 mV in a cycle fails the script. The own row ``decision_resolution`` holds ``switch_error_mv`` to 1 mV at every corner.
+
+.. list-table:: Resolution bench (``signoff sim signoff/apusc.toml resolution --corner CORNER``, CPU time of the whole command)
+   :header-rows: 1
+
+   * - Corner
+     - Kept setting (mV)
+     - 0.05 ns cap (mV)
+     - ``switch_error_mv``
+     - CPU time
+   * - tt_27C_1v80
+     - -0.115
+     - 0.085
+     - 0.199
+     - 77 s
+   * - ss_m20C_1v62
+     - 0.085
+     - 0.085
+     - 0.000
+     - 83 s
+   * - ff_85C_1v98
+     - 0.286
+     - 0.085
+     - 0.202
+     - 73 s
+
+The 0.05 ns run takes about 70 of those seconds. An error of 0.2 mV is one cycle of the ramp.
+
+The settings below were each tried on the same ramp at tt_27C_1v80 first, in design decks that are not committed, with the 0.05 ns run of the resolution bench at that corner as the reference. A setting that failed at tt_27C_1v80 was not run at the other corners. The CPU time of one ramp run is for 40 cycles on one core. The CPU time of a 13 us converter run (tt_27C_1v80, 0.5 V, 100 uA) was measured with ngspice alone on the deck that ``signoff sim`` writes, or estimated from the ramp's CPU time against that of the 0.5 ns cap alone.
+
+.. list-table:: Attempts
+   :header-rows: 1
+
+   * - Setting
+     - Error at tt, ss and ff (mV)
+     - Ramp run
+     - 13 us converter run
+   * - 0.5 ns cap alone, the earlier setting
+     - 6.0 at tt (ramp of 12 mV each side at 0.25 mV a cycle). Skips from 6.5 mV below VREF and fires up to 6.0 mV above it
+     - 13 s
+     - 157 s
+   * - 0.2 ns cap
+     - none at tt. The decision changed nine times and the last cycle fired
+     - 20 s
+     - about 240 s, estimate
+   * - 0.1 ns cap
+     - 0.01 at tt (ramp of 6 mV each side at 0.25 mV a cycle)
+     - 33 s
+     - 415 s (Whole-circuit run time, above)
+   * - reltol 1e-4, 0.5 ns cap
+     - 0.02 at tt (ramp as for 0.1 ns)
+     - 28 s
+     - about 340 s, estimate
+   * - trtol 1, 0.5 ns cap
+     - 0.76 at tt (ramp as for 0.1 ns). Skips from 0.8 mV below VREF and a firing 0.7 mV above it
+     - 22 s
+     - about 260 s, estimate
+   * - breakpoints every 0.8 ns in the first 3 ns, 0.5 ns cap
+     - 0.20 at tt with one skip below VREF, none at ff (fires above VREF and skips the first cycle)
+     - 13 s
+     - not run
+   * - breakpoints every 0.4 ns in the first 3 ns, 0.5 ns cap, kept
+     - 0.20, 0.00 and 0.20
+     - 14 s
+     - 169 s
+   * - breakpoints every 0.2 ns in the first 3 ns, 0.5 ns cap
+     - 0.00, 0.00 and 0.00
+     - 15 s
+     - 176 s
+   * - 0.05 ns cap, reference
+     - 0
+     - about 70 s
+     - 481 s
+
+Breakpoints every 0.4 ns are the cheapest setting that passes at every corner, at about 7% more CPU time than the 0.5 ns cap alone. After a breakpoint ngspice cuts the step to a tenth of the gap to the next one and lets it double from there, so each breakpoint adds about four time points. Breakpoints every 0.2 ns cost 4% more than the kept setting and resolve the decision exactly on this ramp. The 0.05 ns converter run took 481 CPU seconds here, beside other runs, against 376 s recorded earlier on a quieter machine.
+
+The table compares the converter and load benches at tt_27C_1v80 with the 0.5 ns cap alone, the kept setting and a 0.05 ns cap. The converter calibrated to code 3 in each run (``--at vref=0.5 --at iload=100u``), and the load bench ran at 0.5 V without mismatch (``--at vref=0.5 --samples 0``).
+
+.. list-table:: Whole-circuit figures at tt_27C_1v80
+   :header-rows: 1
+
+   * - Run
+     - Ripple (mV)
+     - Reduction
+     - Mean error (mV)
+     - CPU time
+   * - converter, 0.5 ns cap alone
+     - 11.14
+     - 55.3%
+     - 0.85
+     - 157 s
+   * - converter, kept setting
+     - 9.64
+     - 63.5%
+     - 0.94
+     - 169 s
+   * - converter, breakpoints every 0.2 ns
+     - 9.19
+     - 65.2%
+     - 0.75
+     - 176 s
+   * - converter, 0.05 ns cap
+     - 9.59
+     - 63.7%
+     - 0.80
+     - 481 s
+   * - load, 0.5 ns cap alone
+     -
+     -
+     - 0.90
+     - 73 s
+   * - load, kept setting
+     -
+     -
+     - 0.62
+     - 76 s
+
+The kept setting reads the converter's ripple within 0.05 mV of the 0.05 ns cap. The load step from 20 to 300 uA drooped 67.7 mV with the kept setting against 58.5 mV with the 0.5 ns cap alone. The converter's CPU times are for ngspice alone, and the kept load run's is for the whole ``signoff sim`` command.
+
+The held run of the model bench and the fire and no-fire bench keep their 0.05 ns cap. The held run is the transistor reference that the model is judged against, and in design decks made from it (0.5 V, 100 uA, code 3) the kept setting read 8.43 mV of ripple at tt_27C_1v80 against 9.19 mV with the 0.05 ns cap, and 9.58 against 9.41 mV at ff_85C_1v98, at 17 against 59 to 76 CPU seconds. The fire and no-fire bench runs only 12 cycles, and its rows count phase moves that a coarse step outside the decision could miss, so it was not tried with the kept setting.
 
 CI time
 -------
