@@ -213,7 +213,8 @@ proc model_map::plot {points figure label png dataDir {mode default}} {
             set values {}
             foreach row $rows {
                 set value [lindex $row $column]
-                lappend values [expr {$value eq "" ? "NaN" : $value}]
+                if {$value eq ""} {set value NaN}
+                lappend values $value
             }
             puts $channel "[expr {1e6 * $load}] [join $values " "]"
             incr column
