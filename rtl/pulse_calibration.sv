@@ -23,8 +23,8 @@ module pulse_calibration (
     localparam logic [3:0] RUN_LENGTH = 4'd4;
     localparam logic [3:0] PINNED_RUN_LENGTH = 4'd8;
     localparam logic [5:0] RETURN_SPAN = 6'd32;
-    localparam logic [4:0] ATTACK_FIRST_STEP = 5'd4;
-    localparam logic [4:0] ATTACK_SECOND_STEP = 5'd8;
+    localparam logic [4:0] ATTACK_FIRST_STEP = 5'd8;
+    localparam logic [4:0] ATTACK_SECOND_STEP = 5'd4;
 
     typedef enum logic [1:0] {
         CALM,
@@ -112,7 +112,7 @@ module pulse_calibration (
     // the load has grown.
     assign attack_start  = armed && FIRE && run != 4'd0;
     assign attack_second = attack == ATTACK_FIRST && FIRE;
-    assign attack_return = attack != CALM && attack != ATTACK_FIRST && window_done && sparse
+    assign attack_return = attack != CALM && attack != ATTACK_FIRST && window_done && thin
                            && !run_done;
     assign attack_sum    = {1'b0, CODE} + (attack_start ? ATTACK_FIRST_STEP : ATTACK_SECOND_STEP);
     assign attack_code   = attack_sum > 5'd15 ? 4'd15 : attack_sum[3:0];

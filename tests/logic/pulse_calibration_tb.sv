@@ -611,11 +611,11 @@ module pulse_calibration_tb;
         cycles(SEARCH_CYCLES);
         check("search without firings", s_code, 4'd0);
 
-        $display("scripted attack: after a sparse window at code 0 a pair widens by 4, then by 8");
+        $display("scripted attack: after a sparse window at code 0 a pair widens by 8, then by 4");
         hold_at(4'd0);
         play(times("1000", 4), 4'd0);
         play("1", 4'd0);
-        play("1", 4'd4);
+        play("1", 4'd8);
         play("1", 4'd12);
 
         // A fresh run of four widens by one, and each further firing again
@@ -635,12 +635,12 @@ module pulse_calibration_tb;
         hold_at(4'd0);
         play(times("0100", 4), 4'd0);
         play("1", 4'd0);
-        play("1", 4'd4);
-        play("0", 4'd4);
-        play(times("10", 7), 4'd4);
-        play("1", 4'd4);
-        play(times("0", 15), 4'd4);
-        play("0", 4'd3);
+        play("1", 4'd8);
+        play("0", 4'd8);
+        play(times("10", 7), 4'd8);
+        play("1", 4'd8);
+        play(times("0", 15), 4'd8);
+        play("0", 4'd7);
 
         $display("scripted attack: no attack after a dense window or a narrowing sparse window");
         hold_at(4'd3);
