@@ -28,3 +28,28 @@ crossings:
 	@! grep -E 'not measured|ERROR|no line' $(CORNERS_OUT)/crossings.log || { echo "make crossings: a run gave no figure"; exit 1; }
 	@echo "Rows at the crossings:"
 	@cat $(CORNERS_OUT)/crossings/spec/table.md
+
+# Run the own rows of the operating range at every corner, outside CI
+# CI judges each at its binding corner. Each pair is a corner and its supply, which is given so that
+# signoff sim runs only that supply. A missed row is printed, and only a run that gave no figure is an error.
+RANGE_OUT ?= build/range
+RANGE_POINTS := tt_27C_1v80:1.8 ss_m20C_1v62:1.62 ff_85C_1v98:1.98
+
+.PHONY: operating-range
+
+operating-range: all layout
+	rm -rf $(RANGE_OUT)
+	mkdir -p $(RANGE_OUT)
+	for point in $(RANGE_POINTS); do \
+		corner=$${point%%:*}; supply=$${point##*:}; \
+		for mode in 0 1; do \
+			signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.5 \
+				--at iload=300u --at two_code=$$mode --out $(RANGE_OUT)/converter_$${mode}_$$corner -j 1 \
+				> $(RANGE_OUT)/converter_$${mode}_$$corner.log 2>&1 & \
+		done; \
+		signoff sim signoff/apusc.toml load --corner $$corner --at vref=0.5 --samples 0 \
+			--out $(RANGE_OUT)/load_$$corner -j 1 > $(RANGE_OUT)/load_$$corner.log 2>&1 & \
+	done; wait
+	@for log in $(RANGE_OUT)/*.log; do \
+		grep -E '^(converter|load) ' $$log || { echo "make operating-range: no figures in $$log"; exit 1; }; \
+	done
