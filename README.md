@@ -74,47 +74,49 @@ Reset sets the code to 15, the widest pulse. After reset a successive-approximat
 
 | Event | Action |
 |---|---|
-| A 16-cycle window with fewer than 8 firings | the code narrows by one |
+| A 16-cycle window with fewer than 7 firings | the code narrows by one |
 | Four consecutive firings | the code widens by one, and again on every further consecutive firing |
 | A step back to the code left within the last 32 cycles | the narrower code of the two is pinned |
 | While pinned, 8 consecutive firings, or a window with fewer than 4 firings | the code widens or narrows by one and tracking is free again |
-| A change of RANGE | the search starts again |
+| A change of RANGE or TWO_CODE | the search starts again |
 | HOLD asserted | CODE_IN is applied, and tracking resumes from it when HOLD is released |
 
-The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 is low. The pin keeps the code from hopping between two neighbours when the load lies between them. Widening on each further firing of a run does not count as leaving a code, so the overshoot after a load step is never pinned.
+The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 is low. The pin keeps the code from hopping between two neighbours when the load lies between them. Widening on each further firing of a run does not count as leaving a code, so the overshoot after a load step is never pinned. Tracking narrows only below 7 firings, one short of the search's 8, because a code that fires on exactly every other cycle (0.5 V, 300 uA, for example) counts 8 in most windows and would otherwise be narrowed by a single slip of its pattern at a random time after the search.
 
 ### Fast attack
 
-A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. Fast attack is always on. It is armed by a window with fewer than 8 firings at code 0, the only sparse window that leaves the code in place, and it is not armed while the code is pinned. A sparse window at a wider code narrows the code, and the narrower code may fire in pairs at the same load.
+Fast attack is always on. A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. The attack is armed by a window with fewer than 8 firings at code 0, the only sparse window that leaves the code in place, and it is not armed while the code is pinned. A sparse window at a wider code narrows the code, and the narrower code may fire in pairs at the same load.
 
 | Event | Action |
 |---|---|
-| A second consecutive firing while armed | the code widens by 4 |
-| The next firing, if consecutive | the code widens by 8, and a fresh run of four is needed for any further widening |
-| The first window with fewer than 8 firings after an attack | the code returns to the one held before the last widening |
+| A second consecutive firing while armed | the code widens by 8 |
+| The next firing, if consecutive | the code widens by 4, and a fresh run of four is needed for any further widening |
+| The first window with fewer than 7 firings after an attack | the code returns to the one held before the last widening |
 | A second such window in a row | the code returns to the one held before the attack |
 | A window with 8 or more firings | the attack ends and tracking is plain again |
 
-The attack's widening leaves no mark for the pin. In the model at 0.5 V, a load step from 20 to 300 uA takes the code from 0 to 4 and 12 on the first firings and droops 26.9, 27.8 and 26.6 mV at tt, ss and ff.
+The attack's widening leaves no mark for the pin. The first two firings after a load step are at code 0 whatever the rule, so the droop is set by the third cycle's pulse, and a first step of 8 makes that pulse carry more than 300 uA takes at 0.5 V. A step from 20 to 300 uA at 0.5 V takes the code from 0 to 8 and 12 on the first firings and droops 27.2, 27.5 and 17.4 mV at tt, ss and ff (load bench without mismatch, `make operating-range`). A first step of 4 drooped 30.05 mV at ss.
 
 ### Two-code mode
 
-With TWO_CODE high every cycle fires, and the comparator's decision picks the next cycle's pulse between the kept code K and K + 1. The phase generator then ignores FIRE_NOW.
+With TWO_CODE high and the search done, every cycle fires, and the comparator's decision picks the next cycle's pulse between the kept code K and K + 1. The logic then raises EVERY_CYCLE, which makes the phase generator ignore FIRE_NOW. Under reset, during a search and in the default mode EVERY_CYCLE is low and the comparator gates the phases, so the output stays regulated by pulse density while the logic calibrates.
 
 | Pin | Direction | Function |
 |---|---|---|
-| TWO_CODE | input | high selects two-code mode, low (the default) pulse density with one code. Set it together with the release of RST_N or while tracking. In the d_cosim wrapper it is the top bit, IN[9] |
+| TWO_CODE | input of the logic | high selects two-code mode, low (the default) pulse density with one code. In the d_cosim wrapper it is the top input bit, IN[9] |
+| EVERY_CYCLE | output of the logic, input of the phase generator and of `apusc` | high while two-code tracking runs, so that every cycle fires. In the d_cosim wrapper it is the top output bit, OUT[4] |
 
 | Event | Action |
 |---|---|
+| The search in two-code mode | keeps a bit only when every counted cycle of its window fires, which gives the widest code that carries no more than the load, and that code is K |
 | Every falling edge | CODE becomes K + 1 when the decision asked for more (VOUT below VREF), and K otherwise, saturating at 15 |
 | A 16-cycle window that asks for more on every cycle | K moves up by one |
 | A 16-cycle window that never asks | K moves down by one |
 | A second such window the same way since the last move | needed before K moves that way again |
-| A change of TWO_CODE while tracking | tracking resumes from the present code in the new mode, with no search |
-| HOLD asserted | CODE_IN is applied as K |
+| A change of TWO_CODE | the search starts again |
+| HOLD asserted | CODE_IN is applied as K, and every cycle fires |
 
-The search after reset or a change of RANGE is the same in both modes, and its result is K. A move of K waits for a second window when it follows a move the same way, because the output still carries the charge that the wrong code left, and the next code may need more than a window to work it off. Without that wait the model cycles K between 4 and 7 at 0.5 V and 300 uA with 46 mV of ripple. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle. In the model at tt, 0.5 V, K held at 0 still regulates at 90 uA and no longer at 110 uA. In the model at 0.5 V and 300 uA it holds K at 5 with 12.4, 11.8 and 12.3 mV of ripple at tt, ss and ff, against 30.1 to 30.9 mV in the default mode. Note that the search itself fires every cycle at its trial code, and the output falls about 200 mV below VREF during it in the model at tt.
+A move of K waits for a second window when it follows a move the same way, because the output still carries the charge that the wrong code left. Without that wait the model cycles K between 4 and 7 at 0.5 V and 300 uA with 46 mV of ripple. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt, so it serves heavy loads. At 0.5 V and 300 uA it gives 12.5, 12.5 and 15.1 mV of ripple at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode, at an efficiency of 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7% (converter bench from reset, `make operating-range`). While the two-code search tries a code below the load, the output sags for that trial's 24 cycles, by about 69 mV at 300 uA in the model.
 
 ## Layout of the core
 
