@@ -39,7 +39,7 @@ Review of the plan
      - Icarus logic test (recovery in 10 cycles against the stand-in plant). The load bench prints the droop, 72 mV at tt_27C_1v80.
    * - The CI time was spent before anything but the converter runs.
      - medium
-     - 5 CPU minutes a whole-circuit run, the transient step capped at 0.5 ns, the load bench started in HOLD at code 0.
+     - 5 CPU minutes a whole-circuit run, the transient step capped at 0.5 ns with time points forced into each comparator decision, the load bench started in HOLD at code 0.
      - One converter run took about 235 CPU seconds and one load run 117 CPU seconds at tt_27C_1v80 (``doc/runs.rst``).
    * - The dump path was sized four times tighter than needed.
      - low
@@ -124,7 +124,7 @@ Found while building
      - ``make comparator-offset`` (outside CI, about 65 CPU minutes).
    * - With the 0.5 ns step cap of the whole-circuit benches, the offset bench at tt_27C_1v80 without mismatch fired 7.7 and 8.2 mV above VREF, skipped 4.4 mV below it, and changed its decision four times on one ramp. The comparator's own benches use 0.05 ns, where the decisions are exact.
      - medium
-     - Open. Decisions within about 8 mV of VREF in the converter, load and idle benches are set by the time step, so their ripple and mean error figures carry that error. A 0.05 ns cap over the whole run costs about ten times the CPU time, and a fine cap around each clock edge has not been tried. The 2 us held-code run of the model bench caps the step at 0.05 ns. At ff_85C_1v98, 0.5 V, 100 uA and code 3 it gives 9.4 mV of ripple where the same run at 0.5 ns gave 16.5 mV, with decisions that followed VOUT cycle by cycle instead of skipping at 5 to 9 mV below VREF. The converter's ripple figures are therefore pessimistic.
+     - Fixed. The converter, load and idle benches force a time point every 0.4 ns in the first 3 ns after each rising CK edge, and keep the 0.5 ns cap elsewhere (see the review of the third landing below).
      - Offset bench with the coarse cap (design run, not in CI). Held-code run of the model bench at both caps (design run at ff_85C_1v98).
    * - The input pair's channel charge pulls the comparator's integration nodes X_FIRE and X_SKIP to about -0.77 V at tt_27C_1v80 when the tail turns on, where the drain junctions clamp them, although their reset is released late (CK_BD) to avoid it. The 0.42 um reset switches cannot sink that charge in the 0.1 ns of delay.
      - low
@@ -138,3 +138,71 @@ Found while building
      - low
      - None needed. The crossing is the same point as the own row ``fine_charge_fast_hot``, which is judged on the extracted layout and met with 11% to spare.
      - Charge bench, extracted, at ff_85C_1v98 and 1.62 V (own row ``fine_charge_fast_hot``).
+
+Review of the third landing
+---------------------------
+
+The landed converter and load decks were rerun off the points where the specification states its rows, inside the 20 to 300 uA that the datasheet allows. Figures in the last column come from the transistors with the delay generator and the bias extracted, at 0.5 V, unless a row says otherwise. ``make operating-range`` runs the new rows at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The whole-circuit benches misread each decision by several millivolts, because their 0.5 ns step cap does not resolve the comparator's 1 ns of integration. At tt_27C_1v80, 0.5 V, 100 uA the converter read 11.1 mV of ripple and 55.3% reduction, against 9.4 mV and 64.4% with a 0.05 ns cap.
+     - high
+     - A breakpoint source that drives only a resistor forces a time point every 0.4 ns in the first 3 ns after each rising CK edge in the converter, load and idle benches, for about 7% more CPU time. A 0.2 ns cap gave no switching point at all, and a 0.1 ns cap or a reltol of 1e-4 passed at about twice the CPU time. The held-code run of the model bench and the fire and no-fire bench keep their 0.05 ns cap.
+     - Resolution bench at every corner (own row ``decision_resolution``, 1 mV or less), 0.20, 0.00 and 0.20 mV at tt, ss and ff in design runs. The converter at tt_27C_1v80, 0.5 V, 100 uA now reads 9.22 mV and 65.1%.
+   * - Calibration from reset at 0.5 V and 300 uA made its last change at cycle 208, and at cycle 224 with accurate decisions, because the kept code 13 fires on exactly every other cycle and one slip of that pattern gave a window of 7 firings.
+     - medium
+     - Tracking narrows only after a window with fewer than 7 firings, one short of the search's 8. Fast attack does not bear on this case, because it is armed only at code 0.
+     - Converter bench at 0.5 V, 300 uA (own row ``cal_settle_heavy`` at ss_m20C_1v62, 200 cycles or less), 72, 96 and 96 cycles at tt, ss and ff.
+   * - The ripple reaches the 30 mV headline at 0.5 V and 300 uA, and the width code buys almost nothing there.
+     - high
+     - Two-code mode (TWO_CODE), in which every cycle fires and the decision picks the next pulse between K and K + 1. The logic raises EVERY_CYCLE to the phase generator only after its search, so the output stays regulated while it calibrates.
+     - Converter bench in two-code mode from reset (own row ``two_code_ripple_heavy`` at ff_85C_1v98, 20 mV or less), 12.5, 12.5 and 15.1 mV at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode. The efficiency is 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7%.
+   * - The datasheet stated 40 pF on VREF, while the pin holds the MIM and the lvt MOS capacitor under it.
+     - medium
+     - The datasheet states the capacitance and the settling from the 10 kohm feed, from a bench. The hold capacitance is left as it is until the comparator is redesigned.
+     - VREF input bench (``make vref-input``, outside CI), 136.9, 138.9 and 134.2 pF at 0.5 V and a settling to 1 mV in 5.8 to 7.7 us at tt, ss and ff.
+   * - The fault that moves a figure of the model (``s1a_half_width``) failed a transistor row, not the model's own output.
+     - low
+     - The model bench also runs the model at 0.59 V and 300 uA from 1.62 V, and the fault points at that figure.
+     - Own row ``model_fine_heavy`` at ff_85C_1v98 (35 mV or less), 4.9 mV, and 184.8 mV with the fault applied to a copy (model bench, ``signoff sim``).
+   * - A 20 to 300 uA step drooped 50 to 100 mV in mismatch samples beyond the four that CI runs.
+     - medium
+     - Fast attack (see the next table).
+     - The droop of every mismatch sample of the mean output runs is printed by the stretch row ``load_step_droop_samples``. No further samples have been run.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A density target cannot lower the ripple of pulse-or-skip control, because n firings and a skip always span about two cycles of droop.
+     - high
+     - Two-code mode, as above.
+     - Own row ``two_code_ripple_heavy``, as above.
+   * - Fast attack from a run of four cannot hold the droop of a 20 to 300 uA step to 30 mV.
+     - high
+     - After a window with fewer than 8 firings at code 0, a second consecutive firing widens the code by 8 and the next one by 4. The plan's order, 4 and then 8, drooped 29.67 and 30.05 mV at tt and ss, and 8 and then 4 droops 27.16 and 27.50 mV, because the third cycle's pulse then carries more than the load. The first thin window after an attack returns to the code before the last widening, a second one to the code before the attack.
+     - Load bench at 0.5 V without mismatch (own rows ``load_step_droop``, 30 mV or less, and ``load_step_recovery``, 35 mV or less, at ss_m20C_1v62), 27.2, 27.5 and 17.4 mV of droop at tt, ss and ff. Icarus step cases at each corner's parameters with the model as plant, the step back down, the straddle case and a release after 40 cycles held low (logic bench).
+   * - A change of RATIO overshoots through a restarted search.
+     - high
+     - None yet. The 2:3 ratio is not built.
+     - None yet.
+   * - The 2:3 efficiency target had no loss budget, and S7 had no sizing rule.
+     - medium
+     - None yet. The 2:3 ratio is not built.
+     - None yet.
+   * - The new rows do not fit CI's 30 minutes if each runs at every corner.
+     - medium
+     - Each new row is judged in CI at the corner where it binds, and ``make operating-range`` runs the other corners.
+     - CI's own time and each whole-circuit run's CPU time, recorded in the run records.
