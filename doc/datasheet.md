@@ -30,6 +30,7 @@ The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibratio
 | VREF | input | 0.45 to 0.7 V | target for VOUT, held on 130 to 153 pF inside the comparator (see VREF input) |
 | CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
 | RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above |
+| EVERY_CYCLE | input | VDDC logic levels | from the calibration logic, high makes every cycle fire whatever the comparator decides (two-code mode) |
 | CODE3 to CODE0 | input | VDDC logic levels | pulse width code from the calibration logic, CODE3 the most significant |
 | FIRE | output | VDDC logic levels | decision of the last clock edge, held by the SR latch for the calibration logic |
 
@@ -45,7 +46,9 @@ VIN and VDDC may be tied to one supply, as every testbench does. They are separa
 | RANGE | input | 1 | the converter's RANGE; a change restarts the search |
 | HOLD | input | 1 | applies CODE_IN while asserted |
 | CODE_IN | input | 4 | code applied under HOLD |
+| TWO_CODE | input | 1 | high selects two-code mode, low (the default) pulse density with one code. A change restarts the search |
 | CODE | output | 4 | pulse width code to the converter's CODE3 to CODE0 |
+| EVERY_CYCLE | output | 1 | to the converter's EVERY_CYCLE, high while two-code tracking runs |
 
 ## Operating conditions
 
@@ -66,18 +69,43 @@ After reset the code is 15, the widest pulse. A successive-approximation search 
 
 | Event | Action |
 |---|---|
-| A 16-cycle window with fewer than 8 firings | the code narrows by one |
+| A 16-cycle window with fewer than 7 firings | the code narrows by one |
 | Four consecutive firings | the code widens by one, and again on every further consecutive firing |
 | A step back to the code left within the last 32 cycles | the narrower code of the two is pinned |
 | While pinned, 8 consecutive firings, or a window with fewer than 4 firings | the code widens or narrows by one and tracking is free again |
-| A change of RANGE | the search starts again from code 8 |
+| A change of RANGE or TWO_CODE | the search starts again from code 8 |
 | HOLD asserted | CODE_IN is applied, and tracking resumes from it when HOLD is released |
 
-The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 is low, so a pulse never changes width in flight. You set RANGE from VREF: low below 0.6 V and high from 0.6 V. The logic holds one register that you can see:
+The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 is low, so a pulse never changes width in flight. You set RANGE from VREF: low below 0.6 V and high from 0.6 V. Tracking narrows only below 7 firings, one short of the search's 8, so that a code that fires on exactly every other cycle is not narrowed by one slip of its pattern. The logic holds one register that you can see:
 
 | Register | Width | Reset | Access |
 |---|---|---|---|
 | CODE | 4 | 15 | read on CODE, written through HOLD and CODE_IN |
+
+### Fast attack
+
+Fast attack is always on and answers a load step from light load. A window with fewer than 8 firings at code 0 arms it, and a second consecutive firing after that widens the code by 8, the next consecutive firing by 4. The first window with fewer than 7 firings after an attack returns the code to the one held before the last widening, and a second such window to the one held before the attack, so a short overload leaves the code where it was. A window with 8 or more firings ends the attack. A step from 20 to 300 uA at 0.5 V droops 27.2, 27.5 and 17.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (Load step, below).
+
+### Modes
+
+| TWO_CODE | Mode | Firing | Use |
+|---|---|---|---|
+| low (default) | pulse density and width | the comparator gates every cycle, and a firing cycle takes the calibrated code | every load from 20 to 300 uA |
+| high | two-code | every cycle fires once the search is done, and the comparator's decision picks the next cycle's code between the kept code K and K + 1 | heavy loads, where it lowers the ripple |
+
+In two-code mode the search keeps a bit only when every counted cycle of its window fires, which gives the widest code that carries no more than the load, and that code is K. The comparator gates the phases during the search, so the output stays regulated, although it sags for 24 cycles whenever a trial code carries less than the load (about 69 mV at 300 uA in the model). K moves up by one after a 16-cycle window that asks for K + 1 on every cycle and down by one after a window that never asks, and a second move the same way waits for a second such window. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt_27C_1v80, because below it every cycle still delivers code 0 and the output rises. Use it for heavy loads only.
+
+At 0.5 V and 300 uA, from reset (converter testbench, `make operating-range`, transistors with the delay generator and the bias extracted):
+
+| Figure | Mode | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 |
+|---|---|---|---|---|
+| Ripple | default | 31.7 mV | 20.9 mV | 32.8 mV |
+| Ripple | two-code | 12.5 mV | 12.5 mV | 15.1 mV |
+| Efficiency, controller included | default | 44.0% | 51.4% | 38.7% |
+| Efficiency, controller included | two-code | 40.3% | 47.0% | 33.9% |
+| Calibration, last code change | default | 72 cycles | 96 cycles | 96 cycles |
+
+Two-code mode costs 4 to 5 points of efficiency, because every cycle switches the gates and the bottom plates.
 
 ## Electrical characteristics
 
@@ -133,7 +161,7 @@ where G is the charge per pulse delivered to the output per volt of headroom, ta
 
 | Port | Type | Function |
 |---|---|---|
-| CK, RST_N, RANGE, HOLD, CODE_IN | logic | as on the core and the calibration logic |
+| CK, RST_N, RANGE, HOLD, CODE_IN, TWO_CODE | logic | as on the core and the calibration logic |
 | VREF | real input | reference in volts |
 | ILOAD | real input | load current in amperes |
 | CODE, FIRE | logic output | as on the calibration logic and the core |
@@ -152,7 +180,7 @@ The model reads its parameters from the file named by the plusarg `+apusc_params
 | Controller charge of an idle cycle | the idle cycles at the start of the charge sweep |
 | Output decoupling against VOUT | decoupling testbench |
 
-The model is checked against transistors once a CI run at each corner. The model testbench runs the model's calibration at 0.5 V and 100 uA from reset, then holds the transistors at the code the model picked for 2 us and compares the peak-to-peak output ripple. The transistor run caps the step at 0.05 ns, because at the 0.5 ns of the whole-circuit testbenches the comparator misjudges VOUT by up to about 8 mV and the ripple reads high (16.5 against 9.4 mV at ff_85C_1v98, code 3). In the CI run named under the table above, all three corners held the transistors at code 3:
+The model is checked against transistors once a CI run at each corner. The model testbench runs the model's calibration at 0.5 V and 100 uA from reset, then holds the transistors at the code the model picked for 2 us and compares the peak-to-peak output ripple. The transistor run caps the step at 0.05 ns over the whole run, so it is the reference against which the model is judged. In the CI run named under the table above, all three corners held the transistors at code 3:
 
 | Corner | Model ripple | Transistor ripple | Difference |
 |---|---|---|---|
@@ -184,7 +212,7 @@ The model held at each fine code at 0.5 V and 100 uA (`make plot-ripple-code`). 
 
 ## Load step
 
-A step of the load from 20 to 300 uA at 0.5 V, tt_27C_1v80, transistors with the delay generator and the bias extracted and without mismatch (`make plot-load-step`). The output droops by 58.5 mV, lowest 8.7 cycles after the step, while the code widens from 0 to 14, and is back at VREF after 15.8 cycles. The code then settles at 13.
+A step of the load from 20 to 300 uA at 0.5 V, tt_27C_1v80, transistors with the delay generator and the bias extracted and without mismatch (load testbench from `make operating-range`, drawn by `scripts/plot_load_step.tcl`, which `make plot-load-step` also runs). The first two firings after the step are at code 0, fast attack then takes the code to 8 and 12, and the output droops by 27.2 mV, lowest 2.7 cycles after the step. It is back at VREF 4.8 cycles after the step and the code stays at 12.
 
 ![Load step](plots/load_step.png)
 
@@ -229,8 +257,10 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 
 - The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80 (`make comparator-offset`, schematic), against the design budget of 4 mV. The mean output rows are met with their mismatch samples, but three sigma of offset alone is about 27 mV, so over a large population the mean output can approach the specification's 35 mV.
 - The comparator, the phase generator and the switch matrix are simulated from their schematics with estimated wire loads. They are not drawn.
-- The whole-circuit testbenches cap the step at 0.5 ns, which resolves a comparator decision only to about 8 mV, so their ripple and mean error figures are pessimistic by up to that much.
+- The whole-circuit testbenches resolve each comparator decision to about 0.2 mV (row `decision_resolution`), and a ripple figure still carries the spread of its firing pattern.
 - The noise figures are estimates from `.noise` and no transient carries noise.
 - LVS of the routed logic is not run.
-- At 300 uA and 0.45 to 0.5 V the model gives up to 31.8 mV of ripple, just over the 30 mV that the ripple row sets at 100 uA. No row judges that point, and no transistor run has checked it.
+- In the default mode at 0.5 V and 300 uA the transistors give 31.7 and 32.8 mV of ripple at tt_27C_1v80 and ff_85C_1v98, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.5 to 15.1 mV there (Modes, above).
+- Two-code mode does not regulate below about 100 uA at 0.5 V.
+- The 2:3 ratio that extends the output range is not built.
 - The testbench loads of the logic bench are chosen for the tt_27C_1v80 model parameters. CI runs the logic only with those.
