@@ -136,6 +136,53 @@ The kept setting reads the converter's ripple within 0.05 mV of the 0.05 ns cap.
 
 The held run of the model bench and the fire and no-fire bench keep their 0.05 ns cap. The held run is the transistor reference that the model is judged against, and in design decks made from it (0.5 V, 100 uA, code 3) the kept setting read 8.43 mV of ripple at tt_27C_1v80 against 9.19 mV with the 0.05 ns cap, and 9.58 against 9.41 mV at ff_85C_1v98, at 17 against 59 to 76 CPU seconds. The fire and no-fire bench runs only 12 cycles, and its rows count phase moves that a coarse step outside the decision could miss, so it was not tried with the kept setting.
 
+Operating range
+---------------
+
+``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes and the load bench at 0.5 V without mismatch, at every corner, with the sources of the revision that sets the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only.
+
+.. list-table:: ``make operating-range``, transistors with the delay generator and the bias extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_m20C_1v62
+     - ff_85C_1v98
+   * - Ripple, default mode
+     - 31.75 mV
+     - 20.88 mV
+     - 32.81 mV
+   * - Ripple, two-code mode
+     - 12.48 mV
+     - 12.46 mV
+     - 15.10 mV
+   * - Efficiency, default mode
+     - 44.01%
+     - 51.38%
+     - 38.67%
+   * - Efficiency, two-code mode
+     - 40.27%
+     - 47.03%
+     - 33.90%
+   * - Mean error, default and two-code mode
+     - 1.66 and 1.24 mV
+     - 3.71 and 2.07 mV
+     - 0.15 and 0.77 mV
+   * - Last code change, default mode
+     - 72 cycles
+     - 96 cycles
+     - 96 cycles
+   * - Droop of the 20 to 300 uA step
+     - 27.16 mV
+     - 27.50 mV
+     - 17.42 mV
+   * - Worst mean error of the load bench
+     - 2.13 mV
+     - 2.06 mV
+     - 1.22 mV
+
+Before the tracking narrowed only below 7 firings, the default mode at tt_27C_1v80 made its last change at cycle 224 (185 CPU s). Before the attack widened by 8 first, the load bench drooped 29.67, 30.05 and 19.15 mV at tt, ss and ff. A two-code run from reset took 220 CPU s and a default run 185 CPU s at tt_27C_1v80, and a load run 80 to 86 CPU s, each on one core with other runs beside it.
+
 CI time
 -------
 
