@@ -230,6 +230,11 @@ proc model_map::plot {points figure label png dataDir {mode default}} {
         lappend lines "plot [join $series {, }]"
     }
     lappend lines "unset multiplot"
+    draw $lines $png
+}
+
+# Hand a plot to gnuplot and check that it wrote the picture
+proc model_map::draw {lines png} {
     if {[auto_execok gnuplot] eq ""} {
         error "model_map: gnuplot is not installed"
     }
@@ -280,13 +285,7 @@ proc model_map::plot_comparison {maps png dataDir} {
         lappend lines "plot [join $series {, }]"
     }
     lappend lines "unset multiplot"
-    if {[auto_execok gnuplot] eq ""} {
-        error "model_map: gnuplot is not installed"
-    }
-    exec gnuplot << [join $lines \n]
-    if {![file exists $png]} {
-        error "model_map: gnuplot wrote no $png"
-    }
+    draw $lines $png
 }
 
 proc model_map::main {paramDir buildDir docFile plotDir jobs} {
