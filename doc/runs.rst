@@ -183,6 +183,38 @@ Operating range
 
 Before the tracking narrowed only below 7 firings, the default mode at tt_27C_1v80 made its last change at cycle 224 (185 CPU s). Before the attack widened by 8 first, the load bench drooped 29.67, 30.05 and 19.15 mV at tt, ss and ff. A two-code run from reset took 220 CPU s and a default run 185 CPU s at tt_27C_1v80, and a load run 80 to 86 CPU s, each on one core with other runs beside it.
 
+Default mode with the two-code devices
+---------------------------------------
+
+The phase generator's gate takes EVERY_CYCLE through one NMOS beside the FIRE_NOW leg and one PMOS in series with it. To see what the two devices cost the default mode, the converter bench at tt_27C_1v80, 0.5 V and 100 uA ran once on a copy of the sources with both devices removed and once on the sources as they are (``signoff sim signoff/apusc.toml converter --at iload=100u``, same logic in both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without the devices
+     - With them
+   * - Ripple
+     - 9.159 mV
+     - 9.218 mV
+   * - Reduction against code 15
+     - 65.31%
+     - 65.10%
+   * - Mean error
+     - 0.780 mV
+     - 1.105 mV
+   * - Efficiency
+     - 32.28%
+     - 32.24%
+   * - Last code change
+     - 72 cycles
+     - 72 cycles
+   * - CPU time
+     - 191 s
+     - 195 s
+
+Both runs kept code 3. The differences are of the size of the spread that any change of the circuit gives the firing pattern (Whole-circuit run time, above).
+
 CI time
 -------
 
