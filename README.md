@@ -12,7 +12,9 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
           +-------------------+ CODE +-----------------+  IBIAS  +------+
  RANGE -->| pulse_calibration |----->| delay_generator |<--------| bias |
  RST_N -->|  (SystemVerilog)  |      | (RANGE too)     |         +------+
-          +-------------------+      +-----------------+
+ TWO_CODE>|                   |      +-----------------+
+          +---------+---------+
+                    | EVERY_CYCLE to nonoverlap
 ```
 
 ## Status
@@ -141,14 +143,14 @@ These figures come from the same run of `.ci/run` as the status tables.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tcl with tcltest, GNU make, the sky130A PDK under `$PDK_ROOT`, gnuplot for the plots, Magic for the layout, KLayout and its Python module for the flow's DRC and the layout pictures, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for the logic, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tcl with tcltest, GNU make, the sky130A PDK under `$PDK_ROOT`, gnuplot for the plots (`.ci/run` installs it with Debian's gnuplot-nox where it is missing), Magic for the layout, KLayout and its Python module for the flow's DRC and the layout pictures, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for the logic, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the calibration logic for ngspice's d_cosim (`build/cosim/`) |
-| `make sim` | runs the converter bench at tt_27C_1v80 (0.5 V, 100 uA), prints its figures and rows, and plots VOUT, CODE, FIRE, P1 and the S1 gate into `build/sim/converter_tt.png`. A missed row is printed, and only a run that cannot complete is an error |
+| `make sim` | runs the converter bench at tt_27C_1v80 (0.5 V, 100 uA, about 3 CPU minutes), prints its figures and the rows that its point judges (ripple, ripple_stretch, ripple_reduction, cal_settle and regulation), and plots VOUT, CODE, FIRE, P1 and the S1 gate into `build/sim/converter_tt.png`. Rows stated at other points are printed as not judged by this run. A missed row is printed, and only a run that cannot complete is an error |
 | `make layout` | draws the delay generator and the bias with Magic into `build/layout/` |
 | `make pictures` | draws the committed layout pictures in `doc/plots/` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI |
@@ -159,8 +161,9 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make noise` | runs the noise estimate at the three corners |
 | `make vref-input` | runs the VREF input bench at the three corners, one after the other, and prints the capacitance at the VREF pin and the settling of a VREF step through the 10 kohm feed |
+| `make operating-range` | runs the converter at 0.5 V and 300 uA in both modes and the load step at 0.5 V at every corner, outside CI, for the own rows that CI judges at one corner |
 | `make plot-pulse`, `make plot-load-step` | rerun the pulse bench and the load step and redraw their plots in `doc/plots/` |
-| `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout, runs `signoff run` on every configuration in `signoff/`, draws the converter plot from signoff's typical run into `build/ci/converter_tt.png`, and prints `signoff/pending` |
 
 `.ci/run` runs `make test` on a clean clone.
 

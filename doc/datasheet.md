@@ -12,7 +12,9 @@ apusc is a 2:1 switched-capacitor step-down converter on the SKY130A PDK for the
           +-------------------+ CODE +-----------------+  IBIAS  +------+
  RANGE -->| pulse_calibration |----->| delay_generator |<--------| bias |
  RST_N -->|  (SystemVerilog)  |      | (RANGE too)     |         +------+
-          +-------------------+      +-----------------+
+ TWO_CODE>|                   |      +-----------------+
+          +---------+---------+
+                    | EVERY_CYCLE to nonoverlap
 ```
 
 The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibration logic is the module `pulse_calibration` in `rtl/pulse_calibration.sv`, and `model/apusc_model.sv` is a real-number model of both for your chip-level simulations.
