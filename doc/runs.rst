@@ -256,6 +256,8 @@ The model bench (``benches/model.tcl``) runs, at each corner, the comparator tes
 
 The charge sweeps cap the step at 0.2 ns, because the charge per firing agrees within 0.3% with a 0.05 ns cap (Whole-circuit run time, above). The held run caps it at 0.05 ns. At ff_85C_1v98, 0.5 V, 100 uA and code 3 the held run gave 16.5 mV of ripple with a 0.5 ns cap, where the comparator skipped cycles with VOUT 5 to 9 mV below VREF, and 9.41 mV with a 0.05 ns cap, against 9.49 mV from the model. The fine cap costs about 93 CPU seconds a run.
 
+The model bench also runs the model at 0.59 V and 300 uA from a VIN of 1.62 V with the parameters of its corner, for the own row ``model_fine_heavy``. At ff_85C_1v98 it gave code 15 and a mean error of 4.91 mV (``signoff sim signoff/apusc.toml model --corner ff_85C_1v98``, 211 CPU s for the whole bench), and 184.8 mV on a copy with the planted fault ``s1a_half_width`` applied (206 CPU s).
+
 The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make -f mk/logic.mk logic-bench LOGIC_PARAMS=...``), it gave 6 and 3 failures, every one a load that lies too close to a code boundary of that corner, or a straddle load that the slow corner's codes 0 and 1 do not bracket. The logic has no analog corner, so CI runs it with the typical parameters only.
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
@@ -263,4 +265,4 @@ The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once wi
 Routed logic
 ------------
 
-``make flow`` took 157 to 192 s of wall time on two cores and 222 s on one, most of it in detailed routing. The logic synthesises to 225 cells, 39 of them flip-flops.
+``make flow`` took 157 to 192 s of wall time on two cores and 222 s on one, most of it in detailed routing. The logic without fast attack and two-code mode synthesised to 225 cells, 39 of them flip-flops. With both, and with EVERY_CYCLE constrained like CODE, ``make flow`` gave a worst setup slack of 9.36 ns at the slow corner, a worst hold slack of 0.21 ns at the fast corner, and no routing, antenna or DRC violation.
