@@ -139,7 +139,7 @@ The held run of the model bench and the fire and no-fire bench keep their 0.05 n
 Operating range
 ---------------
 
-``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes and the load bench at 0.5 V without mismatch, at every corner, with the sources of the revision that sets the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only.
+``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes and the load bench at 0.5 V without mismatch, at every corner. It was run once, with the circuits and logic of revision 4704605, which are those of the revision that sets the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only.
 
 .. list-table:: ``make operating-range``, transistors with the delay generator and the bias extracted
    :header-rows: 1
