@@ -6,7 +6,7 @@ namespace eval model_map {
     variable corners {tt_27C_1v80 ss_m20C_1v62 ff_85C_1v98}
     variable loads {20e-6 50e-6 100e-6 150e-6 200e-6 250e-6 300e-6}
     variable outputs {0.45 0.5 0.55 0.6 0.65 0.7}
-    variable window {200 360}
+    variable windows {default {200 360} two_code {400 560} widest {200 360}}
     variable modes {default two_code widest}
     variable modeArguments {default {} two_code {+two_code=1} widest {+held_code=15}}
     variable meanWindow 35.0
@@ -112,11 +112,12 @@ proc model_map::run_points {binary paramDir jobs} {
     variable corners
     variable loads
     variable outputs
-    variable window
+    variable windows
     variable modes
     variable modeArguments
     set items {}
     foreach mode $modes {
+        set window [dict get $windows $mode]
         foreach corner $corners {
             set params [params_file $paramDir $corner]
             foreach vout $outputs {
@@ -290,7 +291,7 @@ proc model_map::plot_comparison {maps png dataDir} {
 
 proc model_map::main {paramDir buildDir docFile plotDir jobs} {
     variable corners
-    variable window
+    variable windows
     variable meanWindow
     set root [file normalize [file join [file dirname [info script]] ..]]
     file mkdir $buildDir
@@ -312,8 +313,9 @@ proc model_map::main {paramDir buildDir docFile plotDir jobs} {
     puts $out "real-number model, not from transistors. The model reads the parameters in ``model/params``, which"
     puts $out "the model bench wrote from its block runs at each corner (``make model-params``). Each point runs"
     puts $out "the calibration from reset and takes the ripple, the mean output and the efficiency over cycles"
-    puts $out "[lindex $window 0] to [lindex $window 1] after the release of reset, with the range set by VREF"
-    puts $out "(coarse from 0.6 V). The efficiency includes the controller."
+    puts $out "[join [dict get $windows default] { to }] after the release of reset, with the range set by VREF"
+    puts $out "(coarse from 0.6 V). The efficiency includes the controller. Two-code mode is measured over cycles"
+    puts $out "[join [dict get $windows two_code] { to }], because its kept code can take a few windows after the search to settle."
     puts $out ""
     puts $out "Two-code mode fires on every cycle, so it regulates only above the load that code 0 carries when it"
     puts $out "fires on every cycle. Below that load the output rises above VREF whatever the code. Its tables leave"

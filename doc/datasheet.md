@@ -192,11 +192,31 @@ The model is checked against transistors once a CI run at each corner. The model
 
 The model's efficiency at 0.7 V and 300 uA (62.2, 70.6 and 49.3% in the Model map) lies within 3 points of the transistors' 64.8, 71.5 and 49.1%, although the efficiency is not part of the agreement row. Note that at 300 uA and 0.45 to 0.5 V the model's ripple reaches 30.6 to 31.8 mV at the three corners. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.6 mV.
 
-The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V) at each corner and writes the ripple and efficiency map into the Model map document, with these plots:
+The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V) at each corner, in the default mode, in two-code mode and held at code 15, and writes the maps into the Model map document. The ripple against load in the default mode:
 
 ![Ripple map, model](plots/model_ripple_map.png)
 
 ![Efficiency map, model](plots/model_efficiency_map.png)
+
+The ripple against load in two-code mode, where it regulates. In the coarse range (0.6 V and above) code 0 alone carries more than 300 uA when it fires on every cycle, so two-code mode serves the fine range:
+
+![Ripple map, model, two-code mode](plots/model_two_code_ripple_map.png)
+
+![Efficiency map, model, two-code mode](plots/model_two_code_efficiency_map.png)
+
+### Pulse density alone against the calibrated code
+
+The main comparison of the reference paper ("A Variable Output Voltage Switched-Capacitor DC-DC Converter with Pulse Density and Width Modulation (PDWM) for 57% Ripple Reduction at Low Output Voltage", IEICE Transactions on Electronics, 2011, section on measured results) sets pulse density alone against PDWM. Here pulse density alone is code 15 held, in the model over load and output at tt_27C_1v80:
+
+![Calibrated code against code 15, model](plots/model_widest_comparison.png)
+
+The calibrated code lowers the ripple most at light load and low output (89% at 0.45 V and 20 uA, 65% at 0.5 V and 100 uA), and buys little at 300 uA in the fine range, where two-code mode takes over. The narrower pulses cost efficiency, because the comparator fires more often for the same charge. On transistors at 0.5 V and 100 uA (converter testbench, reset at code 15 against cycles 200 to 240 at the calibrated code 3, same runs as the Modes table) the efficiency is:
+
+| Corner | Code 15 | Calibrated code |
+|---|---|---|
+| tt_27C_1v80 | 46.6% | 32.2% |
+| ss_m20C_1v62 | 42.7% | 39.4% |
+| ff_85C_1v98 | 35.9% | 25.8% |
 
 ## Pulse width
 
