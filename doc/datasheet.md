@@ -210,7 +210,7 @@ The main comparison of the reference paper ("A Variable Output Voltage Switched-
 
 ![Calibrated code against code 15, model](plots/model_widest_comparison.png)
 
-The calibrated code lowers the ripple most at light load and low output (89% at 0.45 V and 20 uA, 65% at 0.5 V and 100 uA), and buys little at 300 uA in the fine range, where two-code mode takes over. The narrower pulses cost efficiency, because the comparator fires more often for the same charge. On transistors at 0.5 V and 100 uA (converter testbench, reset at code 15 against cycles 200 to 240 at the calibrated code 3, same runs as the Modes table) the efficiency is:
+The calibrated code lowers the ripple most at light load and low output (89% at 0.45 V and 20 uA, 65% at 0.5 V and 100 uA), and buys little at 300 uA in the fine range, where two-code mode takes over. The narrower pulses cost efficiency, because the comparator fires more often for the same charge. On transistors at 0.5 V and 100 uA (converter testbench, `signoff sim` with the circuits and logic of revision 4704605, the last 0.8 us of the reset at code 15 against cycles 200 to 240 at the calibrated code 3) the efficiency is:
 
 | Corner | Code 15 | Calibrated code |
 |---|---|---|
