@@ -284,5 +284,6 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 - LVS of the routed logic is not run.
 - In the default mode at 0.5 V and 300 uA the transistors give 31.7 and 32.8 mV of ripple at tt_27C_1v80 and ff_85C_1v98, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.5 to 15.1 mV there (Modes, above).
 - Two-code mode does not regulate below about 100 uA at 0.5 V.
+- Fast attack is armed only at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
 - The 2:3 ratio that extends the output range is not built.
 - The testbench loads of the logic bench are chosen for the tt_27C_1v80 model parameters. CI runs the logic only with those.
