@@ -20,6 +20,7 @@ module pulse_calibration (
     localparam logic [4:0] FIRE_THRESHOLD = 5'd8;
     localparam logic [4:0] PINNED_FIRE_THRESHOLD = 5'd4;
     localparam logic [4:0] NARROW_THRESHOLD = 5'd7;
+    localparam logic [4:0] QUIET_THRESHOLD = 5'd4;
     localparam logic [3:0] RUN_LENGTH = 4'd4;
     localparam logic [3:0] PINNED_RUN_LENGTH = 4'd8;
     localparam logic [5:0] RETURN_SPAN = 6'd32;
@@ -60,6 +61,7 @@ module pulse_calibration (
     logic       window_done;
     logic       sparse;
     logic       thin;
+    logic       quiet;
     logic       step_up;
     logic       step_down;
     logic [3:0] target;
@@ -97,6 +99,7 @@ module pulse_calibration (
     // a single slip of the pattern would otherwise narrow it long after the
     // search, at a random cycle.
     assign thin        = fire_total < (pinned ? PINNED_FIRE_THRESHOLD : NARROW_THRESHOLD);
+    assign quiet       = fire_total < QUIET_THRESHOLD;
 
     // Propose one step, widening first, and spot a quick return
     assign step_up   = run_done && CODE != 4'd15;
@@ -256,10 +259,13 @@ module pulse_calibration (
                 fire_count <= fire_total;
             end
 
-            // Arm the attack after a sparse window that left the code in place
-            // A window that narrowed the code says nothing yet of the new code.
+            // Arm the attack after a quiet window, or a sparse one at code 0
+            // A window that only just narrowed the code says nothing yet of the
+            // new code, but one with fewer than 4 firings means a light load at
+            // any code. A return from an attack may arm a fresh one.
             if (window_done && !run_done)
-                armed <= sparse && !pinned && attack == CALM && CODE == 4'd0;
+                armed <= !pinned && (attack == CALM || attack == ATTACK_RETURNED)
+                         && (quiet || (sparse && CODE == 4'd0));
             if (attack_start || attack_second || step_up)
                 armed <= 1'b0;
 
@@ -309,8 +315,13 @@ module pulse_calibration (
                         left_code <= CODE;
                         left_age  <= chained ? RETURN_SPAN : 6'd0;
                     end
-                    if (step_up)
+                    // A widening after the first return means a new load, so the
+                    // code held before the attack is no longer a place to return to.
+                    if (step_up) begin
                         widened_from <= CODE;
+                        if (attack == ATTACK_RETURNED)
+                            attack <= CALM;
+                    end
                 end
             end
         end

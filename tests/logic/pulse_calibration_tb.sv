@@ -642,6 +642,27 @@ module pulse_calibration_tb;
         play(times("0", 15), 4'd8);
         play("0", 4'd7);
 
+        $display("scripted attack: a quiet window arms the attack at a wider code too");
+        hold_at(4'd2);
+        play({times("0", 7), "1", times("0", 7)}, 4'd2);
+        play("0", 4'd1);
+        play("1", 4'd1);
+        play("1", 4'd9);
+        play("1", 4'd13);
+
+        $display("scripted attack: a widening after the first return ends the attack");
+        hold_at(4'd0);
+        play(times("1000", 4), 4'd0);
+        play("1", 4'd0);
+        play("1", 4'd8);
+        play(times("0", 15), 4'd8);
+        play("0", 4'd0);
+        play("111", 4'd0);
+        play("1", 4'd1);
+        play("1", 4'd2);
+        play(times("0", 15), 4'd2);
+        play("0", 4'd1);
+
         $display("scripted attack: no attack after a dense window or a narrowing sparse window");
         hold_at(4'd3);
         play(times("10", 8), 4'd3);

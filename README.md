@@ -87,7 +87,7 @@ The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 i
 
 ### Fast attack
 
-Fast attack is always on. A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. The attack is armed by a window with fewer than 8 firings at code 0, the only sparse window that leaves the code in place, and it is not armed while the code is pinned. A sparse window at a wider code narrows the code, and the narrower code may fire in pairs at the same load.
+Fast attack is always on. A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. The attack is armed by a window with fewer than 8 firings at code 0, or with fewer than 4 at any code, and it is not armed while the code is pinned. A window with 4 to 6 firings at a wider code only narrows the code, because the narrower code may fire in pairs at the same load, while fewer than 4 firings mean a light load whatever the code.
 
 | Event | Action |
 |---|---|
@@ -95,7 +95,7 @@ Fast attack is always on. A code that fires on fewer than half the cycles lifts 
 | The next firing, if consecutive | the code widens by 4, and a fresh run of four is needed for any further widening |
 | The first window with fewer than 7 firings after an attack | the code returns to the one held before the last widening |
 | A second such window in a row | the code returns to the one held before the attack |
-| A window with 8 or more firings | the attack ends and tracking is plain again |
+| A window with 8 or more firings, or a widening by tracking after the first return | the attack ends and tracking is plain again |
 
 The attack's widening leaves no mark for the pin. The first two firings after a load step are at code 0 whatever the rule, so the droop is set by the third cycle's pulse, and a first step of 8 makes that pulse carry more than 300 uA takes at 0.5 V. A step from 20 to 300 uA at 0.5 V takes the code from 0 to 8 and 12 on the first firings and droops 27.2, 27.5 and 17.4 mV at tt, ss and ff (load bench without mismatch, `make operating-range`). A first step of 4 drooped 30.05 mV at ss.
 

@@ -86,7 +86,7 @@ The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 i
 
 ### Fast attack
 
-Fast attack is always on and answers a load step from light load. A window with fewer than 8 firings at code 0 arms it, and a second consecutive firing after that widens the code by 8, the next consecutive firing by 4. The first window with fewer than 7 firings after an attack returns the code to the one held before the last widening, and a second such window to the one held before the attack, so a short overload leaves the code where it was. A window with 8 or more firings ends the attack. A step from 20 to 300 uA at 0.5 V droops 27.2, 27.5 and 17.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (Load step, below).
+Fast attack is always on and answers a load step from light load. A window with fewer than 8 firings at code 0, or with fewer than 4 at any code, arms it, and a second consecutive firing after that widens the code by 8, the next consecutive firing by 4. The first window with fewer than 7 firings after an attack returns the code to the one held before the last widening, and a second such window to the one held before the attack, so a short overload leaves the code where it was. A window with 8 or more firings, or a widening by tracking after the first return, ends the attack. A step from 20 to 300 uA at 0.5 V droops 27.2, 27.5 and 17.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (Load step, below).
 
 ### Modes
 
@@ -284,6 +284,6 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 - LVS of the routed logic is not run.
 - In the default mode at 0.5 V and 300 uA the transistors give 31.7 and 32.8 mV of ripple at tt_27C_1v80 and ff_85C_1v98, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.5 to 15.1 mV there (Modes, above).
 - Two-code mode does not regulate below about 100 uA at 0.5 V.
-- Fast attack is armed only at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
+- Fast attack is armed only by a quiet window (fewer than 4 firings) or a sparse one at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
 - The 2:3 ratio that extends the output range is not built.
 - The testbench loads of the logic bench are chosen for the tt_27C_1v80 model parameters. CI runs the logic only with those.

@@ -1,0 +1,13 @@
+# Fast attack kept a stale return after a false start
+
+## Symptom
+
+In the CI run of revision 22fc806, the load testbench's four mismatch samples at each corner drooped 17.6 to 27.8 mV after the 20 to 300 uA step at 0.5 V in eight samples, but 103.4 mV (tt_27C_1v80, sample 4), 69.3, 77.3 and 119.7 mV (ff_85C_1v98, samples 2 to 4). In ff sample 3 the mean output under 300 uA was 33.3 mV from VREF, close to the specification's 35 mV.
+
+## Cause
+
+Two rules of the attack met the mismatch samples. In ff sample 3 an attack had started at light load before the step, from a pair of firings, and the first thin window had returned the code to 0. The step came before a second thin window, so the attack was never ended. Tracking then widened the code in runs of four up to 15, and the next thin window sent it back to code 0, the code held before that old attack, under the full load. In tt sample 4 and ff sample 4 the comparator's offset had widened the code at the release of HOLD, and the code was still 1 when the step came. The attack was armed only at code 0, so only runs of four widened the code, one code a cycle.
+
+## Fix
+
+A widening by tracking after the first return ends the attack, so its return can no longer fall on a later load. A return may arm a fresh attack. The attack is armed by a window with fewer than 4 firings at any code as well as by a sparse window at code 0, because so few firings mean a light load whatever the code, while a calibrated code never fires that seldom. Two scripted cases of the logic testbench hold both rules and fail on the logic before the fix.
