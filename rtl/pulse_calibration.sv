@@ -115,7 +115,7 @@ module pulse_calibration (
     // the load has grown.
     assign attack_start  = armed && FIRE && run != 4'd0;
     assign attack_second = attack == ATTACK_FIRST && FIRE;
-    assign attack_return = attack != CALM && attack != ATTACK_FIRST && window_done && thin
+    assign attack_return = attack != CALM && attack != ATTACK_FIRST && window_done && quiet
                            && !run_done;
     assign attack_sum    = {1'b0, CODE} + (attack_start ? ATTACK_FIRST_STEP : ATTACK_SECOND_STEP);
     assign attack_code   = attack_sum > 5'd15 ? 4'd15 : attack_sum[3:0];
@@ -262,9 +262,10 @@ module pulse_calibration (
             // Arm the attack after a quiet window, or a sparse one at code 0
             // A window that only just narrowed the code says nothing yet of the
             // new code, but one with fewer than 4 firings means a light load at
-            // any code. A return from an attack may arm a fresh one.
+            // any code. A pinned code may arm it too, because the pin holds the
+            // narrower of two codes that fire often, never in quiet windows.
             if (window_done && !run_done)
-                armed <= !pinned && (attack == CALM || attack == ATTACK_RETURNED)
+                armed <= (attack == CALM || attack == ATTACK_RETURNED)
                          && (quiet || (sparse && CODE == 4'd0));
             if (attack_start || attack_second || step_up)
                 armed <= 1'b0;
@@ -280,6 +281,7 @@ module pulse_calibration (
                 widened_from <= CODE;
                 attack_from  <= CODE;
                 attack       <= ATTACK_FIRST;
+                pinned       <= 1'b0;
                 left_age     <= RETURN_SPAN;
             end else if (attack_second) begin
                 CODE         <= attack_code;
@@ -288,7 +290,12 @@ module pulse_calibration (
                 left_age     <= RETURN_SPAN;
             end else if (attack_return) begin
                 // Return to the code before the last widening, and then to the
-                // code before the attack if the next window is sparse too
+                // code before the attack if the next window is quiet too
+                // Only a quiet window returns, because the right code for the new
+                // load fires on about every other cycle and may count 6 in a window.
+                // The return arms a fresh attack, because the load has just
+                // proved light against the wider code.
+                armed <= 1'b1;
                 if (attack == ATTACK_RETURNED) begin
                     CODE   <= attack_from;
                     attack <= CALM;

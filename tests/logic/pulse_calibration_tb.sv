@@ -650,18 +650,20 @@ module pulse_calibration_tb;
         play("1", 4'd9);
         play("1", 4'd13);
 
-        $display("scripted attack: a widening after the first return ends the attack");
+        $display("scripted attack: a return arms a fresh attack");
         hold_at(4'd0);
         play(times("1000", 4), 4'd0);
         play("1", 4'd0);
         play("1", 4'd8);
         play(times("0", 15), 4'd8);
         play("0", 4'd0);
-        play("111", 4'd0);
-        play("1", 4'd1);
-        play("1", 4'd2);
-        play(times("0", 15), 4'd2);
-        play("0", 4'd1);
+        play("1", 4'd0);
+        play("1", 4'd8);
+        play("1", 4'd12);
+
+        $display("scripted attack: a window of 4 to 6 firings narrows by one instead of returning");
+        play({"0", times("01", 6), "00"}, 4'd12);
+        play("0", 4'd11);
 
         $display("scripted attack: no attack after a dense window or a narrowing sparse window");
         hold_at(4'd3);

@@ -93,11 +93,11 @@ Fast attack is always on. A code that fires on fewer than half the cycles lifts 
 |---|---|
 | A second consecutive firing while armed | the code widens by 8 |
 | The next firing, if consecutive | the code widens by 4, and a fresh run of four is needed for any further widening |
-| The first window with fewer than 7 firings after an attack | the code returns to the one held before the last widening |
+| The first window with fewer than 4 firings after an attack | the code returns to the one held before the last widening, and a fresh attack is armed |
 | A second such window in a row | the code returns to the one held before the attack |
 | A window with 8 or more firings, or a widening by tracking after the first return | the attack ends and tracking is plain again |
 
-The attack's widening leaves no mark for the pin. The first two firings after a load step are at code 0 whatever the rule, so the droop is set by the third cycle's pulse, and a first step of 8 makes that pulse carry more than 300 uA takes at 0.5 V. A step from 20 to 300 uA at 0.5 V takes the code from 0 to 8 and 12 on the first firings and droops 27.2, 27.5 and 17.4 mV at tt, ss and ff (load bench without mismatch, `make operating-range`). A first step of 4 drooped 30.05 mV at ss.
+The attack's widening leaves no mark for the pin, and an attack clears a pin. Only a quiet window returns the code, because the right code for the new load fires on about every other cycle and may count 6 in a window, and the plain narrowing by one handles a window of 4 to 6 firings. The first two firings after a load step are at code 0 whatever the rule, so the droop is set by the third cycle's pulse, and a first step of 8 makes that pulse carry more than 300 uA takes at 0.5 V. A step from 20 to 300 uA at 0.5 V takes the code from 0 to 8 and 12 on the first firings and droops 27.2, 27.5 and 17.4 mV at tt, ss and ff (load bench without mismatch, `make operating-range`). A first step of 4 drooped 30.05 mV at ss.
 
 ### Two-code mode
 
