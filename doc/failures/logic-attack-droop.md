@@ -12,4 +12,4 @@ The first two firings after the step are at code 0 whatever the rule, so the dro
 
 The attack widens by 8 and then by 4, which reaches the same code 12 one cycle later and makes the third cycle's pulse carry more than the load. The same runs then droop 27.16 mV at tt_27C_1v80 and 27.50 mV at ss_m20C_1v62. The model agrees on the direction (34.70 against 37.03 mV at ss_m20C_1v62, logic testbench with the step alone), although it reads every droop about 7 mV deeper than the transistors.
 
-The attack's return first used the target of 8 of 16. At 300 uA the right code fires on about every other cycle, so a window of 7 firings sent it back to the code before the last widening and then to code 0. The return now uses the same window of fewer than 7 firings that narrows the code.
+The attack's return first used the target of 8 of 16. At 300 uA the right code fires on about every other cycle, so a window of 7 firings sent it back to the code before the last widening and then to code 0. The return then used the window of fewer than 7 firings that narrows the code, and now takes a quiet window of fewer than 4 (see the note on the attack's stale return).
