@@ -259,14 +259,15 @@ module pulse_calibration (
                 fire_count <= fire_total;
             end
 
-            // Arm the attack after a quiet window, or a sparse one at code 0
+            // Arm the attack after a quiet window, or one short of the target at code 0
             // A window that only just narrowed the code says nothing yet of the
             // new code, but one with fewer than 4 firings means a light load at
-            // any code. A pinned code may arm it too, because the pin holds the
-            // narrower of two codes that fire often, never in quiet windows.
+            // any code. The target is taken without the pin's lower threshold,
+            // because the pin holds the narrower of two codes that fire often,
+            // never in such windows.
             if (window_done && !run_done)
-                armed <= (attack == CALM || attack == ATTACK_RETURNED)
-                         && (quiet || (sparse && CODE == 4'd0));
+                armed <= attack != ATTACK_FIRST
+                         && (quiet || (fire_total < FIRE_THRESHOLD && CODE == 4'd0));
             if (attack_start || attack_second || step_up)
                 armed <= 1'b0;
 

@@ -665,6 +665,16 @@ module pulse_calibration_tb;
         play({"0", times("01", 6), "00"}, 4'd12);
         play("0", 4'd11);
 
+        $display("scripted attack: a code pinned at 0 arms the attack on a window short of the target");
+        hold_at(4'd1);
+        play("010010010010010", 4'd1);
+        play("0", 4'd0);
+        play("1111", 4'd0);
+        play("010010010010010", 4'd0);
+        play("0", 4'd0);
+        play("1", 4'd0);
+        play("1", 4'd8);
+
         $display("scripted attack: no attack after a dense window or a narrowing sparse window");
         hold_at(4'd3);
         play(times("10", 8), 4'd3);
