@@ -87,7 +87,7 @@ The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 i
 
 ### Fast attack
 
-Fast attack is always on. A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. The attack is armed by a window with fewer than 8 firings at code 0, or with fewer than 4 at any code, and it is not armed while the code is pinned. A window with 4 to 6 firings at a wider code only narrows the code, because the narrower code may fire in pairs at the same load, while fewer than 4 firings mean a light load whatever the code.
+Fast attack is always on. A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. The attack is armed by a window with fewer than 8 firings at code 0, or with fewer than 4 at any code, whether or not the code is pinned, and it is not armed during the attack's first step. A window with 4 to 6 firings at a wider code only narrows the code, because the narrower code may fire in pairs at the same load, while fewer than 4 firings mean a light load whatever the code.
 
 | Event | Action |
 |---|---|
