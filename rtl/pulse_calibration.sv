@@ -259,15 +259,16 @@ module pulse_calibration (
                 fire_count <= fire_total;
             end
 
-            // Arm the attack after a quiet window, or one short of the target at code 0
+            // Arm the attack after a quiet window, or a thin one at code 0
             // A window that only just narrowed the code says nothing yet of the
             // new code, but one with fewer than 4 firings means a light load at
-            // any code. The target is taken without the pin's lower threshold,
-            // because the pin holds the narrower of two codes that fire often,
-            // never in such windows.
+            // any code. At code 0 a window of 7 firings means a load near half
+            // the code's charge, where pairs of firings are normal, so it takes
+            // fewer than 7. The pin's lower thresholds are not used, because the
+            // pin holds the narrower of two codes that fire often.
             if (window_done && !run_done)
                 armed <= attack != ATTACK_FIRST
-                         && (quiet || (fire_total < FIRE_THRESHOLD && CODE == 4'd0));
+                         && (quiet || (fire_total < NARROW_THRESHOLD && CODE == 4'd0));
             if (attack_start || attack_second || step_up)
                 armed <= 1'b0;
 

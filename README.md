@@ -87,7 +87,7 @@ The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 i
 
 ### Fast attack
 
-Fast attack is always on. A code that fires on fewer than half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. The attack is armed by a window with fewer than 8 firings at code 0, or with fewer than 4 at any code, whether or not the code is pinned, and it is not armed during the attack's first step. A window with 4 to 6 firings at a wider code only narrows the code, because the narrower code may fire in pairs at the same load, while fewer than 4 firings mean a light load whatever the code.
+Fast attack is always on. A code that fires on well under half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. A window of 7 firings at code 0 does not arm it, because code 0 then carries about twice the load and pairs of firings are normal (in the model at 0.7 V, 200 uA, fast and hot, it started false attacks). The attack is armed by a window with fewer than 7 firings at code 0, or with fewer than 4 at any code, whether or not the code is pinned, and it is not armed during the attack's first step. A window with 4 to 6 firings at a wider code only narrows the code, because the narrower code may fire in pairs at the same load, while fewer than 4 firings mean a light load whatever the code.
 
 | Event | Action |
 |---|---|

@@ -13,3 +13,5 @@ Two rules of the attack met the mismatch samples. In ff sample 3 an attack had s
 A return arms a fresh attack, and a widening by tracking after the first return ends the old one, so its return can no longer fall on a later load. The attack is armed by a window with fewer than 4 firings at any code as well as by a sparse window at code 0, because so few firings mean a light load whatever the code, while a calibrated code never fires that seldom. For the same reason a pinned code may arm it, and the attack clears the pin. In tt sample 4 the code had been pinned at 0 before the step, which had kept the attack off.
 
 With a return armed, the logic testbench's step at tt_27C_1v80 showed the next weakness: code 12 under 300 uA fires on about every other cycle, a window of 6 firings returned it to code 8, and the droop in the model grew from 24.5 to 34.5 mV. A return therefore takes a quiet window (fewer than 4 firings), which a short overload gives once it is over, and a window of 4 to 6 firings narrows by one as in plain tracking. Scripted cases of the logic testbench hold each rule and fail on the logic before it.
+
+The map of the model (`make map`) then showed a false attack at 0.7 V and 200 uA, fast and hot: coarse code 0 fires on about every other cycle there, a window of 7 firings armed the attack, a pair of firings widened the code to 8, and code 8 fired 4 to 6 times a window, so it narrowed one code a window and read 39.3 mV of ripple over cycles 200 to 360. At code 0 the attack is now armed only by a window with fewer than 7 firings, and the point reads 17.7 mV at code 0 again.
