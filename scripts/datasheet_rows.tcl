@@ -109,7 +109,8 @@ proc datasheet_rows::figure {value} {
 # blocks that each testbench simulates.
 proc datasheet_rows::source {figure netlists} {
     switch -glob -- $figure {
-        model.* {return "model against transistors"}
+        model.ripple_error_pct {return "model against transistors"}
+        model.* {return "model"}
         logic.* {return "RTL in Icarus"}
         flow.* {return "routed logic"}
         decap.* {return "testbench load, transistors"}

@@ -53,5 +53,6 @@ test source-by-testbench {each testbench's figure names the blocks it simulates}
     list [datasheet_rows::source pulse.fine_min_ns {schematic}] \
          [datasheet_rows::source comparator.delay_ns {schematic}] \
          [datasheet_rows::source converter.ripple_mv {schematic}] \
-         [datasheet_rows::source model.ripple_error_pct {schematic}]
-} {extracted schematic {transistors, delay generator and bias extracted} {model against transistors}}
+         [datasheet_rows::source model.ripple_error_pct {schematic}] \
+         [datasheet_rows::source model.fine_heavy_mean_error_mv {schematic}]
+} {extracted schematic {transistors, delay generator and bias extracted} {model against transistors} model}

@@ -116,41 +116,48 @@ The table gives every row of the specification and of the project's own checks, 
 <!-- rows: written by scripts/datasheet_rows.tcl -->
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output ripple at 0.5 V, 100 uA, calibrated code | at most 30 | 9.48 | 11.1 | 11.4 | mV | transistors, delay generator and bias extracted |
-| Output ripple at 0.5 V, 100 uA, calibrated code (stretch) | at most 15 (stretch) | 9.48 | 11.1 | 11.4 | mV | transistors, delay generator and bias extracted |
-| Ripple reduction at 0.5 V, 100 uA, against the widest code | at least 40 | 55.3 | 55.3 | 55.3 | % | transistors, delay generator and bias extracted |
-| Efficiency at 0.7 V, 300 uA, controller included | at least 40 | 49.1 | 64.8 | 71.5 | % | transistors, delay generator and bias extracted |
+| Output ripple at 0.5 V, 100 uA, calibrated code | at most 30 | 9.22 | 9.22 | 9.71 | mV | transistors, delay generator and bias extracted |
+| Output ripple at 0.5 V, 100 uA, calibrated code (stretch) | at most 15 (stretch) | 9.22 | 9.22 | 9.71 | mV | transistors, delay generator and bias extracted |
+| Ripple reduction at 0.5 V, 100 uA, against the widest code | at least 40 | 65.1 | 65.1 | 65.1 | % | transistors, delay generator and bias extracted |
+| Efficiency at 0.7 V, 300 uA, controller included | at least 40 | 50.3 | 64.7 | 71.5 | % | transistors, delay generator and bias extracted |
 | Calibration from reset settles within 200 cycles | at most 200 | 72 | 72 | 72 | cycles | transistors, delay generator and bias extracted |
-| Mean output at 0.5 V, 100 uA, after calibration, from VREF | at most 35 | 0.73 | 0.85 | 1.00 | mV | transistors, delay generator and bias extracted |
-| Mean output at both ends of the output range, 100 uA, from VREF | at most 35 | 0.94 | 1.46 | 1.46 | mV | transistors, delay generator and bias extracted |
-| Mean output from 20 to 300 uA within 35 mV of VREF, with mismatch, untrimmed | at most 35 | 3.70 | 13.1 | 14.3 | mV | transistors, delay generator and bias extracted |
+| Mean output at 0.5 V, 100 uA, after calibration, from VREF | at most 35 | 0.74 | 1.11 | 1.11 | mV | transistors, delay generator and bias extracted |
+| Mean output at both ends of the output range, 100 uA, from VREF | at most 35 | 0.75 | 1.62 | 1.62 | mV | transistors, delay generator and bias extracted |
+| Mean output from 20 to 300 uA within 35 mV of VREF, with mismatch, untrimmed | at most 35 | 1.29 | 10.2 | 14.4 | mV | transistors, delay generator and bias extracted |
 | Controller current without load | at most 60 | 12.3 | 12.3 | 12.3 | uA | transistors, delay generator and bias extracted |
 | Pulse width never falls from one fine code to the next | at least 0 | 0.21 | 0.27 | 0.61 | ns | extracted |
 | Pulse width never falls from one coarse code to the next | at least 0 | 1.37 | 1.80 | 3.42 | ns | extracted |
 | Fine range minimum pulse width | at most 2 | 0.48 | 0.72 | 1.30 | ns | extracted |
 | Coarse range maximum pulse width | at least 20 | 34.3 | 46.4 | 72.4 | ns | extracted |
 | Bias current within 10% of final, from the start of a 1 us VIN ramp | at most 3 | 0.95 | 0.96 | 0.97 | us | extracted |
-| Model ripple at 0.5 V, 100 uA, against the transistors | at most 20 | 0.33 | 0.33 | 5.39 | % | model against transistors |
+| Model ripple at 0.5 V, 100 uA, against the transistors | at most 20 | 0.19 | 3.11 | 4.50 | % | model against transistors |
 | Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
 | Output bits still unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 11.1 | 11.1 | 11.1 | ns | routed logic |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 10.4 | 10.4 | 10.4 | ns | routed logic |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.21 | 0.21 | 0.21 | ns | routed logic |
 | Routing and DRC violations of the routed calibration logic | at most 0 | 0 | 0 | 0 | count | routed logic |
-| Last code change after reset with the load between codes 0 and 1, Icarus | at most 200 | 119 | 119 | 119 | cycles | RTL in Icarus |
-| Mean output at 0.7 V, 300 uA, from VREF, from the efficiency runs | at most 35 | 1.08 | 1.08 | 4.97 | mV | transistors, delay generator and bias extracted |
-| Mean output from 20 to 300 uA at 0.65 V, coarse range, untrimmed | at most 35 | 5.93 | 6.30 | 6.70 | mV | transistors, delay generator and bias extracted |
-| Mean output from 20 to 300 uA at 0.65 V, coarse range, with mismatch, untrimmed | at most 35 | 8.46 | 16.8 | 16.8 | mV | transistors, delay generator and bias extracted |
-| Mean output at 0.59 V, 300 uA, fine range, from VREF, fast and hot at 1.62 V | at most 35 | 4.74 |  | 4.74 | mV | transistors, delay generator and bias extracted |
+| Last code change after reset with the load between codes 0 and 1, Icarus | at most 200 | 100 | 100 | 100 | cycles | RTL in Icarus |
+| Mean output at 0.7 V, 300 uA, from VREF, from the efficiency runs | at most 35 | 1.55 | 1.55 | 4.29 | mV | transistors, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, untrimmed | at most 35 | 5.93 | 6.56 | 13.4 | mV | transistors, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, with mismatch, untrimmed | at most 35 | 1.00 | 11.6 | 11.6 | mV | transistors, delay generator and bias extracted |
+| Mean output at 0.59 V, 300 uA, fine range, from VREF, fast and hot at 1.62 V | at most 35 | 4.95 |  | 4.95 | mV | transistors, delay generator and bias extracted |
 | Comparator cycles with a wrong FIRE_NOW or held FIRE, 2 mV from VREF on alternate cycles | at most 0 | 0 | 0 | 0 | count | schematic |
 | Comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive | at most 3 | 0.93 | 1.34 | 2.87 | ns | schematic |
 | VREF deviation during a decision, through the 10 kohm reference feed | at most 2 | 0.11 | 0.59 | 0.95 | mV | schematic |
 | No-fire cycles in which P1, P2 or S1A_N moved by more than 10% of the supply | at most 0 | 0 |  | 0 | count | schematic |
 | Firing cycles in which P1 did not rise or S1A_N did not fall | at most 0 | 0 |  | 0 | count | schematic |
 | Charge from VIN at fine code 15, VOUT 0.6 V, VIN 1.62 V, fast and hot | at least 8 | 8.90 |  | 8.90 | pC | transistors, delay generator and bias extracted |
-| Comparator and reference noise referred to VOUT, an estimate from .noise | at most 2000 | 801 | 801 | 1076 | uV | schematic |
+| Comparator and reference noise referred to VOUT, an estimate from .noise | at most 2000 | 800 | 800 | 1069 | uV | schematic |
+| Comparator switching point in a whole-circuit deck at the benches' time points, from the same deck at a 0.05 ns cap, slow ramp of VOUT through VREF | at most 1 | 0.00 | 0.20 | 0.20 | mV | transistors, delay generator and bias extracted |
+| Ripple at 0.5 V, 300 uA in two-code mode, calibrated from reset | at most 20 | 15.1 |  | 15.1 | mV | transistors, delay generator and bias extracted |
+| Calibration from reset at 0.5 V, 300 uA, default mode, last code change | at most 200 | 96 |  | 96 | cycles | transistors, delay generator and bias extracted |
+| Droop of the 20 to 300 uA step at 0.5 V below the light-load mean | at most 30 | 27.5 |  | 27.5 | mV | transistors, delay generator and bias extracted |
+| Mean output at 0.5 V after the 20 to 300 uA step, from VREF, in the same run | at most 35 | 2.06 |  | 2.06 | mV | transistors, delay generator and bias extracted |
+| Droop of the 20 to 300 uA step at 0.5 V in every mismatch sample of the mean output runs, printed | at most 30 (stretch) | 17.6 | 26.9 | 37.9 | mV | transistors, delay generator and bias extracted |
+| Model mean output at 0.59 V, 300 uA, fine range, from VREF, VIN 1.62 V, fast and hot parameters | at most 35 | 4.91 |  | 4.91 | mV | model |
 | Output decoupling array of the benches, least capacitance from 0.45 to 0.7 V | at least 1.0 | 1.05 | 1.10 | 1.14 | nF | testbench load, transistors |
 
-Every figure in this table comes from the run of `.ci/run` on a clean clone of revision 2a9f877, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
+Every figure in this table comes from the run of `.ci/run` on a clean clone of revision 1c4e04d, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
 <!-- end of rows -->
 
 ## Real-number model
@@ -186,11 +193,11 @@ The model is checked against transistors once a CI run at each corner. The model
 
 | Corner | Model ripple | Transistor ripple | Difference |
 |---|---|---|---|
-| tt_27C_1v80 | 9.22 mV | 9.19 mV | 0.3% |
-| ss_m20C_1v62 | 9.59 mV | 9.10 mV | 5.4% |
-| ff_85C_1v98 | 9.49 mV | 9.41 mV | 0.8% |
+| tt_27C_1v80 | 9.28 mV | 9.58 mV | 3.1% |
+| ss_m20C_1v62 | 9.10 mV | 9.08 mV | 0.2% |
+| ff_85C_1v98 | 9.44 mV | 9.88 mV | 4.5% |
 
-The model's efficiency at 0.7 V and 300 uA (62.2, 70.6 and 49.3% in the Model map) lies within 3 points of the transistors' 64.8, 71.5 and 49.1%, although the efficiency is not part of the agreement row. Note that at 300 uA and 0.45 to 0.5 V the model's ripple reaches 30.6 to 31.8 mV at the three corners. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.6 mV.
+The model's efficiency at 0.7 V and 300 uA (62.1, 70.6 and 49.3% in the Model map) lies within 3 points of the transistors' 64.7, 71.5 and 50.3%, although the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 32.9 mV at the three corners, and two-code mode gives 11.7 to 17.4 mV there. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.7 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 4.3, 2.6 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
 
 The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V) at each corner, in the default mode, in two-code mode and held at code 15, and writes the maps into the Model map document. The ripple against load in the default mode:
 
@@ -210,7 +217,7 @@ The main comparison of the reference paper ("A Variable Output Voltage Switched-
 
 ![Calibrated code against code 15, model](plots/model_widest_comparison.png)
 
-The calibrated code lowers the ripple most at light load and low output (89% at 0.45 V and 20 uA, 65% at 0.5 V and 100 uA), and buys little at 300 uA in the fine range, where two-code mode takes over. The narrower pulses cost efficiency, because the comparator fires more often for the same charge. On transistors at 0.5 V and 100 uA (converter testbench, `signoff sim` with the circuits and logic of revision 4704605, the last 0.8 us of the reset at code 15 against cycles 200 to 240 at the calibrated code 3) the efficiency is:
+The calibrated code lowers the ripple most at light load and low output (89% at 0.45 V and 20 uA, 65% at 0.5 V and 100 uA), and buys little at 300 uA in the fine range, where two-code mode takes over. The narrower pulses cost efficiency, because the comparator fires more often for the same charge. On transistors at 0.5 V and 100 uA (converter testbench in the CI run named under the table of rows, the last 0.8 us of the reset at code 15 against cycles 200 to 240 at the calibrated code 3) the efficiency is:
 
 | Corner | Code 15 | Calibrated code |
 |---|---|---|
