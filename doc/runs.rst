@@ -139,7 +139,7 @@ The held run of the model bench and the fire and no-fire bench keep their 0.05 n
 Operating range
 ---------------
 
-``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes and the load bench at 0.5 V without mismatch, at every corner. It was run once, with the circuits and logic of revision 4704605, which are those of the revision that sets the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only.
+``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes and the load bench at 0.5 V without mismatch, at every corner. It was run with the circuits and logic of revision 4704605 and again with the logic of revision c339bb7, with every figure the same, and its results set the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only. The CI run of revision 1c4e04d, whose logic arms the attack at code 0 only below 7 firings, gives the same figures at the binding corners (15.10 mV, 96 cycles, 27.50 and 2.06 mV).
 
 .. list-table:: ``make operating-range``, transistors with the delay generator and the bias extracted
    :header-rows: 1
@@ -218,7 +218,60 @@ Both runs kept code 3. The differences are of the size of the spread that any ch
 CI time
 -------
 
-One run of ``.ci/run`` on a clean clone of revision 2a9f877 with an empty HOME, on 8 cores, took 31 minutes 6 seconds of wall time and 195 CPU minutes. signoff's spec check of ``signoff/apusc.toml`` took 1538 s and its fault check, with five faults, 175 s. The two analog configurations of the drawn blocks took about 1.5 minutes together. This is 1 minute over the aim of 30 minutes on 8 cores. The run before the model, the noise estimate and the routed logic were added to CI took 25 minutes 8 seconds and 143 CPU minutes, so the model bench (about 5 CPU minutes a corner), the flow (about 4) and the logic bench around the model account for the rise. signoff started the model bench after the converter and load runs, so its held-code runs at the 0.05 ns cap fell at the end of the spec check. A second run of ``.ci/run`` on a clean clone of revision f82dab3, which adds documents, Tcl tests, the datasheet's row script and a tidying of the model and its bench to 2a9f877, took 28 minutes 10 seconds and 177 CPU minutes, with the spec check at 1388 s and the fault check at 168 s, and gave every figure of values.csv exactly as before. The wall time therefore varies by about 3 minutes from run to run on this machine, and the aim of 30 minutes is met only with little margin. Fewer offset and sweep cycles in the model bench would give some back, which has not been tried.
+One run of ``.ci/run`` on a clean clone of revision 2a9f877 with an empty HOME, on 8 cores, took 31 minutes 6 seconds of wall time and 195 CPU minutes, and a second one of f82dab3 took 28 minutes 10 seconds and 177 CPU minutes. Both capped the whole-circuit benches at 0.5 ns without the forced time points of each decision.
+
+With the time points forced into each decision, fast attack, two-code mode and the new rows, a run of ``.ci/run`` on a clean clone of revision 22fc806 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) took 18 minutes 17 seconds of wall time and 98 CPU minutes, with SIGNOFF PASS on every configuration. signoff's spec check of ``signoff/apusc.toml`` took 783 s and its fault check, with five faults, 212 s. That run's mismatch samples showed the stale attack of the note "Fast attack kept a stale return after a false start", so the logic was mended and ``.ci/run`` was run once more, on a clean clone of revision 1c4e04d. It took 18 minutes 26 seconds and 100 CPU minutes, the spec check 796 s and the fault check 184 s, with SIGNOFF PASS on every configuration. A converter run in these CI runs took 175 to 229 s of wall time, where the record above gives 404 to 534 s for the earlier decks with eight runs at once. The cause of that difference has not been looked into.
+
+Whole-circuit runs in CI
+------------------------
+
+The table lists every whole-circuit run of the spec check of the CI run of revision 1c4e04d, with its wall time taken from the times of the first and the last file of its run folder. Each run is a single-threaded ngspice, and up to eight ran at once on the eight cores, so the wall time is its CPU time plus what the shared memory bandwidth costs. One run of each kind took 185 to 220 CPU seconds (converter), 80 to 86 (load), 77 (resolution), 22 (idle) and 211 (model bench) alone on a core, measured with ``/usr/bin/time`` in design runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Runs
+     - Wall time of each
+     - Sum
+   * - converter
+     - 0.5 V and 100 uA at every corner, 0.7 V and 300 uA at every corner, 0.45 and 0.7 V at tt, 0.59 V and 300 uA from 1.62 V at ff, 0.5 V and 300 uA at ss, two-code mode at 0.5 V and 300 uA at ff
+     - 11
+     - 175 to 229 s
+     - 2267 s
+   * - load
+     - 0.5 V with 4 mismatch samples at every corner, 0.5 V at ss, 0.65 V at every corner, 0.65 V with 4 samples at tt
+     - 20
+     - 60 to 84 s
+     - 1530 s
+   * - resolution
+     - every corner
+     - 3
+     - 75 to 78 s
+     - 229 s
+   * - model bench, with its 2 us held run
+     - every corner
+     - 3
+     - 212 to 223 s
+     - 654 s
+   * - idle
+     - tt
+     - 1
+     - 21 s
+     - 21 s
+   * - fire and no-fire
+     - ss
+     - 1
+     - 19 s
+     - 19 s
+
+The whole-circuit runs sum to 4720 s, about 79 minutes of one core, against the 240 core minutes of 30 minutes on 8 cores. The five faults rerun their rows in 19 to 182 s each (``s1a_half_width`` reruns the model bench at ff_85C_1v98). The rest of the 100 CPU minutes went to the short benches, the flow (about 4 minutes), the logic bench, the layout and the Tcl tests.
+
+Load step with mismatch
+-----------------------
+
+The stretch row ``load_step_droop_samples`` prints the droop after the 20 to 300 uA step at 0.5 V in the four mismatch samples of the mean output runs at each corner. In the CI run of revision 1c4e04d they are 17.6, 26.8, 17.6 and 26.9 mV at tt_27C_1v80, 27.8, 27.0, 17.8 and 18.3 mV at ss_m20C_1v62, and 17.8, 31.1, 37.9 and 26.2 mV at ff_85C_1v98. Two samples, both fast and hot, droop more than the 30 mV that the row ``load_step_droop`` holds without mismatch. In the CI run of revision 22fc806, before the attack was mended, four samples drooped 69.3 to 119.7 mV. No sample beyond these twelve has been run.
 
 Mismatch of the coarse range
 ----------------------------

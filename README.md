@@ -19,46 +19,55 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-Every configuration in `signoff/` ends in SIGNOFF PASS: the whole converter with its real-number model and routed calibration logic (`signoff/apusc.toml`), and the drawn delay generator and bias each alone. Every row of the specification is met at all three corners, and the four kinds of planted fault are caught. One item of the design plan stays open in `signoff/pending`, which `make test` prints: the comparator's offset is over the plan's budget (see below). The datasheet is `doc/datasheet.md`.
+Every configuration in `signoff/` ends in SIGNOFF PASS: the whole converter with its real-number model and routed calibration logic (`signoff/apusc.toml`), and the drawn delay generator and bias each alone. Every row of the specification is met at all three corners, and the four kinds of planted fault are caught. The converter now has two-code mode for heavy loads and fast attack for load steps (Calibration, below), and its whole-circuit benches resolve each comparator decision to about 0.2 mV. Two items stay open in `signoff/pending`, which `make test` prints: the comparator's offset is over the plan's budget (see below), and the 2:3 ratio that the specification names as later work is not built. The datasheet is `doc/datasheet.md`.
 
-The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 2a9f877, and again of f82dab3 with every figure the same, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
+The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 1c4e04d, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 11.1 mV | 9.5 mV | 11.4 mV |
+| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 9.2 mV | 9.5 mV | 9.7 mV |
 | Ripple, stretch row | 15 mV or less | met | met | met |
-| Ripple reduction against code 15, typical | 40% or more | 55.3% | | |
-| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 64.8% | 71.5% | 49.1% |
-| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 13.1 mV | 8.5 mV | 14.3 mV |
-| Mean output at 0.5 V, 100 uA | within 35 mV | 0.8 mV | 0.7 mV | 1.0 mV |
-| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.9 and 1.5 mV | | |
+| Ripple reduction against code 15, typical | 40% or more | 65.1% | | |
+| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 64.7% | 71.5% | 50.3% |
+| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 10.2 mV | 7.5 mV | 14.4 mV |
+| Mean output at 0.5 V, 100 uA | within 35 mV | 1.1 mV | 0.9 mV | 0.7 mV |
+| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.8 and 1.6 mV | | |
 | Calibration from reset | 200 cycles or less | 72 | 72 | 72 |
 | Controller current without load, typical | 60 uA or less | 12.3 uA | | |
 | Fine pulse width at code 0 | 2 ns or less | 0.72 ns | 1.30 ns | 0.48 ns |
 | Coarse pulse width at code 15 | 20 ns or more | 46.4 ns | 72.4 ns | 34.3 ns |
 | Least step from code to code, fine and coarse | above 0 | 0.27 and 1.80 ns | 0.61 and 3.42 ns | 0.21 and 1.37 ns |
 | Bias settled after a 1 us VIN ramp | 3 us or less | 0.96 us | 0.97 us | 0.95 us |
-| Model ripple against the transistors, held at the model's code | within 20% | 0.3% | 5.4% | 0.8% |
+| Model ripple against the transistors, held at the model's code | within 20% | 3.1% | 0.2% | 4.5% |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
-| Routed logic, worst setup and hold slack at the slow and fast libraries, 5% derate | 0 ns or more | 11.13 and 0.21 ns | | |
+| Routed logic, worst setup and hold slack at the slow and fast libraries, 5% derate | 0 ns or more | 10.35 and 0.21 ns | | |
 | Routed logic, routing, antenna and DRC violations | 0 | 0 | | |
 
-The project's own rows hold the cases that the specification's rows could miss:
+The project's own rows hold the cases that the specification's rows could miss. Each row added for the operating range is judged in CI at the corner where it binds, and `make operating-range` runs the other corners (Run records, section Operating range):
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Mean output from 20 to 300 uA at 0.65 V, coarse range | within 35 mV | 6.3 mV | 5.9 mV | 6.7 mV |
-| The same with 4 mismatch samples | within 35 mV | 16.8 mV | | |
-| Mean output at 0.7 V, 300 uA | within 35 mV | 1.1 mV | 3.1 mV | 5.0 mV |
-| Mean output at 0.59 V, 300 uA, fine range, VIN 1.62 V | within 35 mV | | | 4.7 mV |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range | within 35 mV | 6.6 mV | 5.9 mV | 13.4 mV |
+| The same with 4 mismatch samples | within 35 mV | 11.6 mV | | |
+| Mean output at 0.7 V, 300 uA | within 35 mV | 1.6 mV | 3.1 mV | 4.3 mV |
+| Mean output at 0.59 V, 300 uA, fine range, VIN 1.62 V | within 35 mV | | | 5.0 mV |
 | Charge of fine code 15 at 0.6 V, VIN 1.62 V | 8 pC or more | | | 8.90 pC |
+| Model's mean output at 0.59 V, 300 uA, VIN 1.62 V | within 35 mV | | | 4.9 mV |
 | Output decoupling of the benches, 0.45 to 0.7 V | 1.0 nF or more | 1.10 nF | 1.05 nF | 1.14 nF |
 | Comparator wrong decisions at 2 mV, VREF 0.5 and 0.7 V | 0 | 0 | 0 | 0 |
 | Comparator decision time at 2 mV | 3 ns or less | 1.34 ns | 2.87 ns | 0.93 ns |
 | VREF kick during a decision | 2 mV or less | 0.59 mV | 0.27 mV | 0.95 mV |
 | Stray and missed phase moves, alternate fire and no-fire cycles | 0 | | 0 and 0 | |
-| Calibration settling with the load between codes 0 and 1, Icarus, model as plant | 200 cycles or less | 119 | | |
-| Comparator and reference noise referred to VOUT, estimate from .noise | 2 mV or less | 0.80 mV | 1.08 mV | 0.96 mV |
+| Calibration settling with the load between codes 0 and 1, Icarus, model as plant | 200 cycles or less | 100 | | |
+| Comparator and reference noise referred to VOUT, estimate from .noise | 2 mV or less | 0.80 mV | 1.07 mV | 0.96 mV |
+| Comparator switching point in a whole-circuit deck against a 0.05 ns cap | 1 mV or less | 0.20 mV | 0.00 mV | 0.20 mV |
+| Ripple at 0.5 V, 300 uA, two-code mode | 20 mV or less | | | 15.1 mV |
+| Calibration from reset at 0.5 V, 300 uA, default mode | 200 cycles or less | | 96 | |
+| Droop of the 20 to 300 uA step at 0.5 V | 30 mV or less | | 27.5 mV | |
+| Mean output after that step | within 35 mV | | 2.1 mV | |
+| The droop in the 4 mismatch samples of the mean output runs, printed (stretch) | 30 mV or less | 17.6 to 26.9 mV | 17.8 to 27.8 mV | 17.8 to 37.9 mV |
+
+At 0.5 V and 300 uA the default mode gives 31.7, 20.9 and 32.8 mV of ripple and two-code mode 12.5, 12.5 and 15.1 mV at tt, ss and ff, at 44.0, 51.4 and 38.7% against 40.3, 47.0 and 33.9% efficiency (`make operating-range`). Two of the twelve mismatch samples droop more than 30 mV after the load step, 31.1 and 37.9 mV, both fast and hot. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
 
 The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.30 and 0.49 ns, and `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, at tt, ss and ff. Both are clean in DRC and match in LVS.
 
@@ -66,7 +75,7 @@ The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80 (`ma
 
 The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results. Each block's shortest bench meets its rows there, except the charge of fine code 15 on the delay generator's schematic at fast and hot, 1.62 V, which the extracted layout meets with 8.90 pC.
 
-`make sim` runs the converter bench at tt_27C_1v80, 0.5 V and 100 uA, prints its figures and draws `build/sim/converter_tt.png`. The copy below was drawn by `scripts/plot_converter.tcl` from the run that `make sim` made on the sources of this revision. The top panel shows the search from code 15 and the settled code, and the lower panels show a few cycles at code 15 and at the calibrated code, where the comparator gates the cycles and S1's pulse follows the code.
+`make sim` runs the converter bench at tt_27C_1v80, 0.5 V and 100 uA, prints its figures and draws `build/sim/converter_tt.png`. The copy below was drawn by `scripts/plot_converter.tcl` from the typical run of the CI run named above (`make test` draws it into `build/ci/converter_tt.png`). The top panel shows the search from code 15 and the settled code, and the lower panels show a few cycles at code 15 and at the calibrated code, where the comparator gates the cycles and S1's pulse follows the code.
 
 ![Converter at tt_27C_1v80, 0.5 V, 100 uA](doc/plots/converter_tt.png)
 
