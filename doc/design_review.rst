@@ -174,7 +174,7 @@ The landed converter and load decks were rerun off the points where the specific
    * - A 20 to 300 uA step drooped 50 to 100 mV in mismatch samples beyond the four that CI runs.
      - medium
      - Fast attack (see the next table).
-     - The droop of every mismatch sample of the mean output runs is printed by the stretch row ``load_step_droop_samples``. No further samples have been run.
+     - The droop of every mismatch sample of the mean output runs is printed by the stretch row ``load_step_droop_samples``. In the CI run of revision 1c4e04d the twelve samples droop 17.6 to 37.9 mV, two of them (31.1 and 37.9 mV, ff_85C_1v98) over 30 mV. No further samples have been run.
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -192,7 +192,7 @@ Review of the plan beyond the specification
      - Own row ``two_code_ripple_heavy``, as above.
    * - Fast attack from a run of four cannot hold the droop of a 20 to 300 uA step to 30 mV.
      - high
-     - After a window with fewer than 8 firings at code 0, a second consecutive firing widens the code by 8 and the next one by 4. The plan's order, 4 and then 8, drooped 29.67 and 30.05 mV at tt and ss, and 8 and then 4 droops 27.16 and 27.50 mV, because the third cycle's pulse then carries more than the load. The first thin window after an attack returns to the code before the last widening, a second one to the code before the attack.
+     - After a window with fewer than 7 firings at code 0, or fewer than 4 at any code, a second consecutive firing widens the code by 8 and the next one by 4. The plan's order, 4 and then 8, drooped 29.67 and 30.05 mV at tt and ss, and 8 and then 4 droops 27.16 and 27.50 mV, because the third cycle's pulse then carries more than the load. The first quiet window (fewer than 4 firings) after an attack returns to the code before the last widening and arms a fresh attack, a second one returns to the code before the attack.
      - Load bench at 0.5 V without mismatch (own rows ``load_step_droop``, 30 mV or less, and ``load_step_recovery``, 35 mV or less, at ss_m20C_1v62), 27.2, 27.5 and 17.4 mV of droop at tt, ss and ff. Icarus step cases at each corner's parameters with the model as plant, the step back down, the straddle case and a release after 40 cycles held low (logic bench).
    * - A change of RATIO overshoots through a restarted search.
      - high
@@ -206,3 +206,27 @@ Review of the plan beyond the specification
      - medium
      - Each new row is judged in CI at the corner where it binds, and ``make operating-range`` runs the other corners.
      - CI's own time and each whole-circuit run's CPU time, recorded in the run records.
+
+Found while building beyond the specification
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In the first CI run with fast attack (revision 22fc806) four of the twelve mismatch samples drooped 69.3 to 119.7 mV after the load step, and one read a mean output 33.3 mV from VREF under 300 uA. A false attack at light load had left a return to code 0 pending, and a code left at 1 or pinned at 0 by the comparator's offset never armed the attack.
+     - high
+     - A widening after the first return ends the attack, a return arms a fresh one, a quiet window arms it at any code, a code pinned at 0 arms it, and only a quiet window returns (note "Fast attack kept a stale return after a false start").
+     - Scripted cases of the logic testbench for each rule. The CI run of revision 1c4e04d, 17.6 to 37.9 mV over the twelve samples and a worst mean output of 14.4 mV.
+   * - In the model map, coarse code 0 at 0.7 V and 200 uA, fast and hot, fires on about every other cycle, and a window of 7 firings armed false attacks to code 8, which read 39.3 mV of ripple.
+     - medium
+     - At code 0 the attack is armed only by a window with fewer than 7 firings.
+     - ``make map``, 17.7 mV at code 0 there.
+   * - The search in two-code mode fired every trial code on every cycle and left the output 204 mV low, and a change of mode kept a code twice too wide.
+     - high
+     - The logic drives EVERY_CYCLE only once two-code tracking runs, the two-code search keeps a bit only when every counted cycle fires, and a change of TWO_CODE restarts the search.
+     - Scripted two-code cases and the two-code model case of the logic testbench. The own row ``two_code_ripple_heavy``.
+
