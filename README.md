@@ -108,6 +108,8 @@ Fast attack is always on. A code that fires on well under half the cycles lifts 
 
 The attack's widening leaves no mark for the pin, and an attack clears a pin. Only a quiet window returns the code, because the right code for the new load fires on about every other cycle and may count 6 in a window, and the plain narrowing by one handles a window of 4 to 6 firings. The first two firings after a load step are at code 0 whatever the rule, so the droop is set by the third cycle's pulse, and a first step of 8 makes that pulse carry more than 300 uA takes at 0.5 V. A step from 20 to 300 uA at 0.5 V takes the code from 0 to 8 and 12 on the first firings and droops 27.2, 27.5 and 17.4 mV at tt, ss and ff (load bench without mismatch, `make operating-range`). A first step of 4 drooped 30.05 mV at ss.
 
+![Load step at tt_27C_1v80, 0.5 V, 20 to 300 uA](doc/plots/load_step.png)
+
 ### Two-code mode
 
 With TWO_CODE high and the search done, every cycle fires, and the comparator's decision picks the next cycle's pulse between the kept code K and K + 1. The logic then raises EVERY_CYCLE, which makes the phase generator ignore FIRE_NOW. Under reset, during a search and in the default mode EVERY_CYCLE is low and the comparator gates the phases, so the output stays regulated by pulse density while the logic calibrates.
@@ -128,6 +130,12 @@ With TWO_CODE high and the search done, every cycle fires, and the comparator's 
 | HOLD asserted | CODE_IN is applied as K, and every cycle fires |
 
 A move of K waits for a second window when it follows a move the same way, because the output still carries the charge that the wrong code left. Without that wait the model cycles K between 4 and 7 at 0.5 V and 300 uA with 46 mV of ripple. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt, so it serves heavy loads. At 0.5 V and 300 uA it gives 12.5, 12.5 and 15.1 mV of ripple at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode, at an efficiency of 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7% (converter bench from reset, `make operating-range`). While the two-code search tries a code below the load, the output sags for that trial's 24 cycles, by about 69 mV at 300 uA in the model.
+
+The ripple against load in both modes, from the model at each corner (`make map`, Model map):
+
+![Ripple against load, default mode, model](doc/plots/model_ripple_map.png)
+
+![Ripple against load, two-code mode, model](doc/plots/model_two_code_ripple_map.png)
 
 ## Layout of the core
 
