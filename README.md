@@ -173,7 +173,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI |
 | `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80, outside CI |
 | `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
-| `make map` | runs the real-number model alone over load and output at each corner and writes `doc/model_map.rst` and its two plots |
+| `make map` | runs the real-number model alone over load and output at each corner, in the default mode, in two-code mode and held at code 15, and writes `doc/model_map.rst` and its plots |
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make noise` | runs the noise estimate at the three corners |
