@@ -16,7 +16,6 @@ include mk/model.mk
 all: cosim
 
 SIM_OUT := build/sim
-SIM_RUN := $(SIM_OUT)/spec/converter/tt_27C_1v80_iload_100u_vdd_1.8_vref_0.5
 
 # Rows that the converter bench's own point (0.5 V, 100 uA) judges
 SIM_ROWS := ripple ripple_stretch ripple_reduction cal_settle regulation
@@ -27,14 +26,17 @@ SIM_ROWS := ripple ripple_stretch ripple_reduction cal_settle regulation
 # figures against rows stated at other points (0.7 V and 300 uA, say), so only
 # the rows of this point are printed as met or missed.
 sim: all
-	mkdir -p build
+	rm -rf $(SIM_OUT)
+	mkdir -p $(SIM_OUT)
 	signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vdd=1.8 --at vref=0.5 --at iload=100u \
-		--out $(SIM_OUT) -j 1 > build/sim.log 2>&1 ; true
+		--at two_code=0 --out $(SIM_OUT) -j 1 > build/sim.log 2>&1 ; true
 	@grep -q 'ripple_mv=' build/sim.log || { cat build/sim.log; echo "make sim: the converter run did not complete"; exit 1; }
 	@awk -v rows=" $(SIM_ROWS) " '/^row / { name = $$2; sub(/,$$/, "", name); \
 		if (index(rows, " " name " ") == 0) { print "row " name ": stated at another point, not judged by this run"; next } } \
 		{ print }' build/sim.log
-	tclsh scripts/plot_converter.tcl $(SIM_RUN) $(SIM_OUT)/converter_tt.png
+	@set -- $(SIM_OUT)/spec/converter/tt_27C_1v80*/converter.dat; \
+	test $$# -eq 1 -a -f "$$1" || { echo "make sim: expected one converter run in $(SIM_OUT)"; exit 1; }; \
+	tclsh scripts/plot_converter.tcl $$(dirname $$1) $(SIM_OUT)/converter_tt.png
 	@echo "make sim: plot in $(SIM_OUT)/converter_tt.png"
 
 tcl-test:
