@@ -104,9 +104,8 @@ module model_run;
             hold = 1'b1;
             code_in = held_code[3:0];
         end
-        // Apply two-code mode with the release, because under reset it would fire code 15 on every cycle
-        #(RELEASE) rst_n = 1'b1;
         two_code = mode != 0;
+        #(RELEASE) rst_n = 1'b1;
         wait (cycle == window_end);
         #1;
 

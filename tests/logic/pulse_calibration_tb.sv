@@ -338,13 +338,14 @@ module pulse_calibration_tb;
     // Hold reset and bring the output to VREF, then release it
     // The converter only sources current, so a heavier load pulls VOUT down to
     // VREF under reset before the load of the case is applied.
-    // Under reset two-code mode would fire code 15 on every cycle, so the mode
-    // is applied with the release.
+    // The mode is applied under reset, so the check of the output at release
+    // also shows that reset gates the phases in two-code mode.
     task automatic plant_reset(input logic mode = 1'b0);
         real load;
         load = iload;
         @(posedge ck);
         #10 rst_n = 1'b0;
+        two_code = mode;
         iload = PULL_DOWN_LOAD;
         cycles(PULL_DOWN_CYCLES);
         iload = load;
@@ -354,7 +355,6 @@ module pulse_calibration_tb;
             fail($sformatf("output %.4f V at release, VREF %.3f V", vout, vref));
         @(posedge ck);
         #10 rst_n = 1'b1;
-        two_code = mode;
     endtask
 
     // Print the known answer of a load and check its margin
