@@ -220,7 +220,7 @@ CI time
 
 One run of ``.ci/run`` on a clean clone of revision 2a9f877 with an empty HOME, on 8 cores, took 31 minutes 6 seconds of wall time and 195 CPU minutes, and a second one of f82dab3 took 28 minutes 10 seconds and 177 CPU minutes. Both capped the whole-circuit benches at 0.5 ns without the forced time points of each decision.
 
-With the time points forced into each decision, fast attack, two-code mode and the new rows, a run of ``.ci/run`` on a clean clone of revision 22fc806 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) took 18 minutes 17 seconds of wall time and 98 CPU minutes, with SIGNOFF PASS on every configuration. signoff's spec check of ``signoff/apusc.toml`` took 783 s and its fault check, with five faults, 212 s. That run's mismatch samples showed the stale attack of the note "Fast attack kept a stale return after a false start", so the logic was mended and ``.ci/run`` was run once more, on a clean clone of revision 1c4e04d. It took 18 minutes 26 seconds and 100 CPU minutes, the spec check 796 s and the fault check 184 s, with SIGNOFF PASS on every configuration. A converter run in these CI runs took 175 to 229 s of wall time, where the record above gives 404 to 534 s for the earlier decks with eight runs at once. The cause of that difference has not been looked into.
+With the time points forced into each decision, fast attack, two-code mode and the new rows, a run of ``.ci/run`` on a clean clone of revision 22fc806 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) took 18 minutes 17 seconds of wall time and 98 CPU minutes, with SIGNOFF PASS on every configuration. signoff's spec check of ``signoff/apusc.toml`` took 783 s and its fault check, with five faults, 212 s. That run's mismatch samples showed the stale attack of the note "Fast attack kept a stale return after a false start", so the logic was mended and ``.ci/run`` was run once more, on a clean clone of revision 1c4e04d. It took 18 minutes 26 seconds and 100 CPU minutes, the spec check 796 s and the fault check 184 s, with SIGNOFF PASS on every configuration. A last run, on a clean clone of revision 40889b9, which adds documents, the datasheet's row script, the ``make sim`` target and the mode's timing in the model run and the logic testbench, took 15 minutes 33 seconds and 84 CPU minutes (spec check 666 s, fault check 172 s), with SIGNOFF PASS on every configuration and every figure of values.csv the same as in the run of 1c4e04d. A converter run in these CI runs took 175 to 229 s of wall time, where the record above gives 404 to 534 s for the earlier decks with eight runs at once. The cause of that difference has not been looked into.
 
 Whole-circuit runs in CI
 ------------------------
