@@ -3,8 +3,8 @@
 .subckt comparator VDDC GND CK VREF VOUT FIRE_NOW FIRE
 
 * Invert the clock for the tail and the reset switches
-XMCKP CK_B CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 to 1 for equal edges on the tail and reset gates
-XMCKN CK_B CK GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCKP CK_B CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2 to 1 for equal edges, sized for the 8 um tail
+XMCKN CK_B CK GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Delay the release of the integration nodes
 * The tail turns on first while X_FIRE and X_SKIP are still held low, so the channel charge that the
@@ -15,24 +15,25 @@ XMDP2 CK_BD CK_D1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XMDN2 CK_BD CK_D1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Tail switch
-XMT TAIL CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short and wide so its drop stays small against the pair's headroom at VREF 0.7 V
+XMT TAIL CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um keeps the wide pair within 2.5 ns at ss_m20C_1v62 and VREF 0.7 V
 
 * Input pair
-* Pelgrom: 10.89 mV um for pfet_01v8_lvt gives 2.4 mV a device and 3.4 mV for the pair at 20 um2.
-XM1 X_FIRE VOUT TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 um2 each for about 3.4 mV of pair offset sigma
-XM2 X_SKIP VREF TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The latch and reset devices add their offset divided by the gain of the integration, so the pair
+* is made wide for a high gm / ID as well as large for its own matching.
+XM1 X_FIRE VOUT TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 um2 each, 1.7 mV of pair sigma from 10.89 mV um
+XM2 X_SKIP VREF TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Cross-coupled latch
-XM3 OUT_FIRE OUT_SKIP X_FIRE VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length for fast regeneration
-XM4 OUT_SKIP OUT_FIRE X_SKIP VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5 OUT_FIRE OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6 OUT_SKIP OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 OUT_FIRE OUT_SKIP X_FIRE VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length for fast regeneration, 4 um wide for matching
+XM4 OUT_SKIP OUT_FIRE X_SKIP VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 OUT_FIRE OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 OUT_SKIP OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Reset switches, all four nodes low while CK is low
-XMR1 X_FIRE CK_BD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, these nodes hold a few femtofarads
-XMR2 X_SKIP CK_BD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR3 OUT_FIRE CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR4 OUT_SKIP CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR1 X_FIRE CK_BD GND GND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52 $ four times minimum width, their threshold spread sets when each node is let go
+XMR2 X_SKIP CK_BD GND GND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+XMR3 OUT_FIRE CK_B GND GND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+XMR4 OUT_SKIP CK_B GND GND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
 
 * Sense both outputs with equal high-threshold inverters
 * A long weak pull-down keeps the common-mode rise of the losing output from flipping the inverter.
@@ -66,10 +67,11 @@ XMFP FIRE Q_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMFN FIRE Q_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Reference hold capacitor
-* The input pair's channel forms at every clock rise and draws its charge from VREF. The MIM alone let
-* VREF kick by 3.6 mV at ff_85C_1v98, so an lvt MOS capacitor is placed under it.
-XCREF VREF GND sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF, metal 3 bottom plate on GND, so no substrate estimate
-XCREFMOS GND VREF GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 m=300 mult=300 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 15000 um2 under the MIM, inverted from 0.45 to 0.7 V
+* The input pair's channel forms at every clock rise and draws its charge from VREF. With the 80 um2
+* pair, 137 pF let VREF kick by 3.8 mV at ff_85C_1v98, so the MIM and the lvt MOS capacitor under it
+* are both grown to about 300 pF.
+XCREF VREF GND sky130_fd_pr__cap_mim_m3_1 w=190 l=190 $ about 72 pF, metal 3 bottom plate on GND, so no substrate estimate
+XCREFMOS GND VREF GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 m=700 mult=700 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 35000 um2 under the MIM, inverted from 0.45 to 0.9 V
 
 * Estimated wiring
 CwireTail TAIL GND 2f
