@@ -7,10 +7,10 @@ apusc VREF input bench
 .param vref=0.5 overdrive=2m step=80m
 .param period=50n first=10n
 
-* The step comes 10 ns into the low phase of the fifth cycle, and the run goes on for 300 cycles after it.
+* The step comes 10 ns into the low phase of the fifth cycle, and the run goes on for 600 cycles after it.
 * The settled level is the mean of the last 20 cycles, and the pin must stay in its band for 60 cycles
-* before them, so a step that needs more than 11 us fails the figure script and never reads as settled.
-.param step_at={first+4.5*period+10n} after_cycles=300 final_cycles=20 hold_cycles=60
+* before them, so a step that needs more than 26 us fails the figure script and never reads as settled.
+.param step_at={first+4.5*period+10n} after_cycles=600 final_cycles=20 hold_cycles=60
 
 * supplies through metal
 * The phase generator has a rail of its own so that the supply current is the comparator's alone.

@@ -1,7 +1,21 @@
 Comparator offset
 =================
 
-The comparator is a StrongARM with a pfet_01v8_lvt input pair of 10 by 2 um, a cross-coupled latch of minimum-length devices, and reset switches on both integration nodes. Its input offset adds to the mean output error of the converter, and the plan budgets it at 4 mV of sigma, so that three sigma of offset, half the ripple, the reference kick and the delay together stay near 23 mV against the 35 mV of the mean output row. The same budget asks for a decision within 3 ns at 2 mV of overdrive at ss_m20C_1v62.
+The comparator is a StrongARM with a pfet_01v8_lvt input pair, a cross-coupled latch, and reset switches on both integration nodes and both outputs. Its input offset adds to the mean output error of the converter, and the plan budgets it at 4 mV of sigma (aim 3 mV) with no sample beyond 12 mV, so that three sigma of offset, half the ripple, the reference kick and the delay together stay near 23 mV against the 35 mV of the mean output row. The same budget asks for a decision within 3 ns at 2 mV of overdrive at ss_m20C_1v62.
+
+The latch and reset devices add their own offset divided by the voltage gain of the integration phase, and that gain grows with the gm / ID of the input pair. The first comparator (pair 10 by 2 um, latch 1 um, reset 0.42 um) gave 8.88 mV of sigma. The present one has these sizes:
+
+==============================  ==============================  =========================================
+Devices                         Size                            Reason
+==============================  ==============================  =========================================
+Input pair XM1, XM2             pfet_01v8_lvt, 40 by 2 um       wider for gm / ID, 80 um2 for its own 1.7 mV
+Tail XMT                        pfet_01v8, 8 by 0.15 um         keeps 0.7 V within 2.5 ns at ss_m20C_1v62
+Clock inverter XMCKP, XMCKN     4 and 2 um                      drives the wider tail
+Latch XM3 to XM6                4 by 0.15 um                    matching, at minimum length for speed
+Reset XMR1 to XMR4              nfet_01v8, 1.68 by 0.15 um      matching of the release
+VREF hold                       MIM 190 by 190 um, lvt MOS      kick of the larger pair (see below)
+                                35000 um2 under it
+==============================  ==============================  =========================================
 
 Offset testbench
 ----------------
@@ -38,50 +52,181 @@ You run the offset over mismatch with::
 
     make comparator-offset
 
-The target runs ``signoff sim mk/corners.toml comparator_offset --corner tt_27C_1v80 --samples 20`` on the schematic, which draws seeds 1 to 20 from the kit's mismatch models, and then prints every sample's offset with their mean, sigma and worst (``--summary`` of the figure script). The target fails when any sample gives no offset. The configuration also holds the row ``comparator_offset_sigma`` (4 mV) for signoff's own sigma. It lies outside ``signoff/`` because 20 samples take about 65 CPU minutes (22 minutes with three runs at once), so CI does not run it.
+The target runs ``signoff sim mk/corners.toml comparator_offset --corner tt_27C_1v80 --samples 20`` on the schematic, which draws seeds 1 to 20 from the kit's mismatch models, and then prints every sample's offset with their mean, sigma and worst (``--summary`` of the figure script). The target fails when any sample gives no offset. The configuration also holds the row ``comparator_offset_sigma`` (4 mV) for signoff's own sigma. It lies outside ``signoff/`` because 20 samples take about 33 CPU minutes (11 minutes with three runs at once), so CI does not run it.
+
+CI holds the offset with the own row ``comparator_offset_seeded`` of ``signoff/apusc.toml``, which runs the same bench at tt_27C_1v80 over seeds 1 to 6 with 2 mV steps (80 cycles, about 1 CPU minute a sample on the schematic) and takes signoff's sigma of the six offsets against the 4 mV budget. Six samples of a comparator with a sigma twice the budget, 8 mV, give a sigma estimate above 4 mV unless the six draws fall within half their spread, which happens for about 6% of sets (the chi-square distribution with five degrees of freedom).
 
 Results
 -------
 
-Twenty samples at tt_27C_1v80 (``make comparator-offset``, schematic, VREF 0.5 V) gave these offsets in mV:
+Twenty samples at tt_27C_1v80 (``make comparator-offset`` at revision d4b261c, schematic with its estimated wire loads, VREF 0.5 V) gave these offsets in mV:
 
 ======  =======  ======  =======  ======  =======  ======  =======
 Sample  Offset   Sample  Offset   Sample  Offset   Sample  Offset
 ======  =======  ======  =======  ======  =======  ======  =======
-1       -1.75    6       12.27    11      3.26     16      -22.28
-2       -3.75    7       -3.75    12      -2.75    17      -9.26
-3       4.26     8       1.26     13      -12.77   18      -6.75
-4       5.26     9       1.76     14      -5.75    19      15.27
-5       -6.25    10      9.26     15      8.26     20      2.26
+1       -0.67    6       3.84     11      1.34     16      -6.67
+2       -0.66    7       -2.17    12      -1.17    17      -3.67
+3       1.34     8       1.34     13      -4.67    18      -1.66
+4       1.33     9       0.34     14      -1.67    19      6.34
+5       -1.66    10      3.34     15      2.34     20      0.84
 ======  =======  ======  =======  ======  =======  ======  =======
 
-=======================  ==========  ==========
-Figure                   Result      Budget
-=======================  ==========  ==========
-Mean offset              -0.60 mV
-Offset sigma             8.88 mV     4 mV
-Worst offset             -22.28 mV
-Hysteresis               -1.10 to 0.93 mV
-=======================  ==========  ==========
+=======================  ==================  ==========
+Figure                   Result              Budget
+=======================  ==================  ==========
+Mean offset              -0.11 mV
+Offset sigma             3.03 mV             4 mV
+Worst offset             -6.67 mV            12 mV
+Hysteresis               -0.23 to 0.84 mV
+=======================  ==================  ==========
 
-The offset sigma misses the plan's budget by a factor of 2.2, and three sigma (27 mV) alone takes most of the 35 mV of the mean output row. Without mismatch the offset is 0.19 mV. The comment on the input pair in the schematic estimates 3.4 mV of sigma for the pair from its area, and that estimate does not hold for the comparator as a whole. Note that the mean output row runs only four mismatch samples of the whole converter, so it can pass while the comparator's offset is this wide.
+Each sample took about 100 s of CPU time. The samples that were widest before (6, 13, 16 and 19) are still the widest, at about a third of their former offset, which is what a gain before the latch does to the latch's share.
 
-To find where the offset comes from, samples 6 and 13 were run again as plain ngspice decks with the same seed and signoff's start-up file, with one group of the comparator's devices at a ``mult`` of 10000. The kit scales only the mismatch term by ``mult``, so that group then carries almost no mismatch while every other draw stays the same. The decks are not committed.
+Attempts
+--------
 
-=======================================  ========  ========
-Devices without mismatch                 Sample 6  Sample 13
-=======================================  ========  ========
-none                                     12.27     -12.77
-input pair (XM1, XM2)                    11.27
-cross-coupled latch (XM3 to XM6)         7.26      -4.75
-every other device                       6.26      -10.26
-=======================================  ========  ========
+The sizes were found in an exploration deck that is not committed: twenty copies of the comparator in one deck at tt_27C_1v80 with mismatch on (each copy draws its own devices, seed 1), ideal supply, clock with 0.1 ns edges every 10 ns, VREF held at 0.5 V by an ideal source, and VOUT stepped by 1 mV a cycle from 24 mV below VREF. Each copy's offset is the middle of the step at which its decision flips, so these figures have 1 mV steps and no kick, and they are comparable with one another but not with the testbench's. The decision time comes from a second deck with one copy without mismatch and VOUT held 2 mV below VREF at ss_m20C_1v62, or from the comparator testbench where the table says so. Attempt 11 is the comparator that was kept.
 
-The input pair adds about 1 mV to sample 6. The rest comes from the minimum-size devices, the cross-coupled latch (about 5 and 8 mV) and the clock, reset and sense devices around it (about 6 and 2.5 mV). A mend must give those devices more area or give the input pair more gain before the latch decides. Both slow the decision, which has only 0.13 ns of margin at ss_m20C_1v62 and 0.7 V, so the two budgets must be traded against each other.
+The first deck separated the first comparator's offset by device group, each group given a ``mult`` of 10000 in turn (the kit scales only the mismatch term by ``mult``) and compared sample by sample: the latch gave 4.8 mV rms, the reset switches 4.9 mV, the input pair 3.4 mV, the sense inverters 0.5 mV and the clock devices 0.6 mV.
 
-The comparator is not changed yet, and the offset stays an open item.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from the first comparator
+     - Sigma (mV)
+     - Worst (mV)
+     - Decision at ss, 0.5 V (ns)
+     - Decision at ss, 0.7 V (ns)
+   * - 0
+     - none
+     - 7.61
+     - -15.5
+     - 2.03
+     - 2.86
+   * - 1
+     - pair 40 by 1, tail 1 by 0.5, latch 2 by 0.3
+     - 17 of 20 copies never flipped cleanly
+     -
+     -
+     -
+   * - 2
+     - pair 40 by 1, latch 2 by 0.3
+     - 7.13
+     - -18.5
+     -
+     -
+   * - 3
+     - latch 2 by 0.5
+     - 9.59
+     - -18.5
+     -
+     -
+   * - 4
+     - latch 4 um, reset 1.68 um
+     - 5.13
+     - -13.5
+     -
+     -
+   * - 5
+     - latch 2 by 0.3, reset 0.84 by 0.3
+     - 7.46
+     - -20.5
+     -
+     -
+   * - 6
+     - as 4, pair 20 by 2
+     - 3.84
+     - -10.5
+     - 2.34
+     - 3.35
+   * - 7
+     - as 4, pair 40 by 1
+     - 4.04
+     - -10.5
+     -
+     -
+   * - 8
+     - as 4, pair 40 by 2
+     - 2.74
+     - -7.5
+     - 2.39
+     - 3.09
+   * - 9
+     - latch 6 um, reset 2.5 um, pair 30 by 2
+     - 2.93
+     - -7.5
+     -
+     -
+   * - 10
+     - as 6, tail 8 um
+     - 4.18
+     - -11.5
+     - 1.94
+     - 2.86
+   * - 11
+     - as 8, tail 8 um, clock inverter 4 and 2 um
+     - 3.20
+     - -8.5
+     - 1.89
+     - 2.47
+   * - 13
+     - as 11, latch 6 um, reset 2.5 um
+     - 2.74
+     - -7.5
+     -
+     - 2.75
+   * - 14
+     - as 4, pair 60 by 2, tail 12 um, clock inverter 6 and 3 um
+     - 2.91
+     - -8.5
+     -
+     - 2.19
+   * - 15
+     - as 4, pair 80 by 1, tail 16 um, clock inverter 8 and 4 um
+     - 3.83
+     - -9.5
+     -
+     - 1.31
+   * - 17
+     - as 4, pair 120 by 1, tail 24 um, clock inverter 12 and 6 um
+     - 3.29
+     - -8.5
+     -
+     -
+
+A tail that limits the current (attempt 1) holds the tail node, and with it the integration nodes, near VREF plus one gate-source drop, so the latch's PMOS devices, whose wells sit at VDDC, never turn on. A larger latch alone (attempts 3 and 5) does not help, because a longer latch is slower and lets the reset devices' share grow. A wider pair raises the gain and shrinks every sample alike (attempts 4, 6 and 8). Attempt 8 met the budget but took 3.09 ns at 0.7 V, and the wider tail of attempt 11 brought that to 2.47 ns at a small cost in offset. Attempts 14 and 17 decide faster but kick VREF harder: in the comparator testbench at ff_85C_1v98 and 0.5 V, attempt 14 kicked 5.68 mV with the former 137 pF hold, and attempt 17 kicked 2.63 mV even with the present 300 pF.
 
 Decision time
 -------------
 
-The decision time at 2 mV comes from the comparator testbench at ss_m20C_1v62 (``signoff sim signoff/apusc.toml comparator --corner ss_m20C_1v62``, schematic, 60 cycles). It is 2.01 ns at VREF 0.5 V and 2.87 ns at VREF 0.7 V, against the 3 ns budget, with no wrong decision and a kick of 0.27 and 0.11 mV. The slowest case is 0.7 V, where the input pair has the least gate drive, and it leaves 0.13 ns of margin. The crossing ``ss_m20C_1v62_rclow`` gives the same 2.86 ns (``doc/crossings.rst``).
+The comparator testbench (``signoff sim mk/corners.toml comparator``, schematic with its estimated wire loads, 60 cycles) gives these figures for the kept comparator:
+
+=============  ===========  ==========  =========  ===========
+Corner         VREF         Delay       Kick       Current
+=============  ===========  ==========  =========  ===========
+tt_27C_1v80    0.5 V        1.26 ns     1.09 mV    21.0 uA
+tt_27C_1v80    0.9 V        1.65 ns     0.40 mV    11.7 uA
+ss_m20C_1v62   0.7 V        2.50 ns     0.20 mV    7.8 uA
+ss_m20C_1v62   0.9 V        9.00 ns     0.04 mV    5.0 uA
+ff_85C_1v98    0.5 V        0.97 ns     1.73 mV    30.4 uA
+ff_85C_1v98    0.7 V        0.96 ns     1.29 mV    25.6 uA
+ff_85C_1v98    0.9 V        1.02 ns     0.95 mV    20.9 uA
+=============  ===========  ==========  =========  ===========
+
+Every run made 0 wrong decisions. The threshold noise at tt_27C_1v80 fell from 1.07 to 0.50 mV (``signoff sim signoff/apusc.toml noise``, schematic), because the wider pair also lowers the noise referred to its input.
+
+VREF 0.9 V
+----------
+
+The 2:3 ratio needs a decision at VREF 0.9 V, where the lvt pair sees at most 0.72 V of source-gate voltage at ss_m20C_1v62 (1.62 V), near its threshold when cold. Three attempts were recorded in the comparator testbench at ss_m20C_1v62 and 0.9 V:
+
+=======  =======================================================  ==========  =============================
+Attempt  Sizes                                                    Delay       Cost
+=======  =======================================================  ==========  =============================
+11       pair 40 by 2, tail 8 um (kept)                           9.00 ns
+15       pair 80 by 1, tail 16 um, clock inverter 8 and 4 um      3.40 ns     3.83 mV of sigma
+17       pair 120 by 1, tail 24 um, clock inverter 12 and 6 um    3.10 ns     2.63 mV kick at ff, 50 uA
+=======  =======================================================  ==========  =============================
+
+None decides within 3 ns, and each step toward it costs offset, kick or current in the 2:1 range that the specification covers. The PMOS-input comparator therefore stays as it is, the own row ``comparator_delay_high`` stays in ``signoff/pending``, and the 2:3 ratio adds a comparator with an NMOS input pair for its range.

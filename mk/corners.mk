@@ -53,3 +53,22 @@ operating-range: all layout
 	@for log in $(RANGE_OUT)/*.log; do \
 		grep -E '^(converter|load) ' $$log || { echo "make operating-range: no figures in $$log"; exit 1; }; \
 	done
+
+# Run the load bench at the typical corner over eight seeds that CI does not draw
+# Seed 2 draws seeds 20001 to 20008, where CI's rows draw seeds 1 to 4. Both points of CI's mismatch
+# rows are run, the load step at 0.5 V and the coarse range at 0.65 V.
+LOAD_SAMPLES_OUT ?= build/load_samples
+
+.PHONY: load-samples
+
+load-samples: all layout
+	rm -rf $(LOAD_SAMPLES_OUT)
+	mkdir -p $(LOAD_SAMPLES_OUT)
+	for level in 0.5 0.65; do \
+		signoff sim signoff/apusc.toml load --corner tt_27C_1v80 --at vdd=1.8 --at vref=$$level --samples 8 --seed 2 \
+			--out $(LOAD_SAMPLES_OUT)/load_$$level -j $(CORNERS_JOBS) > $(LOAD_SAMPLES_OUT)/load_$$level.log 2>&1 ; \
+	done ; true
+	@for level in 0.5 0.65; do \
+		grep -E '^load .*mismatch' $(LOAD_SAMPLES_OUT)/load_$$level.log || { echo "make load-samples: no mismatch figures at $$level V"; exit 1; }; \
+	done
+	@cat $(LOAD_SAMPLES_OUT)/load_0.5/spec/table.md $(LOAD_SAMPLES_OUT)/load_0.65/spec/table.md
