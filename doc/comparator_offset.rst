@@ -54,7 +54,7 @@ You run the offset over mismatch with::
 
 The target runs ``signoff sim mk/corners.toml comparator_offset --corner tt_27C_1v80 --samples 20`` on the schematic, which draws seeds 1 to 20 from the kit's mismatch models, and then prints every sample's offset with their mean, sigma and worst (``--summary`` of the figure script). The target fails when any sample gives no offset. The configuration also holds the row ``comparator_offset_sigma`` (4 mV) for signoff's own sigma. It lies outside ``signoff/`` because 20 samples take about 33 CPU minutes (11 minutes with three runs at once), so CI does not run it.
 
-CI holds the offset with the own row ``comparator_offset_seeded`` of ``signoff/apusc.toml``, which runs the same bench at tt_27C_1v80 over seeds 1 to 6 with 2 mV steps (80 cycles, about 1 CPU minute a sample on the schematic) and takes signoff's sigma of the six offsets against the 4 mV budget. Six samples of a comparator with a sigma twice the budget, 8 mV, give a sigma estimate above 4 mV unless the six draws fall within half their spread, which happens for about 6% of sets (the chi-square distribution with five degrees of freedom).
+CI holds the offset with the own row ``comparator_offset_seeded`` of ``signoff/apusc.toml``, which runs the same bench at tt_27C_1v80 over seeds 1 to 6 with 2 mV steps (80 cycles, about 1 CPU minute a sample on the schematic) and takes signoff's sigma of the six offsets against the 4 mV budget. Six samples of a comparator with a sigma twice the budget, 8 mV, give a sigma estimate above 4 mV unless the six draws fall within half their spread, which happens for about 6% of sets (the chi-square distribution with five degrees of freedom). The first comparator, whose sigma over 20 seeds is 8.88 mV, gives 6.87 mV in this row and misses it, and the present one gives 2.34 mV (``signoff sim signoff/apusc.toml comparator_offset --corner tt_27C_1v80 --samples 6 --schematic``, once with each comparator at revision bc4fbf5).
 
 Results
 -------
