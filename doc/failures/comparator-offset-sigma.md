@@ -10,4 +10,4 @@ The schematic's comment estimated 3.4 mV of sigma from the area of the input pai
 
 ## Fix
 
-None yet. A mend must give the latch and the reset and sense devices more area, or give the pair more gain before the latch decides, and must keep the decision at 2 mV within 3 ns at ss_m20C_1v62 and 0.7 V, where it now takes 2.87 ns. The offset stays an open item.
+An exploration deck with twenty mismatched copies of the comparator in one deck split the offset sample by sample: the latch gave 4.8 mV rms, the reset switches 4.9 mV and the pair 3.4 mV. The latch and reset devices went to 4 and 1.68 um at minimum length, and the pair to 40 by 2 um, whose higher gm / ID divides the latch's and the reset devices' share. A tail of 8 um keeps the decision at 2.50 ns at ss_m20C_1v62 and 0.7 V. `make comparator-offset` now gives a sigma of 3.03 mV and a worst sample of -6.67 mV. The attempts are listed in the comparator offset record.
