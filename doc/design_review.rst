@@ -120,8 +120,8 @@ Found while building
      - Pulse bench, extracted, at every corner (least steps).
    * - The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80, against the plan's budget of 4 mV. Swapping one device group at a time to a mismatch-free copy shows that the input pair adds about 1 mV and the minimum-size latch with its clock, reset and sense devices sets the rest.
      - high
-     - Open, and listed in ``signoff/pending``. A larger latch or more gain before it must still decide within 3 ns at ss_m20C_1v62, where 2.87 ns at 0.7 V leaves 0.13 ns. The mean output row with its four locked samples is met at every corner, but three sigma of offset alone is about 27 mV.
-     - ``make comparator-offset`` (outside CI, about 65 CPU minutes).
+     - Fixed. Splitting the offset by device group showed the latch (4.8 mV rms), the reset switches (4.9 mV) and the pair (3.4 mV). The pair went to 40 by 2 um, whose higher gm / ID divides the latch's and the reset devices' share, the latch to 4 um and the reset switches to 1.68 um, and an 8 um tail keeps the decision at 2.50 ns at ss_m20C_1v62 and 0.7 V (Comparator offset, section Attempts).
+     - ``make comparator-offset`` (outside CI, about 33 CPU minutes), 3.03 mV of sigma and -6.67 mV worst over the 20 seeds. Own row ``comparator_offset_seeded`` in CI, sigma of six seeds on 2 mV steps at tt_27C_1v80, 4 mV or less, 2.34 mV on the schematic, where the first comparator gives 6.87 mV.
    * - With the 0.5 ns step cap of the whole-circuit benches, the offset bench at tt_27C_1v80 without mismatch fired 7.7 and 8.2 mV above VREF, skipped 4.4 mV below it, and changed its decision four times on one ramp. The comparator's own benches use 0.05 ns, where the decisions are exact.
      - medium
      - Fixed. The converter, load and idle benches force a time point every 0.4 ns in the first 3 ns after each rising CK edge, and keep the 0.5 ns cap elsewhere (see the review of the third landing below).
@@ -165,8 +165,8 @@ The landed converter and load decks were rerun off the points where the specific
      - Converter bench in two-code mode from reset (own row ``two_code_ripple_heavy`` at ff_85C_1v98, 20 mV or less), 12.5, 12.5 and 15.1 mV at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode. The efficiency is 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7%.
    * - The datasheet stated 40 pF on VREF, while the pin holds the MIM and the lvt MOS capacitor under it.
      - medium
-     - The datasheet states the capacitance and the settling from the 10 kohm feed, from a bench. The hold capacitance is left as it is until the comparator is redesigned.
-     - VREF input bench (``make vref-input``, outside CI), 136.9, 138.9 and 134.2 pF at 0.5 V and a settling to 1 mV in 5.8 to 7.7 us at tt, ss and ff.
+     - The datasheet states the capacitance and the settling from the 10 kohm feed, from a bench. The redesigned comparator's wider pair kicked VREF by 3.8 mV at ff_85C_1v98 with the former 137 pF, so the MIM and the MOS capacitor under it were grown to about 300 pF, 1.73 mV at ff.
+     - VREF input bench (``make vref-input``, outside CI, schematic at revision bc4fbf5), 298.8, 301.0 and 294.8 pF at 0.5 V and a settling to 1 mV in 13.6 to 16.6 us at tt, ss and ff. Before the redesign, 136.9, 138.9 and 134.2 pF and 5.8 to 7.7 us.
    * - The fault that moves a figure of the model (``s1a_half_width``) failed a transistor row, not the model's own output.
      - low
      - The model bench also runs the model at 0.59 V and 300 uA from 1.62 V, and the fault points at that figure.
@@ -230,3 +230,26 @@ Found while building beyond the specification
      - The logic drives EVERY_CYCLE only once two-code tracking runs, the two-code search keeps a bit only when every counted cycle fires, and a change of TWO_CODE restarts the search.
      - Scripted two-code cases and the two-code model case of the logic testbench. The own row ``two_code_ripple_heavy``.
 
+
+Found while redesigning the comparator
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The comparator decides in 9.00 ns at ss_m20C_1v62 and VREF 0.9 V, where the 2:3 ratio needs 3 ns. Its lvt pair has at most 0.72 V of source-gate voltage there.
+     - high for the 2:3 ratio, none for the 2:1 range
+     - Open. Three recorded attempts reached 9.00, 3.40 and 3.10 ns, the faster two at 3.83 mV of offset sigma or at 2.63 mV of kick and 50 uA at ff_85C_1v98. The 2:3 ratio adds a comparator with an NMOS input pair for its range, and the own row ``comparator_delay_high`` stays in ``signoff/pending``.
+     - Comparator testbench at 0.9 V (own rows ``comparator_decisions`` and ``comparator_kick``, met, and ``comparator_delay_high``, pending), 1.65 ns at tt_27C_1v80 and 1.02 ns at ff_85C_1v98 on the schematic.
+   * - A tail of 1 by 0.5 um that limits the pair's current kept the integration nodes below 1.4 V for the whole high phase, and the latch never regenerated.
+     - medium
+     - Fixed. The tail stays a switch of minimum length, and the gain comes from a wider pair.
+     - Offset exploration deck, not committed (Comparator offset, section Attempts).
+   * - The VREF input testbench ended before a step through 10 kohm into about 300 pF had settled to 1 mV.
+     - low
+     - Fixed. The run lasts 600 cycles after the step.
+     - ``make vref-input``.
