@@ -189,7 +189,7 @@ set pitch 0.8
 # The two diode units flank the centre and the coarse legs sit in symmetric pairs, so every group
 # shares the row's centroid.
 set mirrorTop 0.0
-set mirrorPattern {X F F F F F C F F C F D F D F C F F C F F F F F X}
+set mirrorPattern {X F F C F F C F F C F D F D F C F F C F F C F F X}
 set legNet {D IBIAS C TAIL F FINE}
 set x 0.0
 set index 0
