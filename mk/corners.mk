@@ -47,6 +47,9 @@ operating-range: all layout
 				--at iload=300u --at two_code=$$mode --out $(RANGE_OUT)/converter_$${mode}_$$corner -j 1 \
 				> $(RANGE_OUT)/converter_$${mode}_$$corner.log 2>&1 & \
 		done; \
+		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.65 \
+			--at iload=20u --at two_code=0 --out $(RANGE_OUT)/converter_light_$$corner -j 1 \
+			> $(RANGE_OUT)/converter_light_$$corner.log 2>&1 & \
 		signoff sim signoff/apusc.toml load --corner $$corner --at vref=0.5 --samples 0 \
 			--out $(RANGE_OUT)/load_$$corner -j 1 > $(RANGE_OUT)/load_$$corner.log 2>&1 & \
 	done; wait
