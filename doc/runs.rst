@@ -183,6 +183,52 @@ Operating range
 
 Before the tracking narrowed only below 7 firings, the default mode at tt_27C_1v80 made its last change at cycle 224 (185 CPU s). Before the attack widened by 8 first, the load bench drooped 29.67, 30.05 and 19.15 mV at tt, ss and ff. A two-code run from reset took 220 CPU s and a default run 185 CPU s at tt_27C_1v80, and a load run 80 to 86 CPU s, each on one core with other runs beside it.
 
+Coarse range span
+-----------------
+
+The coarse range runs on 6 always-on legs of the delay generator's mirror, and the fine range adds 15 legs behind the RANGE switch, 21 in all as before. With 4 coarse legs coarse code 15 lasted 46.4, 72.4 and 34.3 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (CI run of revision 40889b9, extracted), so P1, about 22 ns long, cut every coarse code above about 7. Seven legs gave 19.21 ns at ff_85C_1v98 and missed the coarse maximum row (note "Seven coarse legs cut coarse code 15 below 20 ns"). Six legs is the nearest count of unit legs that holds 20 ns at every corner.
+
+The table gives the width of every coarse code with 6 legs, from the pulse testbench on the extracted layout (``signoff sim signoff/apusc.toml pulse --corner CORNER``, one corner a run, 35 to 37 CPU s each).
+
+====  ===========  ============  ===========
+Code  tt_27C_1v80  ss_m20C_1v62  ff_85C_1v98
+====  ===========  ============  ===========
+0     1.48 ns      3.34 ns       0.98 ns
+1     3.62 ns      6.14 ns       2.63 ns
+2     5.63 ns      9.30 ns       4.11 ns
+3     7.58 ns      11.85 ns      5.54 ns
+4     9.73 ns      15.72 ns      7.12 ns
+5     12.00 ns     18.65 ns      8.79 ns
+6     13.48 ns     21.38 ns      9.90 ns
+7     15.47 ns     24.05 ns      11.36 ns
+8     17.27 ns     27.95 ns      12.70 ns
+9     19.60 ns     31.05 ns      14.41 ns
+10    21.49 ns     34.24 ns      15.83 ns
+11    23.52 ns     37.05 ns      17.31 ns
+12    24.69 ns     39.43 ns      18.21 ns
+13    27.04 ns     42.62 ns      19.92 ns
+14    28.46 ns     45.14 ns      21.01 ns
+15    30.52 ns     48.01 ns      22.51 ns
+====  ===========  ============  ===========
+
+The least coarse step is 1.17, 2.39 and 0.90 ns at tt, ss and ff. The fine range is unchanged within the spread of extraction, with fine code 0 at 0.71, 1.29 and 0.48 ns and fine code 15 at 8.44, 13.41 and 6.16 ns in the same runs. The drawn block is clean in DRC, matches in LVS and meets its own row at every corner (``signoff run signoff/delay_generator.toml``, SIGNOFF PASS).
+
+Light load in the coarse range
+------------------------------
+
+The own row ``ripple_light_coarse`` holds the ripple of the calibrated code at 0.65 V and 20 uA to no more than that of the widest code. The converter bench ran at that point at each corner with the 6-leg delay generator (``signoff sim signoff/apusc.toml converter --corner CORNER --at vref=0.65 --at iload=2e-05 --at two_code=0 --at vdd=SUPPLY``, the corner's own supply). Every run calibrated to coarse code 0.
+
+============================  ===========  ============  ===========
+Figure                        tt_27C_1v80  ss_m20C_1v62  ff_85C_1v98
+============================  ===========  ============  ===========
+Ripple, calibrated code       8.41 mV      8.54 mV       9.39 mV
+Ripple, widest code           33.50 mV     22.29 mV      41.35 mV
+Reduction                     74.9%        61.7%         77.3%
+CPU time                      92 s         91 s          101 s
+============================  ===========  ============  ===========
+
+The margin is least slow and cold, where VIN less twice VOUT is smallest and the widest code carries the least charge, so CI judges the row at ss_m20C_1v62. A second run there with ``--at iload=20u``, as ``make operating-range`` gives it, read the same figures and met the row (92 CPU s). With the 4 coarse legs of revision 40889b9 the same point at tt_27C_1v80 gave 13.41 mV against 33.52 mV, a reduction of 60.0% (95 CPU s), so the row was met there before the re-span as well.
+
 Default mode with the two-code devices
 ---------------------------------------
 
