@@ -4,7 +4,11 @@ apusc converter bench
 
 .param vref=0.5 iload=100u two_code=0
 .param range={vref >= 0.6 ? 1 : 0}
-.param period=50n release=1.02u tstop=13.05u
+* reset long enough for the widest-code window to hold a firing
+* At light load code 15 fires once in up to 61 cycles (about 61 pC at ff_85C_1v98, 0.65 V), so the
+* window spans 64 pC of load, and never less than the 16 cycles that 100 uA and above keep.
+.param widest_span={max(0.8u, 64p/max(iload, 1u))}
+.param period=50n release={0.22u+widest_span} tstop={release+12.03u}
 
 * supplies through metal
 Vsupply supply 0 {vdd}
@@ -42,7 +46,7 @@ Vsink sink sink_i 0
 Isink sink_i 0 {iload}
 
 .csparam vref_value={vref} load_value={iload} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
-.csparam two_code_value={two_code}
+.csparam two_code_value={two_code} widest_value={widest_span}
 .ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
 
 .control
@@ -79,7 +83,7 @@ echo "release = $&release_value" >> converter.meta
 echo "threshold = $&threshold_value" >> converter.meta
 echo "window_start_cycle = 200" >> converter.meta
 echo "window_end_cycle = 240" >> converter.meta
-echo "widest_span = 0.8e-6" >> converter.meta
+echo "widest_span = $&widest_value" >> converter.meta
 echo "two_code = $&two_code_value" >> converter.meta
 .endc
 .end

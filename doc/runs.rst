@@ -139,7 +139,7 @@ The held run of the model bench and the fire and no-fire bench keep their 0.05 n
 Operating range
 ---------------
 
-``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes and the load bench at 0.5 V without mismatch, at every corner. It was run with the circuits and logic of revision 4704605 and again with the logic of revision c339bb7, with every figure the same, and its results set the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only. The CI run of revision 1c4e04d, whose logic arms the attack at code 0 only below 7 firings, gives the same figures at the binding corners (15.10 mV, 96 cycles, 27.50 and 2.06 mV).
+``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes, the converter bench at 0.65 V and 20 uA in the default mode, and the load bench at 0.5 V without mismatch, at every corner. The 0.65 V runs were added with the re-span of the coarse range, and their figures are under Light load in the coarse range, below. The target has not been run whole since. It was run with the circuits and logic of revision 4704605 and again with the logic of revision c339bb7, with every figure the same, and its results set the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only. The CI run of revision 1c4e04d, whose logic arms the attack at code 0 only below 7 firings, gives the same figures at the binding corners (15.10 mV, 96 cycles, 27.50 and 2.06 mV).
 
 .. list-table:: ``make operating-range``, transistors with the delay generator and the bias extracted
    :header-rows: 1
@@ -358,6 +358,8 @@ The charge sweeps cap the step at 0.2 ns, because the charge per firing agrees w
 The model bench also runs the model at 0.59 V and 300 uA from a VIN of 1.62 V with the parameters of its corner, for the own row ``model_fine_heavy``. At ff_85C_1v98 it gave code 15 and a mean error of 4.91 mV (``signoff sim signoff/apusc.toml model --corner ff_85C_1v98``, 211 CPU s for the whole bench), and 184.8 mV on a copy with the planted fault ``s1a_half_width`` applied (206 CPU s).
 
 The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make -f mk/logic.mk logic-bench LOGIC_PARAMS=...``), it gave 6 and 3 failures, every one a load that lies too close to a code boundary of that corner, or a straddle load that the slow corner's codes 0 and 1 do not bracket. The logic has no analog corner, so CI runs it with the typical parameters only.
+
+The parameters were written again for the 6 coarse legs with the command of ``make model-params`` on two cores instead of three (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2``, 493 CPU s and 331 s of wall time for the three corners). The model held at its code met the transistors within 1.12, 1.07 and 5.21% at tt, ss and ff, and ``model_fine_heavy`` gave 4.91 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives 4 failures, all in two cases of the coarse range, and ``straddle_settle_cycles`` of 374 against 100 before (note "Re-spanned coarse range fails two cases of the logic testbench"). The step runs with the ss_m20C_1v62 and ff_85C_1v98 parameters in ``make -f mk/logic.mk logic-bench`` have no failure.
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
 

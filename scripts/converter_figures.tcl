@@ -31,6 +31,14 @@ proc converter::figures {table meta} {
         error "converter: widest-code ripple is not positive"
     }
 
+    # Check that a firing lies in the widest-code window
+    # Only a firing lifts VOUT. A window without one reads the load's droop alone, which at light
+    # load can be less than the calibrated ripple, so the reduction would be wrong.
+    set rise [waveform::largest_rise $times $vout $widestFrom $release]
+    if {$rise < 0.5 * $widest} {
+        error "converter: VOUT rises by only [format %.2f [expr {1000.0 * $rise}]] mV in the widest-code window, so no firing lies in it"
+    }
+
     # Mean, kick and efficiency over the window
     set mean [waveform::mean $times $vout $from $to]
     set kickHigh [expr {[waveform::maximum $times $vrefPin $from $to] - $vref}]

@@ -130,6 +130,18 @@ proc waveform::peak_to_peak {times values from to} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
+# Largest rise above an earlier low inside a window
+proc waveform::largest_rise {times values from to} {
+    lassign [window $times $values $from $to] windowTimes windowValues
+    set low [lindex $windowValues 0]
+    set rise 0.0
+    foreach value $windowValues {
+        set low [expr {min($low, $value)}]
+        set rise [expr {max($rise, $value - $low)}]
+    }
+    return $rise
+}
+
 proc waveform::minimum {times values from to} {
     lassign [window $times $values $from $to] windowTimes windowValues
     return [lindex [lsort -real $windowValues] 0]

@@ -3,13 +3,14 @@
 source [file join [file dirname [file normalize [info script]]] .. .. scripts converter_figures.tcl]
 
 # Build a run with known figures
-# The output is a sawtooth of amplitude before and after the release, the reference pin carries
+# The output is a sawtooth of amplitude before and after the release (or, before it, a droop
+# with a jump each cycle or a droop alone), the reference pin carries
 # one bump up and one down inside the window, and the code settles at the given time.
 proc synthetic_run {args} {
     set options [dict merge {
         widest 0.040 ripple 0.020 offset 0.010 kick_up 0.0015 kick_down 0.0005
         supply_power 2.0 load_power 1.0 settle 4.525e-6 final_code 5
-        widest_supply_power 2.0
+        widest_supply_power 2.0 widest_shape ramp
     } $args]
     dict with options {}
     set vref 0.5
@@ -19,7 +20,11 @@ proc synthetic_run {args} {
         set time [expr {$step * 1e-9}]
         set phase [expr {fmod($time, 50e-9) / 50e-9}]
         if {$time < 1e-6} {
-            set v [expr {$vref + $widest * ($phase - 0.5)}]
+            switch $widest_shape {
+                ramp {set v [expr {$vref + $widest * ($phase - 0.5)}]}
+                droop_and_jump {set v [expr {$vref + $widest * (0.5 - $phase)}]}
+                droop {set v [expr {$vref + $offset - 0.49 * $ripple + $widest * (1e-6 - $time) / 0.8e-6}]}
+            }
         } else {
             set v [expr {$vref + $offset + $ripple * ($phase - 0.49)}]
         }
@@ -115,6 +120,33 @@ test converter-widest-efficiency {a quarter delivered at the widest code is 25 p
     set figures [converter::figures [synthetic_run widest_supply_power 4.0] $::meta]
     list [near [dict get $figures widest_efficiency_pct] 25 0.01] [near [dict get $figures efficiency_pct] 50 0.01]
 } {1 1}
+
+test converter-rise-after-droop {a droop of 30 mV and a jump of 50 mV rise by 50 mV} {
+    set times {0 1 2 3 4 5 6}
+    set values {0.50 0.49 0.48 0.47 0.52 0.51 0.50}
+    near [waveform::largest_rise $times $values 0 6] 0.05 1e-9
+} 1
+
+test converter-rise-before-fall {a rise of 50 mV before a fall of 30 mV counts the rise} {
+    set times {0 1 2 3 4 5 6}
+    set values {0.47 0.52 0.51 0.50 0.49 0.48 0.49}
+    near [waveform::largest_rise $times $values 0 6] 0.05 1e-9
+} 1
+
+test converter-rise-of-fall {a fall alone rises by nothing} {
+    set times {0 1 2 3}
+    set values {0.53 0.52 0.51 0.50}
+    waveform::largest_rise $times $values 0 3
+} 0.0
+
+test converter-widest-jump {a widest window of droops and jumps reads its ripple} {
+    set figures [converter::figures [synthetic_run widest_shape droop_and_jump] $::meta]
+    near [dict get $figures widest_ripple_mv] 40 1
+} 1
+
+test converter-widest-no-firing {a widest window that only droops fails} -body {
+    converter::figures [synthetic_run widest_shape droop] $::meta
+} -returnCodes error -match glob -result {*no firing*}
 
 test converter-missing-column {a table without the reference pin fails} -body {
     set table [synthetic_run]
