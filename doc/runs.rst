@@ -216,18 +216,23 @@ The least coarse step is 1.17, 2.39 and 0.90 ns at tt, ss and ff. The fine range
 Light load in the coarse range
 ------------------------------
 
-The own row ``ripple_light_coarse`` holds the ripple of the calibrated code at 0.65 V and 20 uA to no more than that of the widest code. The converter bench ran at that point at each corner with the 6-leg delay generator (``signoff sim signoff/apusc.toml converter --corner CORNER --at vref=0.65 --at iload=2e-05 --at two_code=0 --at vdd=SUPPLY``, the corner's own supply). Every run calibrated to coarse code 0.
+The own row ``ripple_light_coarse`` holds the ripple of the calibrated code at 0.65 V and 20 uA to no more than that of the widest code. At this load the converter testbench holds reset for 3.42 us, so that the widest-code window of 3.2 us (64 cycles) always contains a firing of code 15 (note "Widest-code window without a firing at light load"). The bench ran at that point at each corner with the 6-leg delay generator (``signoff sim signoff/apusc.toml converter --corner CORNER --at vref=0.65 --at iload=20u --at two_code=0 --at vdd=SUPPLY``, the corner's own supply, as ``make operating-range`` runs it). Every run calibrated to coarse code 0 and met the row.
 
 ============================  ===========  ============  ===========
 Figure                        tt_27C_1v80  ss_m20C_1v62  ff_85C_1v98
 ============================  ===========  ============  ===========
-Ripple, calibrated code       8.41 mV      8.54 mV       9.39 mV
-Ripple, widest code           33.50 mV     22.29 mV      41.35 mV
-Reduction                     74.9%        61.7%         77.3%
-CPU time                      92 s         91 s          101 s
+Ripple, calibrated code       8.57 mV      8.57 mV       9.05 mV
+Ripple, widest code           33.50 mV     22.34 mV      41.35 mV
+Reduction                     74.4%        61.7%         78.1%
+Firings in the widest window  2            2             1
+CPU time                      112 s        111 s         124 s
 ============================  ===========  ============  ===========
 
-The margin is least slow and cold, where VIN less twice VOUT is smallest and the widest code carries the least charge, so CI judges the row at ss_m20C_1v62. A second run there with ``--at iload=20u``, as ``make operating-range`` gives it, read the same figures and met the row (92 CPU s). With the 4 coarse legs of revision 40889b9 the same point at tt_27C_1v80 gave 13.41 mV against 33.52 mV, a reduction of 60.0% (95 CPU s), so the row was met there before the re-span as well.
+The margin is least slow and cold, where VIN less twice VOUT is smallest and the widest code carries the least charge, so CI judges the row at ss_m20C_1v62. The first runs with the 0.8 us window of the heavier points gave 8.41, 8.54 and 9.39 mV against 33.50, 22.29 and 41.35 mV (92, 91 and 101 CPU s), each window holding one firing.
+
+For comparison the same point was run with the 4 coarse legs of revision 40889b9 and the 0.8 us window. It gave 13.41 mV against 33.52 mV at tt_27C_1v80 (60.0%) and 12.19 mV against 22.44 mV at ss_m20C_1v62 (45.7%). At ff_85C_1v98 it gave 14.35 mV against 10.75 mV, but that window held no firing, and the figure script now rejects such a run. The calibrated ripple of coarse code 0 is 4.8 mV lower with 6 legs at tt and 3.6 mV lower at ss.
+
+At 0.5 V and 100 uA, where the window keeps 0.8 us, the converter testbench at tt_27C_1v80 gave 9.27 mV against 24.89 mV, a reduction of 62.75% (154 CPU s). With the 4 coarse legs the same command gave 9.22 mV against 26.42 mV, 65.10% (150 CPU s), as in the CI run of revision 40889b9. The fine range is the same within 0.02 ns in the pulse testbench, and both windows held two firings, so the change of the widest-code ripple is the pattern spread of Whole-circuit run time, above.
 
 Default mode with the two-code devices
 ---------------------------------------
@@ -322,7 +327,7 @@ The stretch row ``load_step_droop_samples`` prints the droop after the 20 to 300
 Mismatch of the coarse range
 ----------------------------
 
-CI holds the mean output at 0.65 V in the coarse range at every corner without mismatch, and with four mismatch samples at tt_27C_1v80 only, because four samples at every corner would take CI past its budget. Four samples were run once at each corner outside CI (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 4``), before the delay generator and the bias were drawn, so on their schematics. The worst mean error was 15.3 mV at tt_27C_1v80, 8.3 mV at ss_m20C_1v62 and 16.8 mV at ff_85C_1v98, where coarse code 0 overshoots at 20 uA. These runs have not been repeated on the extracted layout.
+CI holds the mean output at 0.65 V in the coarse range at every corner without mismatch, and with four mismatch samples at tt_27C_1v80 only, because four samples at every corner would take CI past its budget. Four samples were run once at each corner outside CI (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 4``), before the delay generator and the bias were drawn, so on their schematics. The worst mean error was 15.3 mV at tt_27C_1v80, 8.3 mV at ss_m20C_1v62 and 16.8 mV at ff_85C_1v98, where coarse code 0 overshoots at 20 uA. These runs have not been repeated on the extracted layout. With the 6-leg delay generator, extracted, the nominal load bench at 0.65 V gave a worst mean error of 6.18, 3.16 and 8.45 mV at tt, ss and ff (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 0``, 57, 61 and 59 CPU s), and the four samples at tt_27C_1v80 gave 2.47 to 12.46 mV (``--samples 4 -j 1``, 272 CPU s).
 
 Runs outside CI
 ---------------

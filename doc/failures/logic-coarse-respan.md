@@ -13,7 +13,7 @@ The step runs at ss_m20C_1v62 and ff_85C_1v98 (`make -f mk/logic.mk logic-bench`
 
 ## Cause
 
-Coarse code 0 now lasts 1.48 ns at tt_27C_1v80 instead of 2.26 ns, and the coarse step is near 2 ns. The model's charge a firing at 0.65 V is then as below.
+Coarse code 0 now lasts 1.48 ns at tt_27C_1v80 instead of 2.46 ns (pulse testbench, extracted), and the coarse step is near 2 ns. The model's charge a firing at 0.65 V is then as below.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 to 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
