@@ -68,18 +68,18 @@ Corner                    Charge       S1A pulse    ``fine_charge``
 ``ff_85C_1v98_rchigh``    17.17 pC     6.89 ns      met
 ========================  ===========  ===========  ======================
 
-Delay generator, 160 ns of IN high a code:
+Delay generator with 6 coarse legs, 160 ns of IN high a code. This table was run again alone after the coarse range was re-spanned (``signoff sim mk/corners.toml pulse --corner ss_m20C_1v98,ff_85C_1v62,ss_m20C_1v62_rclow,ff_85C_1v98_rchigh --schematic -j 2``, 124 CPU s for the four runs). With 4 coarse legs coarse code 15 was 37.24 ns or more:
 
 ========================  =========  ============  =============  ============  ===============  =====
 Corner                    Fine (ns)  Fine step     Coarse (ns)    Coarse step   Pulse rows       IBIAS
 ========================  =========  ============  =============  ============  ===============  =====
-``ss_m20C_1v98``          0.26-7.74  0.12 to 0.68  1.09-43.37     2.76 to 2.87  all four met     3.54
-``ff_85C_1v62``           0.22-6.47  0.09 to 0.59  0.82-37.24     2.31 to 2.50  all four met     3.09
-``ss_m20C_1v62_rclow``    0.39-8.40  0.21 to 0.94  1.67-49.89     2.50 to 4.71  all four met     2.50
-``ff_85C_1v98_rchigh``    0.17-6.79  0.13 to 0.49  0.86-39.05     2.47 to 2.60  all four met     3.82
+``ss_m20C_1v98``          0.26-7.74  0.12 to 0.68  0.65-28.73     1.79 to 1.91  all four met     3.54
+``ff_85C_1v62``           0.22-6.46  0.09 to 0.59  0.46-24.58     1.50 to 1.69  all four met     3.09
+``ss_m20C_1v62_rclow``    0.39-8.39  0.21 to 0.94  1.07-32.99     1.66 to 3.63  all four met     2.50
+``ff_85C_1v98_rchigh``    0.17-6.78  0.13 to 0.49  0.46-25.76     1.63 to 1.72  all four met     3.82
 ========================  =========  ============  =============  ============  ===============  =====
 
-Steps are in ns and IBIAS in uA. Fine code 0 stays at 0.39 ns or less against 2 ns, and coarse code 15 at 37 ns or more against 20 ns. Note that the largest fine step at ``ss_m20C_1v62_rclow`` is 0.94 ns. The plan's 0.7 ns step is a budget at the typical corner only, but a wide step is what lets tracking hop between neighbouring codes.
+Steps are in ns and IBIAS in uA. Fine code 0 stays at 0.39 ns or less against 2 ns, and coarse code 15 at 24.58 ns or more against 20 ns, fast and hot at 1.62 V. Note that the largest fine step at ``ss_m20C_1v62_rclow`` is 0.94 ns. The plan's 0.7 ns step is a budget at the typical corner only, but a wide step is what lets tracking hop between neighbouring codes.
 
 Bias, after a 1 us ramp of VDDC: settled in 0.96, 0.96, 0.97 and 0.95 us at ``ss_m20C_1v98``, ``ff_85C_1v62``, ``ss_m20C_1v62_rclow`` and ``ff_85C_1v98_rchigh``, with 3.54, 3.09, 2.50 and 3.82 uA, so ``bias_startup`` is met at every crossing.
 

@@ -364,7 +364,7 @@ The model bench also runs the model at 0.59 V and 300 uA from a VIN of 1.62 V wi
 
 The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make -f mk/logic.mk logic-bench LOGIC_PARAMS=...``), it gave 6 and 3 failures, every one a load that lies too close to a code boundary of that corner, or a straddle load that the slow corner's codes 0 and 1 do not bracket. The logic has no analog corner, so CI runs it with the typical parameters only.
 
-The parameters were written again for the 6 coarse legs with the command of ``make model-params`` on two cores instead of three (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2``, 493 CPU s and 331 s of wall time for the three corners). The model held at its code met the transistors within 1.12, 1.07 and 5.21% at tt, ss and ff, and ``model_fine_heavy`` gave 4.91 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives 4 failures, all in two cases of the coarse range, and ``straddle_settle_cycles`` of 374 against 100 before (note "Re-spanned coarse range fails two cases of the logic testbench"). The step runs with the ss_m20C_1v62 and ff_85C_1v98 parameters in ``make -f mk/logic.mk logic-bench`` have no failure.
+The parameters were written again for the 6 coarse legs with the command of ``make model-params`` on two cores instead of three (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2``, 493 CPU s and 331 s of wall time for the three corners). The model held at its code met the transistors within 1.12, 1.07 and 5.21% at tt, ss and ff, and ``model_fine_heavy`` gave 4.91 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives 4 failures, all in two cases of the coarse range, and ``straddle_settle_cycles`` of 374 against 100 before (note "Re-spanned coarse range fails two cases of the logic testbench"). The step runs with the ss_m20C_1v62 and ff_85C_1v98 parameters in ``make -f mk/logic.mk logic-bench`` have no failure. The model map and the ripple against code were drawn again from these parameters with two runs at once (``make map MAP_JOBS=2``, 14 minutes of wall time and 27 CPU minutes beside other work, and ``make plot-ripple-code MAP_JOBS=2``, 108 CPU s).
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
 
