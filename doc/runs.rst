@@ -139,7 +139,7 @@ The held run of the model bench and the fire and no-fire bench keep their 0.05 n
 Operating range
 ---------------
 
-``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes and the load bench at 0.5 V without mismatch, at every corner. It was run with the circuits and logic of revision 4704605 and again with the logic of revision c339bb7, with every figure the same, and its results set the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only. The CI run of revision 1c4e04d, whose logic arms the attack at code 0 only below 7 firings, gives the same figures at the binding corners (15.10 mV, 96 cycles, 27.50 and 2.06 mV).
+``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes, the converter bench at 0.65 V and 20 uA in the default mode, and the load bench at 0.5 V without mismatch, at every corner. The 0.65 V runs were added with the re-span of the coarse range, and their figures are under Light load in the coarse range, below. The target has not been run whole since. It was run with the circuits and logic of revision 4704605 and again with the logic of revision c339bb7, with every figure the same, and its results set the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only. The CI run of revision 1c4e04d, whose logic arms the attack at code 0 only below 7 firings, gives the same figures at the binding corners (15.10 mV, 96 cycles, 27.50 and 2.06 mV).
 
 .. list-table:: ``make operating-range``, transistors with the delay generator and the bias extracted
    :header-rows: 1
@@ -182,6 +182,57 @@ Operating range
      - 1.22 mV
 
 Before the tracking narrowed only below 7 firings, the default mode at tt_27C_1v80 made its last change at cycle 224 (185 CPU s). Before the attack widened by 8 first, the load bench drooped 29.67, 30.05 and 19.15 mV at tt, ss and ff. A two-code run from reset took 220 CPU s and a default run 185 CPU s at tt_27C_1v80, and a load run 80 to 86 CPU s, each on one core with other runs beside it.
+
+Coarse range span
+-----------------
+
+The coarse range runs on 6 always-on legs of the delay generator's mirror, and the fine range adds 15 legs behind the RANGE switch, 21 in all as before. With 4 coarse legs coarse code 15 lasted 46.4, 72.4 and 34.3 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (CI run of revision 40889b9, extracted), so P1, about 22 ns long, cut every coarse code above about 7. Seven legs gave 19.21 ns at ff_85C_1v98 and missed the coarse maximum row (note "Seven coarse legs cut coarse code 15 below 20 ns"). Six legs is the nearest count of unit legs that holds 20 ns at every corner.
+
+The table gives the width of every coarse code with 6 legs, from the pulse testbench on the extracted layout (``signoff sim signoff/apusc.toml pulse --corner CORNER``, one corner a run, 35 to 37 CPU s each).
+
+====  ===========  ============  ===========
+Code  tt_27C_1v80  ss_m20C_1v62  ff_85C_1v98
+====  ===========  ============  ===========
+0     1.48 ns      3.34 ns       0.98 ns
+1     3.62 ns      6.14 ns       2.63 ns
+2     5.63 ns      9.30 ns       4.11 ns
+3     7.58 ns      11.85 ns      5.54 ns
+4     9.73 ns      15.72 ns      7.12 ns
+5     12.00 ns     18.65 ns      8.79 ns
+6     13.48 ns     21.38 ns      9.90 ns
+7     15.47 ns     24.05 ns      11.36 ns
+8     17.27 ns     27.95 ns      12.70 ns
+9     19.60 ns     31.05 ns      14.41 ns
+10    21.49 ns     34.24 ns      15.83 ns
+11    23.52 ns     37.05 ns      17.31 ns
+12    24.69 ns     39.43 ns      18.21 ns
+13    27.04 ns     42.62 ns      19.92 ns
+14    28.46 ns     45.14 ns      21.01 ns
+15    30.52 ns     48.01 ns      22.51 ns
+====  ===========  ============  ===========
+
+The least coarse step is 1.17, 2.39 and 0.90 ns at tt, ss and ff. The fine range is unchanged within the spread of extraction, with fine code 0 at 0.71, 1.29 and 0.48 ns and fine code 15 at 8.44, 13.41 and 6.16 ns in the same runs. The drawn block is clean in DRC, matches in LVS and meets its own row at every corner (``signoff run signoff/delay_generator.toml``, SIGNOFF PASS).
+
+Light load in the coarse range
+------------------------------
+
+The own row ``ripple_light_coarse`` holds the ripple of the calibrated code at 0.65 V and 20 uA to no more than that of the widest code. At this load the converter testbench holds reset for 3.42 us, so that the widest-code window of 3.2 us (64 cycles) always contains a firing of code 15 (note "Widest-code window without a firing at light load"). The bench ran at that point at each corner with the 6-leg delay generator (``signoff sim signoff/apusc.toml converter --corner CORNER --at vref=0.65 --at iload=20u --at two_code=0 --at vdd=SUPPLY``, the corner's own supply, as ``make operating-range`` runs it). Every run calibrated to coarse code 0 and met the row.
+
+============================  ===========  ============  ===========
+Figure                        tt_27C_1v80  ss_m20C_1v62  ff_85C_1v98
+============================  ===========  ============  ===========
+Ripple, calibrated code       8.57 mV      8.57 mV       9.05 mV
+Ripple, widest code           33.50 mV     22.34 mV      41.35 mV
+Reduction                     74.4%        61.7%         78.1%
+Firings in the widest window  2            2             1
+CPU time                      112 s        111 s         124 s
+============================  ===========  ============  ===========
+
+The margin is least slow and cold, where VIN less twice VOUT is smallest and the widest code carries the least charge, so CI judges the row at ss_m20C_1v62. The first runs with the 0.8 us window of the heavier points gave 8.41, 8.54 and 9.39 mV against 33.50, 22.29 and 41.35 mV (92, 91 and 101 CPU s), each window holding one firing.
+
+For comparison the same point was run with the 4 coarse legs of revision 40889b9 and the 0.8 us window. It gave 13.41 mV against 33.52 mV at tt_27C_1v80 (60.0%) and 12.19 mV against 22.44 mV at ss_m20C_1v62 (45.7%). At ff_85C_1v98 it gave 14.35 mV against 10.75 mV, but that window held no firing, and the figure script now rejects such a run. The calibrated ripple of coarse code 0 is 4.8 mV lower with 6 legs at tt and 3.6 mV lower at ss.
+
+At 0.5 V and 100 uA, where the window keeps 0.8 us, the converter testbench at tt_27C_1v80 gave 9.27 mV against 24.89 mV, a reduction of 62.75% (154 CPU s). With the 4 coarse legs the same command gave 9.22 mV against 26.42 mV, 65.10% (150 CPU s), as in the CI run of revision 40889b9. The fine range is the same within 0.02 ns in the pulse testbench, and both windows held two firings, so the change of the widest-code ripple is the pattern spread of Whole-circuit run time, above.
 
 Default mode with the two-code devices
 ---------------------------------------
@@ -276,7 +327,7 @@ The stretch row ``load_step_droop_samples`` prints the droop after the 20 to 300
 Mismatch of the coarse range
 ----------------------------
 
-CI holds the mean output at 0.65 V in the coarse range at every corner without mismatch, and with four mismatch samples at tt_27C_1v80 only, because four samples at every corner would take CI past its budget. Four samples were run once at each corner outside CI (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 4``), before the delay generator and the bias were drawn, so on their schematics. The worst mean error was 15.3 mV at tt_27C_1v80, 8.3 mV at ss_m20C_1v62 and 16.8 mV at ff_85C_1v98, where coarse code 0 overshoots at 20 uA. These runs have not been repeated on the extracted layout.
+CI holds the mean output at 0.65 V in the coarse range at every corner without mismatch, and with four mismatch samples at tt_27C_1v80 only, because four samples at every corner would take CI past its budget. Four samples were run once at each corner outside CI (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 4``), before the delay generator and the bias were drawn, so on their schematics. The worst mean error was 15.3 mV at tt_27C_1v80, 8.3 mV at ss_m20C_1v62 and 16.8 mV at ff_85C_1v98, where coarse code 0 overshoots at 20 uA. These runs have not been repeated on the extracted layout. With the 6-leg delay generator, extracted, the nominal load bench at 0.65 V gave a worst mean error of 6.18, 3.16 and 8.45 mV at tt, ss and ff (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 0``, 57, 61 and 59 CPU s), and the four samples at tt_27C_1v80 gave 2.47 to 12.46 mV (``--samples 4 -j 1``, 272 CPU s).
 
 Runs outside CI
 ---------------
@@ -312,6 +363,8 @@ The charge sweeps cap the step at 0.2 ns, because the charge per firing agrees w
 The model bench also runs the model at 0.59 V and 300 uA from a VIN of 1.62 V with the parameters of its corner, for the own row ``model_fine_heavy``. At ff_85C_1v98 it gave code 15 and a mean error of 4.91 mV (``signoff sim signoff/apusc.toml model --corner ff_85C_1v98``, 211 CPU s for the whole bench), and 184.8 mV on a copy with the planted fault ``s1a_half_width`` applied (206 CPU s).
 
 The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make -f mk/logic.mk logic-bench LOGIC_PARAMS=...``), it gave 6 and 3 failures, every one a load that lies too close to a code boundary of that corner, or a straddle load that the slow corner's codes 0 and 1 do not bracket. The logic has no analog corner, so CI runs it with the typical parameters only.
+
+The parameters were written again for the 6 coarse legs with the command of ``make model-params`` on two cores instead of three (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2``, 493 CPU s and 331 s of wall time for the three corners). The model held at its code met the transistors within 1.12, 1.07 and 5.21% at tt, ss and ff, and ``model_fine_heavy`` gave 4.91 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives 4 failures, all in two cases of the coarse range, and ``straddle_settle_cycles`` of 374 against 100 before (note "Re-spanned coarse range fails two cases of the logic testbench"). The step runs with the ss_m20C_1v62 and ff_85C_1v98 parameters in ``make -f mk/logic.mk logic-bench`` have no failure. The model map and the ripple against code were drawn again from these parameters with two runs at once (``make map MAP_JOBS=2``, 14 minutes of wall time and 27 CPU minutes beside other work, and ``make plot-ripple-code MAP_JOBS=2``, 108 CPU s).
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
 
