@@ -89,7 +89,7 @@ Review of the first circuit
      - Pulse bench at every corner. At tt_27C_1v80 fine 0.55 to 8.88 ns and coarse 2.26 to 46.8 ns, monotonic.
    * - Tracking hops between two fine codes and never settles (ff_85C_1v98, 0.5 V, 100 uA, code 0 moving 3.1 pC and code 1 5.7 pC).
      - medium
-     - The tracking holds hysteresis. A step back to the code left within 32 cycles pins the narrower code, which only 8 consecutive firings or a window with fewer than 4 firings release. The fine step stays at 0.7 ns or less at tt.
+     - The tracking holds hysteresis. A step back to the code left within 32 cycles pins the narrower code, which only 12 consecutive firings (8 before the coarse range was re-spanned) or a window with fewer than 4 firings release. The fine step stays at 0.7 ns or less at tt.
      - Icarus straddle case (own row ``logic_straddle_settle``), settled at cycle 120 and held to cycle 400, against 390 cycles and 30 changes without the hysteresis. The planted fault ``logic_return_mark`` breaks the return mark and fails the logic bench.
    * - The coarse budget did not add up (36 ns at tt times 0.55 is under 20 ns).
      - low

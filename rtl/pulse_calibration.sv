@@ -22,7 +22,9 @@ module pulse_calibration (
     localparam logic [4:0] NARROW_THRESHOLD = 5'd7;
     localparam logic [4:0] QUIET_THRESHOLD = 5'd4;
     localparam logic [3:0] RUN_LENGTH = 4'd4;
-    localparam logic [3:0] PINNED_RUN_LENGTH = 4'd8;
+    // The pinned run must outlast the runs of a code that carries nine tenths of
+    // the load, because coarse code 1 carries about twice the charge of code 0.
+    localparam logic [3:0] PINNED_RUN_LENGTH = 4'd12;
     localparam logic [5:0] RETURN_SPAN = 6'd32;
     localparam logic [4:0] ATTACK_FIRST_STEP = 5'd8;
     localparam logic [4:0] ATTACK_SECOND_STEP = 5'd4;

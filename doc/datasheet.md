@@ -74,7 +74,7 @@ After reset the code is 15, the widest pulse. A successive-approximation search 
 | A 16-cycle window with fewer than 7 firings | the code narrows by one |
 | Four consecutive firings | the code widens by one, and again on every further consecutive firing |
 | A step back to the code left within the last 32 cycles | the narrower code of the two is pinned |
-| While pinned, 8 consecutive firings, or a window with fewer than 4 firings | the code widens or narrows by one and tracking is free again |
+| While pinned, 12 consecutive firings, or a window with fewer than 4 firings | the code widens or narrows by one and tracking is free again |
 | A change of RANGE or TWO_CODE | the search starts again from code 8 |
 | HOLD asserted | CODE_IN is applied, and tracking resumes from it when HOLD is released |
 

@@ -26,4 +26,6 @@ The straddle case takes its load midway between 0.75 times the charge of code 0 
 
 ## Fix
 
-Not fixed. The rows `logic_bench` (4 failures) and `logic_straddle_settle` (374 cycles) are missed with the committed parameters and stand in the pending list. The search case at 250 uA has no known answer with margin under the new charges, and the case has been left as it is. Codes 0 and 1 can only come nearer in charge if coarse code 0 is made longer, against the re-span's aim of about 1.5 ns, or if the logic pins a code differently.
+The pinned code is now released by 12 consecutive firings instead of 8. A code that carries the load on nine cycles in ten makes runs of about nine, so the pin holds it. The straddle case then settles at cycle 134 and its step recovers in 8 cycles (`make logic-test`, tt_27C_1v80 parameters), and the load steps at ss_m20C_1v62 and ff_85C_1v98 still pass (`make logic-bench`). The scripted case of the pinned run was changed to twelve firings with the rule.
+
+The search case at 250 uA has no known answer with margin under the new charges, because code 0 cannot carry a load larger than its own charge a firing and code 1 fires on just under half the cycles. The case stays in the testbench as a listed miss. Its three misses are printed with `listed_misses` and are not counted in `failures`, and it stands in `signoff/pending`.
