@@ -34,22 +34,25 @@ logic-inputs: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
 logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS)
 	vvp -n $< +apusc_params=$(LOGIC_PARAMS) +no_fatal > $(LOGIC_BUILD)/logic-bench.log 2>&1 ; \
 		status=$$? ; sed -e 's/^failures = /typical_failures = /' -e 's/^reset_unknowns = /typical_reset_unknowns = /' \
+		-e 's/^listed_misses = /typical_listed_misses = /' \
 		$(LOGIC_BUILD)/logic-bench.log ; test $$status -eq 0
 	grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 	grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
+	grep -q '^listed_misses = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 	grep -q '^ *straddle_settle_cycles = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-bench.log
 	for corner in $(LOGIC_STEP_CORNERS) ; do \
 		log=$(LOGIC_BUILD)/logic-bench-$$corner.log ; \
 		vvp -n $< +apusc_params=$(LOGIC_ROOT)/model/params/$$corner.params +corner=$$corner +step_only \
 			+no_fatal > $$log 2>&1 ; status=$$? ; \
-		sed -e "s/^failures = /$${corner}_failures = /" -e "s/^reset_unknowns = /$${corner}_reset_unknowns = /" $$log ; \
+		sed -e "s/^failures = /$${corner}_failures = /" -e "s/^reset_unknowns = /$${corner}_reset_unknowns = /" \
+			-e "s/^listed_misses = /$${corner}_listed_misses = /" $$log ; \
 		test $$status -eq 0 || exit 1 ; \
 		grep -q '^failures = [0-9][0-9]*$$' $$log || exit 1 ; \
 		grep -q '^ *step_droop_mv_'$$corner' = ' $$log || exit 1 ; \
 	done
 	@cat $(LOGIC_BUILD)/logic-bench.log $(foreach corner,$(LOGIC_STEP_CORNERS),$(LOGIC_BUILD)/logic-bench-$(corner).log) \
-		| awk '/^failures = / {failures += $$3} /^reset_unknowns = / {unknowns += $$3} \
-			END {print "failures = " failures; print "reset_unknowns = " unknowns}'
+		| awk '/^failures = / {failures += $$3} /^reset_unknowns = / {unknowns += $$3} /^listed_misses = / {misses += $$3} \
+			END {print "failures = " failures; print "reset_unknowns = " unknowns; print "listed_misses = " misses}'
 
 $(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB)
 	mkdir -p $(LOGIC_BUILD)
