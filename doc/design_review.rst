@@ -253,3 +253,32 @@ Found while redesigning the comparator
      - low
      - Fixed. The run lasts 600 cycles after the step.
      - ``make vref-input``.
+
+Found while re-spanning the coarse range
+----------------------------------------
+
+The coarse range now takes 6 of the 21 legs, so coarse code 15 is 30.5 ns at tt_27C_1v80 and no longer the 40 ns or more that the first review asked for. That margin was set against the crossings and extraction, and the extracted pulse rows and the crossings are met with 6 legs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Seven coarse legs cut coarse code 15 to 19.21 ns at ff_85C_1v98, extracted, under the 20 ns of the coarse maximum row.
+     - high
+     - Fixed. Six coarse legs and 15 fine legs, so the fine range keeps 21 (note "Seven coarse legs cut coarse code 15 below 20 ns").
+     - Pulse rows, extracted, at every corner: coarse code 15 at 30.52, 48.01 and 22.51 ns and coarse code 0 at 1.48, 3.34 and 0.98 ns at tt, ss and ff.
+   * - At 20 uA the converter testbench's widest-code window of 16 cycles could hold no firing of code 15, and one run read a reduction of -33.5% from the droop of the load alone.
+     - medium
+     - Fixed. The window spans 64 pC of load and never less than 16 cycles, and the figure script fails a window in which VOUT does not rise.
+     - Own row ``ripple_light_coarse`` (0.65 V, 20 uA, 0% or more at ss_m20C_1v62), 74.4, 61.7 and 78.1% at tt, ss and ff. Tcl tests of the figure script.
+   * - With the re-spanned charges coarse code 1 carries 2.08 times code 0, and the logic testbench's straddle load left code 0 pinned and released in turn until cycle 374.
+     - medium
+     - Fixed. A pinned code is released by 12 consecutive firings instead of 8.
+     - Logic testbench (own row ``logic_straddle_settle``), 134 cycles. The planted fault ``logic_return_mark`` still fails it.
+   * - The logic testbench's coarse search case at 250 uA lost its known answer with margin, because its load now lies above coarse code 0's charge and code 1 fires on just under half the cycles.
+     - low
+     - Open. The case stays in as a listed miss and in ``signoff/pending``.
+     - Logic testbench, ``listed_misses`` 3.
