@@ -70,17 +70,52 @@ XMFN FIRE Q_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * The input pair's channel forms at every clock rise and draws its charge from VREF. With the 80 um2
 * pair, 137 pF let VREF kick by 3.8 mV at ff_85C_1v98, so the MIM and the lvt MOS capacitor under it
 * are both grown to about 300 pF.
-XCREF VREF GND sky130_fd_pr__cap_mim_m3_1 w=190 l=190 $ about 72 pF, metal 3 bottom plate on GND, so no substrate estimate
-XCREFMOS GND VREF GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 m=700 mult=700 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 35000 um2 under the MIM, inverted from 0.45 to 0.9 V
-
-* Estimated wiring
-CwireTail TAIL GND 2f
-CwireXFire X_FIRE GND 1f
-CwireXSkip X_SKIP GND 1f
-CwireOutFire OUT_FIRE GND 2f
-CwireOutSkip OUT_SKIP GND 2f
-CwireClock CK_B GND 3f
-CwireVref VREF GND 5f
-CwireVout VOUT GND 5f
+* The kit's MIM generator stops at 30 um a side, so the 190 by 190 um plate is drawn as 42 units of
+* the same total area, metal 3 bottom plate on GND. The model ignores mult, so each unit is its own
+* instance. The MOS capacitor is drawn as 80 fingers of 87.5 um, the same 35000 um2 as 700 of 10 um
+* and within 0.5% of its capacitance from 0.45 to 0.9 V at tt, in far fewer devices to simulate.
+XCREF1 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65 $ 42 units, about 72 pF
+XCREF2 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF3 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF4 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF5 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF6 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF7 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF8 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF9 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF10 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF11 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF12 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF13 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF14 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF15 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF16 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF17 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF18 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF19 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF20 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF21 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF22 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF23 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF24 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF25 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF26 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF27 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF28 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF29 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF30 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF31 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF32 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF33 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF34 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF35 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF36 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF37 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF38 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF39 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF40 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF41 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREF42 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=28.65
+XCREFMOS GND VREF GND GND sky130_fd_pr__nfet_01v8_lvt w=87.5 l=5 m=80 mult=80 ad=25.4 as=25.4 pd=175.6 ps=175.6 $ inverted from 0.45 to 0.9 V
 
 .ends comparator

@@ -3,7 +3,7 @@
 LAYOUT_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 LAYOUT_BUILD := $(LAYOUT_ROOT)/build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := delay_generator bias
+DRAWN := delay_generator bias comparator
 
 .PHONY: layout
 
