@@ -325,7 +325,8 @@ set lowerPair [list \
 
 # Latch, tail and sense inverters, the FIRE side left and the SKIP side right
 # The tail switch is split in two equal halves either side of the axis, so TAIL crosses the row
-# in the middle.
+# in the middle. The reset switches sit at the ends of the n row, so that the gate stubs of CK_B
+# and CK_BD pass beside the two output tracks and never across them.
 set latchP {
     XMI1P pfet_01v8 1 0.15 VDDC OUT_FIRE FIRE_B
     XM3 pfet_01v8 4 0.15 OUT_FIRE OUT_SKIP X_FIRE
@@ -335,14 +336,14 @@ set latchP {
     XMI2P pfet_01v8 1 0.15 SKIP_B OUT_SKIP VDDC
 }
 set latchN {
-    XMI1N nfet_01v8 0.42 0.5 GND OUT_FIRE FIRE_B
-    XMR3 nfet_01v8 1.68 0.15 GND CK_B OUT_FIRE
-    XM5 nfet_01v8 4 0.15 OUT_FIRE OUT_SKIP GND
     XMR1 nfet_01v8 1.68 0.15 GND CK_BD X_FIRE
-    XMR2 nfet_01v8 1.68 0.15 X_SKIP CK_BD GND
+    XMR3 nfet_01v8 1.68 0.15 GND CK_B OUT_FIRE
+    XMI1N nfet_01v8 0.42 0.5 GND OUT_FIRE FIRE_B
+    XM5 nfet_01v8 4 0.15 OUT_FIRE OUT_SKIP GND
     XM6 nfet_01v8 4 0.15 GND OUT_FIRE OUT_SKIP
-    XMR4 nfet_01v8 1.68 0.15 OUT_SKIP CK_B GND
     XMI2N nfet_01v8 0.42 0.5 SKIP_B OUT_SKIP GND
+    XMR4 nfet_01v8 1.68 0.15 OUT_SKIP CK_B GND
+    XMR2 nfet_01v8 1.68 0.15 X_SKIP CK_BD GND
 }
 
 # Clock, delay chain, drivers and the output latch, n devices left and p devices right
@@ -396,9 +397,10 @@ set lowerBottom [expr {$lowerPadSide - [row_height $upperPair]}]
 set lowerHalf [place_row $lowerPair $lowerBottom down]
 
 # Gate channel between the lower pair row and the latch row
-# The two latch outputs sit a free track away from VOUT and CK_B, so both see the same neighbours.
+# The two latch outputs sit three free tracks away from VOUT and CK_B, so that neither couples
+# more of an input or a clock edge into one output than into the other.
 set level [expr {$lowerBottom - 0.9}]
-foreach net {VREF VOUT - OUT_SKIP OUT_FIRE - CK_B} {
+foreach net {VREF VOUT - - - OUT_FIRE OUT_SKIP - - - - - - CK_B} {
     if {$net ne "-"} {
         track latch $net $level
     }
@@ -433,9 +435,13 @@ set resetBottom [expr {$resetPads - 0.3 - $resetHeight}]
 set resetHalf [place_row $latchN $resetBottom down]
 
 # Gate channel between the latch n row and the logic row
+# CK_BD falls after the outputs are let go, so a track of it beside one output kicks that output
+# alone. Three free tracks keep the clocks away from both.
 set level [expr {$resetBottom - 0.9}]
-foreach net {OUT_FIRE OUT_SKIP CK_BD CK_B FIRE_B SKIP_B CK CK_D1 SET CLEAR Q Q_B} {
-    track logic $net $level
+foreach net {OUT_SKIP OUT_FIRE - - - - - - CK_BD CK_B FIRE_B SKIP_B CK CK_D1 SET CLEAR Q Q_B} {
+    if {$net ne "-"} {
+        track logic $net $level
+    }
     set level [expr {$level - $pitch}]
 }
 set logicTop [expr {$level + $pitch - 0.9}]
@@ -492,8 +498,8 @@ join_channels CK_B latch logic [expr {-$columnClock}]
 join_channels CK_B latch logic $columnClock
 join_channels OUT_FIRE latch middle [gap_right XMI1P]
 join_channels OUT_SKIP latch middle [gap_left XMI2P]
-join_channels OUT_FIRE middle logic [gap_right XMR3]
-join_channels OUT_SKIP middle logic [gap_left XMR4]
+join_channels OUT_FIRE middle logic [gap_right XMI1P]
+join_channels OUT_SKIP middle logic [gap_left XMI2P]
 join_channels FIRE_B middle logic [gap_right XMI1N]
 join_channels SKIP_B middle logic [gap_left XMI2N]
 foreach {name net} {XMCKN CK_B XMDN1 CK_D1 XMDN2 CK_BD XMS1N SET XMS2N CLEAR XMQN1 Q XMBN2 Q_B} {
