@@ -3,19 +3,25 @@
 .subckt comparator VDDC GND CK VREF VOUT FIRE_NOW FIRE
 
 * Invert the clock for the tail and the reset switches
-XMCKP CK_B CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2 to 1 for equal edges, sized for the 8 um tail
+XMCKP CK_B CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2 to 1 for equal edges; twice this gained 0.05 ns with the 24 um tail
 XMCKN CK_B CK GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Delay the release of the integration nodes
 * The tail turns on first while X_FIRE and X_SKIP are still held low, so the channel charge that the
 * input pair draws from its drains at turn-on goes to ground and not into the integration.
-XMDP1 CK_D1 CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, the delay is what is wanted
-XMDN1 CK_D1 CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDP2 CK_BD CK_D1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMDN2 CK_BD CK_D1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The two edges that release X_FIRE and X_SKIP (CK_D1 rising, then CK_BD falling) are 1 um wide:
+* at minimum width they took 0.65 ns behind the tail at ss_m20C_1v62 against the drawn wiring, 0.3 ns
+* longer than the turn-on charge needs.
+XMDP1 CK_D1 CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um against the wiring of CK_D1
+XMDN1 CK_D1 CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its edge starts nothing
+XMDP2 CK_BD CK_D1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum, resets the nodes in the half cycle with CK low
+XMDN2 CK_BD CK_D1 GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um, lets the reset switches go
 
 * Tail switch
-XMT TAIL CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um keeps the wide pair within 2.5 ns at ss_m20C_1v62 and VREF 0.7 V
+* The tail is a switch, so its drop sets how far the pair's source sits below VDDC. At 8 um the drawn
+* comparator took 4.0 ns at ss_m20C_1v62 and VREF 0.7 V; 24 um gives about 0.6 ns of that back and
+* leaves the kick unchanged, since the kick comes from the pair's channel charge.
+XMT TAIL CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 um, drawn as two halves of 12 um
 
 * Input pair
 * The latch and reset devices add their offset divided by the gain of the integration, so the pair
@@ -24,9 +30,13 @@ XM1 X_FIRE VOUT TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 p
 XM2 X_SKIP VREF TAIL VDDC sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Cross-coupled latch
-XM3 OUT_FIRE OUT_SKIP X_FIRE VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length for fast regeneration, 4 um wide for matching
-XM4 OUT_SKIP OUT_FIRE X_SKIP VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 OUT_FIRE OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The p pair is lvt so that the outputs start to rise sooner: its source sits on X at about 0.7 V with
+* its body on VDDC, so a standard device's threshold is raised by the body effect and X must climb
+* further before the outputs move. lvt at its least length of 0.35 um took 0.28 ns off the drawn
+* comparator's 2.97 ns at ss_m20C_1v62 and VREF 0.7 V.
+XM3 OUT_FIRE OUT_SKIP X_FIRE VDDC sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt at its least length for an early start, 4 um wide for matching
+XM4 OUT_SKIP OUT_FIRE X_SKIP VDDC sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 OUT_FIRE OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length for fast regeneration, 4 um wide for matching
 XM6 OUT_SKIP OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Reset switches, all four nodes low while CK is low
@@ -35,12 +45,15 @@ XMR2 X_SKIP CK_BD GND GND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 XMR3 OUT_FIRE CK_B GND GND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
 XMR4 OUT_SKIP CK_B GND GND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
 
-* Sense both outputs with equal high-threshold inverters
-* A long weak pull-down keeps the common-mode rise of the losing output from flipping the inverter.
-XMI1P FIRE_B OUT_FIRE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-up with a weak long pull-down puts the trip point high
-XMI1N FIRE_B OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Sense both outputs with equal inverters whose trip point sits above the losing output's peak
+* The losing output rises with the common mode to at most about 0.73 V (ff_85C_1v98, 2 mV), and a
+* pull-down of 0.84 um against a 1 um pull-up holds that inverter's output above 1.87 V. The former
+* 0.42 by 0.5 um pull-down put the trip point higher but took 0.6 ns to pull FIRE_B down through
+* its drawn wiring at ss_m20C_1v62.
+XMI1P FIRE_B OUT_FIRE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um, light on the latch output
+XMI1N FIRE_B OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.84 um, trip point above the loser's peak
 XMI2P SKIP_B OUT_SKIP VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2N SKIP_B OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI2N SKIP_B OUT_SKIP GND GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Drive FIRE_NOW
 XMD1P FIRE_NOW FIRE_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the phase generator's clock gate and its wire

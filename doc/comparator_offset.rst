@@ -3,16 +3,18 @@ Comparator offset
 
 The comparator is a StrongARM with a pfet_01v8_lvt input pair, a cross-coupled latch, and reset switches on both integration nodes and both outputs. Its input offset adds to the mean output error of the converter, and the plan budgets it at 4 mV of sigma (aim 3 mV) with no sample beyond 12 mV, so that three sigma of offset, half the ripple, the reference kick and the delay together stay near 23 mV against the 35 mV of the mean output row. The same budget asks for a decision within 3 ns at 2 mV of overdrive at ss_m20C_1v62.
 
-The latch and reset devices add their own offset divided by the voltage gain of the integration phase, and that gain grows with the gm / ID of the input pair. The first comparator (pair 10 by 2 um, latch 1 um, reset 0.42 um) gave 8.88 mV of sigma. The present one has these sizes:
+The latch and reset devices add their own offset divided by the voltage gain of the integration phase, and that gain grows with the gm / ID of the input pair. The first comparator (pair 10 by 2 um, latch 1 um, reset 0.42 um) gave 8.88 mV of sigma. The present one has these sizes, of which the tail, the latch's p pair and the sense pull-downs were changed once the comparator was drawn (section Drawn comparator):
 
 ==============================  ==============================  =========================================
 Devices                         Size                            Reason
 ==============================  ==============================  =========================================
 Input pair XM1, XM2             pfet_01v8_lvt, 40 by 2 um       wider for gm / ID, 80 um2 for its own 1.7 mV
-Tail XMT                        pfet_01v8, 8 by 0.15 um         keeps 0.7 V within 2.5 ns at ss_m20C_1v62
+Tail XMT                        pfet_01v8, 24 by 0.15 um        decision within 3 ns at ss_m20C_1v62, drawn
 Clock inverter XMCKP, XMCKN     4 and 2 um                      drives the wider tail
-Latch XM3 to XM6                4 by 0.15 um                    matching, at minimum length for speed
+Latch p pair XM3, XM4           pfet_01v8_lvt, 4 by 0.35 um     matching; lvt for an early start, drawn
+Latch n pair XM5, XM6           nfet_01v8, 4 by 0.15 um         matching, at minimum length for speed
 Reset XMR1 to XMR4              nfet_01v8, 1.68 by 0.15 um      matching of the release
+Sense pull-downs XMI1N, XMI2N   nfet_01v8, 0.84 by 0.15 um      FIRE_B's drawn wiring, trip above the loser
 VREF hold                       MIM 190 by 190 um, lvt MOS      kick of the larger pair (see below)
                                 35000 um2 under it
 ==============================  ==============================  =========================================

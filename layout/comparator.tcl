@@ -241,18 +241,18 @@ proc port_label {name layer x y} {
     port make
 }
 
-# Place a row centred on the block's axis with 0.5 um between rings
+# Place a row centred on the block's axis with a gap between rings, 0.5 um unless given
 # Each entry is name, kind, w, l, left terminal, gate, right terminal.
-proc place_row {row edge face} {
+proc place_row {row edge face {gap 0.5}} {
     set x 0.0
     foreach {name kind w l left gate right} $row {
-        set x [expr {$x + [place $name $kind $w $l $x $edge $face] + 0.5}]
+        set x [expr {$x + [place $name $kind $w $l $x $edge $face] + $gap}]
     }
-    set offset [expr {-($x - 0.5) / 2.0}]
+    set offset [expr {-($x - $gap) / 2.0}]
     foreach {name kind w l left gate right} $row {
         shift $name $offset
     }
-    return [expr {($x - 0.5) / 2.0}]
+    return [expr {($x - $gap) / 2.0}]
 }
 
 # Wire a row: supplies and dummies to the ring, other terminals to their channels
@@ -329,19 +329,19 @@ set lowerPair [list \
 # and CK_BD pass beside the two output tracks and never across them.
 set latchP {
     XMI1P pfet_01v8 1 0.15 VDDC OUT_FIRE FIRE_B
-    XM3 pfet_01v8 4 0.15 OUT_FIRE OUT_SKIP X_FIRE
-    XMTA pfet_01v8 4 0.15 TAIL CK_B VDDC
-    XMTB pfet_01v8 4 0.15 VDDC CK_B TAIL
-    XM4 pfet_01v8 4 0.15 X_SKIP OUT_FIRE OUT_SKIP
+    XM3 pfet_01v8_lvt 4 0.35 OUT_FIRE OUT_SKIP X_FIRE
+    XMTA pfet_01v8 12 0.15 TAIL CK_B VDDC
+    XMTB pfet_01v8 12 0.15 VDDC CK_B TAIL
+    XM4 pfet_01v8_lvt 4 0.35 X_SKIP OUT_FIRE OUT_SKIP
     XMI2P pfet_01v8 1 0.15 SKIP_B OUT_SKIP VDDC
 }
 set latchN {
     XMR1 nfet_01v8 1.68 0.15 GND CK_BD X_FIRE
     XMR3 nfet_01v8 1.68 0.15 GND CK_B OUT_FIRE
-    XMI1N nfet_01v8 0.42 0.5 GND OUT_FIRE FIRE_B
+    XMI1N nfet_01v8 0.84 0.15 GND OUT_FIRE FIRE_B
     XM5 nfet_01v8 4 0.15 OUT_FIRE OUT_SKIP GND
     XM6 nfet_01v8 4 0.15 GND OUT_FIRE OUT_SKIP
-    XMI2N nfet_01v8 0.42 0.5 SKIP_B OUT_SKIP GND
+    XMI2N nfet_01v8 0.84 0.15 SKIP_B OUT_SKIP GND
     XMR4 nfet_01v8 1.68 0.15 OUT_SKIP CK_B GND
     XMR2 nfet_01v8 1.68 0.15 X_SKIP CK_BD GND
 }
@@ -356,13 +356,13 @@ set logicN {
     XMS2N nfet_01v8 0.42 0.15 CLEAR SKIP_B GND
     XMS1N nfet_01v8 0.42 0.15 GND FIRE_B SET
     XMD1N nfet_01v8 1 0.15 FIRE_NOW FIRE_B GND
-    XMDN2 nfet_01v8 0.42 0.15 GND CK_D1 CK_BD
+    XMDN2 nfet_01v8 1 0.15 GND CK_D1 CK_BD
     XMDN1 nfet_01v8 0.42 0.15 CK_D1 CK_B GND
     XMCKN nfet_01v8 2 0.15 GND CK CK_B
 }
 set logicP {
     XMCKP pfet_01v8 4 0.15 CK_B CK VDDC
-    XMDP1 pfet_01v8 0.42 0.15 VDDC CK_B CK_D1
+    XMDP1 pfet_01v8 1 0.15 VDDC CK_B CK_D1
     XMDP2 pfet_01v8 0.84 0.15 CK_BD CK_D1 VDDC
     XMD1P pfet_01v8 2 0.15 VDDC FIRE_B FIRE_NOW
     XMS1P pfet_01v8 0.84 0.15 SET FIRE_B VDDC
@@ -409,6 +409,7 @@ foreach net {VREF VOUT - - - OUT_FIRE OUT_SKIP - - - - - - CK_B} {
 set latchTop [expr {$level + $pitch - 0.9}]
 
 # Latch p row
+# The lvt pair's implant reaches past its ring, so this row takes a wider gap.
 set latchHalf [place_row $latchP $latchTop up]
 set latchPads [expr {$latchTop - [row_height $latchP] - 0.3}]
 
@@ -496,10 +497,14 @@ join_channels VOUT upper latch [expr {-$columnGate}]
 join_channels VREF upper latch $columnGate
 join_channels CK_B latch logic [expr {-$columnClock}]
 join_channels CK_B latch logic $columnClock
-join_channels OUT_FIRE latch middle [gap_right XMI1P]
-join_channels OUT_SKIP latch middle [gap_left XMI2P]
-join_channels OUT_FIRE middle logic [gap_right XMI1P]
-join_channels OUT_SKIP middle logic [gap_left XMI2P]
+# The output columns sit 0.1 um in from the sense inverters' gaps, where they clear the pads of the
+# reset switches XMR3 and XMR4 that reach the same tracks from below.
+set outFire [expr {[gap_right XMI1P] + 0.1}]
+set outSkip [expr {[gap_left XMI2P] - 0.1}]
+join_channels OUT_FIRE latch middle $outFire
+join_channels OUT_SKIP latch middle $outSkip
+join_channels OUT_FIRE middle logic $outFire
+join_channels OUT_SKIP middle logic $outSkip
 join_channels FIRE_B middle logic [gap_right XMI1N]
 join_channels SKIP_B middle logic [gap_left XMI2N]
 foreach {name net} {XMCKN CK_B XMDN1 CK_D1 XMDN2 CK_BD XMS1N SET XMS2N CLEAR XMQN1 Q XMBN2 Q_B} {

@@ -10,19 +10,22 @@ OFFSET_SAMPLES := 20
 .PHONY: comparator-offset crossings
 
 # Run the offset bench over fixed seeds, then print mean, sigma and worst
+# The comparator is simulated from its extraction, with mismatch on its extracted devices.
 # signoff sim exits 1 when a row is missed, so the summary decides whether every sample ran.
-comparator-offset:
+comparator-offset: layout
 	mkdir -p $(CORNERS_OUT)
-	signoff sim $(CORNERS_CONFIG) comparator_offset --corner tt_27C_1v80 --samples $(OFFSET_SAMPLES) \
-		--schematic --out $(CORNERS_OUT)/offset -j $(CORNERS_JOBS) | tee $(CORNERS_OUT)/offset.log ; true
+	rm -rf $(CORNERS_OUT)/offset
+	signoff sim signoff/apusc.toml comparator_offset --corner tt_27C_1v80 --samples $(OFFSET_SAMPLES) \
+		--out $(CORNERS_OUT)/offset -j $(CORNERS_JOBS) | tee $(CORNERS_OUT)/offset.log ; true
 	tclsh scripts/comparator_offset_figures.tcl --summary $(CORNERS_OUT)/offset/spec/comparator_offset $(OFFSET_SAMPLES) \
 		> $(CORNERS_OUT)/offset_summary.log 2>&1 ; status=$$? ; cat $(CORNERS_OUT)/offset_summary.log ; test $$status -eq 0
 
-# Run each block's shortest bench once at every crossing
+# Run each block's shortest bench once at every crossing, with the drawn blocks extracted
 # A missed row is printed and recorded, and only a run that gave no figure is an error.
-crossings:
+crossings: layout
 	mkdir -p $(CORNERS_OUT)
-	signoff sim $(CORNERS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic \
+	rm -rf $(CORNERS_OUT)/crossings
+	signoff sim $(CORNERS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--out $(CORNERS_OUT)/crossings -j $(CORNERS_JOBS) | tee $(CORNERS_OUT)/crossings.log ; true
 	@grep -q '^row ' $(CORNERS_OUT)/crossings.log || { echo "make crossings: no row was judged"; exit 1; }
 	@! grep -E 'not measured|ERROR|no line' $(CORNERS_OUT)/crossings.log || { echo "make crossings: a run gave no figure"; exit 1; }

@@ -115,10 +115,12 @@ proc datasheet_rows::source {figure netlists} {
         flow.* {return "routed logic"}
         decap.* {return "testbench load, transistors"}
         pulse.* - startup.* {return "extracted"}
-        comparator.* - noise.* - fire_nofire.* {return "schematic"}
+        comparator.* - comparator_offset.* - noise.* {
+            return "comparator extracted, phase generator and switch matrix schematic"
+        }
     }
     if {[lsort -unique $netlists] eq "extracted"} {return "extracted"}
-    return "transistors, delay generator and bias extracted"
+    return "transistors, comparator, delay generator and bias extracted"
 }
 
 # Write the datasheet's table of rows

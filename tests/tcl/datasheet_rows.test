@@ -26,7 +26,7 @@ test spread-both-orders {the extremes do not depend on the order of the points} 
 test table-rows {the table gives each row's limit, spread and source} {
     set lines [split [datasheet_rows::table [list $limits] [file join $cases values.csv] "the test run"] \n]
     lrange $lines 2 4
-} {{| Output ripple | at most 30 | 9.50 | 11.1 | 11.4 | mV | transistors, delay generator and bias extracted |} {| Efficiency | at least 40 | 49.1 | 64.8 | 71.5 | % | transistors, delay generator and bias extracted |} {| Model ripple against the transistors | at most 20 | 3.20 | 3.20 | 3.20 | % | model against transistors |}}
+} {{| Output ripple | at most 30 | 9.50 | 11.1 | 11.4 | mV | transistors, comparator, delay generator and bias extracted |} {| Efficiency | at least 40 | 49.1 | 64.8 | 71.5 | % | transistors, comparator, delay generator and bias extracted |} {| Model ripple against the transistors | at most 20 | 3.20 | 3.20 | 3.20 | % | model against transistors |}}
 
 test table-names-run {the table names the run that made it} {
     string match "*Every figure in this table comes from the test run.*" \
@@ -55,4 +55,4 @@ test source-by-testbench {each testbench's figure names the blocks it simulates}
          [datasheet_rows::source converter.ripple_mv {schematic}] \
          [datasheet_rows::source model.ripple_error_pct {schematic}] \
          [datasheet_rows::source model.fine_heavy_mean_error_mv {schematic}]
-} {extracted schematic {transistors, delay generator and bias extracted} {model against transistors} model}
+} {extracted {comparator extracted, phase generator and switch matrix schematic} {transistors, comparator, delay generator and bias extracted} {model against transistors} model}

@@ -139,7 +139,7 @@ The ripple against load in both modes, from the model at each corner (`make map`
 
 ## Layout of the core
 
-The delay generator and its bias are drawn with Magic from the PDK's device generators by the scripts in `layout/`, and `make layout` writes their GDS into `build/layout/`. Every bench in `signoff/apusc.toml` then simulates both blocks from Magic's extraction (capacitance only), while the comparator, the phase generator and the switch matrix are still simulated from their schematics with estimated wire loads.
+The delay generator, its bias and the comparator are drawn with Magic from the PDK's device generators by the scripts in `layout/`, and `make layout` writes their GDS into `build/layout/`. Every bench in `signoff/apusc.toml` then simulates the three blocks from Magic's extraction (capacitance only), while the phase generator and the switch matrix are still simulated from their schematics with estimated wire loads.
 
 ![Delay generator layout](doc/plots/delay_generator_layout.png)
 
@@ -149,7 +149,11 @@ The delay generator is drawn in three rows. The capacitor bank at the top holds 
 
 The bias places its four PMOS units as diode, output, output, diode in one n-well, with a dummy at each end, above a row of five res_high_po segments of which the outer two are dummies. The resistor's guard ring is the block's substrate tap.
 
-Each drawn block has a configuration of kind analog of its own (`signoff/delay_generator.toml`, `signoff/bias.toml`) that holds its DRC in the PDK's KLayout deck and Magic's full rules, its LVS against the schematic, and one row on the block alone. The pictures are drawn by `layout/picture.py` with `make pictures`.
+![Comparator layout](doc/plots/comparator_layout.png)
+
+The comparator is drawn in rows about its vertical axis, with the reference's hold capacitor to its right. The input pair is a common-centroid quad: each device of the pair is split into two halves of 20 by 2 um, the upper row holds M1A and M2A and the lower row, flipped, M2B and M1B, so that each side's halves lie on a diagonal, and each row has a dummy at both ends. Below the quad, the latch's p row (the sense inverters' p devices, the lvt latch pair and the tail switch in two halves) and its n row (the reset switches at the ends, the sense inverters' n devices and the n latch pair) are mirrored about the axis, the FIRE side on the left and the SKIP side on the right. The clock inverter, the delay chain, the drivers and the output latch form the bottom row. The latch outputs keep six free tracks from the clock tracks, and each output lies nearer the clocks in one of its two channels, which balances the clock coupling into them (the note on the clock coupling into one latch output gives the figures). The hold capacitor is 42 MIM units of 30 by 28.65 um, with the lvt MOS capacitor of 80 fingers of 87.5 by 5 um drawn under them in sixteen devices, each in its own guard ring.
+
+Each drawn block has a configuration of kind analog of its own (`signoff/delay_generator.toml`, `signoff/bias.toml`, `signoff/comparator.toml`) that holds its DRC in the PDK's KLayout deck and Magic's full rules, its LVS against the schematic, and one row on the block alone. The comparator's row is its systematic offset from its extraction without mismatch, 1 mV or less at each corner, and its planted fault gives one latch device the wrong gate in the drawing, which LVS catches. The pictures are drawn by `layout/picture.py` with `make pictures`.
 
 | Block | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
@@ -168,10 +172,11 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 |---|---|
 | `make` | builds the calibration logic for ngspice's d_cosim (`build/cosim/`) |
 | `make sim` | runs the converter bench at tt_27C_1v80 (0.5 V, 100 uA, about 3 CPU minutes), prints its figures and the rows that its point judges (ripple, ripple_stretch, ripple_reduction, cal_settle and regulation), and plots VOUT, CODE, FIRE, P1 and the S1 gate into `build/sim/converter_tt.png`. Rows stated at other points are printed as not judged by this run. A missed row is printed, and only a run that cannot complete is an error |
-| `make layout` | draws the delay generator and the bias with Magic into `build/layout/` |
+| `make layout` | draws the delay generator, the bias and the comparator with Magic into `build/layout/` |
 | `make pictures` | draws the committed layout pictures in `doc/plots/` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI |
-| `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80, outside CI |
+| `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80 with the comparator extracted, outside CI |
+| `make load-samples` | runs the load bench at tt_27C_1v80 over 8 fixed seeds other than CI's, at 0.5 and 0.65 V, outside CI |
 | `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
 | `make map` | runs the real-number model alone over load and output at each corner, in the default mode, in two-code mode and held at code 15, and writes `doc/model_map.rst` and its plots |
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
@@ -189,13 +194,13 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `apusc.sp` |
-| `layout/` | Magic scripts that draw the delay generator and the bias from the PDK's device generators, and the picture script |
+| `layout/` | Magic scripts that draw the delay generator, the bias and the comparator from the PDK's device generators, and the picture script |
 | `benches/` | ngspice decks that signoff runs |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `model/` | the real-number model, its run harness, and the parameters of each corner that the model bench wrote |
 | `flow/` | the script, constraints and configuration that take the calibration logic through OpenROAD |
 | `scripts/` | Tcl measurements that turn bench output into figures |
 | `tests/` | tcltest tests, the Icarus testbench, the d_cosim smoke deck, test inputs, and the planted faults that signoff applies to a copy (`tests/faults/`) |
-| `signoff/` | the sign-off configurations (the whole converter, and the drawn delay generator and bias each alone), the copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the whole converter, and the drawn delay generator, bias and comparator each alone), the copy of the locked limits, and the pending list |
 | `mk/` | make rules for the logic, the layout, and the runs outside CI with their configuration |
 | `doc/` | the datasheet, the model map, the noise estimate, the review table, design failures and run records |

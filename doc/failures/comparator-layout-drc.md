@@ -31,3 +31,5 @@ In the channels, stubs from the row above and the row below share a channel. Two
 DRC was then clean in both KLayout and Magic, and LVS still matched.
 
 A later change, made against the offset (see the note "Clock coupling into one latch output of the drawn comparator"), moved the reset switches to the ends of the n latch row. The two joins of each latch output, one up to the p row's gate channel and one down to the n row's, then landed on the middle channel's output track 0.35 um apart, and their via2 broke the via2 and metal 2 spacing rules (m2.2, via2.2). The script's short check looks only at different nets, so it let this pass. Both joins of an output now cross at the same gap, beside the sense inverter's p device, and share one via.
+
+When the latch's pfets became lvt at 0.35 um (see the note "The drawn comparator decides too slowly at ss_m20C_1v62"), each grew 0.2 um wider and the sense inverter's p device beside it moved 0.1 um out. The output columns, placed at that device's gap, then came within 0.19 um of the reset switches' pads, which reach the same output track from below, and KLayout and Magic flagged metal 2 and via2 spacing (m2.2, via2.2) at 8, 2 and 32 places. A first try at a wider gap between the devices of the p latch row moved the columns onto the CK_B gate pin of XMR3, which the script's short check stopped. The output columns now sit 0.1 um in from the gap, where they were before, and DRC is clean again with LVS matched.
