@@ -54,7 +54,7 @@ You run the offset over mismatch with::
 
     make comparator-offset
 
-The target runs ``signoff sim mk/corners.toml comparator_offset --corner tt_27C_1v80 --samples 20`` on the schematic, which draws seeds 1 to 20 from the kit's mismatch models, and then prints every sample's offset with their mean, sigma and worst (``--summary`` of the figure script). The target fails when any sample gives no offset. The configuration also holds the row ``comparator_offset_sigma`` (4 mV) for signoff's own sigma. It lies outside ``signoff/`` because 20 samples take about 33 CPU minutes (11 minutes with three runs at once), so CI does not run it.
+The target draws the comparator, runs ``signoff sim signoff/apusc.toml comparator_offset --corner tt_27C_1v80 --samples 20`` with the comparator extracted, which draws seeds 1 to 20 from the kit's mismatch models onto the extracted devices, and then prints every sample's offset with their mean, sigma and worst (``--summary`` of the figure script). The bench takes the ramp of the seeded row below, 2 mV a cycle, and signoff prints that row's sigma over all 20 samples. The target fails when any sample gives no offset. 20 samples take about 100 CPU minutes (15 minutes with eight runs at once), so CI does not run it. Before the comparator was drawn, the target ran the schematic on ``mk/corners.toml`` with 1 mV steps, under a row ``comparator_offset_sigma`` of its own that no target runs any longer and that was removed.
 
 CI holds the offset with the own row ``comparator_offset_seeded`` of ``signoff/apusc.toml``, which runs the same bench at tt_27C_1v80 over seeds 1 to 6 with 2 mV steps (80 cycles, about 1 CPU minute a sample on the schematic) and takes signoff's sigma of the six offsets against the 4 mV budget. Six samples of a comparator with a sigma twice the budget, 8 mV, give a sigma estimate above 4 mV unless the six draws fall within half their spread, which happens for about 6% of sets (the chi-square distribution with five degrees of freedom). The first comparator, whose sigma over 20 seeds is 8.88 mV, gives 6.87 mV in this row and misses it, and the present one gives 2.34 mV (``signoff sim signoff/apusc.toml comparator_offset --corner tt_27C_1v80 --samples 6 --schematic``, once with each comparator at revision bc4fbf5).
 
@@ -232,3 +232,48 @@ Attempt  Sizes                                                    Delay       Co
 =======  =======================================================  ==========  =============================
 
 None decides within 3 ns, and each step toward it costs offset, kick or current in the 2:1 range that the specification covers. The PMOS-input comparator therefore stays as it is, the own row ``comparator_delay_high`` stays in ``signoff/pending``, and the 2:3 ratio adds a comparator with an NMOS input pair for its range.
+
+Drawn comparator
+----------------
+
+Once the comparator was drawn (``layout/comparator.tcl``) and every bench simulated it from its extraction, its decision at ss_m20C_1v62 and VREF 0.7 V slowed from 2.50 to 4.03 ns, because the drawn wiring loads each integration node with 19 fF and each latch output with 12 fF, against the 1 to 2 fF that the schematic had estimated. The note "The drawn comparator decides too slowly at ss_m20C_1v62" gives the split of that time. Four changes, each tried on a short copy of the extracted deck and then drawn, brought it back:
+
+===================================  ==========================  ==========================
+Device                               Before                      After
+===================================  ==========================  ==========================
+Tail XMT                             8 by 0.15 um                24 by 0.15 um, two halves
+Latch p pair XM3, XM4                pfet_01v8, 4 by 0.15 um     pfet_01v8_lvt, 4 by 0.35 um
+Sense pull-downs XMI1N, XMI2N        0.42 by 0.5 um              0.84 by 0.15 um
+Delay chain XMDP1, XMDN2             0.42 um                     1 um
+===================================  ==========================  ==========================
+
+The comparator testbench on the drawn comparator (``signoff sim signoff/apusc.toml comparator --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 3``, revision 5cc657c, 60 cycles each, 30 CPU minutes for the nine runs) gives:
+
+=============  ===========  ==========  =========  ===========
+Corner         VREF         Delay       Kick       Current
+=============  ===========  ==========  =========  ===========
+tt_27C_1v80    0.5 V        1.08 ns     1.10 mV    27.4 uA
+tt_27C_1v80    0.7 V        1.20 ns     0.72 mV    22.8 uA
+tt_27C_1v80    0.9 V        1.64 ns     0.42 mV    18.4 uA
+ss_m20C_1v62   0.5 V        1.71 ns     0.53 mV    18.2 uA
+ss_m20C_1v62   0.7 V        2.69 ns     0.22 mV    13.9 uA
+ss_m20C_1v62   0.9 V        12.23 ns    0.06 mV    11.1 uA
+ff_85C_1v98    0.5 V        0.85 ns     1.73 mV    38.3 uA
+ff_85C_1v98    0.7 V        0.87 ns     1.30 mV    33.5 uA
+ff_85C_1v98    0.9 V        0.97 ns     0.97 mV    29.0 uA
+=============  ===========  ==========  =========  ===========
+
+Every run made 0 wrong decisions, so ``comparator_decisions``, ``comparator_delay`` (2.69 ns against 3 ns) and ``comparator_kick`` (1.73 mV against 2 mV) are met, and ``comparator_delay_high`` stays missed at 12.23 ns. The wider tail raises the current by about a third.
+
+The offset of the drawn comparator:
+
+===========================================================================  ==========================================
+Run                                                                          Figure
+===========================================================================  ==========================================
+Systematic offset without mismatch, ``signoff run signoff/comparator.toml``  0.34, 0.16 and 0.59 mV at tt, ss and ff
+Seeded row ``comparator_offset_seeded``, 6 seeds, comparator as first drawn  3.37 mV of sigma
+The same, circuit of revision 5cc657c                                         3.60 mV of sigma
+``make comparator-offset``, 20 seeds (revision 5cc657c)                      sigma 2.27 mV, mean 0.96 mV, worst 6.26 mV
+===========================================================================  ==========================================
+
+The 20 seeds run the offset bench at the seeded row's ramp of 2 mV a cycle, which places each flip to within 1 mV, with mismatch on the extracted devices, in 100 CPU minutes. The sigma of the first 6 of them is above that of all 20, which is what six samples give: the spread of a sigma from six samples is about 30%. The budget of 4 mV of sigma and 12 mV worst is met with the comparator drawn.

@@ -20,7 +20,7 @@ Review of the plan
    * - Kickback of the input pair moved VREF by 26 to 34 mV and shifted regulation (ff_85C_1v98).
      - high
      - 40 pF of MIM on VREF inside the comparator, with an lvt MOS capacitor under it, because the MIM alone gave 3.57 mV at ff_85C_1v98.
-     - Comparator bench at every corner (own row ``comparator_kick``, 2 mV), 0.27 to 0.95 mV. The converter bench prints ``vref_kick_mv``.
+     - Comparator bench at every corner (own row ``comparator_kick``, 2 mV), 0.06 to 1.73 mV with the present pair and its 300 pF hold, extracted. The converter bench prints ``vref_kick_mv``.
    * - The pulse-width budget left no room for spread and extraction (coarse code 15 at 15.5 ns fast and hot at 1.62 V).
      - high
      - Fine code 0 at 1.0 ns or less and coarse code 15 at 40 ns or more at tt, a starving current that follows VDDC/R, and the crossings of the specification.
@@ -82,7 +82,7 @@ Review of the first circuit
    * - The comparator bench fed VOUT through a bare 57 ohm resistor, the input pair's gate charge lifted VOUT by 31 mV at each clock edge, and every decision read "skip".
      - high
      - VOUT is fed through 0.24 ohm of metal onto the decoupling array, and FIRE_NOW drives the phase generator with the switch matrix as its load.
-     - Comparator bench at every corner (own rows ``comparator_decisions``, ``comparator_delay`` at 0.5 and 0.7 V, ``comparator_kick``). 0 wrong decisions, 1.25 ns at tt_27C_1v80 and 2.87 ns worst (ss_m20C_1v62, 0.7 V).
+     - Comparator bench at every corner (own rows ``comparator_decisions``, ``comparator_delay`` at 0.5 and 0.7 V, ``comparator_kick``). 0 wrong decisions, 1.08 ns at tt_27C_1v80 and 2.69 ns worst (ss_m20C_1v62, 0.7 V), with the comparator drawn and extracted.
    * - The pulse bench did not run (a resistor model instanced as a subcircuit, braces inside ``.control``).
      - medium
      - The deck is mended and listed with the four pulse rows.
@@ -121,7 +121,7 @@ Found while building
    * - The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80, against the plan's budget of 4 mV. Swapping one device group at a time to a mismatch-free copy shows that the input pair adds about 1 mV and the minimum-size latch with its clock, reset and sense devices sets the rest.
      - high
      - Fixed. Splitting the offset by device group showed the latch (4.8 mV rms), the reset switches (4.9 mV) and the pair (3.4 mV). The pair went to 40 by 2 um, whose higher gm / ID divides the latch's and the reset devices' share, the latch to 4 um and the reset switches to 1.68 um, and an 8 um tail keeps the decision at 2.50 ns at ss_m20C_1v62 and 0.7 V (Comparator offset, section Attempts).
-     - ``make comparator-offset`` (outside CI, about 33 CPU minutes), 3.03 mV of sigma and -6.67 mV worst over the 20 seeds. Own row ``comparator_offset_seeded`` in CI, sigma of six seeds on 2 mV steps at tt_27C_1v80, 4 mV or less, 2.34 mV on the schematic, where the first comparator gives 6.87 mV.
+     - ``make comparator-offset`` (outside CI), 3.03 mV of sigma and -6.67 mV worst over the 20 seeds on the schematic, and 2.27 mV of sigma and 6.26 mV worst with the comparator drawn and extracted (revision 5cc657c). Own row ``comparator_offset_seeded`` in CI, sigma of six seeds on 2 mV steps at tt_27C_1v80, 4 mV or less, 2.34 mV on the schematic and 3.60 mV extracted, where the first comparator gives 6.87 mV.
    * - With the 0.5 ns step cap of the whole-circuit benches, the offset bench at tt_27C_1v80 without mismatch fired 7.7 and 8.2 mV above VREF, skipped 4.4 mV below it, and changed its decision four times on one ramp. The comparator's own benches use 0.05 ns, where the decisions are exact.
      - medium
      - Fixed. The converter, load and idle benches force a time point every 0.4 ns in the first 3 ns after each rising CK edge, and keep the 0.5 ns cap elsewhere (see the review of the third landing below).
@@ -253,6 +253,29 @@ Found while redesigning the comparator
      - low
      - Fixed. The run lasts 600 cycles after the step.
      - ``make vref-input``.
+
+Found while drawing the comparator
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The drawn comparator decided in 4.03 ns at ss_m20C_1v62 and VREF 0.7 V and in 3.04 ns at 0.5 V, against the own row's 3 ns. Its wiring loads each integration node with 19 fF and each latch output with 12 fF, where the schematic had estimated 1 to 2 fF.
+     - high
+     - Fixed. Tail 24 um, lvt latch pfets at 0.35 um, sense pull-downs 0.84 by 0.15 um and a faster release of the integration nodes (note "The drawn comparator decides too slowly at ss_m20C_1v62").
+     - Comparator testbench, extracted, at every corner (own rows ``comparator_delay``, ``comparator_kick``, ``comparator_decisions``), 2.69 ns at ss_m20C_1v62 and 0.7 V, 1.73 mV of kick at ff_85C_1v98. ``make comparator-offset``, 2.27 mV of sigma.
+   * - The first drawn comparator had a systematic offset of 7.35 mV at tt_27C_1v80 without mismatch, because one latch output ran next to the CK_BD track in one channel and took 0.62 fF from it against 0.22 fF into the other.
+     - high
+     - Fixed. The reset switches moved to the ends of the n row and six free tracks separate the outputs from the clocks, each output lying nearer the clocks in one of its two channels (note "Clock coupling into one latch output of the drawn comparator").
+     - Row ``comparator_offset`` of ``signoff/comparator.toml``, 1 mV or less without mismatch: 0.34, 0.16 and 0.59 mV at tt, ss and ff.
+   * - The first comparator layout broke latch-up, metal 3 area and local interconnect spacing rules in the MOS capacitor and its via stacks, and later metal 2 and via2 spacing where the output columns met the reset switches' pads.
+     - medium
+     - Fixed. The MOS capacitor is drawn as sixteen devices each in its own ring, metal 3 squares pad the via stacks, and the output columns sit clear of the pads (note "DRC errors in the first drawn comparator").
+     - DRC of ``signoff/comparator.toml`` in KLayout and Magic, clean. The planted fault ``comparator_latch_gate`` fails its LVS.
 
 Found while re-spanning the coarse range
 ----------------------------------------

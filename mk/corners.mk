@@ -1,4 +1,4 @@
-# Corner crossings and comparator mismatch, outside CI
+# Corner crossings, comparator mismatch and load samples, outside CI
 
 CORNERS_CONFIG := mk/corners.toml
 CORNERS_OUT ?= build/corners

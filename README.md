@@ -71,7 +71,7 @@ At 0.5 V and 300 uA the default mode gives 31.7, 20.9 and 32.8 mV of ripple and 
 
 The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.30 and 0.49 ns, and `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, at tt, ss and ff. Both are clean in DRC and match in LVS.
 
-The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80 (`make comparator-offset`, schematic), against the plan's budget of 4 mV, and the worst sample is -22.3 mV. The mean output rows are met with their mismatch samples, but three sigma of offset alone is about 27 mV, so the comparator's latch must be resized before the mean output can be relied on over a large population (Comparator offset, section Results). The whole-circuit benches force a time point every 0.4 ns in the first 3 ns after each rising clock edge, which places each comparator decision within about 0.2 mV of a run capped at 0.05 ns (own row `decision_resolution`, Run records, section Decision accuracy).
+The comparator's offset sigma is 2.27 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.26 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 5cc657c, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.4 ns in the first 3 ns after each rising clock edge, which places each comparator decision within about 0.2 mV of a run capped at 0.05 ns (own row `decision_resolution`, Run records, section Decision accuracy).
 
 The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results. Each block's shortest bench meets its rows there, except the charge of fine code 15 on the delay generator's schematic at fast and hot, 1.62 V, which the extracted layout meets with 8.90 pC.
 
@@ -159,6 +159,7 @@ Each drawn block has a configuration of kind analog of its own (`signoff/delay_g
 |---|---|---|---|---|
 | delay_generator | 4364 um2 | 256 fF | clean | match |
 | bias | 766 um2 | 24 fF | clean | match |
+| comparator | 51744 um2 | 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses | clean | match |
 
 These figures come from the same run of `.ci/run` as the status tables.
 

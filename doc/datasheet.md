@@ -267,25 +267,30 @@ The figures come from the testbench `vref_input` (`make vref-input`), with the c
 
 ## Layout
 
-The delay generator and its bias are drawn with Magic from the PDK's device generators (`make layout`). Every testbench simulates them from their extraction, capacitance only.
+The delay generator, its bias and the comparator are drawn with Magic from the PDK's device generators (`make layout`). Every testbench simulates them from their extraction, capacitance only. The phase generator and the switch matrix are simulated from their schematics with estimated wire loads.
 
 ![Delay generator layout](plots/delay_generator_layout.png)
 
 ![Bias layout](plots/bias_layout.png)
 
+![Comparator layout](plots/comparator_layout.png)
+
+The comparator's input pair is a common-centroid quad with dummies, its latch and reset devices are mirrored about the block's axis, and its VREF hold capacitor is a MIM array with the lvt MOS capacitor drawn under it. Without mismatch its extracted offset is 0.34, 0.16 and 0.59 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (`signoff run signoff/comparator.toml` at revision 5cc657c), and with mismatch its sigma is 2.27 mV over 20 seeds at tt_27C_1v80, worst 6.26 mV (`make comparator-offset` at revision 5cc657c).
+
 | Block | Area | Extracted wiring |
 |---|---|---|
 | delay_generator | 4364 um2 | 256 fF |
 | bias | 766 um2 | 24 fF |
+| comparator | 51744 um2 | 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses |
 
-The areas and wiring were taken from the CI run in which the blocks were first drawn and extracted, and the layout scripts have not changed since. In the CI run named under the table of rows, `signoff/delay_generator.toml` and `signoff/bias.toml` found both blocks clean in DRC and matched in LVS.
+The areas and wiring come from the extracted netlists of the CI run named under the table of rows, in which `signoff/delay_generator.toml`, `signoff/bias.toml` and `signoff/comparator.toml` found the three blocks clean in DRC and matched in LVS.
 
 The calibration logic goes through the stock OpenROAD flow on sky130hd (`make flow`), routed with no violation and timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate. LVS of the routed logic is not run, because the flow's `make lvs` fails as installed.
 
 ## Not met, and limits of this datasheet
 
-- The comparator's offset sigma is 8.88 mV over 20 fixed seeds at tt_27C_1v80 (`make comparator-offset`, schematic), against the design budget of 4 mV. The mean output rows are met with their mismatch samples, but three sigma of offset alone is about 27 mV, so over a large population the mean output can approach the specification's 35 mV.
-- The comparator, the phase generator and the switch matrix are simulated from their schematics with estimated wire loads. They are not drawn.
+- The comparator decides in 12.2 ns at ss_m20C_1v62 and VREF 0.9 V, against the 3 ns that the own row `comparator_delay_high` asks for the 2:3 ratio (pending). It meets 3 ns over the 2:1 range, 0.45 to 0.7 V.
+- The phase generator and the switch matrix are simulated from their schematics with estimated wire loads. They are not drawn.
 - The whole-circuit testbenches resolve each comparator decision to about 0.2 mV (row `decision_resolution`), and a ripple figure still carries the spread of its firing pattern.
 - The noise figures are estimates from `.noise` and no transient carries noise.
 - LVS of the routed logic is not run.

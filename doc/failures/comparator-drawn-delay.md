@@ -31,6 +31,6 @@ Each step was tried on the same short copy of the extracted deck and then drawn:
 | and the tail 24 um in place of 8 um | 3.10 |
 | and the delay chain's two releasing devices 1 um in place of 0.42 um | 2.84 |
 | all three drawn and extracted | 2.97 |
-| and the latch's pfets lvt at 0.35 um, drawn and extracted | see Run records, section Drawn comparator |
+| and the latch's pfets lvt at 0.35 um, drawn and extracted | 2.69 (Comparator offset, section Drawn comparator) |
 
 A tail of 32 um gained 0.04 ns more and a clock inverter twice as wide 0.05 ns, so neither was taken. The kick stayed at 1.73 mV at ff_85C_1v98, as it comes from the pair's channel charge and not from the tail. The losing output now peaks at about 0.73 V at ff_85C_1v98, and the sense inverter on it stays above 1.87 V, so it does not flip.
