@@ -21,12 +21,12 @@ You run every crossing with::
 
     make crossings
 
-The target runs ``signoff sim`` on ``mk/corners.toml`` with the comparator, fire_nofire, charge, pulse and startup testbenches at the four corners, prints each run's figures and the rows that they meet or miss, and leaves the table in ``build/corners/crossings/spec/table.md``. A missed row is printed and does not stop the target, while a run that gives no figure does. The configuration lies outside ``signoff/``, so CI never runs it. It gives no block a layout and is run with ``--schematic``, so the delay generator and the bias are simulated as schematics here, without the estimated wire loads that they carried before they were drawn.
+The target draws the layout and runs ``signoff sim`` on ``mk/corners.toml`` with the comparator, fire_nofire, charge, pulse and startup testbenches at the four corners, prints each run's figures and the rows that they meet or miss, and leaves the table in ``build/corners/crossings/spec/table.md``. A missed row is printed and does not stop the target, while a run that gives no figure does. The configuration lies outside ``signoff/``, so CI never runs it. It gives the three drawn blocks, the comparator, the delay generator and the bias, their layout, as ``signoff/apusc.toml`` does, so they are simulated from their extraction (capacitance only) and the phase generator and the switch matrix from their schematics. Before the comparator was drawn, the crossings ran every block on its schematic.
 
 ========================  ================  =============================================================
 Block                     Testbench         Rows
 ========================  ================  =============================================================
-comparator                comparator        ``comparator_decisions``, ``comparator_delay``, ``comparator_kick`` at VREF 0.5 and 0.7 V
+comparator                comparator        ``comparator_decisions``, ``comparator_delay``, ``comparator_kick`` at VREF 0.5 and 0.7 V, and at 0.9 V ``comparator_decisions``, ``comparator_kick`` and ``comparator_delay_high``
 phase generator, gating   fire_nofire       ``fire_nofire_stray``, ``fire_nofire_missed``
 switch matrix             charge            ``fine_charge`` (fine code 15 at VOUT 0.6 V, 8 pC or more, at the corner's own supply)
 delay generator           pulse             ``pulse_fine_monotonic``, ``pulse_coarse_monotonic``, ``pulse_fine_min``, ``pulse_coarse_max``
@@ -36,24 +36,28 @@ bias                      startup           ``bias_startup``
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` (``signoff sim mk/corners.toml comparator fire_nofire charge pulse startup --corner ss_m20C_1v98,ff_85C_1v62,ss_m20C_1v62_rclow,ff_85C_1v98_rchigh --schematic``) on the schematics of this revision.
+Every figure below comes from one run of ``make crossings`` at revision 9391b0a (``signoff sim mk/corners.toml comparator fire_nofire charge pulse startup --corner ss_m20C_1v98,ff_85C_1v62,ss_m20C_1v62_rclow,ff_85C_1v98_rchigh -j 6``), with the comparator, the delay generator and the bias extracted: 24 runs in 48 CPU minutes and 9 minutes of wall time beside two other runs.
 
 Comparator, at 2 mV from VREF on alternate cycles, 60 cycles:
 
 ========================  ====  =====  =====  =====  ===========
 Corner                    VREF  Wrong  Delay  Kick   Current
 ========================  ====  =====  =====  =====  ===========
-``ss_m20C_1v98``          0.5   0      1.17   0.59   6.9 uA
-``ss_m20C_1v98``          0.7   0      1.21   0.37   5.7 uA
-``ff_85C_1v62``           0.5   0      1.36   0.61   6.5 uA
-``ff_85C_1v62``           0.7   0      1.44   0.41   5.4 uA
-``ss_m20C_1v62_rclow``    0.5   0      2.01   0.29   4.2 uA
-``ss_m20C_1v62_rclow``    0.7   0      2.86   0.11   3.1 uA
-``ff_85C_1v98_rchigh``    0.5   0      0.93   0.89   9.3 uA
-``ff_85C_1v98_rchigh``    0.7   0      0.93   0.67   8.2 uA
+``ss_m20C_1v98``          0.5   0      0.98   1.10   28.8 uA
+``ss_m20C_1v98``          0.7   0      1.07   0.71   24.1 uA
+``ss_m20C_1v98``          0.9   0      1.43   0.42   19.5 uA
+``ff_85C_1v62``           0.5   0      1.21   1.13   27.2 uA
+``ff_85C_1v62``           0.7   0      1.34   0.75   22.7 uA
+``ff_85C_1v62``           0.9   0      1.81   0.45   18.4 uA
+``ss_m20C_1v62_rclow``    0.5   0      1.71   0.56   18.2 uA
+``ss_m20C_1v62_rclow``    0.7   0      2.69   0.23   13.9 uA
+``ss_m20C_1v62_rclow``    0.9   0      12.23  0.07   11.1 uA
+``ff_85C_1v98_rchigh``    0.5   0      0.85   1.64   38.3 uA
+``ff_85C_1v98_rchigh``    0.7   0      0.87   1.24   33.5 uA
+``ff_85C_1v98_rchigh``    0.9   0      0.97   0.92   29.0 uA
 ========================  ====  =====  =====  =====  ===========
 
-Delay is in ns and kick in mV. All three comparator rows are met at every crossing. The slowest decision, 2.86 ns at 0.7 V, is at ``ss_m20C_1v62_rclow`` and is that of ``ss_m20C_1v62`` within 0.01 ns, because the comparator holds no resistor or capacitor whose corner moves its decision.
+Delay is in ns and kick in mV. ``comparator_decisions``, ``comparator_delay`` and ``comparator_kick`` are met at every crossing. The slowest decision in the 2:1 range, 2.69 ns at 0.7 V, is at ``ss_m20C_1v62_rclow`` and equals that of ``ss_m20C_1v62``, because the comparator holds no resistor whose corner moves its decision, and its hold capacitor only slows VREF's settling. ``comparator_delay_high`` is missed at ``ss_m20C_1v62_rclow`` with 12.23 ns, as at ``ss_m20C_1v62``, and is met at the other three crossings; it stays in ``signoff/pending``.
 
 Phase generator and gating, 12 alternate fire and no-fire cycles at 5 mV: no stray move and no missed firing at any crossing, so ``fire_nofire_stray`` and ``fire_nofire_missed`` are met.
 
@@ -62,30 +66,25 @@ Switch matrix, fine code 15 at VOUT 0.6 V, every cycle firing:
 ========================  ===========  ===========  ======================
 Corner                    Charge       S1A pulse    ``fine_charge``
 ========================  ===========  ===========  ======================
-``ss_m20C_1v98``          16.86 pC     7.84 ns      met
-``ff_85C_1v62``           7.90 pC      6.56 ns      missed on the schematic
-``ss_m20C_1v62_rclow``    8.00 pC      8.56 ns      met, with no margin
-``ff_85C_1v98_rchigh``    17.17 pC     6.89 ns      met
+``ss_m20C_1v98``          19.01 pC     9.06 ns      met
+``ff_85C_1v62``           8.88 pC      7.61 ns      met
+``ss_m20C_1v62_rclow``    9.84 pC      11.19 ns     met
+``ff_85C_1v98_rchigh``    18.82 pC     7.71 ns      met
 ========================  ===========  ===========  ======================
 
-Delay generator with 6 coarse legs, 160 ns of IN high a code. This table was run again alone after the coarse range was re-spanned (``signoff sim mk/corners.toml pulse --corner ss_m20C_1v98,ff_85C_1v62,ss_m20C_1v62_rclow,ff_85C_1v98_rchigh --schematic -j 2``, 124 CPU s for the four runs). With 4 coarse legs coarse code 15 was 37.24 ns or more:
+The run on the schematics had missed ``fine_charge`` at ``ff_85C_1v62`` with 7.90 pC, because the delay generator's schematic carries no wiring and ends its ramps sooner. With the delay generator extracted, fine code 15 carries 8.88 pC there, 11% over the 8 pC that 300 uA at 0.6 V needs, fast and hot at the lowest supply, and that margin rests on the drawn delay generator's wiring.
 
-========================  =========  ============  =============  ============  ===============  =====
-Corner                    Fine (ns)  Fine step     Coarse (ns)    Coarse step   Pulse rows       IBIAS
-========================  =========  ============  =============  ============  ===============  =====
-``ss_m20C_1v98``          0.26-7.74  0.12 to 0.68  0.65-28.73     1.79 to 1.91  all four met     3.54
-``ff_85C_1v62``           0.22-6.46  0.09 to 0.59  0.46-24.58     1.50 to 1.69  all four met     3.09
-``ss_m20C_1v62_rclow``    0.39-8.39  0.21 to 0.94  1.07-32.99     1.66 to 3.63  all four met     2.50
-``ff_85C_1v98_rchigh``    0.17-6.78  0.13 to 0.49  0.46-25.76     1.63 to 1.72  all four met     3.82
-========================  =========  ============  =============  ============  ===============  =====
+Delay generator with 6 coarse legs, 160 ns of IN high a code, extracted:
 
-Steps are in ns and IBIAS in uA. Fine code 0 stays at 0.39 ns or less against 2 ns, and coarse code 15 at 24.58 ns or more against 20 ns, fast and hot at 1.62 V. Note that the largest fine step at ``ss_m20C_1v62_rclow`` is 0.94 ns. The plan's 0.7 ns step is a budget at the typical corner only, but a wide step is what lets tracking hop between neighbouring codes.
+========================  ==========  ============  =============  ============  ===============  =====
+Corner                    Fine (ns)   Fine step     Coarse (ns)    Coarse step   Pulse rows       IBIAS
+========================  ==========  ============  =============  ============  ===============  =====
+``ss_m20C_1v98``          0.77-8.93   0.30 to 0.72  1.67-32.12     1.23 to 2.46  all four met     3.54
+``ff_85C_1v62``           0.65-7.50   0.20 to 0.59  1.23-27.39     1.06 to 2.12  all four met     3.09
+``ss_m20C_1v62_rclow``    1.23-11.02  0.50 to 0.91  2.93-38.57     1.98 to 3.20  all four met     2.50
+``ff_85C_1v98_rchigh``    0.49-7.61   0.26 to 0.60  1.14-28.41     1.12 to 2.20  all four met     3.82
+========================  ==========  ============  =============  ============  ===============  =====
+
+Steps are in ns and IBIAS in uA. Fine code 0 stays at 1.23 ns or less against 2 ns, and coarse code 15 at 27.39 ns or more against 20 ns, fast and hot at 1.62 V. The largest fine step, 0.91 ns at ``ss_m20C_1v62_rclow``, is above the plan's 0.7 ns, which is a budget at the typical corner only, but a wide step is what lets tracking hop between neighbouring codes.
 
 Bias, after a 1 us ramp of VDDC: settled in 0.96, 0.96, 0.97 and 0.95 us at ``ss_m20C_1v98``, ``ff_85C_1v62``, ``ss_m20C_1v62_rclow`` and ``ff_85C_1v98_rchigh``, with 3.54, 3.09, 2.50 and 3.82 uA, so ``bias_startup`` is met at every crossing.
-
-The miss of fine code 15
-------------------------
-
-The only row missed at a crossing is ``fine_charge`` at ``ff_85C_1v62``, by 0.10 pC, and ``ss_m20C_1v62_rclow`` meets it by 0.002 pC. Both are set by the width of fine code 15 from the delay generator's schematic. Since the delay generator was drawn, its schematic carries no estimated wire load, so its ramps end sooner than in the extracted netlist, which holds the drawn wiring.
-
-``ff_85C_1v62`` is the same point as the fast corner of the sign-off at 1.62 V, which the own row ``fine_charge_fast_hot`` judges with the extracted delay generator and bias. That run (``signoff sim signoff/apusc.toml charge --corner ff_85C_1v98``) gives 8.90 pC with a 7.63 ns S1A pulse. A scratch configuration equal to ``mk/corners.toml`` with the two drawn blocks extracted gave 8.90 pC at ``ff_85C_1v62`` and 9.87 pC (11.23 ns) at ``ss_m20C_1v62_rclow``. The switch matrix itself is therefore not the cause, and it is not changed. Fine code 15 carries about 10% over the 8 pC that 300 uA at 0.6 V needs, extracted, fast and hot at the lowest supply, and that margin rests on the wiring of the drawn delay generator.

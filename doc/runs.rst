@@ -329,10 +329,24 @@ Mismatch of the coarse range
 
 CI holds the mean output at 0.65 V in the coarse range at every corner without mismatch, and with four mismatch samples at tt_27C_1v80 only, because four samples at every corner would take CI past its budget. Four samples were run once at each corner outside CI (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 4``), before the delay generator and the bias were drawn, so on their schematics. The worst mean error was 15.3 mV at tt_27C_1v80, 8.3 mV at ss_m20C_1v62 and 16.8 mV at ff_85C_1v98, where coarse code 0 overshoots at 20 uA. These runs have not been repeated on the extracted layout. With the 6-leg delay generator, extracted, the nominal load bench at 0.65 V gave a worst mean error of 6.18, 3.16 and 8.45 mV at tt, ss and ff (``signoff sim signoff/apusc.toml load --corner CORNER --at vref=0.65 --samples 0``, 57, 61 and 59 CPU s), and the four samples at tt_27C_1v80 gave 2.47 to 12.46 mV (``--samples 4 -j 1``, 272 CPU s).
 
+Load over eight further seeds
+-----------------------------
+
+``make load-samples`` (revision 9391b0a, comparator, delay generator and bias extracted) ran the load bench at tt_27C_1v80 over the 8 seeds 20001 to 20008, none of which CI draws, at 0.5 V and at 0.65 V, with four runs at once, 94 CPU minutes and 30 minutes of wall time for the 16 runs:
+
+======  ==============================  =================================  =================================
+VREF    Worst mean error, 20 to 300 uA  Droop after the 20 to 300 uA step  Nominal run, mean error and droop
+======  ==============================  =================================  =================================
+0.5 V   8.55 mV (seed 20003)            17.9 to 27.8 mV (worst 20008)      1.03 mV, 27.5 mV
+0.65 V  8.41 mV (seed 20001)            18.7 to 21.7 mV (worst 20005)      3.27 mV, 19.2 mV
+======  ==============================  =================================  =================================
+
+Every sample meets the mean output rows' 35 mV, and no sample droops beyond the 30 mV of ``load_step_droop``. The mean errors' sigma over the 8 seeds is 2.5 and 1.6 mV. These 16 runs and the 12 samples of the CI runs are the only mismatch samples of the whole converter that have been run.
+
 Runs outside CI
 ---------------
 
-``make comparator-offset`` takes about 65 CPU minutes for its 20 samples, because the offset bench caps the step at 0.05 ns. ``make crossings`` runs 20 short bench runs, one for each block and crossing.
+``make comparator-offset`` takes about 100 CPU minutes for its 20 samples with the comparator extracted (15 minutes with eight runs at once), because the offset bench caps the step at 0.05 ns. ``make crossings`` runs 24 short bench runs, one for each block and crossing, with the comparator at three values of VREF.
 
 VREF input
 ----------
@@ -365,6 +379,8 @@ The model bench also runs the model at 0.59 V and 300 uA from a VIN of 1.62 V wi
 The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make -f mk/logic.mk logic-bench LOGIC_PARAMS=...``), it gave 6 and 3 failures, every one a load that lies too close to a code boundary of that corner, or a straddle load that the slow corner's codes 0 and 1 do not bracket. The logic has no analog corner, so CI runs it with the typical parameters only.
 
 The parameters were written again for the 6 coarse legs with the command of ``make model-params`` on two cores instead of three (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2``, 493 CPU s and 331 s of wall time for the three corners). The model held at its code met the transistors within 1.12, 1.07 and 5.21% at tt, ss and ff, and ``model_fine_heavy`` gave 4.91 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives 4 failures, all in two cases of the coarse range, and ``straddle_settle_cycles`` of 374 against 100 before (note "Re-spanned coarse range fails two cases of the logic testbench"). The step runs with the ss_m20C_1v62 and ff_85C_1v98 parameters in ``make -f mk/logic.mk logic-bench`` have no failure. The model map and the ripple against code were drawn again from these parameters with two runs at once (``make map MAP_JOBS=2``, 14 minutes of wall time and 27 CPU minutes beside other work, and ``make plot-ripple-code MAP_JOBS=2``, 108 CPU s).
+
+The parameters were written again once the comparator was drawn (``make model-params`` at revision 5cc657c, with the comparator, the delay generator and the bias extracted, 35 CPU minutes and 12.7 minutes of wall time for the three corners beside two other runs). The model bench now reads a comparator delay of 1.07, 1.71 and 0.84 ns and an offset of 0.45, 0.08 and 0.34 mV at tt, ss and ff. The model held at its code met the transistors within 11.65, 1.43 and 4.86% (``model_agreement``, 20% or less), against 1.12, 1.07 and 5.21% before: at tt_27C_1v80 the transistors gave 9.22 mV and the model 8.15 mV, both at code 3. The cause of the larger error at tt was not looked into. ``model_fine_heavy`` gave 4.62 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives no failure and its 3 listed misses (52 s).
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
 

@@ -73,7 +73,7 @@ The pulse and bias rows are also judged on each block alone by its own configura
 
 The comparator's offset sigma is 2.27 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.26 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 5cc657c, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.4 ns in the first 3 ns after each rising clock edge, which places each comparator decision within about 0.2 mV of a run capped at 0.05 ns (own row `decision_resolution`, Run records, section Decision accuracy).
 
-The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results. Each block's shortest bench meets its rows there, except the charge of fine code 15 on the delay generator's schematic at fast and hot, 1.62 V, which the extracted layout meets with 8.90 pC.
+The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results, with the comparator, the delay generator and the bias extracted (`make crossings` at revision 9391b0a). Each block's shortest bench meets its rows there, except the own row `comparator_delay_high` at ss_m20C_1v62_rclow, which is in `signoff/pending`.
 
 `make sim` runs the converter bench at tt_27C_1v80, 0.5 V and 100 uA, prints its figures and draws `build/sim/converter_tt.png`. The copy below was drawn by `scripts/plot_converter.tcl` from the typical run of the CI run named above (`make test` draws it into `build/ci/converter_tt.png`). The top panel shows the search from code 15 and the settled code, and the lower panels show a few cycles at code 15 and at the calibrated code, where the comparator gates the cycles and S1's pulse follows the code.
 
@@ -175,7 +175,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make sim` | runs the converter bench at tt_27C_1v80 (0.5 V, 100 uA, about 3 CPU minutes), prints its figures and the rows that its point judges (ripple, ripple_stretch, ripple_reduction, cal_settle and regulation), and plots VOUT, CODE, FIRE, P1 and the S1 gate into `build/sim/converter_tt.png`. Rows stated at other points are printed as not judged by this run. A missed row is printed, and only a run that cannot complete is an error |
 | `make layout` | draws the delay generator, the bias and the comparator with Magic into `build/layout/` |
 | `make pictures` | draws the committed layout pictures in `doc/plots/` from the GDS |
-| `make crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI |
+| `make crossings` | runs each block's shortest bench at the four crossings of the corners, with the drawn blocks extracted, outside CI |
 | `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80 with the comparator extracted, outside CI |
 | `make load-samples` | runs the load bench at tt_27C_1v80 over 8 fixed seeds other than CI's, at 0.5 and 0.65 V, outside CI |
 | `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
