@@ -273,6 +273,8 @@ One run of ``.ci/run`` on a clean clone of revision 2a9f877 with an empty HOME, 
 
 With the time points forced into each decision, fast attack, two-code mode and the new rows, a run of ``.ci/run`` on a clean clone of revision 22fc806 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) took 18 minutes 17 seconds of wall time and 98 CPU minutes, with SIGNOFF PASS on every configuration. signoff's spec check of ``signoff/apusc.toml`` took 783 s and its fault check, with five faults, 212 s. That run's mismatch samples showed the stale attack of the note "Fast attack kept a stale return after a false start", so the logic was mended and ``.ci/run`` was run once more, on a clean clone of revision 1c4e04d. It took 18 minutes 26 seconds and 100 CPU minutes, the spec check 796 s and the fault check 184 s, with SIGNOFF PASS on every configuration. A last run, on a clean clone of revision 40889b9, which adds documents, the datasheet's row script, the ``make sim`` target and the mode's timing in the model run and the logic testbench, took 15 minutes 33 seconds and 84 CPU minutes (spec check 666 s, fault check 172 s), with SIGNOFF PASS on every configuration and every figure of values.csv the same as in the run of 1c4e04d. A converter run in these CI runs took 175 to 229 s of wall time, where the record above gives 404 to 534 s for the earlier decks with eight runs at once. The cause of that difference has not been looked into.
 
+The first run with the comparator drawn, on a clean clone of revision f7492d2 (``/usr/bin/time``, empty HOME, 8 cores), took 63 minutes 18 seconds of wall time and 393 CPU minutes, over the 30 minutes that CI is allowed, and ended in SIGNOFF FAIL for ``signoff/apusc.toml``: the own row ``decision_resolution`` missed at tt_27C_1v80 with 1.19 mV against 1 mV (note "Decision resolution missed with the comparator drawn"), and ``comparator_delay_high`` is pending. The spec check took 3179 s. Each whole-circuit run took three to four times as long as in the run of 40889b9: converter 671 to 848 s, load 232 to 400 s, model bench 627 to 659 s. In a 4-cycle copy of the comparator testbench at tt_27C_1v80, the extracted comparator took 11.8 CPU s against 8.6 s for its schematic, and merging the 80 extracted fingers of the MOS capacitor into one device took it to 8.7 s with the same decision time. The rest of the slowdown has not been traced.
+
 Whole-circuit runs in CI
 ------------------------
 

@@ -129,7 +129,7 @@ With TWO_CODE high and the search done, every cycle fires, and the comparator's 
 | A change of TWO_CODE | the search starts again |
 | HOLD asserted | CODE_IN is applied as K, and every cycle fires |
 
-A move of K waits for a second window when it follows a move the same way, because the output still carries the charge that the wrong code left. Without that wait the model cycles K between 4 and 7 at 0.5 V and 300 uA with 46 mV of ripple (model run at tt_27C_1v80, cycles 300 to 460, before the wait was added). Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt (Model map, `make map`), so it serves heavy loads. At 0.5 V and 300 uA it gives 12.5, 12.5 and 15.1 mV of ripple at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode, at an efficiency of 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7% (converter bench from reset, `make operating-range`). While the two-code search tries a code below the load, the output sags for that trial's 24 cycles, by about 69 mV at 300 uA in the model (logic testbench, `two_code_search_droop_mv`).
+A move of K waits for a second window when it follows a move the same way, because the output still carries the charge that the wrong code left. Without that wait the model cycles K between 4 and 7 at 0.5 V and 300 uA with 46 mV of ripple (model run at tt_27C_1v80, cycles 300 to 460, before the wait was added). Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt (Model map, `make map`), so it serves heavy loads. At 0.5 V and 300 uA it gives 12.5, 12.5 and 15.1 mV of ripple at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode, at an efficiency of 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7% (converter bench from reset, `make operating-range`). While the two-code search tries a code below the load, the output sags for that trial's 24 cycles, by about 75 mV at 300 uA in the model (logic testbench, `two_code_search_droop_mv`).
 
 The ripple against load in both modes, from the model at each corner (`make map`, Model map):
 

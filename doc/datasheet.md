@@ -95,7 +95,7 @@ Fast attack is always on and answers a load step from light load. A window with 
 | low (default) | pulse density and width | the comparator gates every cycle, and a firing cycle takes the calibrated code | every load from 20 to 300 uA |
 | high | two-code | every cycle fires once the search is done, and the comparator's decision picks the next cycle's code between the kept code K and K + 1 | heavy loads, where it lowers the ripple |
 
-In two-code mode the search keeps a bit only when every counted cycle of its window fires, which gives the widest code that carries no more than the load, and that code is K. The comparator gates the phases during the search, so the output stays regulated, although it sags for 24 cycles whenever a trial code carries less than the load (about 69 mV at 300 uA in the model, logic testbench `two_code_search_droop_mv`). K moves up by one after a 16-cycle window that asks for K + 1 on every cycle and down by one after a window that never asks, and a second move the same way waits for a second such window. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt_27C_1v80 (Model map), because below it every cycle still delivers code 0 and the output rises. Use it for heavy loads only.
+In two-code mode the search keeps a bit only when every counted cycle of its window fires, which gives the widest code that carries no more than the load, and that code is K. The comparator gates the phases during the search, so the output stays regulated, although it sags for 24 cycles whenever a trial code carries less than the load (about 75 mV at 300 uA in the model, logic testbench `two_code_search_droop_mv`). K moves up by one after a 16-cycle window that asks for K + 1 on every cycle and down by one after a window that never asks, and a second move the same way waits for a second such window. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt_27C_1v80 (Model map), because below it every cycle still delivers code 0 and the output rises. Use it for heavy loads only.
 
 At 0.5 V and 300 uA, from reset (converter testbench, `make operating-range`, transistors with the delay generator and the bias extracted):
 
