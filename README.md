@@ -19,9 +19,9 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-Every configuration in `signoff/` ends in SIGNOFF PASS: the whole converter with its real-number model and routed calibration logic (`signoff/apusc.toml`), and the drawn delay generator and bias each alone. Every row of the specification is met at all three corners, and the four kinds of planted fault are caught. The converter now has two-code mode for heavy loads and fast attack for load steps (Calibration, below), and its whole-circuit benches resolve each comparator decision to about 0.2 mV. Two items stay open in `signoff/pending`, which `make test` prints: the comparator's offset is over the plan's budget (see below), and the 2:3 ratio that the specification names as later work is not built. The datasheet is `doc/datasheet.md`.
+The last CI run, on a clean clone of revision f7492d2 with the comparator drawn and simulated from its extraction, ended in SIGNOFF FAIL for the whole converter (`signoff/apusc.toml`) and took 63 minutes, over the 30 minutes allowed (Run records, section CI time). The own row `decision_resolution` missed at tt_27C_1v80 with 1.19 mV against 1 mV, and its cause is not yet found (note "Decision resolution missed with the comparator drawn"). The drawn comparator, delay generator and bias each end in SIGNOFF PASS in their own configuration. Three items stay open in `signoff/pending`, which `make test` prints: the comparator's decision at VREF 0.9 V, the 2:3 ratio that the specification names as later work, and one listed miss of the logic testbench. The datasheet is `doc/datasheet.md`.
 
-The figures below come from the run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 1c4e04d, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). Every bench simulates the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics.
+The figures below come from the earlier run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 1c4e04d, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low), in which every configuration ended in SIGNOFF PASS. That run simulated the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics. They have not yet been taken again from a passing run with the comparator drawn.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ Each drawn block has a configuration of kind analog of its own (`signoff/delay_g
 | bias | 766 um2 | 24 fF | clean | match |
 | comparator | 51744 um2 | 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses | clean | match |
 
-These figures come from the same run of `.ci/run` as the status tables.
+The delay generator's and the bias's figures come from the same run of `.ci/run` as the status tables, and the comparator's from `signoff run signoff/comparator.toml` at revision 5cc657c.
 
 ## Tools
 

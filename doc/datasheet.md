@@ -29,7 +29,7 @@ The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibratio
 | VDDC | supply | same as VIN | comparator, phase generator, delay generator and bias |
 | GND | supply | 0 V | ground, and the bottom plate of C2 |
 | VOUT | output | 0.45 to 0.7 V | regulated output to the core domain |
-| VREF | input | 0.45 to 0.7 V | target for VOUT, held on 130 to 153 pF inside the comparator (see VREF input) |
+| VREF | input | 0.45 to 0.7 V | target for VOUT, held on about 290 to 335 pF inside the comparator (see VREF input) |
 | CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
 | RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above |
 | EVERY_CYCLE | input | VDDC logic levels | from the calibration logic, high makes every cycle fire whatever the comparator decides (two-code mode) |
@@ -251,19 +251,19 @@ The noise of the firing threshold is an estimate from `.noise`, because ngspice 
 
 ## VREF input
 
-VREF is held inside the comparator on a 40 pF MIM with an lvt MOS capacitor of 15000 um2 under it, and the gate of one input device. The MOS capacitor is only partly inverted at the low end of the range, so the capacitance at the pin rises with VREF. Together with the 10 kohm res_high_po feed of the testbenches it sets how fast VOUT can follow a change of VREF. When you step VREF, allow the settling time below before you expect VOUT at its new level.
+VREF is held inside the comparator on about 300 pF: 42 MIM units of 30 by 28.65 um with an lvt MOS capacitor of 35000 um2 drawn under them, and the gate of one input device. The MOS capacitor is only partly inverted at the low end of the range, so the capacitance at the pin rises with VREF. Together with the 10 kohm res_high_po feed of the testbenches it sets how fast VOUT can follow a change of VREF. When you step VREF, allow the settling time below before you expect VOUT at its new level.
 
 | Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
 |---|---|---|---|---|
-| Capacitance at the VREF pin, 0.45 V | 131.6 | 131.8 | 130.2 | pF |
-| Capacitance at the VREF pin, 0.5 V | 136.9 | 138.9 | 134.2 | pF |
-| Capacitance at the VREF pin, 0.7 V | 148.3 | 153.0 | 143.6 | pF |
-| Time constant, step from 0.5 to 0.58 V | 1.56 | 1.72 | 1.39 | us |
-| Settling to within 1 mV, step from 0.5 to 0.58 V | 6.94 | 7.66 | 6.17 | us |
-| Time constant, step from 0.5 to 0.42 V | 1.50 | 1.63 | 1.35 | us |
-| Settling to within 1 mV, step from 0.5 to 0.42 V | 6.40 | 6.87 | 5.79 | us |
+| Capacitance at the VREF pin, 0.45 V | 293.7 | 284.5 (schematic) | 292.3 | pF |
+| Capacitance at the VREF pin, 0.5 V | 305.9 | 301.0 (schematic) | 301.5 | pF |
+| Capacitance at the VREF pin, 0.7 V | 332.5 | 334.0 (schematic) | 323.5 | pF |
+| Time constant, step from 0.5 to 0.58 V | 3.50 | 3.74 (schematic) | 3.13 | us |
+| Settling to within 1 mV, step from 0.5 to 0.58 V | 15.5 | 16.6 (schematic) | 13.9 | us |
+| Time constant, step from 0.5 to 0.42 V | 3.36 | | 3.03 | us |
+| Settling to within 1 mV, step from 0.5 to 0.42 V | 14.3 | 14.8 (schematic) | 13.0 | us |
 
-The figures come from the testbench `vref_input` (`make vref-input`), with the comparator on its schematic, clocked at 20 MHz and loaded by the phase generator and the switch matrix. The capacitance is taken by `.ac` from the current into the pin at 10 kHz, with CK low, and agrees within 0.01% at 100 kHz and 1 MHz. The time constant is the time from the step of the source until the pin has made 63.2% of its move, and the settling is the time until it stays within 1 mV of its final level, both read just before each clock edge, where the comparator samples VREF. The feed's res_high_po reads 11.2, 12.1 and 10.2 kohm at the three corners, so the time constant is the feed resistance times the capacitance. The kick of each decision holds the settled level 0.1 to 0.5 mV below the source.
+The tt and ff figures come from the testbench `vref_input` (`make vref-input` at revision 5cc657c) with the comparator extracted, clocked at 20 MHz and loaded by the phase generator and the switch matrix. The ss run of that target did not finish within signoff's 30 minutes on a loaded machine, so the ss column gives the run on the comparator's schematic at revision bc4fbf5, before the comparator was drawn. The capacitance is taken by `.ac` from the current into the pin at 10 kHz, with CK low. The time constant is the time from the step of the source until the pin has made 63.2% of its move, and the settling is the time until it stays within 1 mV of its final level, both read just before each clock edge, where the comparator samples VREF.
 
 ## Layout
 
@@ -283,7 +283,7 @@ The comparator's input pair is a common-centroid quad with dummies, its latch an
 | bias | 766 um2 | 24 fF |
 | comparator | 51744 um2 | 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses |
 
-The areas and wiring come from the extracted netlists of the CI run named under the table of rows, in which `signoff/delay_generator.toml`, `signoff/bias.toml` and `signoff/comparator.toml` found the three blocks clean in DRC and matched in LVS.
+The delay generator's and the bias's areas and wiring come from the CI run in which they were first drawn and extracted, and the delay generator has been redrawn for the re-spanned coarse range since. The comparator's come from `signoff run signoff/comparator.toml` at revision 5cc657c, which found it clean in DRC and matched in LVS.
 
 The calibration logic goes through the stock OpenROAD flow on sky130hd (`make flow`), routed with no violation and timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate. LVS of the routed logic is not run, because the flow's `make lvs` fails as installed.
 
