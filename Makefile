@@ -2,7 +2,7 @@
 
 ROOT := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out signoff/%.limits.toml signoff/%.blocks.toml,$(CONFIGS))
 
 include mk/logic.mk
 include mk/layout.mk
@@ -25,7 +25,7 @@ SIM_ROWS := ripple ripple_stretch ripple_reduction cal_settle regulation
 # figures line decides whether the run completed. signoff sim also holds the
 # figures against rows stated at other points (0.7 V and 300 uA, say), so only
 # the rows of this point are printed as met or missed.
-sim: all
+sim: all layout extracted
 	rm -rf $(SIM_OUT)
 	mkdir -p $(SIM_OUT)
 	signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vdd=1.8 --at vref=0.5 --at iload=100u \
@@ -43,7 +43,7 @@ tcl-test:
 	tclsh tests/tcl/all.tcl
 
 # Run every configuration whole, then print what is still open
-signoff-run: all layout
+signoff-run: all layout extracted
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

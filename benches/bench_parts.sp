@@ -28,10 +28,12 @@ XBEVERY aevery GND GND VLOG VLOG EVERY_CYCLE sky130_fd_sc_hd__buf_1
 
 * time points for the comparator's decision
 * The source drives only a resistor and is there for its breakpoints, which force a time point every
-* 0.4 ns in the first 3 ns after each rising CK edge. A StrongARM integrates for about 1 ns, and with
-* the 0.5 ns step cap alone its switching point moved by up to 6 mV. first and period must match the
-* bench's clock.
+* 0.2 ns in the first 3 ns after each rising CK edge. A StrongARM integrates for about 1 ns, and with
+* the 0.5 ns step cap alone its switching point moved by up to 6 mV. With a point every 0.4 ns the
+* drawn comparator, which decides in about 1.1 ns at tt, switched 1.19 mV away from the 0.05 ns
+* reference in the resolution testbench; every 0.2 ns it switched within 0.0001 mV of it. first and
+* period must match the bench's clock.
 .subckt decision_steps GND params: first=10n period=50n
-Vsteps steps GND pwl(0 0 0.4n 1 0.8n 0 1.2n 1 1.6n 0 2n 1 2.4n 0 2.8n 1 {period} 0) r=0 td={first}
+Vsteps steps GND pwl(0 0 0.2n 1 0.4n 0 0.6n 1 0.8n 0 1n 1 1.2n 0 1.4n 1 1.6n 0 1.8n 1 2n 0 2.2n 1 2.4n 0 2.6n 1 2.8n 0 3n 1 {period} 0) r=0 td={first}
 Rsteps steps GND 1k
 .ends decision_steps

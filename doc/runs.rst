@@ -13,7 +13,7 @@ These times are for one run on an otherwise idle machine. With eight runs at onc
 Decision accuracy
 -----------------
 
-The StrongARM comparator integrates for about 1 ns after each rising CK edge, which a step capped at 0.5 ns covers in a few steps. The whole-circuit benches (converter, load, idle and resolution) therefore place ``decision_steps`` from the bench parts, a repeating PWL source that drives only a resistor. Its breakpoints force a time point every 0.4 ns in the first 3 ns after each rising CK edge, and the 0.5 ns cap holds for the rest of the run. The instance takes the clock's start (10 ns) and period (50 ns), so you must change them with the bench's clock.
+The StrongARM comparator integrates for about 1 ns after each rising CK edge, which a step capped at 0.5 ns covers in a few steps. The whole-circuit benches (converter, load, idle and resolution) therefore place ``decision_steps`` from the bench parts, a repeating PWL source that drives only a resistor. Its breakpoints force a time point every 0.2 ns in the first 3 ns after each rising CK edge, and the 0.5 ns cap holds for the rest of the run. The instance takes the clock's start (10 ns) and period (50 ns), so you must change them with the bench's clock.
 
 The resolution bench checks the setting at each corner. It runs the whole converter at fine code 3, fed as in the fire and no-fire bench, and ramps VOUT through 0.24 ohm of metal from 3 mV below VREF (0.5 V) to 5 mV above it over 40 cycles, 0.2 mV a cycle. The switching point is the output, less VREF, midway between the clock edge of the last cycle in which P1 rose and the edge after it. The deck runs the ramp once at the benches' setting and once with a 0.05 ns cap, and the figure script prints both points and ``switch_error_mv``, their difference. A ramp whose first cycle does not fire, whose last cycle fires or whose output moves more than 0.25 mV in a cycle fails the script. The own row ``decision_resolution`` holds ``switch_error_mv`` to 1 mV at every corner.
 
@@ -135,6 +135,28 @@ The table compares the converter and load benches at tt_27C_1v80 with the 0.5 ns
 The kept setting reads the converter's ripple within 0.05 mV of the 0.05 ns cap. The load step from 20 to 300 uA drooped 67.7 mV with the kept setting against 58.5 mV with the 0.5 ns cap alone. The converter's CPU times are for ngspice alone, and the kept load run's is for the whole ``signoff sim`` command.
 
 The held run of the model bench and the fire and no-fire bench keep their 0.05 ns cap. The held run is the transistor reference that the model is judged against, and in design decks made from it (0.5 V, 100 uA, code 3) the kept setting read 8.43 mV of ripple at tt_27C_1v80 against 9.19 mV with the 0.05 ns cap, and 9.58 against 9.41 mV at ff_85C_1v98, at 17 against 59 to 76 CPU seconds. The fire and no-fire bench runs only 12 cycles, and its rows count phase moves that a coarse step outside the decision could miss, so it was not tried with the kept setting.
+
+With the comparator drawn, breakpoints every 0.4 ns no longer resolved the decision at tt_27C_1v80: the CI run of revision f7492d2 put the kept switching point at 1.48 mV against 0.28 mV with the 0.05 ns cap (note "Decision resolution missed with the comparator drawn"). The drawn comparator decides in about 1.1 ns there. Copies of that corner's deck with only the kept run's breakpoints changed gave 0.00004 mV of error with breakpoints every 0.2 ns over the first 3 ns, 0.00007 mV every 0.25 ns and 0.60 mV every 0.3 ns, and at ff_85C_1v98 0.80 mV every 0.25 ns and 1.59 mV every 0.3 ns. The benches now force a point every 0.2 ns over the first 3 ns. A 13 us converter run then has 97505 time points against 93760 with breakpoints every 0.4 ns (4% more), run by ngspice alone on the deck that ``signoff sim`` writes. ``signoff sim signoff/apusc.toml resolution`` with this setting and the comparator's merged extraction gave:
+
+.. list-table:: Resolution bench, comparator drawn
+   :header-rows: 1
+
+   * - Corner
+     - Kept setting (mV)
+     - 0.05 ns cap (mV)
+     - ``switch_error_mv``
+   * - tt_27C_1v80
+     - 0.28358
+     - 0.28363
+     - 0.00004
+   * - ss_m20C_1v62
+     - 0.28425
+     - 0.28426
+     - 0.00001
+   * - ff_85C_1v98
+     - 0.28348
+     - 0.28348
+     - 0.0000004
 
 Operating range
 ---------------

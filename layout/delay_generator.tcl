@@ -4,34 +4,8 @@ drc off
 load delay_generator
 box 0 0 0 0
 
-# Geometry helpers, all in um on the 5 nm grid
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc area {x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    area [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sky130::via2_draw
-}
+# Shared helpers
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Place one device from the kit's generator
 # Every device has its own guard ring with metal on the top side, which becomes the row's rail.
@@ -77,107 +51,17 @@ proc place {name kind w l left edge {face up}} {
     return [expr {$left + $width}]
 }
 
-proc geometry {name key} {
-    global device
-    return [dict get $device($name) $key]
-}
-
-# Tie a source or drain to the device's own ring with local interconnect
-proc tie {name side} {
-    set sign [expr {$side eq "left" ? -1 : 1}]
-    set centre [geometry $name centre]
-    set inner [expr {$centre + $sign * ([geometry $name contact] - 0.085)}]
-    set ring [expr {$centre + $sign * [geometry $name half]}]
-    rect locali [expr {min($inner, $ring)}] [geometry $name diffBottom] \
-        [expr {max($inner, $ring)}] [geometry $name diffTop]
-}
-
-# Tie a dummy gate to the ring beside its contact
-proc tie_gate {name} {
-    set centre [geometry $name centre]
-    set gate [geometry $name gate]
-    if {[geometry $name face] eq "up"} {
-        set ring [geometry $name top]
-    } else {
-        set ring [geometry $name bottom]
-    }
-    rect locali [expr {$centre - 0.2}] [expr {min($gate, $ring)}] \
-        [expr {$centre + 0.2}] [expr {max($gate, $ring)}]
-}
-
-# Drop a via on the gate contact and return its place
-proc gate_pin {name} {
-    set x [geometry $name centre]
-    set y [geometry $name gate]
-    via1 $x $y
-    return [list $x $y]
-}
-
-# Bring a source or drain out below the device to a via at level y
-# Short gates leave the two contacts too close for two vias, so the pads spread to 0.45 um.
-proc sd_pin {name side y} {
-    set sign [expr {$side eq "left" ? -1 : 1}]
-    set centre [geometry $name centre]
-    set contact [expr {$centre + $sign * [geometry $name contact]}]
-    set pad [expr {$centre + $sign * max([geometry $name contact], 0.45)}]
-    rect metal1 [expr {$contact - 0.115}] $y [expr {$contact + 0.115}] \
-        [expr {[geometry $name diffTop] - 0.1}]
-    rect metal1 [expr {min($contact, $pad) - 0.115}] [expr {$y - 0.13}] \
-        [expr {max($contact, $pad) + 0.115}] [expr {$y + 0.13}]
-    via1 $pad $y
-    return [list $pad $y]
-}
-
-# Channel bookkeeping
-# Each net has one metal 3 track in a channel. Pins reach their track on a metal 2 stub.
-proc track {channel net y} {
-    global tracks spans
-    set tracks($channel,$net) $y
-    set spans($channel,$net) {}
-}
-
+# Reach a pin's track on a metal 2 stub, through a via with no pad
 proc stub {channel net pin} {
-    global tracks spans
+    global spans
     lassign $pin x y
-    set level $tracks($channel,$net)
-    wire $x $y $level 0.1
-    via2 $x $level
+    set to [level $channel $net]
+    wire $x $y $to 0.1
+    via2 $x $to
     lappend spans($channel,$net) $x
 }
 
-# Draw a vertical metal 2 wire
-proc wire {x y1 y2 half} {
-    set low [expr {min($y1, $y2)}]
-    set high [expr {max($y1, $y2)}]
-    rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
-}
-
-proc join_channels {net from to x} {
-    global tracks
-    wire $x $tracks($from,$net) $tracks($to,$net) 0.13
-    stub $from $net [list $x $tracks($from,$net)]
-    stub $to $net [list $x $tracks($to,$net)]
-}
-
-proc draw_tracks {} {
-    global tracks spans
-    foreach key [array names tracks] {
-        if {[llength $spans($key)] == 0} {
-            error "track $key has no pin"
-        }
-        set xs [lsort -real $spans($key)]
-        set y $tracks($key)
-        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] \
-            [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
-    }
-}
-
-proc port_label {name layer x y} {
-    area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make
-}
-
+# Where a track starts, for its port label
 proc track_start {channel net} {
     global tracks spans
     return [list [expr {[lindex [lsort -real $spans($channel,$net)] 0] - 0.2}] $tracks($channel,$net)]

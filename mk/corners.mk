@@ -12,7 +12,7 @@ OFFSET_SAMPLES := 20
 # Run the offset bench over fixed seeds, then print mean, sigma and worst
 # The comparator is simulated from its extraction, with mismatch on its extracted devices.
 # signoff sim exits 1 when a row is missed, so the summary decides whether every sample ran.
-comparator-offset: layout
+comparator-offset: layout extracted
 	mkdir -p $(CORNERS_OUT)
 	rm -rf $(CORNERS_OUT)/offset
 	signoff sim signoff/apusc.toml comparator_offset --corner tt_27C_1v80 --samples $(OFFSET_SAMPLES) \
@@ -22,7 +22,7 @@ comparator-offset: layout
 
 # Run each block's shortest bench once at every crossing, with the drawn blocks extracted
 # A missed row is printed and recorded, and only a run that gave no figure is an error.
-crossings: layout
+crossings: layout extracted
 	mkdir -p $(CORNERS_OUT)
 	rm -rf $(CORNERS_OUT)/crossings
 	signoff sim $(CORNERS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) \
@@ -40,7 +40,7 @@ RANGE_POINTS := tt_27C_1v80:1.8 ss_m20C_1v62:1.62 ff_85C_1v98:1.98
 
 .PHONY: operating-range
 
-operating-range: all layout
+operating-range: all layout extracted
 	rm -rf $(RANGE_OUT)
 	mkdir -p $(RANGE_OUT)
 	for point in $(RANGE_POINTS); do \
@@ -67,7 +67,7 @@ LOAD_SAMPLES_OUT ?= build/load_samples
 
 .PHONY: load-samples
 
-load-samples: all layout
+load-samples: all layout extracted
 	rm -rf $(LOAD_SAMPLES_OUT)
 	mkdir -p $(LOAD_SAMPLES_OUT)
 	for level in 0.5 0.65; do \

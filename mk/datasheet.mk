@@ -12,7 +12,7 @@ DATASHEET_CORNER_LIST := $(subst $(DATASHEET_SPACE),$(DATASHEET_COMMA),$(DATASHE
 
 # Run the noise estimate at the three corners and print its figures
 # The bench has no row, so only a corner without its total is an error.
-noise:
+noise: layout extracted
 	mkdir -p $(DATASHEET_OUT)
 	signoff sim $(DATASHEET_CONFIG) noise --corner $(DATASHEET_CORNER_LIST) --out $(DATASHEET_OUT)/noise \
 		-j $(DATASHEET_JOBS) > $(DATASHEET_OUT)/noise.log 2>&1 ; true
@@ -22,7 +22,7 @@ noise:
 
 # Run the VREF input bench at the three corners, one at a time, and print its figures
 # The bench has no row, so only a corner without its settling figures is an error.
-vref-input:
+vref-input: layout extracted
 	mkdir -p $(DATASHEET_OUT)
 	rm -rf $(DATASHEET_OUT)/vref_input
 	signoff sim $(DATASHEET_CONFIG) vref_input --corner $(DATASHEET_CORNER_LIST) --out $(DATASHEET_OUT)/vref_input \
@@ -33,7 +33,7 @@ vref-input:
 
 # Run the pulse bench on the extracted delay generator and bias, then plot every corner
 # signoff sim exits 1 when a row is missed, so the width tables decide whether the runs completed.
-plot-pulse: layout
+plot-pulse: layout extracted
 	mkdir -p $(DATASHEET_OUT)
 	rm -rf $(DATASHEET_OUT)/pulse
 	signoff sim $(DATASHEET_CONFIG) pulse --corner $(DATASHEET_CORNER_LIST) --out $(DATASHEET_OUT)/pulse \
@@ -43,7 +43,7 @@ plot-pulse: layout
 		$(DATASHEET_CORNERS:%=$(DATASHEET_OUT)/pulse/spec/pulse/%)
 
 # Run the load step at 0.5 V without mismatch, then plot it and print droop and recovery
-plot-load-step: all layout
+plot-load-step: all layout extracted
 	mkdir -p $(DATASHEET_OUT)
 	rm -rf $(DATASHEET_OUT)/load_step
 	signoff sim $(DATASHEET_CONFIG) load --corner tt_27C_1v80 --at vref=0.5 --samples 0 \

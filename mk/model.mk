@@ -9,7 +9,7 @@ MAP_JOBS ?= 4
 
 # Run the model bench at the three corners and keep the parameters it wrote
 # signoff sim exits 1 when a row is missed, so each corner's parameter file decides.
-model-params: layout
+model-params: layout extracted
 	rm -rf build/model build/model-params
 	signoff sim signoff/apusc.toml model --corner $(subst $(MODEL_SPACE),$(MODEL_COMMA),$(MODEL_CORNERS)) \
 		--out build/model-params -j 3 > build/model-params.log 2>&1 ; true

@@ -71,7 +71,7 @@ At 0.5 V and 300 uA the default mode gives 31.7, 20.9 and 32.8 mV of ripple and 
 
 The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.30 and 0.49 ns, and `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, at tt, ss and ff. Both are clean in DRC and match in LVS.
 
-The comparator's offset sigma is 2.27 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.26 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 5cc657c, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.4 ns in the first 3 ns after each rising clock edge, which places each comparator decision within about 0.2 mV of a run capped at 0.05 ns (own row `decision_resolution`, Run records, section Decision accuracy).
+The comparator's offset sigma is 2.27 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.26 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 5cc657c, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.2 ns in the first 3 ns after each rising clock edge, which places each comparator decision within 0.0001 mV of a run capped at 0.05 ns at tt_27C_1v80 in a run by hand (note "Decision resolution missed with the comparator drawn") (own row `decision_resolution`, Run records, section Decision accuracy).
 
 The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results, with the comparator, the delay generator and the bias extracted (`make crossings` at revision 9391b0a). Each block's shortest bench meets its rows there, except the own row `comparator_delay_high` at ss_m20C_1v62_rclow, which is in `signoff/pending`.
 

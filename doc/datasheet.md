@@ -29,7 +29,7 @@ The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibratio
 | VDDC | supply | same as VIN | comparator, phase generator, delay generator and bias |
 | GND | supply | 0 V | ground, and the bottom plate of C2 |
 | VOUT | output | 0.45 to 0.7 V | regulated output to the core domain |
-| VREF | input | 0.45 to 0.7 V | target for VOUT, held on about 290 to 335 pF inside the comparator (see VREF input) |
+| VREF | input | 0.45 to 0.7 V | target for VOUT, held on about 290 to 345 pF inside the comparator (see VREF input) |
 | CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
 | RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above |
 | EVERY_CYCLE | input | VDDC logic levels | from the calibration logic, high makes every cycle fire whatever the comparator decides (two-code mode) |
@@ -255,15 +255,15 @@ VREF is held inside the comparator on about 300 pF: 42 MIM units of 30 by 28.65 
 
 | Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Unit |
 |---|---|---|---|---|
-| Capacitance at the VREF pin, 0.45 V | 293.7 | 284.5 (schematic) | 292.3 | pF |
-| Capacitance at the VREF pin, 0.5 V | 305.9 | 301.0 (schematic) | 301.5 | pF |
-| Capacitance at the VREF pin, 0.7 V | 332.5 | 334.0 (schematic) | 323.5 | pF |
-| Time constant, step from 0.5 to 0.58 V | 3.50 | 3.74 (schematic) | 3.13 | us |
-| Settling to within 1 mV, step from 0.5 to 0.58 V | 15.5 | 16.6 (schematic) | 13.9 | us |
-| Time constant, step from 0.5 to 0.42 V | 3.36 | | 3.03 | us |
-| Settling to within 1 mV, step from 0.5 to 0.42 V | 14.3 | 14.8 (schematic) | 13.0 | us |
+| Capacitance at the VREF pin, 0.45 V | 293.7 | 292.2 | 292.3 | pF |
+| Capacitance at the VREF pin, 0.5 V | 305.9 | 308.8 | 301.5 | pF |
+| Capacitance at the VREF pin, 0.7 V | 332.5 | 341.7 | 323.5 | pF |
+| Time constant, step from 0.5 to 0.58 V | 3.50 | 3.83 | 3.13 | us |
+| Settling to within 1 mV, step from 0.5 to 0.58 V | 15.5 | 17.0 | 13.9 | us |
+| Time constant, step from 0.5 to 0.42 V | 3.36 | 3.63 | 3.03 | us |
+| Settling to within 1 mV, step from 0.5 to 0.42 V | 14.3 | 15.2 | 13.0 | us |
 
-The tt and ff figures come from the testbench `vref_input` (`make vref-input` at revision 5cc657c) with the comparator extracted, clocked at 20 MHz and loaded by the phase generator and the switch matrix. The ss run of that target did not finish within signoff's 30 minutes on a loaded machine, so the ss column gives the run on the comparator's schematic at revision bc4fbf5, before the comparator was drawn. The capacitance is taken by `.ac` from the current into the pin at 10 kHz, with CK low. The time constant is the time from the step of the source until the pin has made 63.2% of its move, and the settling is the time until it stays within 1 mV of its final level, both read just before each clock edge, where the comparator samples VREF.
+The tt and ff figures come from the testbench `vref_input` (`make vref-input` at revision 5cc657c) with the comparator extracted, clocked at 20 MHz and loaded by the phase generator and the switch matrix. The ss run of that target did not finish within signoff's 30 minutes on a loaded machine, so the ss column comes from the same testbench run alone at ss_m20C_1v62 (`signoff sim signoff/apusc.toml vref_input --corner ss_m20C_1v62`, with the comparator extracted from the layout of revision 5cc657c, which later revisions draw unchanged), which took 934 s; the bench's time-out is now 60 minutes. The capacitance is taken by `.ac` from the current into the pin at 10 kHz, with CK low. The time constant is the time from the step of the source until the pin has made 63.2% of its move, and the settling is the time until it stays within 1 mV of its final level, both read just before each clock edge, where the comparator samples VREF.
 
 ## Layout
 

@@ -6,8 +6,17 @@ In the CI run of revision f7492d2, the first with the comparator simulated from 
 
 ## Cause
 
-Not found yet. The drawn comparator decides in about 1.1 ns at tt_27C_1v80, and the benches force a time point only every 0.4 ns in the first 3 ns after each rising CK edge, so one decision near the threshold may fall between the forced points. This has not been checked in a run.
+The benches' time points were too far apart for the faster comparator. `decision_steps` forced a time point every 0.4 ns in the first 3 ns after each rising CK edge, and the drawn comparator, resized to decide within 3 ns at ss_m20C_1v62, decides in about 1.1 ns at tt_27C_1v80, so its whole integration and the start of its regeneration fell within two or three forced steps. Copies of the resolution testbench's deck at tt_27C_1v80, run by hand with only the kept setting changed and compared with the fine run of the same folder, gave these switching points:
+
+| Kept setting | Switching point | From the 0.05 ns reference |
+|---|---|---|
+| a point every 0.4 ns for 3 ns, 0.5 ns cap (as before) | 1.478 mV | 1.194 mV |
+| 0.5 ns cap lowered to 0.2 ns, points every 0.4 ns | 0.881 mV | 0.597 mV |
+| a point every 0.2 ns for 3 ns, 0.5 ns cap | 0.2836 mV | 0.00004 mV |
+| a point every 0.1 ns for 3 ns, 0.5 ns cap | 0.2836 mV | 0.00001 mV |
+
+The kept run took 21.2 CPU s with a point every 0.2 ns and 25.4 s with one every 0.1 ns.
 
 ## Fix
 
-Open. The row fails CI until the cause is found and the benches resolve each decision to 1 mV again.
+`decision_steps` in the bench parts now forces a time point every 0.2 ns in the first 3 ns after each rising CK edge, sixteen points instead of eight, and the 0.5 ns cap holds for the rest of the cycle. A converter run has about 360 time points a cycle, so the eight more cost about 2% of its time. The resolution row at every corner in the CI run that the run records name gives the figures with this setting.

@@ -10,6 +10,6 @@ The fault was in the testbenches' time step, not in the circuit. The converter, 
 
 ## Fix
 
-A subcircuit of the bench parts (`decision_steps`) holds a repeating PWL source that drives only a resistor. Its breakpoints force a time point every 0.4 ns in the first 3 ns after each rising CK edge, and the rest of the run keeps the 0.5 ns cap. The converter, load, idle and resolution testbenches instance it with the clock's start and period.
+A subcircuit of the bench parts (`decision_steps`) holds a repeating PWL source that drives only a resistor. Its breakpoints force a time point every 0.4 ns in the first 3 ns after each rising CK edge, and the rest of the run keeps the 0.5 ns cap. The converter, load, idle and resolution testbenches instance it with the clock's start and period. With the comparator drawn, the points were moved to every 0.2 ns (note "Decision resolution missed with the comparator drawn").
 
 The resolution testbench runs the ramp twice in one deck, with this setting and with a 0.05 ns cap, and prints `switch_error_mv`, the difference of the two switching points. It reads 0.20, 0.00 and 0.20 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98, against the limit of 1 mV. The converter testbench at tt_27C_1v80, 0.5 V, 100 uA now reads 9.64 mV of ripple and 63.5% reduction at code 3, against 9.59 mV and 63.7% with a 0.05 ns cap over the whole run, at 169 against 481 CPU seconds. The other settings that were tried, and their cost, are in the run records (Decision accuracy).
