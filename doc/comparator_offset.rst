@@ -274,6 +274,7 @@ Systematic offset without mismatch, ``signoff run signoff/comparator.toml``  0.3
 Seeded row ``comparator_offset_seeded``, 6 seeds, comparator as first drawn  3.37 mV of sigma
 The same, circuit of revision 5cc657c                                         3.60 mV of sigma
 ``make comparator-offset``, 20 seeds (revision 5cc657c)                      sigma 2.27 mV, mean 0.96 mV, worst 6.26 mV
+The same, capacitor fingers merged (revision 73b4984)                        sigma 2.24 mV, mean 2.46 mV, worst 6.27 mV
 ===========================================================================  ==========================================
 
-The 20 seeds run the offset bench at the seeded row's ramp of 2 mV a cycle, which places each flip to within 1 mV, with mismatch on the extracted devices, in 100 CPU minutes. The sigma of the first 6 of them is above that of all 20, which is what six samples give: the spread of a sigma from six samples is about 30%. The budget of 4 mV of sigma and 12 mV worst is met with the comparator drawn.
+The 20 seeds run the offset bench at the seeded row's ramp of 2 mV a cycle, which places each flip to within 1 mV, with mismatch on the extracted devices, in 100 CPU minutes. The sigma of the first 6 of them is above that of all 20, which is what six samples give: the spread of a sigma from six samples is about 30%. The budget of 4 mV of sigma and 12 mV worst is met with the comparator drawn. Revision 73b4984 merges the 80 extracted fingers of the hold capacitor into one device (note "CI over its time with the comparator drawn"), which draws the mismatch of every later device from other random numbers, so the 20 seeds were run again: the sigma moved from 2.27 to 2.24 mV and the worst sample from 6.26 to 6.27 mV, and eleven of the twenty samples flip in the same step of the 2 mV ramp, at 2.25 to 2.27 mV, so the figures are quantised to that step.

@@ -158,11 +158,11 @@ The landed converter and load decks were rerun off the points where the specific
    * - Calibration from reset at 0.5 V and 300 uA made its last change at cycle 208, and at cycle 224 with accurate decisions, because the kept code 13 fires on exactly every other cycle and one slip of that pattern gave a window of 7 firings.
      - medium
      - Tracking narrows only after a window with fewer than 7 firings, one short of the search's 8. Fast attack does not bear on this case, because it is armed only at code 0.
-     - Converter bench at 0.5 V, 300 uA (own row ``cal_settle_heavy`` at ss_m20C_1v62, 200 cycles or less), 72, 96 and 96 cycles at tt, ss and ff.
+     - Converter bench at 0.5 V, 300 uA (own row ``cal_settle_heavy``, 200 cycles or less), 72, 96 and 96 cycles at tt, ss and ff; with the comparator drawn (``make operating-range``, revision 73b4984) 72, 72 and 96, so the row is now judged at ff_85C_1v98.
    * - The ripple reaches the 30 mV headline at 0.5 V and 300 uA, and the width code buys almost nothing there.
      - high
      - Two-code mode (TWO_CODE), in which every cycle fires and the decision picks the next pulse between K and K + 1. The logic raises EVERY_CYCLE to the phase generator only after its search, so the output stays regulated while it calibrates.
-     - Converter bench in two-code mode from reset (own row ``two_code_ripple_heavy`` at ff_85C_1v98, 20 mV or less), 12.5, 12.5 and 15.1 mV at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode. The efficiency is 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7%.
+     - Converter bench in two-code mode from reset (own row ``two_code_ripple_heavy`` at ff_85C_1v98, 20 mV or less), 12.5, 12.5 and 15.1 mV at tt, ss and ff, against 31.7, 20.9 and 32.8 mV in the default mode. The efficiency is 40.3, 47.0 and 33.9% against 44.0, 51.4 and 38.7%. With the comparator drawn (``make operating-range``, revision 73b4984) 12.4, 15.0 and 15.9 mV against 25.8, 31.6 and 30.7 mV.
    * - The datasheet stated 40 pF on VREF, while the pin holds the MIM and the lvt MOS capacitor under it.
      - medium
      - The datasheet states the capacitance and the settling from the 10 kohm feed, from a bench. The redesigned comparator's wider pair kicked VREF by 3.8 mV at ff_85C_1v98 with the former 137 pF, so the MIM and the MOS capacitor under it were grown to about 300 pF, 1.73 mV at ff.
@@ -193,7 +193,7 @@ Review of the plan beyond the specification
    * - Fast attack from a run of four cannot hold the droop of a 20 to 300 uA step to 30 mV.
      - high
      - After a window with fewer than 7 firings at code 0, or fewer than 4 at any code, a second consecutive firing widens the code by 8 and the next one by 4. The plan's order, 4 and then 8, drooped 29.67 and 30.05 mV at tt and ss, and 8 and then 4 droops 27.16 and 27.50 mV, because the third cycle's pulse then carries more than the load. The first quiet window (fewer than 4 firings) after an attack returns to the code before the last widening and arms a fresh attack, a second one returns to the code before the attack.
-     - Load bench at 0.5 V without mismatch (own rows ``load_step_droop``, 30 mV or less, and ``load_step_recovery``, 35 mV or less, at ss_m20C_1v62), 27.2, 27.5 and 17.4 mV of droop at tt, ss and ff. Icarus step cases at each corner's parameters with the model as plant, the step back down, the straddle case and a release after 40 cycles held low (logic bench).
+     - Load bench at 0.5 V without mismatch (own rows ``load_step_droop``, 30 mV or less, and ``load_step_recovery``, 35 mV or less, at ss_m20C_1v62), 27.2, 27.5 and 17.4 mV of droop at tt, ss and ff, and 27.6, 28.1 and 17.4 mV with the comparator drawn (``make operating-range``, revision 73b4984). Icarus step cases at each corner's parameters with the model as plant, the step back down, the straddle case and a release after 40 cycles held low (logic bench).
    * - A change of RATIO overshoots through a restarted search.
      - high
      - None yet. The 2:3 ratio is not built.

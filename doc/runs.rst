@@ -163,6 +163,54 @@ Operating range
 
 ``make operating-range`` runs the converter bench at 0.5 V and 300 uA from reset in both modes, the converter bench at 0.65 V and 20 uA in the default mode, and the load bench at 0.5 V without mismatch, at every corner. The 0.65 V runs were added with the re-span of the coarse range, and their figures are under Light load in the coarse range, below. The target has not been run whole since. It was run with the circuits and logic of revision 4704605 and again with the logic of revision c339bb7, with every figure the same, and its results set the binding corners of the own rows ``two_code_ripple_heavy``, ``cal_settle_heavy``, ``load_step_droop`` and ``load_step_recovery``. CI judges each row at its binding corner only. The CI run of revision 1c4e04d, whose logic arms the attack at code 0 only below 7 firings, gives the same figures at the binding corners (15.10 mV, 96 cycles, 27.50 and 2.06 mV).
 
+With the comparator drawn, ``make operating-range`` was run again on revision 73b4984 (comparator, delay generator and bias extracted, 12 runs at once on 8 cores). The binding corners of ``two_code_ripple_heavy`` and ``load_step_droop`` hold (ff_85C_1v98 and ss_m20C_1v62). The last change of the default mode now comes at 72 cycles at ss_m20C_1v62 and at 96 at ff_85C_1v98, so ``cal_settle_heavy`` is judged at ff_85C_1v98. Two-code mode makes its last change at 238, 228 and 240 cycles. The default mode's efficiency fell by 4 to 6 points against the earlier run. The drawn comparator draws about a third more current than before (Comparator offset, section Drawn comparator), but how much of the fall that explains was not worked out.
+
+.. list-table:: ``make operating-range``, revision 73b4984, comparator, delay generator and bias extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_m20C_1v62
+     - ff_85C_1v98
+   * - Ripple, default mode
+     - 25.80 mV
+     - 31.56 mV
+     - 30.72 mV
+   * - Ripple, two-code mode
+     - 12.37 mV
+     - 15.04 mV
+     - 15.86 mV
+   * - Efficiency, default mode
+     - 39.68%
+     - 47.56%
+     - 32.53%
+   * - Efficiency, two-code mode
+     - 36.59%
+     - 44.35%
+     - 30.01%
+   * - Mean error, default and two-code mode
+     - 1.15 and 1.20 mV
+     - 0.87 and 0.80 mV
+     - 1.56 and 1.17 mV
+   * - Last code change, default mode
+     - 72 cycles
+     - 72 cycles
+     - 96 cycles
+   * - Droop of the 20 to 300 uA step
+     - 27.60 mV
+     - 28.05 mV
+     - 17.40 mV
+   * - Worst mean error of the load bench
+     - 1.47 mV
+     - 2.10 mV
+     - 1.24 mV
+   * - Ripple at 0.65 V, 20 uA, calibrated and widest code
+     - 8.55 and 33.53 mV
+     - 8.57 and 22.49 mV
+     - 9.01 and 41.34 mV
+
+The earlier run, before the comparator was drawn:
+
 .. list-table:: ``make operating-range``, transistors with the delay generator and the bias extracted
    :header-rows: 1
 
@@ -365,7 +413,18 @@ VREF    Worst mean error, 20 to 300 uA  Droop after the 20 to 300 uA step  Nomin
 0.65 V  8.41 mV (seed 20001)            18.7 to 21.7 mV (worst 20005)      3.27 mV, 19.2 mV
 ======  ==============================  =================================  =================================
 
-Every sample meets the mean output rows' 35 mV, and no sample droops beyond the 30 mV of ``load_step_droop``. The mean errors' sigma over the 8 seeds is 2.5 and 1.6 mV. These 16 runs and the 12 samples of the CI runs are the only mismatch samples of the whole converter that have been run.
+Every sample meets the mean output rows' 35 mV, and no sample droops beyond the 30 mV of ``load_step_droop``. The mean errors' sigma over the 8 seeds is 2.5 and 1.6 mV.
+
+Revision 73b4984 merges the comparator's 80 extracted capacitor fingers into one device, which changes every later device's mismatch draw, so ``make load-samples`` was run again on it, with eight runs at once:
+
+======  ==============================  =================================  =================================
+VREF    Worst mean error, 20 to 300 uA  Droop after the 20 to 300 uA step  Nominal run, mean error and droop
+======  ==============================  =================================  =================================
+0.5 V   5.37 mV (seed 20002)            17.0 to 27.6 mV (worst 20002)      1.47 mV, 27.6 mV
+0.65 V  9.80 mV (seed 20001)            18.3 to 21.5 mV (worst 20001)      6.19 mV, 18.6 mV
+======  ==============================  =================================  =================================
+
+Every sample meets the 35 mV of the mean output rows, and none droops beyond 30 mV. The mean errors' sigma over the 8 seeds is 1.4 and 2.4 mV. These 16 runs and the 12 samples of the CI runs are the only mismatch samples of the whole converter that have been run.
 
 Runs outside CI
 ---------------

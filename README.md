@@ -67,11 +67,11 @@ The project's own rows hold the cases that the specification's rows could miss. 
 | Mean output after that step | within 35 mV | | 2.1 mV | |
 | The droop in the 4 mismatch samples of the mean output runs, printed (stretch) | 30 mV or less | 17.6 to 26.9 mV | 17.8 to 27.8 mV | 17.8 to 37.9 mV |
 
-At 0.5 V and 300 uA the default mode gives 31.7, 20.9 and 32.8 mV of ripple and two-code mode 12.5, 12.5 and 15.1 mV at tt, ss and ff, at 44.0, 51.4 and 38.7% against 40.3, 47.0 and 33.9% efficiency (`make operating-range`). Two of the twelve mismatch samples droop more than 30 mV after the load step, 31.1 and 37.9 mV, both fast and hot. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
+At 0.5 V and 300 uA the default mode gives 25.8, 31.6 and 30.7 mV of ripple and two-code mode 12.4, 15.0 and 15.9 mV at tt, ss and ff, at 39.7, 47.6 and 32.5% against 36.6, 44.3 and 30.0% efficiency (`make operating-range` at revision 73b4984, with the comparator drawn; Run records, section Operating range). Two of the twelve mismatch samples droop more than 30 mV after the load step, 31.1 and 37.9 mV, both fast and hot. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
 
 The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.30 and 0.49 ns, and `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, at tt, ss and ff. Both are clean in DRC and match in LVS.
 
-The comparator's offset sigma is 2.27 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.26 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 5cc657c, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.2 ns in the first 3 ns after each rising clock edge, which places each comparator decision within 0.0001 mV of a run capped at 0.05 ns at tt_27C_1v80 in a run by hand (note "Decision resolution missed with the comparator drawn") (own row `decision_resolution`, Run records, section Decision accuracy).
+The comparator's offset sigma is 2.24 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.27 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 73b4984, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.2 ns in the first 3 ns after each rising clock edge, which places each comparator decision within 0.0001 mV of a run capped at 0.05 ns (own row `decision_resolution`; Run records, section Decision accuracy; note "Decision resolution missed with the comparator drawn").
 
 The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results, with the comparator, the delay generator and the bias extracted (`make crossings` at revision 9391b0a). Each block's shortest bench meets its rows there, except the own row `comparator_delay_high` at ss_m20C_1v62_rclow, which is in `signoff/pending`.
 
@@ -106,7 +106,7 @@ Fast attack is always on. A code that fires on well under half the cycles lifts 
 | A second such window in a row | the code returns to the one held before the attack |
 | A window with 8 or more firings, or a widening by tracking after the first return | the attack ends and tracking is plain again |
 
-The attack's widening leaves no mark for the pin, and an attack clears a pin. Only a quiet window returns the code, because the right code for the new load fires on about every other cycle and may count 6 in a window, and the plain narrowing by one handles a window of 4 to 6 firings. The first two firings after a load step are at code 0 whatever the rule, so the droop is set by the third cycle's pulse, and a first step of 8 makes that pulse carry more than 300 uA takes at 0.5 V. A step from 20 to 300 uA at 0.5 V takes the code from 0 to 8 and 12 on the first firings and droops 27.2, 27.5 and 17.4 mV at tt, ss and ff (load bench without mismatch, `make operating-range`). A first step of 4 drooped 30.05 mV at ss.
+The attack's widening leaves no mark for the pin, and an attack clears a pin. Only a quiet window returns the code, because the right code for the new load fires on about every other cycle and may count 6 in a window, and the plain narrowing by one handles a window of 4 to 6 firings. The first two firings after a load step are at code 0 whatever the rule, so the droop is set by the third cycle's pulse, and a first step of 8 makes that pulse carry more than 300 uA takes at 0.5 V. A step from 20 to 300 uA at 0.5 V takes the code from 0 to 8 and 12 on the first firings and droops 27.6, 28.1 and 17.4 mV at tt, ss and ff (load bench without mismatch, `make operating-range` at revision 73b4984). A first step of 4 drooped 30.05 mV at ss.
 
 ![Load step at tt_27C_1v80, 0.5 V, 20 to 300 uA](doc/plots/load_step.png)
 

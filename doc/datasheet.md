@@ -86,7 +86,7 @@ The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 i
 
 ### Fast attack
 
-Fast attack is always on and answers a load step from light load. A window with fewer than 7 firings at code 0, or with fewer than 4 at any code, arms it, and a second consecutive firing after that widens the code by 8, the next consecutive firing by 4. The first window with fewer than 4 firings after an attack returns the code to the one held before the last widening and arms a fresh attack, and a second such window returns it to the code held before the attack, so a short overload leaves the code where it was. A window with 8 or more firings, or a widening by tracking after the first return, ends the attack. A step from 20 to 300 uA at 0.5 V droops 27.2, 27.5 and 17.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (Load step, below).
+Fast attack is always on and answers a load step from light load. A window with fewer than 7 firings at code 0, or with fewer than 4 at any code, arms it, and a second consecutive firing after that widens the code by 8, the next consecutive firing by 4. The first window with fewer than 4 firings after an attack returns the code to the one held before the last widening and arms a fresh attack, and a second such window returns it to the code held before the attack, so a short overload leaves the code where it was. A window with 8 or more firings, or a widening by tracking after the first return, ends the attack. A step from 20 to 300 uA at 0.5 V droops 27.6, 28.1 and 17.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (Load step, below).
 
 ### Modes
 
@@ -241,7 +241,7 @@ The model held at each fine code at 0.5 V and 100 uA (`make plot-ripple-code`). 
 
 ## Load step
 
-A step of the load from 20 to 300 uA at 0.5 V, tt_27C_1v80, transistors with the delay generator and the bias extracted and without mismatch (load testbench from `make operating-range`, drawn by `scripts/plot_load_step.tcl`, which `make plot-load-step` also runs). The first two firings after the step are at code 0, fast attack then takes the code to 8 and 12, and the output droops by 27.2 mV, lowest 2.7 cycles after the step. It is back at VREF 4.8 cycles after the step and the code stays at 12.
+A step of the load from 20 to 300 uA at 0.5 V, tt_27C_1v80, transistors with the comparator, the delay generator and the bias extracted and without mismatch (load testbench from `make operating-range` at revision 73b4984, drawn by `scripts/plot_load_step.tcl`, which `make plot-load-step` also runs). The first two firings after the step are at code 0, fast attack then takes the code to 8 and 12, and the output droops by 27.6 mV, lowest 2.7 cycles after the step. It is back at VREF 4.8 cycles after the step and the code stays at 12.
 
 ![Load step](plots/load_step.png)
 
