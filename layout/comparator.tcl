@@ -13,22 +13,8 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # below, with the rail at edge.
 proc place {name kind w l left edge {face up} {fingers 1}} {
     global device
-    area $left 0 $left 0
-    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $fingers m 1 topc 1 botc 0 viagt 100
-    select cell $name
-    if {$face eq "down"} {
-        upsidedown
-    }
-    lassign [box values] x1 y1 x2 y2
-    set width [expr {[magic::i2u [expr {$x2 - $x1}]] - 0.53}]
-    set height [expr {[magic::i2u [expr {$y2 - $y1}]] - 0.53}]
-    if {$face eq "up"} {
-        set bottom [expr {$edge - $height}]
-    } else {
-        set bottom $edge
-    }
-    move to [on_grid [expr {$left - 0.265}]]um [on_grid [expr {$bottom - 0.265}]]um
-    select clear
+    lassign [generate $name $kind $w $l $left $edge $face $fingers {topc 1 botc 0} [expr {$face eq "down"}]] \
+        width height bottom
 
     # Record where the terminals are
     set p [string match pfet* $kind]

@@ -18,19 +18,7 @@ proc place {name kind w l left edge {face up}} {
     } else {
         set contacts {botc 1 topc 0}
     }
-    area $left 0 $left 0
-    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 m 1 {*}$contacts viagt 100
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set width [expr {[magic::i2u [expr {$x2 - $x1}]] - 0.53}]
-    set height [expr {[magic::i2u [expr {$y2 - $y1}]] - 0.53}]
-    if {$face eq "up"} {
-        set bottom [expr {$edge - $height}]
-    } else {
-        set bottom $edge
-    }
-    move to [on_grid [expr {$left - 0.265}]]um [on_grid [expr {$bottom - 0.265}]]um
-    select clear
+    lassign [generate $name $kind $w $l $left $edge $face 1 $contacts 0] width height bottom
 
     # Record where the terminals are
     set p [string match pfet* $kind]

@@ -23,31 +23,52 @@ proc rect {layer x1 y1 x2 y2 {net ""}} {
     }
 }
 
-proc via1 {x y {net ""}} {
+# Draw a via of the given half size centred on the grid point nearest x, y
+# A net paints a metal 2 pad 0.05 um longer than the via on each end and records it.
+proc via_at {kind half x y net} {
     set x [on_grid $x]
     set y [on_grid $y]
-    area [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
+    area [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
     if {$net ne ""} {
-        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}] $net
+        rect metal2 [expr {$x - $half}] [expr {$y - $half - 0.05}] [expr {$x + $half}] [expr {$y + $half + 0.05}] $net
     }
+}
+
+proc via1 {x y {net ""}} {
+    via_at via1 0.13 $x $y $net
 }
 
 proc via2 {x y {net ""}} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sky130::via2_draw
-    if {$net ne ""} {
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}] $net
-    }
+    via_at via2 0.14 $x $y $net
 }
 
 proc via3 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    area [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    sky130::via3_draw
+    via_at via3 0.16 $x $y ""
+}
+
+# Generate one device from the kit's generator and place its guard ring's box
+# The ring's top lies at edge for face up and its bottom at edge for face down. contacts are the
+# generator's gate contact settings, and flip turns the generated cell upside down. Returns the ring's
+# width, height and bottom.
+proc generate {name kind w l left edge face fingers contacts flip} {
+    area $left 0 $left 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $fingers m 1 {*}$contacts viagt 100
+    select cell $name
+    if {$flip} {
+        upsidedown
+    }
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {[magic::i2u [expr {$x2 - $x1}]] - 0.53}]
+    set height [expr {[magic::i2u [expr {$y2 - $y1}]] - 0.53}]
+    if {$face eq "up"} {
+        set bottom [expr {$edge - $height}]
+    } else {
+        set bottom $edge
+    }
+    move to [on_grid [expr {$left - 0.265}]]um [on_grid [expr {$bottom - 0.265}]]um
+    select clear
+    return [list $width $height $bottom]
 }
 
 proc geometry {name key} {
