@@ -42,12 +42,23 @@ sim: all layout extracted
 tcl-test:
 	tclsh tests/tcl/all.tcl
 
-# Run every configuration whole, then print what is still open
+# Run every configuration whole, all at once, and print each one's output in turn
+# The drawn blocks' configurations are short and run beside the whole converter's, on the cores that
+# its fault check leaves free. The target fails when any run exits other than 0 or leaves no status.
+SIGNOFF_LOGS := build/signoff_logs
 signoff-run: all layout extracted
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 ; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		status=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null); \
+		test "$$status" = 0 || { echo "signoff run $$config: exit status '$$status'"; failed=1; }; \
+	done; test $$failed -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"

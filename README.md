@@ -139,11 +139,11 @@ The ripple against load in both modes, from the model at each corner (`make map`
 
 ## Layout of the core
 
-The delay generator, its bias and the comparator are drawn with Magic from the PDK's device generators by the scripts in `layout/`, and `make layout` writes their GDS into `build/layout/`. Every bench in `signoff/apusc.toml` then simulates the three blocks from Magic's extraction (capacitance only), while the phase generator and the switch matrix are still simulated from their schematics with estimated wire loads.
+The delay generator, its bias and the comparator are drawn with Magic from the PDK's device generators by the scripts in `layout/`, and `make layout` writes their GDS into `build/layout/`. Every bench in `signoff/apusc.toml` then simulates the three blocks from Magic's extraction (capacitance only), the comparator with the 80 fingers of its MOS capacitor merged into one device by `scripts/merge_capacitor_fingers.tcl` (`make extracted`, note "CI over its time with the comparator drawn"), while the phase generator and the switch matrix are still simulated from their schematics with estimated wire loads.
 
 ![Delay generator layout](doc/plots/delay_generator_layout.png)
 
-The delay generator is drawn in three rows. The capacitor bank at the top holds its 15 units in a common-centroid row with bit 0 at the centre and a dummy at each end. The logic row in the middle places the threshold inverter and its buffer at the centre with the bank switches either side, bit 0 innermost, so that DET is the shortest net and each bank line grows with its weight. The mirror row at the bottom interdigitates the two diode units, the four coarse legs and the 17 fine legs with a dummy at each end, and the two mirror-gate capacitors sit at its left. Nets run on metal 3 tracks in the channels between the rows and cross the logic row beside their own devices.
+The delay generator is drawn in three rows. The capacitor bank at the top holds its 15 units in a common-centroid row with bit 0 at the centre and a dummy at each end. The logic row in the middle places the threshold inverter and its buffer at the centre with the bank switches either side, bit 0 innermost, so that DET is the shortest net and each bank line grows with its weight. The mirror row at the bottom interdigitates the two diode units, the six coarse legs and the 15 fine legs with a dummy at each end, and the two mirror-gate capacitors sit at its left. Nets run on metal 3 tracks in the channels between the rows and cross the logic row beside their own devices.
 
 ![Bias layout](doc/plots/bias_layout.png)
 
@@ -174,6 +174,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make` | builds the calibration logic for ngspice's d_cosim (`build/cosim/`) |
 | `make sim` | runs the converter bench at tt_27C_1v80 (0.5 V, 100 uA, about 3 CPU minutes), prints its figures and the rows that its point judges (ripple, ripple_stretch, ripple_reduction, cal_settle and regulation), and plots VOUT, CODE, FIRE, P1 and the S1 gate into `build/sim/converter_tt.png`. Rows stated at other points are printed as not judged by this run. A missed row is printed, and only a run that cannot complete is an error |
 | `make layout` | draws the delay generator, the bias and the comparator with Magic into `build/layout/` |
+| `make extracted` | extracts the comparator with `signoff extract signoff/comparator.toml`, which matches it with its schematic, and merges its MOS capacitor's fingers into `build/extracted/comparator_merged.spice`, the netlist that `signoff/apusc.toml` simulates |
 | `make pictures` | draws the committed layout pictures in `doc/plots/` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings of the corners, with the drawn blocks extracted, outside CI |
 | `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80 with the comparator extracted, outside CI |
@@ -183,10 +184,10 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make noise` | runs the noise estimate at the three corners |
-| `make vref-input` | runs the VREF input bench at the three corners, one after the other, and prints the capacitance at the VREF pin and the settling of a VREF step through the 10 kohm feed |
-| `make operating-range` | runs the converter at 0.5 V and 300 uA in both modes and the load step at 0.5 V at every corner, outside CI, for the own rows that CI judges at one corner |
+| `make vref-input` | runs the VREF input bench at the three corners, one after the other (about 15 minutes for ss_m20C_1v62), and prints the capacitance at the VREF pin and the settling of a VREF step through the 10 kohm feed |
+| `make operating-range` | runs the converter at 0.5 V and 300 uA in both modes, at 0.65 V and 20 uA, and the load step at 0.5 V at every corner, outside CI, for the own rows that CI judges at one corner |
 | `make plot-pulse`, `make plot-load-step` | rerun the pulse bench and the load step and redraw their plots in `doc/plots/` |
-| `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout, runs `signoff run` on every configuration in `signoff/`, draws the converter plot from signoff's typical run into `build/ci/converter_tt.png`, and prints `signoff/pending` |
+| `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout and merges the comparator's extraction, runs `signoff run` on every configuration in `signoff/` at once and prints their outputs in turn, draws the converter plot from signoff's typical run into `build/ci/converter_tt.png`, and prints `signoff/pending` |
 
 `.ci/run` runs `make test` on a clean clone.
 
@@ -195,13 +196,13 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `apusc.sp` |
-| `layout/` | Magic scripts that draw the delay generator, the bias and the comparator from the PDK's device generators, and the picture script |
+| `layout/` | Magic scripts that draw the delay generator, the bias and the comparator from the PDK's device generators, the helpers that two of them share, and the picture script |
 | `benches/` | ngspice decks that signoff runs |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `model/` | the real-number model, its run harness, and the parameters of each corner that the model bench wrote |
 | `flow/` | the script, constraints and configuration that take the calibration logic through OpenROAD |
-| `scripts/` | Tcl measurements that turn bench output into figures |
+| `scripts/` | Tcl measurements that turn bench output into figures, and the merge of the comparator's extracted capacitor fingers |
 | `tests/` | tcltest tests, the Icarus testbench, the d_cosim smoke deck, test inputs, and the planted faults that signoff applies to a copy (`tests/faults/`) |
-| `signoff/` | the sign-off configurations (the whole converter, and the drawn delay generator, bias and comparator each alone), the copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the whole converter, and the drawn delay generator, bias and comparator each alone), the blocks file that the whole converter and the crossings share, the copy of the locked limits, and the pending list |
 | `mk/` | make rules for the logic, the layout, and the runs outside CI with their configuration |
 | `doc/` | the datasheet, the model map, the noise estimate, the review table, design failures and run records |

@@ -97,17 +97,18 @@ Fast attack is always on and answers a load step from light load. A window with 
 
 In two-code mode the search keeps a bit only when every counted cycle of its window fires, which gives the widest code that carries no more than the load, and that code is K. The comparator gates the phases during the search, so the output stays regulated, although it sags for 24 cycles whenever a trial code carries less than the load (about 75 mV at 300 uA in the model, logic testbench `two_code_search_droop_mv`). K moves up by one after a 16-cycle window that asks for K + 1 on every cycle and down by one after a window that never asks, and a second move the same way waits for a second such window. Two-code mode regulates only above the load that code 0 carries when it fires on every cycle, about 100 uA at 0.5 V in the model at tt_27C_1v80 (Model map), because below it every cycle still delivers code 0 and the output rises. Use it for heavy loads only.
 
-At 0.5 V and 300 uA, from reset (converter testbench, `make operating-range`, transistors with the delay generator and the bias extracted):
+At 0.5 V and 300 uA, from reset (converter testbench, `make operating-range` at revision 73b4984, transistors with the comparator, the delay generator and the bias extracted):
 
 | Figure | Mode | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
-| Ripple | default | 31.7 mV | 20.9 mV | 32.8 mV |
-| Ripple | two-code | 12.5 mV | 12.5 mV | 15.1 mV |
-| Efficiency, controller included | default | 44.0% | 51.4% | 38.7% |
-| Efficiency, controller included | two-code | 40.3% | 47.0% | 33.9% |
-| Calibration, last code change | default | 72 cycles | 96 cycles | 96 cycles |
+| Ripple | default | 25.8 mV | 31.6 mV | 30.7 mV |
+| Ripple | two-code | 12.4 mV | 15.0 mV | 15.9 mV |
+| Efficiency, controller included | default | 39.7% | 47.6% | 32.5% |
+| Efficiency, controller included | two-code | 36.6% | 44.3% | 30.0% |
+| Calibration, last code change | default | 72 cycles | 72 cycles | 96 cycles |
+| Calibration, last code change | two-code | 238 cycles | 228 cycles | 240 cycles |
 
-Two-code mode costs 4 to 5 points of efficiency, because every cycle switches the gates and the bottom plates.
+Two-code mode costs 2.5 to 3.2 points of efficiency, because every cycle switches the gates and the bottom plates.
 
 ## Electrical characteristics
 
@@ -267,7 +268,7 @@ The tt and ff figures come from the testbench `vref_input` (`make vref-input` at
 
 ## Layout
 
-The delay generator, its bias and the comparator are drawn with Magic from the PDK's device generators (`make layout`). Every testbench simulates them from their extraction, capacitance only. The phase generator and the switch matrix are simulated from their schematics with estimated wire loads.
+The delay generator, its bias and the comparator are drawn with Magic from the PDK's device generators (`make layout`). Every testbench simulates them from their extraction, capacitance only, with the comparator's 80 MOS capacitor fingers merged into one device of the same charge. The phase generator and the switch matrix are simulated from their schematics with estimated wire loads.
 
 ![Delay generator layout](plots/delay_generator_layout.png)
 
@@ -275,7 +276,7 @@ The delay generator, its bias and the comparator are drawn with Magic from the P
 
 ![Comparator layout](plots/comparator_layout.png)
 
-The comparator's input pair is a common-centroid quad with dummies, its latch and reset devices are mirrored about the block's axis, and its VREF hold capacitor is a MIM array with the lvt MOS capacitor drawn under it. Without mismatch its extracted offset is 0.34, 0.16 and 0.59 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (`signoff run signoff/comparator.toml` at revision 5cc657c), and with mismatch its sigma is 2.27 mV over 20 seeds at tt_27C_1v80, worst 6.26 mV (`make comparator-offset` at revision 5cc657c).
+The comparator's input pair is a common-centroid quad with dummies, its latch and reset devices are mirrored about the block's axis, and its VREF hold capacitor is a MIM array with the lvt MOS capacitor drawn under it. Without mismatch its extracted offset is 0.34, 0.16 and 0.59 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (`signoff run signoff/comparator.toml` at revision 5cc657c), and with mismatch its sigma is 2.24 mV over 20 seeds at tt_27C_1v80, worst 6.27 mV (`make comparator-offset` at revision 73b4984).
 
 | Block | Area | Extracted wiring |
 |---|---|---|
