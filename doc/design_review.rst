@@ -276,6 +276,14 @@ Found while drawing the comparator
      - medium
      - Fixed. The MOS capacitor is drawn as sixteen devices each in its own ring, metal 3 squares pad the via stacks, and the output columns sit clear of the pads (note "DRC errors in the first drawn comparator").
      - DRC of ``signoff/comparator.toml`` in KLayout and Magic, clean. The planted fault ``comparator_latch_gate`` fails its LVS.
+   * - With the comparator drawn, the whole-circuit deck's switching point at tt_27C_1v80 lay 1.19 mV from that of a 0.05 ns cap, against the own row's 1 mV, because a time point every 0.4 ns after the clock edge left the faster decision of about 1.1 ns to two or three steps.
+     - high
+     - Fixed. The benches force a time point every 0.2 ns in the first 3 ns after each rising CK edge, for 4% more time points (note "Decision resolution missed with the comparator drawn").
+     - Row ``decision_resolution`` in the CI run of revision ef41ee4: 0.00004, 0.00001 and 0.0000004 mV at tt, ss and ff.
+   * - The first CI run with the comparator drawn took 63 minutes against 30. Magic gives the hold capacitor as 80 transistors, which cost a converter run 216 against 165 CPU s as one device; the rest of that run's threefold slowdown did not appear again.
+     - medium
+     - Fixed. ``make extracted`` merges the capacitor's fingers into one device of m = 80 for the whole-circuit runs, and ``make test`` runs the four configurations at once (note "CI over its time with the comparator drawn").
+     - The CI run of revision ef41ee4, with its time in the run records (section CI time). ``signoff/comparator.toml`` still signs off Magic's own netlist.
 
 Found while re-spanning the coarse range
 ----------------------------------------

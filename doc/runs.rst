@@ -345,10 +345,12 @@ With the time points forced into each decision, fast attack, two-code mode and t
 
 The first run with the comparator drawn, on a clean clone of revision f7492d2 (``/usr/bin/time``, empty HOME, 8 cores), took 63 minutes 18 seconds of wall time and 393 CPU minutes, over the 30 minutes that CI is allowed, and ended in SIGNOFF FAIL for ``signoff/apusc.toml``: the own row ``decision_resolution`` missed at tt_27C_1v80 with 1.19 mV against 1 mV (note "Decision resolution missed with the comparator drawn"), and ``comparator_delay_high`` is pending. The spec check took 3179 s. Each whole-circuit run took three to four times as long as in the run of 40889b9: converter 671 to 848 s, load 232 to 400 s, model bench 627 to 659 s. In a 4-cycle copy of the comparator testbench at tt_27C_1v80, the extracted comparator took 11.8 CPU s against 8.6 s for its schematic, and merging the 80 extracted fingers of the MOS capacitor into one device took it to 8.7 s with the same decision time. The rest of the slowdown has not been traced.
 
+After the cause was looked into (note "CI over its time with the comparator drawn"), the whole-circuit benches took a time point every 0.2 ns in the first 3 ns after each clock edge and simulated the comparator with its capacitor's 80 fingers merged into one device. A run of ``.ci/run`` on a clean clone of revision 8fe2ba2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) then took 31 minutes 8 seconds of wall time and 160 CPU minutes, still one minute over, with the four sign-off configurations run one after the other: the spec check of ``signoff/apusc.toml`` took 1137 s, its fault check 269 s, and ``signoff/comparator.toml`` about 6 minutes, of which its offset row took 272 s. Every configuration ended in SIGNOFF PASS, except ``signoff/apusc.toml`` in SIGNOFF OPEN, whose only failed item is the pending ``comparator_delay_high``. ``make test`` now starts the four configurations at once. A run of ``.ci/run`` on a clean clone of revision ef41ee4 took 25 minutes 33 seconds of wall time and 154 CPU minutes, with the same verdicts: the spec check took 1188 s and the fault check 262 s, and the comparator's own spec check 446 s beside them. Every figure of the four configurations' values.csv was the same in both runs.
+
 Whole-circuit runs in CI
 ------------------------
 
-The table lists every whole-circuit run of the spec check of the CI run of revision 1c4e04d, with its wall time taken from the times of the first and the last file of its run folder. Each run is a single-threaded ngspice, and up to eight ran at once on the eight cores, so the wall time is its CPU time plus what the shared memory bandwidth costs. One run of each kind took 185 to 220 CPU seconds (converter), 80 to 86 (load), 77 (resolution), 22 (idle) and 211 (model bench) alone on a core, measured with ``/usr/bin/time`` in design runs.
+The table lists every whole-circuit run of the spec check of the CI run of revision ef41ee4, with its wall time taken from the times of the first and the last file of its run folder. Each run is a single-threaded ngspice, with up to eight of them and the drawn blocks' own configurations running at once on the eight cores, so the wall time is the run's CPU time plus what the shared cores and memory cost it. A converter run took 165 CPU seconds alone on a core with breakpoints every 0.4 ns, and 180 to 185 s beside nine other runs with breakpoints every 0.2 ns, measured with ``/usr/bin/time`` on copies of a run folder (note "CI over its time with the comparator drawn").
 
 .. list-table::
    :header-rows: 1
@@ -359,37 +361,39 @@ The table lists every whole-circuit run of the spec check of the CI run of revis
      - Wall time of each
      - Sum
    * - converter
-     - 0.5 V and 100 uA at every corner, 0.7 V and 300 uA at every corner, 0.45 and 0.7 V at tt, 0.59 V and 300 uA from 1.62 V at ff, 0.5 V and 300 uA at ss, two-code mode at 0.5 V and 300 uA at ff
-     - 11
-     - 175 to 229 s
-     - 2267 s
+     - 0.5 V and 100 uA at every corner, 0.7 V and 300 uA at every corner, 0.45 and 0.7 V at tt, 0.59 V and 300 uA from 1.62 V at ff, 0.5 V and 300 uA at ff, two-code mode at 0.5 V and 300 uA at ff, 0.65 V and 20 uA at ss
+     - 12
+     - 164 to 386 s
+     - 3766 s
    * - load
      - 0.5 V with 4 mismatch samples at every corner, 0.5 V at ss, 0.65 V at every corner, 0.65 V with 4 samples at tt
      - 20
-     - 60 to 84 s
-     - 1530 s
+     - 76 to 138 s
+     - 2130 s
    * - resolution
      - every corner
      - 3
-     - 75 to 78 s
-     - 229 s
+     - 88 to 105 s
+     - 288 s
    * - model bench, with its 2 us held run
      - every corner
      - 3
-     - 212 to 223 s
-     - 654 s
+     - 231 to 234 s
+     - 696 s
    * - idle
      - tt
      - 1
-     - 21 s
-     - 21 s
+     - 26 s
+     - 26 s
    * - fire and no-fire
      - ss
      - 1
-     - 19 s
-     - 19 s
+     - 28 s
+     - 28 s
 
-The whole-circuit runs sum to 4720 s, about 79 minutes of one core, against the 240 core minutes of 30 minutes on 8 cores. The five faults rerun their rows in 19 to 182 s each (``s1a_half_width`` reruns the model bench at ff_85C_1v98). The rest of the 100 CPU minutes went to the short benches, the flow (about 4 minutes), the logic bench, the layout and the Tcl tests.
+The whole-circuit runs sum to 6934 s, about 116 minutes of one core, against the 240 core minutes of 30 minutes on 8 cores. The comparator bench (9 runs, 55 to 66 s each) and the seeded offset row (6 samples, 75 to 87 s each) add 1001 s. The five faults rerun their rows in the fault check, the longest being ``s1a_half_width`` with the model bench at ff_85C_1v98. The rest of the 154 CPU minutes went to the drawn blocks' configurations, the short benches, the flow (215 s), the logic bench, the layout and the Tcl tests.
+
+The table of the CI run of revision 1c4e04d, with the comparator simulated from its schematic, gave 175 to 229 s a converter run, 60 to 84 s a load run and 4720 s in all.
 
 Load step with mismatch
 -----------------------
@@ -463,7 +467,7 @@ The logic testbench picks its loads from the tt_27C_1v80 parameters. Run once wi
 
 The parameters were written again for the 6 coarse legs with the command of ``make model-params`` on two cores instead of three (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2``, 493 CPU s and 331 s of wall time for the three corners). The model held at its code met the transistors within 1.12, 1.07 and 5.21% at tt, ss and ff, and ``model_fine_heavy`` gave 4.91 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives 4 failures, all in two cases of the coarse range, and ``straddle_settle_cycles`` of 374 against 100 before (note "Re-spanned coarse range fails two cases of the logic testbench"). The step runs with the ss_m20C_1v62 and ff_85C_1v98 parameters in ``make -f mk/logic.mk logic-bench`` have no failure. The model map and the ripple against code were drawn again from these parameters with two runs at once (``make map MAP_JOBS=2``, 14 minutes of wall time and 27 CPU minutes beside other work, and ``make plot-ripple-code MAP_JOBS=2``, 108 CPU s).
 
-The parameters were written again once the comparator was drawn (``make model-params`` at revision 5cc657c, with the comparator, the delay generator and the bias extracted, 35 CPU minutes and 12.7 minutes of wall time for the three corners beside two other runs). The model bench now reads a comparator delay of 1.07, 1.71 and 0.84 ns and an offset of 0.45, 0.08 and 0.34 mV at tt, ss and ff. The model held at its code met the transistors within 11.65, 1.43 and 4.86% (``model_agreement``, 20% or less), against 1.12, 1.07 and 5.21% before: at tt_27C_1v80 the transistors gave 9.22 mV and the model 8.15 mV, both at code 3. The cause of the larger error at tt was not looked into. ``model_fine_heavy`` gave 4.62 mV at ff_85C_1v98. With these parameters ``make logic-test`` gives no failure and its 3 listed misses (52 s).
+The parameters were written again once the comparator was drawn (``make model-params`` at revision 5cc657c, with the comparator, the delay generator and the bias extracted, 35 CPU minutes and 12.7 minutes of wall time for the three corners beside two other runs). The model bench now reads a comparator delay of 1.07, 1.71 and 0.84 ns and an offset of 0.45, 0.08 and 0.34 mV at tt, ss and ff. The model held at its code met the transistors within 11.65, 1.43 and 4.86% (``model_agreement``, 20% or less), against 1.12, 1.07 and 5.21% before: at tt_27C_1v80 the transistors gave 9.22 mV and the model 8.15 mV, both at code 3. The cause of the larger error at tt was not looked into. ``model_fine_heavy`` gave 4.62 mV at ff_85C_1v98. In the CI run of revision ef41ee4, with the comparator's capacitor fingers merged and the same parameters, ``model_agreement`` read 11.88, 1.60 and 4.86% and ``model_fine_heavy`` 4.62 mV. With these parameters ``make logic-test`` gives no failure and its 3 listed misses (52 s).
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
 

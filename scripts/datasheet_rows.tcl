@@ -1,5 +1,7 @@
 # Datasheet rows from a sign-off run
 
+package require csv
+
 namespace eval datasheet_rows {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable typical tt_27C_1v80
@@ -56,6 +58,7 @@ proc datasheet_rows::spec_rows {path} {
 }
 
 # Read values.csv into a dictionary of row name to a list of {where value netlist}
+# A field in double quotes may hold commas, as a point with several settings does.
 proc datasheet_rows::values {path} {
     variable number
     set lines [split [string trim [read_text $path]] \n]
@@ -66,7 +69,7 @@ proc datasheet_rows::values {path} {
     set lineNumber 1
     foreach line [lrange $lines 1 end] {
         incr lineNumber
-        set fields [split $line ,]
+        set fields [::csv::split $line]
         if {[llength $fields] != 5 || ![regexp $number [lindex $fields 2]]} {
             error "datasheet_rows: $path line $lineNumber is not a row of values: $line"
         }

@@ -56,3 +56,15 @@ test source-by-testbench {each testbench's figure names the blocks it simulates}
          [datasheet_rows::source model.ripple_error_pct {schematic}] \
          [datasheet_rows::source model.fine_heavy_mean_error_mv {schematic}]
 } {extracted {comparator extracted, phase generator and switch matrix schematic} {transistors, comparator, delay generator and bias extracted} {model against transistors} model}
+
+test values-quoted-where {a quoted point with a comma in it is one field} -setup {
+    set path [file join [::tcltest::temporaryDirectory] quoted_values.csv]
+    set channel [open $path w]
+    puts $channel "row,where,value,unit,netlist"
+    puts $channel {comparator_offset_seeded,"tt_27C_1v80 step=0.002, sigma of 6 samples",2.827,mV,schematic}
+    close $channel
+} -body {
+    dict get [datasheet_rows::values $path] comparator_offset_seeded
+} -cleanup {
+    file delete $path
+} -result {{{tt_27C_1v80 step=0.002, sigma of 6 samples} 2.827 schematic}}

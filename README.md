@@ -19,57 +19,62 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-The last CI run, on a clean clone of revision f7492d2 with the comparator drawn and simulated from its extraction, ended in SIGNOFF FAIL for the whole converter (`signoff/apusc.toml`) and took 63 minutes, over the 30 minutes allowed (Run records, section CI time). The own row `decision_resolution` missed at tt_27C_1v80 with 1.19 mV against 1 mV, and its cause is not yet found (note "Decision resolution missed with the comparator drawn"). The drawn comparator, delay generator and bias each end in SIGNOFF PASS in their own configuration. Three items stay open in `signoff/pending`, which `make test` prints: the comparator's decision at VREF 0.9 V, the 2:3 ratio that the specification names as later work, and one listed miss of the logic testbench. The datasheet is `doc/datasheet.md`.
+The last CI run, on a clean clone of revision ef41ee4 with the comparator drawn and simulated from its extraction, ended in SIGNOFF OPEN for the whole converter (`signoff/apusc.toml`), whose only failed item is the pending `comparator_delay_high`, and in SIGNOFF PASS for the drawn comparator, delay generator and bias, each in its own configuration (Run records, section CI time). Three items stay open in `signoff/pending`, which `make test` prints: the comparator's decision at VREF 0.9 V, the 2:3 ratio that the specification names as later work, and one listed miss of the logic testbench. The datasheet is `doc/datasheet.md`.
 
-The figures below come from the earlier run of `signoff run signoff/apusc.toml` in `.ci/run` on a clean clone of revision 1c4e04d, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low), in which every configuration ended in SIGNOFF PASS. That run simulated the delay generator and the bias from their extracted layout, and the comparator, the phase generator and the switch matrix from their schematics. They have not yet been taken again from a passing run with the comparator drawn.
+The figures below come from the run of `signoff run signoff/apusc.toml` in that CI run, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). That run simulated the comparator, the delay generator and the bias from their extracted layout, the comparator with its capacitor fingers merged, and the phase generator and the switch matrix from their schematics.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 9.2 mV | 9.5 mV | 9.7 mV |
+| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 9.1 mV | 9.1 mV | 9.6 mV |
 | Ripple, stretch row | 15 mV or less | met | met | met |
-| Ripple reduction against code 15, typical | 40% or more | 65.1% | | |
-| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 64.7% | 71.5% | 50.3% |
-| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 10.2 mV | 7.5 mV | 14.4 mV |
-| Mean output at 0.5 V, 100 uA | within 35 mV | 1.1 mV | 0.9 mV | 0.7 mV |
-| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.8 and 1.6 mV | | |
+| Ripple reduction against code 15, typical | 40% or more | 63.2% | | |
+| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 56.2% | 67.4% | 47.1% |
+| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 2.5 mV | 3.9 mV | 2.6 mV |
+| Mean output at 0.5 V, 100 uA | within 35 mV | 0.9 mV | 0.9 mV | 0.8 mV |
+| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.5 and 1.2 mV | | |
 | Calibration from reset | 200 cycles or less | 72 | 72 | 72 |
-| Controller current without load, typical | 60 uA or less | 12.3 uA | | |
-| Fine pulse width at code 0 | 2 ns or less | 0.72 ns | 1.30 ns | 0.48 ns |
-| Coarse pulse width at code 15 | 20 ns or more | 46.4 ns | 72.4 ns | 34.3 ns |
-| Least step from code to code, fine and coarse | above 0 | 0.27 and 1.80 ns | 0.61 and 3.42 ns | 0.21 and 1.37 ns |
+| Controller current without load, typical | 60 uA or less | 31.8 uA | | |
+| Fine pulse width at code 0 | 2 ns or less | 0.71 ns | 1.29 ns | 0.48 ns |
+| Coarse pulse width at code 15 | 20 ns or more | 30.5 ns | 48.0 ns | 22.5 ns |
+| Least step from code to code, fine and coarse | above 0 | 0.26 and 1.17 ns | 0.61 and 2.39 ns | 0.21 and 0.90 ns |
 | Bias settled after a 1 us VIN ramp | 3 us or less | 0.96 us | 0.97 us | 0.95 us |
-| Model ripple against the transistors, held at the model's code | within 20% | 3.1% | 0.2% | 4.5% |
+| Model ripple against the transistors, held at the model's code | within 20% | 11.9% | 1.6% | 4.9% |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
-| Routed logic, worst setup and hold slack at the slow and fast libraries, 5% derate | 0 ns or more | 10.35 and 0.21 ns | | |
+| Routed logic, worst setup and hold slack at the slow and fast libraries, 5% derate | 0 ns or more | 10.80 and 0.21 ns | | |
 | Routed logic, routing, antenna and DRC violations | 0 | 0 | | |
+
+The controller current was 12.3 uA before the comparator was redesigned for its offset and drawn, and is 31.8 uA now. The comparator testbench puts 27.4 uA of it in the comparator at tt_27C_1v80 and VREF 0.5 V (Comparator offset, section Drawn comparator).
 
 The project's own rows hold the cases that the specification's rows could miss. Each row added for the operating range is judged in CI at the corner where it binds, and `make operating-range` runs the other corners (Run records, section Operating range):
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Mean output from 20 to 300 uA at 0.65 V, coarse range | within 35 mV | 6.6 mV | 5.9 mV | 13.4 mV |
-| The same with 4 mismatch samples | within 35 mV | 11.6 mV | | |
-| Mean output at 0.7 V, 300 uA | within 35 mV | 1.6 mV | 3.1 mV | 4.3 mV |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range | within 35 mV | 6.2 mV | 3.8 mV | 8.2 mV |
+| The same with 4 mismatch samples | within 35 mV | 7.8 mV | | |
+| Mean output at 0.7 V, 300 uA | within 35 mV | 0.4 mV | 3.1 mV | 1.9 mV |
 | Mean output at 0.59 V, 300 uA, fine range, VIN 1.62 V | within 35 mV | | | 5.0 mV |
-| Charge of fine code 15 at 0.6 V, VIN 1.62 V | 8 pC or more | | | 8.90 pC |
-| Model's mean output at 0.59 V, 300 uA, VIN 1.62 V | within 35 mV | | | 4.9 mV |
+| Charge of fine code 15 at 0.6 V, VIN 1.62 V | 8 pC or more | | | 8.88 pC |
+| Model's mean output at 0.59 V, 300 uA, VIN 1.62 V | within 35 mV | | | 4.6 mV |
 | Output decoupling of the benches, 0.45 to 0.7 V | 1.0 nF or more | 1.10 nF | 1.05 nF | 1.14 nF |
-| Comparator wrong decisions at 2 mV, VREF 0.5 and 0.7 V | 0 | 0 | 0 | 0 |
-| Comparator decision time at 2 mV | 3 ns or less | 1.34 ns | 2.87 ns | 0.93 ns |
-| VREF kick during a decision | 2 mV or less | 0.59 mV | 0.27 mV | 0.95 mV |
+| Comparator wrong decisions at 2 mV, VREF 0.5, 0.7 and 0.9 V | 0 | 0 | 0 | 0 |
+| Comparator decision time at 2 mV, VREF 0.5 and 0.7 V | 3 ns or less | 1.20 ns | 2.69 ns | 0.87 ns |
+| Comparator decision time at 2 mV, VREF 0.9 V (pending) | 3 ns or less | 1.64 ns | 12.23 ns | 0.97 ns |
+| VREF kick during a decision | 2 mV or less | 1.10 mV | 0.53 mV | 1.73 mV |
+| Comparator offset sigma, 6 fixed seeds | 4 mV or less | 2.83 mV | | |
 | Stray and missed phase moves, alternate fire and no-fire cycles | 0 | | 0 and 0 | |
-| Calibration settling with the load between codes 0 and 1, Icarus, model as plant | 200 cycles or less | 100 | | |
-| Comparator and reference noise referred to VOUT, estimate from .noise | 2 mV or less | 0.80 mV | 1.07 mV | 0.96 mV |
-| Comparator switching point in a whole-circuit deck against a 0.05 ns cap | 1 mV or less | 0.20 mV | 0.00 mV | 0.20 mV |
-| Ripple at 0.5 V, 300 uA, two-code mode | 20 mV or less | | | 15.1 mV |
-| Calibration from reset at 0.5 V, 300 uA, default mode | 200 cycles or less | | 96 | |
-| Droop of the 20 to 300 uA step at 0.5 V | 30 mV or less | | 27.5 mV | |
+| Calibration settling with the load between codes 0 and 1, Icarus, model as plant | 200 cycles or less | 136 | | |
+| Comparator and reference noise referred to VOUT, estimate from .noise | 2 mV or less | 0.60 mV | 0.50 mV | 0.69 mV |
+| Comparator switching point in a whole-circuit deck against a 0.05 ns cap | 1 mV or less | 0.00 mV | 0.00 mV | 0.00 mV |
+| Ripple at 0.5 V, 300 uA, two-code mode | 20 mV or less | | | 15.9 mV |
+| Calibration from reset at 0.5 V, 300 uA, default mode | 200 cycles or less | | | 96 |
+| Droop of the 20 to 300 uA step at 0.5 V | 30 mV or less | | 28.1 mV | |
 | Mean output after that step | within 35 mV | | 2.1 mV | |
-| The droop in the 4 mismatch samples of the mean output runs, printed (stretch) | 30 mV or less | 17.6 to 26.9 mV | 17.8 to 27.8 mV | 17.8 to 37.9 mV |
+| The droop in the 4 mismatch samples of the mean output runs, printed (stretch) | 30 mV or less | 17.8 to 28.0 mV | 17.8 to 27.9 mV | 17.7 to 27.9 mV |
+| Ripple of the calibrated code at 0.65 V, 20 uA, below the widest code's | reduction 0% or more | | 61.9% | |
 
-At 0.5 V and 300 uA the default mode gives 25.8, 31.6 and 30.7 mV of ripple and two-code mode 12.4, 15.0 and 15.9 mV at tt, ss and ff, at 39.7, 47.6 and 32.5% against 36.6, 44.3 and 30.0% efficiency (`make operating-range` at revision 73b4984, with the comparator drawn; Run records, section Operating range). Two of the twelve mismatch samples droop more than 30 mV after the load step, 31.1 and 37.9 mV, both fast and hot. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
+At 0.5 V and 300 uA the default mode gives 25.8, 31.6 and 30.7 mV of ripple and two-code mode 12.4, 15.0 and 15.9 mV at tt, ss and ff, at 39.7, 47.6 and 32.5% against 36.6, 44.3 and 30.0% efficiency (`make operating-range` at revision 73b4984, with the comparator drawn; Run records, section Operating range). None of the twelve mismatch samples of that CI run droops more than 30 mV after the load step. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
 
-The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.30 and 0.49 ns, and `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, at tt, ss and ff. Both are clean in DRC and match in LVS.
+The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.29 and 0.49 ns, `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, and `signoff/comparator.toml` gives the comparator's systematic offset at 0.34, 0.16 and 0.59 mV, at tt, ss and ff. All three are clean in DRC and match in LVS.
 
 The comparator's offset sigma is 2.24 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.27 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 73b4984, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.2 ns in the first 3 ns after each rising clock edge, which places each comparator decision within 0.0001 mV of a run capped at 0.05 ns (own row `decision_resolution`; Run records, section Decision accuracy; note "Decision resolution missed with the comparator drawn").
 
@@ -157,11 +162,11 @@ Each drawn block has a configuration of kind analog of its own (`signoff/delay_g
 
 | Block | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
-| delay_generator | 4364 um2 | 256 fF | clean | match |
+| delay_generator | 4364 um2 | 258 fF | clean | match |
 | bias | 766 um2 | 24 fF | clean | match |
-| comparator | 51744 um2 | 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses | clean | match |
+| comparator | 51744 um2 | 5700 fF in all: 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses | clean | match |
 
-The delay generator's and the bias's figures come from the same run of `.ci/run` as the status tables, and the comparator's from `signoff run signoff/comparator.toml` at revision 5cc657c.
+The figures come from each block's own configuration in the same run of `.ci/run` as the status tables. The split of the comparator's wiring into 319 fF and 5.38 pF comes from its extraction at revision 5cc657c, which later revisions draw unchanged.
 
 ## Tools
 

@@ -112,53 +112,56 @@ Two-code mode costs 2.5 to 3.2 points of efficiency, because every cycle switche
 
 ## Electrical characteristics
 
-The table gives every row of the specification and of the project's own checks, with its limit and its least, typical and greatest value over the three corners. Typ is the worst value at tt_27C_1v80 where a row is judged at several points there, and is left blank for a row that is judged only at another corner. Source says whether the figure comes from transistors (with the delay generator and the bias simulated from their extracted layout and the other blocks from their schematics), from the extracted blocks alone, from the model against transistors, or from the logic.
+The table gives every row of the specification and of the project's own checks, with its limit and its least, typical and greatest value over the three corners. Typ is the worst value at tt_27C_1v80 where a row is judged at several points there, and is left blank for a row that is judged only at another corner. Source says whether the figure comes from transistors (with the comparator, the delay generator and the bias simulated from their extracted layout and the other blocks from their schematics), from the extracted blocks alone, from the model against transistors, or from the logic.
 
 <!-- rows: written by scripts/datasheet_rows.tcl -->
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output ripple at 0.5 V, 100 uA, calibrated code | at most 30 | 9.22 | 9.22 | 9.71 | mV | transistors, delay generator and bias extracted |
-| Output ripple at 0.5 V, 100 uA, calibrated code (stretch) | at most 15 (stretch) | 9.22 | 9.22 | 9.71 | mV | transistors, delay generator and bias extracted |
-| Ripple reduction at 0.5 V, 100 uA, against the widest code | at least 40 | 65.1 | 65.1 | 65.1 | % | transistors, delay generator and bias extracted |
-| Efficiency at 0.7 V, 300 uA, controller included | at least 40 | 50.3 | 64.7 | 71.5 | % | transistors, delay generator and bias extracted |
-| Calibration from reset settles within 200 cycles | at most 200 | 72 | 72 | 72 | cycles | transistors, delay generator and bias extracted |
-| Mean output at 0.5 V, 100 uA, after calibration, from VREF | at most 35 | 0.74 | 1.11 | 1.11 | mV | transistors, delay generator and bias extracted |
-| Mean output at both ends of the output range, 100 uA, from VREF | at most 35 | 0.75 | 1.62 | 1.62 | mV | transistors, delay generator and bias extracted |
-| Mean output from 20 to 300 uA within 35 mV of VREF, with mismatch, untrimmed | at most 35 | 1.29 | 10.2 | 14.4 | mV | transistors, delay generator and bias extracted |
-| Controller current without load | at most 60 | 12.3 | 12.3 | 12.3 | uA | transistors, delay generator and bias extracted |
-| Pulse width never falls from one fine code to the next | at least 0 | 0.21 | 0.27 | 0.61 | ns | extracted |
-| Pulse width never falls from one coarse code to the next | at least 0 | 1.37 | 1.80 | 3.42 | ns | extracted |
-| Fine range minimum pulse width | at most 2 | 0.48 | 0.72 | 1.30 | ns | extracted |
-| Coarse range maximum pulse width | at least 20 | 34.3 | 46.4 | 72.4 | ns | extracted |
+| Output ripple at 0.5 V, 100 uA, calibrated code | at most 30 | 9.11 | 9.11 | 9.60 | mV | transistors, comparator, delay generator and bias extracted |
+| Output ripple at 0.5 V, 100 uA, calibrated code (stretch) | at most 15 (stretch) | 9.11 | 9.11 | 9.60 | mV | transistors, comparator, delay generator and bias extracted |
+| Ripple reduction at 0.5 V, 100 uA, against the widest code | at least 40 | 63.2 | 63.2 | 63.2 | % | transistors, comparator, delay generator and bias extracted |
+| Efficiency at 0.7 V, 300 uA, controller included | at least 40 | 47.1 | 56.2 | 67.4 | % | transistors, comparator, delay generator and bias extracted |
+| Calibration from reset settles within 200 cycles | at most 200 | 72 | 72 | 72 | cycles | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.5 V, 100 uA, after calibration, from VREF | at most 35 | 0.84 | 0.89 | 0.89 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at both ends of the output range, 100 uA, from VREF | at most 35 | 0.49 | 1.21 | 1.21 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output from 20 to 300 uA within 35 mV of VREF, with mismatch, untrimmed | at most 35 | 1.21 | 2.49 | 3.94 | mV | transistors, comparator, delay generator and bias extracted |
+| Controller current without load | at most 60 | 31.8 | 31.8 | 31.8 | uA | transistors, comparator, delay generator and bias extracted |
+| Pulse width never falls from one fine code to the next | at least 0 | 0.21 | 0.26 | 0.61 | ns | extracted |
+| Pulse width never falls from one coarse code to the next | at least 0 | 0.90 | 1.17 | 2.39 | ns | extracted |
+| Fine range minimum pulse width | at most 2 | 0.48 | 0.71 | 1.29 | ns | extracted |
+| Coarse range maximum pulse width | at least 20 | 22.5 | 30.5 | 48.0 | ns | extracted |
 | Bias current within 10% of final, from the start of a 1 us VIN ramp | at most 3 | 0.95 | 0.96 | 0.97 | us | extracted |
-| Model ripple at 0.5 V, 100 uA, against the transistors | at most 20 | 0.19 | 3.11 | 4.50 | % | model against transistors |
+| Model ripple at 0.5 V, 100 uA, against the transistors | at most 20 | 1.60 | 11.9 | 11.9 | % | model against transistors |
 | Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
 | Output bits still unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 10.4 | 10.4 | 10.4 | ns | routed logic |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 10.8 | 10.8 | 10.8 | ns | routed logic |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.21 | 0.21 | 0.21 | ns | routed logic |
 | Routing and DRC violations of the routed calibration logic | at most 0 | 0 | 0 | 0 | count | routed logic |
-| Last code change after reset with the load between codes 0 and 1, Icarus | at most 200 | 100 | 100 | 100 | cycles | RTL in Icarus |
-| Mean output at 0.7 V, 300 uA, from VREF, from the efficiency runs | at most 35 | 1.55 | 1.55 | 4.29 | mV | transistors, delay generator and bias extracted |
-| Mean output from 20 to 300 uA at 0.65 V, coarse range, untrimmed | at most 35 | 5.93 | 6.56 | 13.4 | mV | transistors, delay generator and bias extracted |
-| Mean output from 20 to 300 uA at 0.65 V, coarse range, with mismatch, untrimmed | at most 35 | 1.00 | 11.6 | 11.6 | mV | transistors, delay generator and bias extracted |
-| Mean output at 0.59 V, 300 uA, fine range, from VREF, fast and hot at 1.62 V | at most 35 | 4.95 |  | 4.95 | mV | transistors, delay generator and bias extracted |
-| Comparator cycles with a wrong FIRE_NOW or held FIRE, 2 mV from VREF on alternate cycles | at most 0 | 0 | 0 | 0 | count | schematic |
-| Comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive | at most 3 | 0.93 | 1.34 | 2.87 | ns | schematic |
-| VREF deviation during a decision, through the 10 kohm reference feed | at most 2 | 0.11 | 0.59 | 0.95 | mV | schematic |
-| No-fire cycles in which P1, P2 or S1A_N moved by more than 10% of the supply | at most 0 | 0 |  | 0 | count | schematic |
-| Firing cycles in which P1 did not rise or S1A_N did not fall | at most 0 | 0 |  | 0 | count | schematic |
-| Charge from VIN at fine code 15, VOUT 0.6 V, VIN 1.62 V, fast and hot | at least 8 | 8.90 |  | 8.90 | pC | transistors, delay generator and bias extracted |
-| Comparator and reference noise referred to VOUT, an estimate from .noise | at most 2000 | 800 | 800 | 1069 | uV | schematic |
-| Comparator switching point in a whole-circuit deck at the benches' time points, from the same deck at a 0.05 ns cap, slow ramp of VOUT through VREF | at most 1 | 0.00 | 0.20 | 0.20 | mV | transistors, delay generator and bias extracted |
-| Ripple at 0.5 V, 300 uA in two-code mode, calibrated from reset | at most 20 | 15.1 |  | 15.1 | mV | transistors, delay generator and bias extracted |
-| Calibration from reset at 0.5 V, 300 uA, default mode, last code change | at most 200 | 96 |  | 96 | cycles | transistors, delay generator and bias extracted |
-| Droop of the 20 to 300 uA step at 0.5 V below the light-load mean | at most 30 | 27.5 |  | 27.5 | mV | transistors, delay generator and bias extracted |
-| Mean output at 0.5 V after the 20 to 300 uA step, from VREF, in the same run | at most 35 | 2.06 |  | 2.06 | mV | transistors, delay generator and bias extracted |
-| Droop of the 20 to 300 uA step at 0.5 V in every mismatch sample of the mean output runs, printed | at most 30 (stretch) | 17.6 | 26.9 | 37.9 | mV | transistors, delay generator and bias extracted |
-| Model mean output at 0.59 V, 300 uA, fine range, from VREF, VIN 1.62 V, fast and hot parameters | at most 35 | 4.91 |  | 4.91 | mV | model |
+| Last code change after reset with the load between codes 0 and 1, Icarus | at most 200 | 136 | 136 | 136 | cycles | RTL in Icarus |
+| Mean output at 0.7 V, 300 uA, from VREF, from the efficiency runs | at most 35 | 0.38 | 0.38 | 3.14 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, untrimmed | at most 35 | 3.78 | 6.19 | 8.24 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, with mismatch, untrimmed | at most 35 | 6.16 | 7.85 | 7.85 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.59 V, 300 uA, fine range, from VREF, fast and hot at 1.62 V | at most 35 | 5.04 |  | 5.04 | mV | transistors, comparator, delay generator and bias extracted |
+| Comparator cycles with a wrong FIRE_NOW or held FIRE, 2 mV from VREF on alternate cycles | at most 0 | 0 | 0 | 0 | count | comparator extracted, phase generator and switch matrix schematic |
+| Comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive | at most 3 | 0.85 | 1.20 | 2.69 | ns | comparator extracted, phase generator and switch matrix schematic |
+| VREF deviation during a decision, through the 10 kohm reference feed | at most 2 | 0.06 | 1.10 | 1.73 | mV | comparator extracted, phase generator and switch matrix schematic |
+| Comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive, VREF 0.9 V for the 2:3 range | at most 3 | 0.97 | 1.64 | 12.2 | ns | comparator extracted, phase generator and switch matrix schematic |
+| Comparator input offset, VOUT minus VREF where the decisions flip, sigma over six fixed seeds, 2 mV steps | at most 4 | 2.83 | 2.83 | 2.83 | mV | comparator extracted, phase generator and switch matrix schematic |
+| No-fire cycles in which P1, P2 or S1A_N moved by more than 10% of the supply | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
+| Firing cycles in which P1 did not rise or S1A_N did not fall | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
+| Charge from VIN at fine code 15, VOUT 0.6 V, VIN 1.62 V, fast and hot | at least 8 | 8.88 |  | 8.88 | pC | transistors, comparator, delay generator and bias extracted |
+| Comparator and reference noise referred to VOUT, an estimate from .noise | at most 2000 | 502 | 598 | 686 | uV | comparator extracted, phase generator and switch matrix schematic |
+| Comparator switching point in a whole-circuit deck at the benches' time points, from the same deck at a 0.05 ns cap, slow ramp of VOUT through VREF | at most 1 | 0.00 | 0.00 | 0.00 | mV | transistors, comparator, delay generator and bias extracted |
+| Ripple at 0.5 V, 300 uA in two-code mode, calibrated from reset | at most 20 | 15.9 |  | 15.9 | mV | transistors, comparator, delay generator and bias extracted |
+| Calibration from reset at 0.5 V, 300 uA, default mode, last code change | at most 200 | 96 |  | 96 | cycles | transistors, comparator, delay generator and bias extracted |
+| Droop of the 20 to 300 uA step at 0.5 V below the light-load mean | at most 30 | 28.1 |  | 28.1 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.5 V after the 20 to 300 uA step, from VREF, in the same run | at most 35 | 2.10 |  | 2.10 | mV | transistors, comparator, delay generator and bias extracted |
+| Droop of the 20 to 300 uA step at 0.5 V in every mismatch sample of the mean output runs, printed | at most 30 (stretch) | 17.7 | 28.0 | 28.0 | mV | transistors, comparator, delay generator and bias extracted |
+| Model mean output at 0.59 V, 300 uA, fine range, from VREF, VIN 1.62 V, fast and hot parameters | at most 35 | 4.62 |  | 4.62 | mV | model |
+| Ripple reduction at 0.65 V, 20 uA, coarse range, calibrated code against the widest code | at least 0 | 61.9 |  | 61.9 | % | transistors, comparator, delay generator and bias extracted |
 | Output decoupling array of the benches, least capacitance from 0.45 to 0.7 V | at least 1.0 | 1.05 | 1.10 | 1.14 | nF | testbench load, transistors |
 
-Every figure in this table comes from the run of `.ci/run` on a clean clone of revision 1c4e04d, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
+Every figure in this table comes from the run of `.ci/run` on a clean clone of revision ef41ee4, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
 <!-- end of rows -->
 
 ## Real-number model
@@ -248,7 +251,7 @@ A step of the load from 20 to 300 uA at 0.5 V, tt_27C_1v80, transistors with the
 
 ## Noise
 
-The noise of the firing threshold is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's input pair and the sample that its reset switches leave set it, and the reference feed adds little. Referred to VOUT it is 0.80, 1.08 and 0.96 mV rms at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (testbench `noise`, VREF 0.5 V, schematics of the comparator, phase generator and switch matrix). Six sigma of the worst case added to the worst ripple stays under the ripple row's 30 mV. The Noise estimate document gives the method and what it leaves out. The project's own row `threshold_noise` holds it to 2 mV in CI.
+The noise of the firing threshold is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. Referred to VOUT it is 0.60, 0.50 and 0.69 mV rms at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (testbench `noise` in the CI run of revision ef41ee4, VREF 0.5 V, comparator extracted, phase generator and switch matrix from their schematics). For the first comparator, at 0.80, 1.08 and 0.96 mV, the input pair and the sample that the reset switches leave set it and the reference feed added little; the split has not been taken again for the present comparator. Six sigma of the worst case added to the worst ripple stays under the ripple row's 30 mV. The Noise estimate document gives the method and what it leaves out. The project's own row `threshold_noise` holds it to 2 mV in CI.
 
 ## VREF input
 
@@ -280,11 +283,11 @@ The comparator's input pair is a common-centroid quad with dummies, its latch an
 
 | Block | Area | Extracted wiring |
 |---|---|---|
-| delay_generator | 4364 um2 | 256 fF |
+| delay_generator | 4364 um2 | 258 fF |
 | bias | 766 um2 | 24 fF |
-| comparator | 51744 um2 | 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses |
+| comparator | 51744 um2 | 5700 fF in all: 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses |
 
-The delay generator's and the bias's areas and wiring come from the CI run in which they were first drawn and extracted, and the delay generator has been redrawn for the re-spanned coarse range since. The comparator's come from `signoff run signoff/comparator.toml` at revision 5cc657c, which found it clean in DRC and matched in LVS.
+The areas and wiring come from each block's own configuration in the run of `.ci/run` on a clean clone of revision ef41ee4, which found each clean in DRC and matched in LVS. The split of the comparator's wiring into 319 fF and 5.38 pF comes from its extraction at revision 5cc657c, which later revisions draw unchanged.
 
 The calibration logic goes through the stock OpenROAD flow on sky130hd (`make flow`), routed with no violation and timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate. LVS of the routed logic is not run, because the flow's `make lvs` fails as installed.
 
@@ -292,10 +295,10 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 
 - The comparator decides in 12.2 ns at ss_m20C_1v62 and VREF 0.9 V, against the 3 ns that the own row `comparator_delay_high` asks for the 2:3 ratio (pending). It meets 3 ns over the 2:1 range, 0.45 to 0.7 V.
 - The phase generator and the switch matrix are simulated from their schematics with estimated wire loads. They are not drawn.
-- The whole-circuit testbenches resolve each comparator decision to about 0.2 mV (row `decision_resolution`), and a ripple figure still carries the spread of its firing pattern.
+- The whole-circuit testbenches resolve each comparator decision to within 0.0001 mV of a 0.05 ns step cap on the resolution testbench's ramp at 0.5 V (row `decision_resolution`), and a ripple figure still carries the spread of its firing pattern.
 - The noise figures are estimates from `.noise` and no transient carries noise.
 - LVS of the routed logic is not run.
-- In the default mode at 0.5 V and 300 uA the transistors give 31.7 and 32.8 mV of ripple at tt_27C_1v80 and ff_85C_1v98, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.5 to 15.1 mV there (Modes, above).
+- In the default mode at 0.5 V and 300 uA the transistors give 31.6 and 30.7 mV of ripple at ss_m20C_1v62 and ff_85C_1v98, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.4 to 15.9 mV there (Modes, above).
 - Two-code mode does not regulate below about 100 uA at 0.5 V.
 - Fast attack is armed only by a quiet window (fewer than 4 firings) or a sparse one at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
 - The 2:3 ratio that extends the output range is not built.

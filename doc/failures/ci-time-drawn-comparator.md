@@ -24,4 +24,6 @@ The rest of the threefold slowdown did not appear when the same decks were run a
 
 `make layout` now extracts the comparator with `signoff extract signoff/comparator.toml comparator`, which matches the layout with the schematic, and `scripts/merge_capacitor_fingers.tcl` merges the fingers of each MOS capacitor, the devices whose drain, source and body are one net, into one device of m equal to their count. `signoff/apusc.toml` names that netlist as the comparator's extraction. The fingers share every terminal, so the merged device carries the same charge: the resolution testbench's switching point at tt_27C_1v80 moved by less than 0.0001 mV. Every wiring capacitor is kept. `signoff/comparator.toml` still signs off the block on Magic's own netlist.
 
+`make test` also runs the four sign-off configurations at once instead of one after the other. The drawn blocks' own configurations took about 7 minutes one after the other in the CI run of revision 8fe2ba2, the comparator's alone about 6, and they now run on the cores that the whole converter's fault check leaves free.
+
 Mismatch is drawn once for the merged device, scaled by its count, instead of once for each finger. The hold capacitor's mismatch has no bearing on the decision, but it shifts the random draws of every device after it, so every mismatch figure was run again after the change.
