@@ -345,7 +345,7 @@ With the time points forced into each decision, fast attack, two-code mode and t
 
 The first run with the comparator drawn, on a clean clone of revision f7492d2 (``/usr/bin/time``, empty HOME, 8 cores), took 63 minutes 18 seconds of wall time and 393 CPU minutes, over the 30 minutes that CI is allowed, and ended in SIGNOFF FAIL for ``signoff/apusc.toml``: the own row ``decision_resolution`` missed at tt_27C_1v80 with 1.19 mV against 1 mV (note "Decision resolution missed with the comparator drawn"), and ``comparator_delay_high`` is pending. The spec check took 3179 s. Each whole-circuit run took three to four times as long as in the run of 40889b9: converter 671 to 848 s, load 232 to 400 s, model bench 627 to 659 s. In a 4-cycle copy of the comparator testbench at tt_27C_1v80, the extracted comparator took 11.8 CPU s against 8.6 s for its schematic, and merging the 80 extracted fingers of the MOS capacitor into one device took it to 8.7 s with the same decision time. The rest of the slowdown has not been traced.
 
-After the cause was looked into (note "CI over its time with the comparator drawn"), the whole-circuit benches took a time point every 0.2 ns in the first 3 ns after each clock edge and simulated the comparator with its capacitor's 80 fingers merged into one device. A run of ``.ci/run`` on a clean clone of revision 8fe2ba2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) then took 31 minutes 8 seconds of wall time and 160 CPU minutes, still one minute over, with the four sign-off configurations run one after the other: the spec check of ``signoff/apusc.toml`` took 1137 s, its fault check 269 s, and ``signoff/comparator.toml`` about 6 minutes, of which its offset row took 272 s. Every configuration ended in SIGNOFF PASS, except ``signoff/apusc.toml`` in SIGNOFF OPEN, whose only failed item is the pending ``comparator_delay_high``. ``make test`` now starts the four configurations at once. A run of ``.ci/run`` on a clean clone of revision ef41ee4 took 25 minutes 33 seconds of wall time and 154 CPU minutes, with the same verdicts: the spec check took 1188 s and the fault check 262 s, and the comparator's own spec check 446 s beside them. Every figure of the four configurations' values.csv was the same in both runs.
+After the cause was looked into (note "CI over its time with the comparator drawn"), the whole-circuit benches took a time point every 0.2 ns in the first 3 ns after each clock edge and simulated the comparator with its capacitor's 80 fingers merged into one device. A run of ``.ci/run`` on a clean clone of revision 8fe2ba2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) then took 31 minutes 8 seconds of wall time and 160 CPU minutes, still one minute over, with the four sign-off configurations run one after the other: the spec check of ``signoff/apusc.toml`` took 1137 s, its fault check 269 s, and ``signoff/comparator.toml`` about 6 minutes, of which its offset row took 272 s. Every configuration ended in SIGNOFF PASS, except ``signoff/apusc.toml`` in SIGNOFF OPEN, whose only failed item is the pending ``comparator_delay_high``. ``make test`` now starts the four configurations at once. A run of ``.ci/run`` on a clean clone of revision ef41ee4 took 25 minutes 33 seconds of wall time and 154 CPU minutes, with the same verdicts: the spec check took 1188 s and the fault check 262 s, and the comparator's own spec check 446 s beside them. Every figure of the four configurations' values.csv was the same in both runs. A last run, on a clean clone of revision 8eeb7b0, which adds the documents and reads quoted points in the datasheet rows script, took 26 minutes 12 seconds and 150 CPU minutes (spec check 1190 s, fault check 296 s), with the same verdicts and every figure of values.csv the same again.
 
 Whole-circuit runs in CI
 ------------------------

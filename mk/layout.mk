@@ -30,7 +30,8 @@ $(LAYOUT_BUILD)/%.gds: $(LAYOUT_ROOT)/layout/%.tcl $(LAYOUT_ROOT)/layout/helpers
 .PHONY: extracted
 extracted: $(LAYOUT_ROOT)/build/extracted/comparator_merged.spice
 
-$(LAYOUT_ROOT)/build/extracted/comparator_merged.spice: $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_ROOT)/scripts/merge_capacitor_fingers.tcl
+$(LAYOUT_ROOT)/build/extracted/comparator_merged.spice: $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_ROOT)/circuits/comparator.sp \
+		$(LAYOUT_ROOT)/scripts/merge_capacitor_fingers.tcl
 	cd $(LAYOUT_ROOT) && signoff extract signoff/comparator.toml comparator > build/extracted_comparator.log 2>&1 ; \
 		status=$$? ; tail -n 3 build/extracted_comparator.log ; test $$status -eq 0
 	cd $(LAYOUT_ROOT) && tclsh scripts/merge_capacitor_fingers.tcl build/extracted/comparator.spice $@

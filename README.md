@@ -19,7 +19,7 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-The last CI run, on a clean clone of revision ef41ee4 with the comparator drawn and simulated from its extraction, ended in SIGNOFF OPEN for the whole converter (`signoff/apusc.toml`), whose only failed item is the pending `comparator_delay_high`, and in SIGNOFF PASS for the drawn comparator, delay generator and bias, each in its own configuration (Run records, section CI time). Three items stay open in `signoff/pending`, which `make test` prints: the comparator's decision at VREF 0.9 V, the 2:3 ratio that the specification names as later work, and one listed miss of the logic testbench. The datasheet is `doc/datasheet.md`.
+The CI run on a clean clone of revision ef41ee4, with the comparator drawn and simulated from its extraction, ended in SIGNOFF OPEN for the whole converter (`signoff/apusc.toml`), whose only failed item is the pending `comparator_delay_high`, and in SIGNOFF PASS for the drawn comparator, delay generator and bias, each in its own configuration (Run records, section CI time), and so did the run on revision 8eeb7b0, which adds documents and gave the same figures. Three items stay open in `signoff/pending`, which `make test` prints: the comparator's decision at VREF 0.9 V, the 2:3 ratio that the specification names as later work, and one listed miss of the logic testbench. The datasheet is `doc/datasheet.md`.
 
 The figures below come from the run of `signoff run signoff/apusc.toml` in that CI run, at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low). That run simulated the comparator, the delay generator and the bias from their extracted layout, the comparator with its capacitor fingers merged, and the phase generator and the switch matrix from their schematics.
 
