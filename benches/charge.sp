@@ -40,7 +40,8 @@ XBR range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
 XBIAS VDDC 0 IBIAS bias
 XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N switch_matrix
+* 2:3 ports tied for 2:1 until the phase generator drives them
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N P1 P2 VDDC 0 VDDC switch_matrix
 
 * output held at vref
 XDECAP VOUT 0 decap_array
@@ -68,5 +69,14 @@ meas tran s1a_fall when v(S1A_N)=$&half fall=1 td=$&last
 meas tran s1a_rise when v(S1A_N)=$&half rise=1 td=$&last
 let s1a_ns = (s1a_rise - s1a_fall)*1e9
 echo "s1a_ns = $&s1a_ns"
+
+* take the charging time constant from the decay of the VIN current in that pulse
+* The window starts 2 ns after S1A turns on, past its gate edge, and ends 2 ns before it turns off.
+let early = s1a_fall + 2n
+let late = s1a_rise - 2n
+meas tran i_early find i(Vsupply) at=$&early
+meas tran i_late find i(Vsupply) at=$&late
+let tau_ns = (late - early)*1e9/ln(i_early/i_late)
+echo "tau_ns = $&tau_ns"
 .endc
 .end

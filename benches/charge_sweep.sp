@@ -46,7 +46,8 @@ XBR range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
 XBIAS VDDC 0 IBIAS bias
 XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N switch_matrix
+* 2:3 ports tied for 2:1 until the phase generator drives them
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N P1 P2 VDDC 0 VDDC switch_matrix
 
 * output held at vref
 XDECAP VOUT 0 decap_array

@@ -43,7 +43,8 @@ XDUT VDDC 0 CK VREF VOUT FIRE_NOW FIRE comparator
 
 * next stages, the phase generator with its switches and the logic's input buffer
 XPHASE VDRIVE 0 CK FIRE_NOW 0 PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N switch_matrix
+* 2:3 ports tied for 2:1 from the phase generator's supply until it drives them
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N P1 P2 VDRIVE 0 VDRIVE switch_matrix
 XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
 Cwire_fire_now FIRE_NOW 0 5f
 Cwire_fire FIRE 0 20f

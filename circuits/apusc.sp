@@ -11,5 +11,6 @@ xcomparator VDDC GND CK VREF VOUT FIRE_NOW FIRE comparator
 xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
 xdelay VDDC GND P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 xbias VDDC GND IBIAS bias
-xswitch VIN GND VOUT P1 P2 S1A_N S1B_N switch_matrix
+* 2:3 ports tied for 2:1 until the phase generator drives them
+xswitch VIN GND VOUT P1 P2 S1A_N S1B_N P1 P2 VDDC GND VDDC switch_matrix
 .ends apusc

@@ -200,8 +200,8 @@ Review of the plan beyond the specification
      - None yet.
    * - The 2:3 efficiency target had no loss budget, and S7 had no sizing rule.
      - medium
-     - None yet. The 2:3 ratio is not built.
-     - None yet.
+     - A 2:3 loss budget of 90 uW at tt for the controller, the gates and the bottom plates. S7 is 160 um of nfet_01v8, which keeps the 2:1 charging time constant at 7.43 ns at ss_m20C_1v62 (7.13 ns without S7, 8.05 ns with 64 um). The rest of the 2:3 ratio is not built.
+     - Charge testbench, ``tau_ns`` at coarse code 15, 0.7 V, ss_m20C_1v62 (schematic, not a CI row). Ratio testbench at tt_27C_1v80, 0.9 V: 45.4 uW of gates and plates at 300 uA with an 8 ns pulse, about 103 uW with the idle controller, so the budget is not met yet. The 2:3 efficiency row does not exist yet.
    * - The new rows do not fit CI's 30 minutes if each runs at every corner.
      - medium
      - Each new row is judged in CI at the corner where it binds, and ``make operating-range`` runs the other corners.

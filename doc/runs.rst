@@ -449,6 +449,57 @@ On-resistance was taken from operating points of single devices at the node volt
 
 Charge per pulse of the switch matrix was taken with ideal gate drive in a design-only deck (not part of CI). At tt_27C_1v80, VOUT 0.5 V, fine range, the charge from VIN is 2.5, 4.7, 8.9, 16.5 and 22.7 pC for pulses of 1, 2, 4, 8 and 12 ns, which is a time constant of about 15 ns. With both S1 segments at ss_m20C_1v62, 0.7 V, it is 8.7 pC at 8 ns and 11.9 pC at 20 ns.
 
+2:3 switch matrix
+-----------------
+
+The switch matrix holds the 2:3 switches of the plan (Architecture, section 2:3 ratio). C2's bottom plate is on B2, S7 takes B2 to ground, S9 joins T1 and T2, and S8 and S10 take B2 and B1 to VOUT. Until the phase generator drives the new ports, ``apusc`` and every testbench tie them for 2:1 (S2_G to P1, S56_G to P2, S7_G to VDDC, PAR to ground and PAR_N to VDDC). The comparator testbenches tie them to VDRIVE, the supply of their phase generator, because they keep VDDC for the comparator alone.
+
+The sizes come from the on-resistance of single devices at ss_m20C_1v62 with 1.62 V of gate drive, in a design deck that is not committed:
+
+======================================  ==========================  ===================
+Device                                  Node voltage                On-resistance
+======================================  ==========================  ===================
+nfet_01v8, body on ground (S7)          0 V                         0.70 kohm um
+nfet_01v8_lvt, body on ground           0.7, 0.8 and 0.9 V          3.3, 9.7 and 81 kohm um
+pfet_01v8_lvt, l = 0.35, n-well on VIN  0.8 and 0.9 V               50 and 23 kohm um
+pfet_01v8, n-well on VIN                0.9 V                       2.9 Mohm um
+pfet_01v8, n-well on VIN (S9)           1.3 and 1.6 V               10.4 and 4.6 kohm um
+======================================  ==========================  ===================
+
+S8 and S10 are therefore transmission gates of 60 um of nfet_01v8_lvt and 60 um of pfet_01v8_lvt, the nfet carrying them near 0.7 V and the pfet near 0.9 V. S9 is 96 um of pfet_01v8 and S7 160 um of nfet_01v8. The nfet_01v8_lvt leaks 0.25 nA/um at zero gate voltage and 0.9 V at ff_85C_1v98, so S8's nfet adds about 15 nA of load to VOUT in 2:1. S4 sits in an isolated p-well on VOUT (note "2:3 dump starved by S4 at 0.9 V").
+
+The 2:1 testbenches that the change touches were run before the change, on a copy of revision 8eeb7b0 with the same time-constant measure added to the charge testbench, and after it. Each was run with ``signoff sim signoff/apusc.toml BENCH --schematic`` at the corner and point given, except the first row, which simulates the delay generator and the bias from their extraction (``make layout`` first):
+
+=============================================================  ============  ========  ========
+Figure                                                         Corner        Before    After
+=============================================================  ============  ========  ========
+``fine_charge_fast_hot``, fine code 15, 0.6 V from 1.62 V      ff_85C_1v98   8.876 pC  8.785 pC
+The same with the delay generator on its schematic             ff_85C_1v98   7.893 pC  7.830 pC
+Charge of coarse code 15 at 0.7 V from 1.62 V                  ss_m20C_1v62  12.11 pC  12.12 pC
+Charging time constant at that point                           ss_m20C_1v62  7.13 ns   7.43 ns
+``fire_nofire_stray`` and ``fire_nofire_missed``               ss_m20C_1v62  0 and 0   0 and 0
+Ripple at 0.5 V, 100 uA (``converter``)                        tt_27C_1v80   10.47 mV  10.34 mV
+Ripple reduction against code 15 at that point                 tt_27C_1v80   51.6%     52.5%
+Mean output error at that point                                tt_27C_1v80   0.22 mV   0.61 mV
+Last code change after reset at that point                     tt_27C_1v80   72        72
+=============================================================  ============  ========  ========
+
+The charging time constant is taken from the decay of the VIN current between 2 ns after S1A turns on and 2 ns before it turns off (``tau_ns`` of the charge testbench, coarse code 15 cut by P1 to 22.4 ns). With S7 at 64 um it read 8.05 ns, above the plan's 8 ns, so S7 was widened to 160 um. The fine row reads 7.89 pC on the schematic before the change too, because the schematic's fine code 15 lasts 6.54 ns against 7.61 ns extracted, and CI judges it with the delay generator extracted. The converter run at 0.7 V and 300 uA after the change gave 58.9% efficiency and 0.28 mV of mean error (tt_27C_1v80, schematic). Its run before the change was stopped to save time, and the other points of the converter testbench were not run.
+
+``benches/ratio_charge.sp`` drives the switch matrix alone with ideal phases, PWL sources through kit buffers with 1 ns of dead time, and holds VOUT at VREF on the decoupling array (``signoff sim signoff/apusc.toml ratio_charge --schematic --at cycles=24 --at settle=16`` with the corner and point given, averaged over cycles 16 to 24). The charging time constant is taken from the decay of the VIN current 4 to 12 ns into the S1 pulse, or to 1 ns before its end:
+
+===========================  ============  ===========  =============  =================
+Point                        Corner        Charge, VIN  Charge, VOUT   Time constant
+===========================  ============  ===========  =============  =================
+2:3, 0.9 V, 20 ns pulse      ss_m20C_1v62  18.48 pC     26.25 pC       51.6 ns
+2:3, 0.8 V, 20 ns pulse      ss_m20C_1v62  31.87 pC     46.45 pC       55.4 ns
+2:3, 0.9 V, 8 ns pulse       tt_27C_1v80   25.32 pC     36.48 pC       27.4 ns
+2:3, 0.9 V, 20 ns pulse      tt_27C_1v80   51.57 pC     75.78 pC       27.6 ns
+2:1, 0.7 V, 20 ns pulse      ss_m20C_1v62  11.75 pC     22.67 pC       7.04 ns
+===========================  ============  ===========  =============  =================
+
+At 0.9 V from 1.62 V a full pulse carries 525 uA, so 300 uA takes a middle code of the coarse range. The testbench also reads the gate charge from the drive supply and counts the VIN charge beyond two thirds of the output charge as the loss of the bottom plates and junctions. At tt_27C_1v80 and 0.9 V a firing costs 3.71 pJ in the gates, the kit buffers' own charge included, and 1.81 pJ in the plates with an 8 ns pulse, or 3.76 and 1.88 pJ with a 20 ns pulse. At 300 uA that is 30.5 and 14.9 uW at the 8.2 MHz of firings that the 8 ns pulse needs, and 14.9 and 7.5 uW at 4.0 MHz with the 20 ns pulse. With the idle controller's 31.8 uA from 1.8 V (57.2 uW, CI run of revision ef41ee4) the 8 ns case gives about 103 uW against the plan's 90 uW, so the 2:3 loss budget is not met at a code that fires on about 40% of cycles.
+
 Output decoupling
 -----------------
 

@@ -27,7 +27,7 @@ The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibratio
 |---|---|---|---|
 | VIN | supply | 1.62 to 1.98 V | power stage input, S1 source |
 | VDDC | supply | same as VIN | comparator, phase generator, delay generator and bias |
-| GND | supply | 0 V | ground, and the bottom plate of C2 |
+| GND | supply | 0 V | ground, and through S7 the bottom plate of C2 |
 | VOUT | output | 0.45 to 0.7 V | regulated output to the core domain |
 | VREF | input | 0.45 to 0.7 V | target for VOUT, held on about 290 to 345 pF inside the comparator (see VREF input) |
 | CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
