@@ -75,7 +75,7 @@ echo "drive_pc = $&drive_pc"
 
 * take the charging time constant from the decay of the VIN current in the last pulse
 * The window runs from 4 ns after the raw S1 edge, past the buffer and the gate edge, to 12 ns or
-* 1 ns before the pulse ends.
+* 1 ns before the pulse ends, so tau_ns means nothing for a pulse shorter than 4 ns.
 let last = stop - period_value
 let early = last + 4n
 let late = last + late_value

@@ -498,7 +498,7 @@ Point                        Corner        Charge, VIN  Charge, VOUT   Time cons
 2:1, 0.7 V, 20 ns pulse      ss_m20C_1v62  11.75 pC     22.67 pC       7.04 ns
 ===========================  ============  ===========  =============  =================
 
-At 0.9 V from 1.62 V a full pulse carries 525 uA, so 300 uA takes a middle code of the coarse range. The testbench also reads the gate charge from the drive supply and counts the VIN charge beyond two thirds of the output charge as the loss of the bottom plates and junctions. At tt_27C_1v80 and 0.9 V a firing costs 3.71 pJ in the gates, the kit buffers' own charge included, and 1.81 pJ in the plates with an 8 ns pulse, or 3.76 and 1.88 pJ with a 20 ns pulse. At 300 uA that is 30.5 and 14.9 uW at the 8.2 MHz of firings that the 8 ns pulse needs, and 14.9 and 7.5 uW at 4.0 MHz with the 20 ns pulse. With the idle controller's 31.8 uA from 1.8 V (57.2 uW, CI run of revision ef41ee4) the 8 ns case gives about 103 uW against the plan's 90 uW, so the 2:3 loss budget is not met at a code that fires on about 40% of cycles.
+At 0.9 V from 1.62 V a full pulse carries 525 uA, so 300 uA takes a middle code of the coarse range. At the other end, a 2 ns pulse at ff_85C_1v98 and 0.8 V moves 13.58 pC from VIN and 18.97 pC into VOUT, about 19 mV on the 1 nF of decoupling, which the 30 mV ripple target at 0.8 V and 100 uA must allow for. The testbench also reads the gate charge from the drive supply and counts the VIN charge beyond two thirds of the output charge as the loss of the bottom plates and junctions. At tt_27C_1v80 and 0.9 V a firing costs 3.71 pJ in the gates, the kit buffers' own charge included, and 1.81 pJ in the plates with an 8 ns pulse, or 3.76 and 1.88 pJ with a 20 ns pulse. At 300 uA that is 30.5 and 14.9 uW at the 8.2 MHz of firings that the 8 ns pulse needs, and 14.9 and 7.5 uW at 4.0 MHz with the 20 ns pulse. With the idle controller's 31.8 uA from 1.8 V (57.2 uW, CI run of revision ef41ee4) the 8 ns case gives about 103 uW against the plan's 90 uW, so the 2:3 loss budget is not met at a code that fires on about 40% of cycles.
 
 Output decoupling
 -----------------
