@@ -482,9 +482,12 @@ Ripple at 0.5 V, 100 uA (``converter``)                        tt_27C_1v80   10.
 Ripple reduction against code 15 at that point                 tt_27C_1v80   51.6%     52.5%
 Mean output error at that point                                tt_27C_1v80   0.22 mV   0.61 mV
 Last code change after reset at that point                     tt_27C_1v80   72        72
+Efficiency at 0.7 V, 300 uA, controller included               tt_27C_1v80   60.5%     58.9%
+Mean output error at that point                                tt_27C_1v80   2.21 mV   0.28 mV
+Last code change after reset at that point                     tt_27C_1v80   72        96
 =============================================================  ============  ========  ========
 
-The charging time constant is taken from the decay of the VIN current between 2 ns after S1A turns on and 2 ns before it turns off (``tau_ns`` of the charge testbench, coarse code 15 cut by P1 to 22.4 ns). With S7 at 64 um it read 8.05 ns, above the plan's 8 ns, so S7 was widened to 160 um. The fine row reads 7.89 pC on the schematic before the change too, because the schematic's fine code 15 lasts 6.54 ns against 7.61 ns extracted, and CI judges it with the delay generator extracted. The converter run at 0.7 V and 300 uA after the change gave 58.9% efficiency and 0.28 mV of mean error (tt_27C_1v80, schematic). Its run before the change was stopped to save time, and the other points of the converter testbench were not run.
+The charging time constant is taken from the decay of the VIN current between 2 ns after S1A turns on and 2 ns before it turns off (``tau_ns`` of the charge testbench, coarse code 15 cut by P1 to 22.4 ns). With S7 at 64 um it read 8.05 ns, above the plan's 8 ns, so S7 was widened to 160 um. The fine row reads 7.89 pC on the schematic before the change too, because the schematic's fine code 15 lasts 6.54 ns against 7.61 ns extracted, and CI judges it with the delay generator extracted. At 0.7 V and 300 uA the calibration settled at code 4 after the change and at code 3 before it. The efficiency lost 1.6 points against the 40% of its row, and the cause (the junctions of S8 to S10 on B1, T1, T2 and VOUT, or the other code) was not looked into. The other points of the converter testbench and the other corners were not run.
 
 ``benches/ratio_charge.sp`` drives the switch matrix alone with ideal phases, PWL sources through kit buffers with 1 ns of dead time, and holds VOUT at VREF on the decoupling array (``signoff sim signoff/apusc.toml ratio_charge --schematic --at cycles=24 --at settle=16`` with the corner and point given, averaged over cycles 16 to 24). The charging time constant is taken from the decay of the VIN current 4 to 12 ns into the S1 pulse, or to 1 ns before its end:
 
