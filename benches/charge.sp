@@ -39,7 +39,7 @@ XBR range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
 * blocks
 XBIAS VDDC 0 IBIAS bias
 XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
-XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
+XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE 0 P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
 XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N switch_matrix
 
 * output held at vref

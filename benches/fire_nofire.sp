@@ -1,8 +1,12 @@
 apusc fire and no-fire phase bench
-.include ../circuits/apusc.sp
+.include ../circuits/comparator.sp
+.include ../circuits/nonoverlap.sp
+.include ../circuits/delay_generator.sp
+.include ../circuits/bias.sp
+.include ../circuits/switch_matrix.sp
 .include bench_parts.sp
 
-.param vref=0.5 overdrive=5m code=8
+.param vref=0.5 overdrive=5m code=8 ratio=0 range=0
 .param period=50n first=10n cycles=12
 
 * supplies through metal
@@ -12,7 +16,7 @@ Vcontrol control 0 {vdd}
 Rvddc control VDDC sky130_fd_pr__res_generic_m4 w=1 l=20
 Vlogic VLOG 0 {vdd}
 
-* clock, code and range through kit buffers
+* clock, code, range and ratio through kit buffers
 Vclock clock_raw 0 pulse(0 {vdd} {first} 0.3n 0.3n {period/2-0.3n} {period})
 XCK clock_raw 0 0 VLOG VLOG CK sky130_fd_sc_hd__buf_4
 Vcode3 code3_raw 0 {vdd*floor(code/8)}
@@ -23,10 +27,12 @@ XB3 code3_raw 0 0 VLOG VLOG CODE3 sky130_fd_sc_hd__buf_2
 XB2 code2_raw 0 0 VLOG VLOG CODE2 sky130_fd_sc_hd__buf_2
 XB1 code1_raw 0 0 VLOG VLOG CODE1 sky130_fd_sc_hd__buf_2
 XB0 code0_raw 0 0 VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
-Vrange range_raw 0 0
+Vrange range_raw 0 {range*vdd}
 XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
 Vevery every_raw 0 0
 XEVERY every_raw 0 0 VLOG VLOG EVERY_CYCLE sky130_fd_sc_hd__buf_1
+Vratio ratio_raw 0 {ratio*vdd}
+XRATIO ratio_raw 0 0 VLOG VLOG RATIO sky130_fd_sc_hd__buf_1
 
 * reference through 10 kohm
 Vreference reference 0 {vref}
@@ -38,29 +44,51 @@ Voutput output 0 pulse({vref-overdrive} {vref+overdrive} {first+period/2+10n} 1n
 Routput output VOUT sky130_fd_pr__res_generic_m4 w=10 l=50
 XDECAP VOUT 0 decap_array
 
-* device under test and the logic's input buffer
-XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+* blocks, wired as in the top level but with RATIO from the bench
+XCOMPARATOR VDDC 0 CK VREF VOUT FIRE_NOW FIRE comparator
+XPHASE VDDC 0 CK FIRE_NOW EVERY_CYCLE PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
+XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
+XBIAS VDDC 0 IBIAS bias
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N switch_matrix
 XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
 
-.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+* gate loads of the switches that the present switch matrix lacks
+* The switch matrix does not take these gates yet, so each is loaded with a MIM capacitor of its
+* assumed gate charge (2 fF/um2 and 0.19 fF/um of edge). P1 and P2 still carry S2 and S4 to S6.
+XLOAD_S2 S2_G 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 $ 300 fF, S2 210 um lvt
+XLOAD_S56 S56_G 0 sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 $ 200 fF, S5 80 um lvt and S6 36 um
+XLOAD_S7 S7_G 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 $ 300 fF, S7 near 200 um
+XLOAD_PAR PAR 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 $ 300 fF, nfet halves of S8 and S10
+XLOAD_PAR_N PAR_N 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95 $ 400 fF, pfet halves of S8 and S10 and S9
+
+.ic v(VOUT)={vref} v(XSWITCH.T1)={vref} v(XSWITCH.T2)={vref} v(XSWITCH.B1)=0
 .csparam period_value={period} cycles_value={cycles} supply_value={vdd}
+.csparam ratio_value={ratio} range_value={range}
 .csparam stop_value={first+(cycles+0.2)*period}
 
 .control
-save v(CK) v(XDUT.P1) v(XDUT.P2) v(XDUT.S1A_N)
+save v(CK) v(P1) v(P2) v(S1A_N) v(S1B_N) v(S2_G) v(S56_G) v(S7_G) v(PAR) v(PAR_N)
 tran 0.05n $&stop_value 0 0.05n
 
 * write the table and the timing for the figure script
 let ck = v(CK)
-let p1 = v(XDUT.P1)
-let p2 = v(XDUT.P2)
-let s1a_n = v(XDUT.S1A_N)
+let p1 = v(P1)
+let p2 = v(P2)
+let s1a_n = v(S1A_N)
+let s1b_n = v(S1B_N)
+let s2_g = v(S2_G)
+let s56_g = v(S56_G)
+let s7_g = v(S7_G)
+let par = v(PAR)
+let par_n = v(PAR_N)
 set wr_singlescale
 set wr_vecnames
-wrdata fire_nofire.dat ck p1 p2 s1a_n
+wrdata fire_nofire.dat ck p1 p2 s1a_n s1b_n s2_g s56_g s7_g par par_n
 echo "period = $&period_value" > fire_nofire.meta
 echo "cycles = $&cycles_value" >> fire_nofire.meta
 echo "vdd = $&supply_value" >> fire_nofire.meta
 echo "fire_even = 1" >> fire_nofire.meta
+echo "ratio = $&ratio_value" >> fire_nofire.meta
+echo "range = $&range_value" >> fire_nofire.meta
 .endc
 .end

@@ -8,7 +8,8 @@
 
 .subckt apusc VIN VDDC GND VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE
 xcomparator VDDC GND CK VREF VOUT FIRE_NOW FIRE comparator
-xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE P1 P2 S1A_N S1B_N nonoverlap
+* RATIO is tied low, 2:1, until the switch matrix takes the 2:3 gates
+xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE GND P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
 xdelay VDDC GND P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 xbias VDDC GND IBIAS bias
 xswitch VIN GND VOUT P1 P2 S1A_N S1B_N switch_matrix
