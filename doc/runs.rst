@@ -336,6 +336,81 @@ The phase generator's gate takes EVERY_CYCLE through one NMOS beside the FIRE_NO
 
 Both runs kept code 3. The differences are of the size of the spread that any change of the circuit gives the firing pattern (Whole-circuit run time, above).
 
+Phase generator in the 2:3 ratio
+--------------------------------
+
+The phase generator takes RATIO and drives five more gates: S2_G (P1 in 2:1, P2 in 2:3), S56_G (P2 in 2:1, held low in 2:3), S7_G (held high in 2:1, P2 in 2:3) and PAR with PAR_N (P1 in 2:3, held off in 2:1). Each new gate is taken from inside the P1 or P2 driver and follows that output by about two stages. Each group's request waits for every gate of the other group in the present ratio, so the P1 request also waits for S56_G in 2:1 and for S2_G and S7_G in 2:3, and the P2 request waits for S2_G in 2:1 and for PAR and PAR_N in 2:3. S7 therefore turns on in 2:3 only after PAR is seen low and PAR_N high. The top level ties RATIO low, and the new gates drive only their wiring there until the switch matrix takes them.
+
+The fire and no-fire testbench instances the blocks as the top level does, with RATIO from a kit buffer (parameter ``ratio``, default 0). It keeps the present switch matrix on P1, P2, S1A_N and S1B_N and loads each new gate with a MIM capacitor of its assumed gate charge: 300 fF on S2_G (S2, 210 um), 200 fF on S56_G (S5 and S6, 116 um), 300 fF on S7_G (S7, near 200 um), 300 fF on PAR (the nfet halves of S8 and S10, near 100 um each) and 400 fF on PAR_N (their pfet halves and S9, near 260 um). A stray move is a no-fire cycle in which any of the ten phase outputs moves by more than a tenth of the supply, or a cycle in which a gate that the ratio holds leaves its rail. A firing is missed when a P1 gate does not turn on, or a P2 gate does not turn off and come back on before the next clock edge. The dead time before P1 runs from the last P2 gate entering the tenth of the supply that keeps its switch off to the first P1 gate leaving its own, and the dead time before P2 the other way round. P1 counts in the P1 group in both ratios, because it still drives S2 in the present switch matrix. The rows ``fire_nofire_stray_two_three`` and ``fire_nofire_missed_two_three`` hold the 2:3 ratio at ss_m20C_1v62 beside the 2:1 rows.
+
+The table gives the runs of ``signoff sim signoff/apusc.toml fire_nofire --corner CORNER`` at the default 5 mV overdrive and code 8, with the comparator, the delay generator and the bias extracted after ``make layout extracted``, as CI simulates them. A run without ``--at`` also runs the 2:3 rows. The runs marked schematic added ``--schematic``, and ``--at range=1`` selects the coarse range. The run before the change used the previous revision with the same layout, and its testbench had no ``ratio`` parameter, so its run with ``--at ratio=1`` (schematic) repeated the 2:1 circuit and gave the same figures. Its dead times were taken from the same run's table with P1 and S1A_N as the P1 group and P2 as the P2 group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Circuit
+     - Stray moves
+     - Missed firings
+     - Dead time before P1
+     - Dead time before P2
+   * - ss_m20C_1v62
+     - before
+     - 0
+     - 0
+     - 0.23 ns
+     - 0.30 ns
+   * - ss_m20C_1v62
+     - 2:1
+     - 0
+     - 0
+     - 0.48 ns
+     - 0.50 ns
+   * - ss_m20C_1v62
+     - 2:3
+     - 0
+     - 0
+     - 0.56 ns
+     - 0.48 ns
+   * - ss_m20C_1v62
+     - 2:1, coarse range, schematic
+     - 0
+     - 0
+     - 0.48 ns
+     - 0.49 ns
+   * - ss_m20C_1v62
+     - 2:3, coarse range, schematic
+     - 0
+     - 0
+     - 0.56 ns
+     - 0.47 ns
+   * - ff_85C_1v98
+     - before, schematic
+     - 0
+     - 0
+     - 0.10 ns
+     - 0.15 ns
+   * - ff_85C_1v98
+     - 2:1
+     - 0
+     - 0
+     - 0.21 ns
+     - 0.22 ns
+   * - ff_85C_1v98
+     - 2:3
+     - 0
+     - 0
+     - 0.24 ns
+     - 0.22 ns
+
+The same runs on the schematics gave the same counts and dead times within 0.01 ns, and 0.23 and 0.31 ns before the change at ss_m20C_1v62.
+
+In 2:1 the waits on S56_G and S2_G make P1 rise later and P2 return later. In the fifth cycle at ss_m20C_1v62, extracted, at half the supply from the clock's rising edge, P2 fell at 2.26 ns before and 2.36 ns after, P1 rose at 2.61 and 3.25 ns, P1 fell at 25.55 and 25.66 ns and P2 rose at 25.96 and 26.51 ns, so P1 is high for 22.41 ns against 22.94 ns. On the schematics at ff_85C_1v98 it is high for 23.96 ns against 24.20 ns. S1A_N falls 0.64 ns later at ss and keeps its width. Taken between P1, S1A_N and P2 alone, the dead times after the change are 0.76 and 0.74 ns at ss and 0.34 and 0.35 ns at ff. S2_G rises 0.12 ns before S1A_N falls at ss, so with S2 on S2_G the charge path closes before S1 conducts. In 2:3 at ss, S7_G and S2_G fall at 2.58 and 2.60 ns, P1 rises at 3.32 ns and PAR at 3.52 ns, and PAR falls at 25.88 ns before S7_G rises at 26.81 ns. A run took about 37 s against 22 s before, on the schematics and beside one other run.
+
+The charge testbench, whose phase generator now carries the new gates on its wiring alone, gave 8.894 pC at fine code 15, VOUT 0.6 V, VIN 1.62 V, ff_85C_1v98 with the delay generator and the bias extracted (``signoff sim signoff/apusc.toml charge``, the row ``fine_charge_fast_hot`` at its corner), against 8.88 pC in the CI run of revision ef41ee4. On the schematics (``--corner ff_85C_1v98 --schematic --at vdd=1.62 --at vref=0.6``) it gave 7.899 pC against 7.893 pC before, both under the row's 8 pC, which CI judges only extracted. The planted fault ``held_fire_gating``, which now patches the testbench's wiring of the phase generator, gave 6 stray moves at ss_m20C_1v62 on a patched copy of revision e889a93, on the schematics.
+
+A change of RATIO itself is not covered. The gates that swap between the ratios' P2 states (S5 and S6 off, S2 on) move together when RATIO changes, with only the RATIO inverter between them, so a change while P2 is high can join VOUT to ground through S5, S2 and S6 for a fraction of a nanosecond. No bench has run a change of RATIO.
+
 CI time
 -------
 
