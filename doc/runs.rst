@@ -409,6 +409,8 @@ In 2:1 the waits on S56_G and S2_G make P1 rise later and P2 return later. In th
 
 The charge testbench, whose phase generator now carries the new gates on its wiring alone, gave 8.894 pC at fine code 15, VOUT 0.6 V, VIN 1.62 V, ff_85C_1v98 with the delay generator and the bias extracted (``signoff sim signoff/apusc.toml charge``, the row ``fine_charge_fast_hot`` at its corner), against 8.88 pC in the CI run of revision ef41ee4. On the schematics (``--corner ff_85C_1v98 --schematic --at vdd=1.62 --at vref=0.6``) it gave 7.899 pC against 7.893 pC before, both under the row's 8 pC, which CI judges only extracted. The planted fault ``held_fire_gating``, which now patches the testbench's wiring of the phase generator, gave 6 stray moves at ss_m20C_1v62 on a patched copy of revision e889a93, on the schematics.
 
+The converter testbench at 0.5 V and 100 uA, with the comparator, the delay generator and the bias extracted (``signoff sim signoff/apusc.toml converter --corner CORNER --at vref=0.5 --at iload=100u``), calibrated to code 3 in 72 cycles at tt_27C_1v80 and ff_85C_1v98 as before. It gave 9.30 and 9.57 mV of ripple against 9.1 and 9.6 mV in the CI run of revision ef41ee4, a reduction of 62.5% at tt against 63.2%, and a mean error of 0.93 and 1.03 mV against 0.9 and 0.8 mV. The other 2:1 rows were not run on this revision.
+
 A change of RATIO itself is not covered. The gates that swap between the ratios' P2 states (S5 and S6 off, S2 on) move together when RATIO changes, with only the RATIO inverter between them, so a change while P2 is high can join VOUT to ground through S5, S2 and S6 for a fraction of a nanosecond. No bench has run a change of RATIO.
 
 CI time
