@@ -12,7 +12,7 @@ XMDP2 CK_D CK_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMDN2 CK_D CK_B GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its edge starts nothing
 
 * Tail switch
-XMT TAIL CK GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak enough that the tail node rises and the pair runs at a high gm / ID
+XMT TAIL CK GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a switch at minimum length, 4 um left 1.03 ns at ss_m20C_1v62 and 0.7 V, so it was not widened
 
 * Input pair
 * VREF is on the X_FIRE side, so X_FIRE falls first and OUT_FIRE is pulled down when VOUT is below
@@ -35,8 +35,10 @@ XMR3 OUT_FIRE CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49
 XMR4 OUT_SKIP CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
 
 * Sense both outputs with equal inverters whose trip point sits below the losing output's dip
-* Both outputs fall together before the latch parts them, so the pull-down is twice the pull-up to
-* keep the trip point low. The fire side drives FIRE_NOW and the latch's set input directly.
+* Both outputs fall together before the latch parts them, and the loser came down to 1.20 V at
+* ss_m20C_1v62 and VREF 0.9 V. The pull-down is twice the pull-up to keep the trip point well below
+* that. The fire side drives FIRE_NOW and the latch's set input directly, which keeps the decision
+* one inverter from the latch.
 XMI1P FIRE_NOW OUT_FIRE VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the phase generator's clock gate and its wire
 XMI1N FIRE_NOW OUT_FIRE GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, trip point below the loser's dip
 XMI2P CLEAR OUT_SKIP VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -278,3 +278,83 @@ The same, capacitor fingers merged (revision 73b4984)                        sig
 ===========================================================================  ==========================================
 
 The 20 seeds run the offset bench at the seeded row's ramp of 2 mV a cycle, which places each flip to within 1 mV, with mismatch on the extracted devices, in 100 CPU minutes. The sigma of the first 6 of them is above that of all 20, which is what six samples give: the spread of a sigma from six samples is about 30%. The budget of 4 mV of sigma and 12 mV worst is met with the comparator drawn. Revision 73b4984 merges the 80 extracted fingers of the hold capacitor into one device (note "CI over its time with the comparator drawn"), which draws the mismatch of every later device from other random numbers, so the 20 seeds were run again: the sigma moved from 2.27 to 2.24 mV and the worst sample from 6.26 to 6.27 mV, and eleven of the twenty samples flip in the same step of the 2 mV ramp, at 2.25 to 2.27 mV, so the figures are quantised to that step.
+
+High-range comparator
+---------------------
+
+The 2:3 ratio regulates VOUT from 0.7 to 0.9 V, where the PMOS-input comparator is too slow at ss_m20C_1v62 (section VREF 0.9 V). A second comparator, ``comparator_high`` (``circuits/comparator_high.sp``), serves that range, and RATIO will select between the two. It is a StrongARM with an nfet_01v8_lvt input pair, a tail switch to GND, and precharge switches that hold both integration nodes and both outputs at VDDC while CK is low. Its ports, its NOR latch and the timing of FIRE_NOW and FIRE are those of ``comparator``: FIRE_NOW rises soon after CK when VOUT is below VREF, stays low otherwise and while CK is low, and FIRE holds the decision through the cycle. It has no hold capacitor of its own, because the low-range comparator's 300 pF stays on the same VREF net.
+
+When VOUT is below VREF, the VREF device pulls its integration node X_FIRE down faster, the latch pulls OUT_FIRE to GND, and the inverter on OUT_FIRE drives FIRE_NOW and sets the latch. The equal inverter on OUT_SKIP clears it. The release of the integration nodes is delayed by two inverters behind the tail, as in ``comparator``.
+
+==============================  ==============================  ==============================================
+Devices                         Size                            Reason
+==============================  ==============================  ==============================================
+Input pair XM1, XM2             nfet_01v8_lvt, 40 by 1 um       40 um2 for 1.2 mV of pair sigma, wide for gm / ID; lvt for the decision at 0.7 V, ss_m20C_1v62
+Tail XMT                        nfet_01v8, 4 by 0.15 um         a switch; the decision already meets 3 ns with it
+Latch n pair XM3, XM4           nfet_01v8, 4 by 0.15 um         matching, minimum length for regeneration
+Latch p pair XM5, XM6           pfet_01v8, 4 by 0.15 um         matching
+Precharge XMR1 to XMR4          pfet_01v8, 1.68 by 0.15 um      matching of the release
+Delay chain XMDN1, XMDP2        1 and 2 um                      a sharp release of the integration nodes
+Sense inverters                 pfet 1 um, nfet 2 um            trip point well below the losing output's dip
+==============================  ==============================  ==============================================
+
+The losing output dips with the common mode before the latch pulls it back. In the short design runs of the attempts below (ss_m20C_1v62 at 0.7 and 0.9 V, ff_85C_1v98 at 0.9 V) it came down to 1.20 V at the lowest, at ss_m20C_1v62 and 0.9 V, and the sense inverters did not trip on it.
+
+Testbenches
+~~~~~~~~~~~
+
+``benches/comparator_high.sp`` and ``benches/comparator_high_offset.sp`` are the comparator testbench and the offset testbench with ``comparator_high`` as the device under test, at VREF 0.8 V by default. The feeds, the loads, the clock buffer and the figures (``scripts/comparator_figures.tcl`` and ``scripts/comparator_offset_figures.tcl``) are unchanged. An instance of ``comparator`` with its CK tied to GND sits on the same VREF and VOUT, so that VREF has the hold capacitor and VOUT the gate that they will have in the product. It has a supply of its own, so ``current_ua`` is the high-range comparator's alone.
+
+The own rows of ``signoff/apusc.toml`` on the new comparator:
+
+===================================  ===================================================  ==========
+Row                                  Figure                                               Limit
+===================================  ===================================================  ==========
+``comparator_high_decisions``        wrong decisions at 2 mV, VREF 0.7, 0.8 and 0.9 V     0
+``comparator_high_delay``            CK rise to FIRE_NOW rise at 2 mV, the same points    3 ns
+``comparator_high_kick``             VREF deviation during a decision, the same points    2 mV
+``comparator_high_offset_seeded``    offset sigma, six fixed seeds, tt_27C_1v80, 0.8 V    4 mV
+===================================  ===================================================  ==========
+
+Results
+~~~~~~~
+
+The comparator testbench, schematic, 60 cycles (``signoff sim signoff/apusc.toml comparator_high --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 --schematic -j 2``, and the same with ``--at vref=0.6`` for the lowest row of the table):
+
+=============  ===========  ==========  =========  ===========
+Corner         VREF         Delay       Kick       Current
+=============  ===========  ==========  =========  ===========
+tt_27C_1v80    0.6 V        1.30 ns     0.27 mV    7.2 uA
+tt_27C_1v80    0.7 V        0.76 ns     0.33 mV    8.3 uA
+tt_27C_1v80    0.8 V        0.57 ns     0.40 mV    9.5 uA
+tt_27C_1v80    0.9 V        0.48 ns     0.47 mV    10.7 uA
+ss_m20C_1v62   0.6 V        2.18 ns     0.22 mV    6.1 uA
+ss_m20C_1v62   0.7 V        1.03 ns     0.27 mV    7.3 uA
+ss_m20C_1v62   0.8 V        0.74 ns     0.34 mV    8.5 uA
+ss_m20C_1v62   0.9 V        0.62 ns     0.41 mV    9.7 uA
+ff_85C_1v98    0.6 V        0.91 ns     0.34 mV    8.8 uA
+ff_85C_1v98    0.7 V        0.61 ns     0.40 mV    9.8 uA
+ff_85C_1v98    0.8 V        0.47 ns     0.47 mV    11.0 uA
+ff_85C_1v98    0.9 V        0.41 ns     0.54 mV    12.2 uA
+=============  ===========  ==========  =========  ===========
+
+Every run made 0 wrong decisions, so the three rows at 0.7 to 0.9 V are met with the worst delay 1.03 ns (ss_m20C_1v62, 0.7 V) and the worst kick 0.54 mV (ff_85C_1v98, 0.9 V). The comparator still decides right at 0.6 V, in 2.18 ns at ss_m20C_1v62, which no row holds. The figures are from the schematic, which has no estimated wire loads, and the drawn comparator lost about 1.5 ns at ss_m20C_1v62 to its wiring (section Drawn comparator), so the margin to 3 ns is needed once this block is drawn.
+
+The seeded row (``signoff sim signoff/apusc.toml comparator_high_offset --corner tt_27C_1v80 --schematic -j 1``, six seeds, VREF 0.8 V, 2 mV steps) gives 1.27 mV of sigma against the budget of 4 mV. The six offsets are -0.06, -0.06, -0.06, 1.94, -0.06 and -2.06 mV, so the 2 mV steps place most flips in the same step and the sigma is an estimate of that resolution only.
+
+The same seeds on 1 mV steps (``signoff sim signoff/apusc.toml comparator_high_offset --corner tt_27C_1v80 --at step=0.001 --schematic -j 2``, 140 cycles a sample) give -0.09, -0.09, -0.09, 1.41, 0.90 and -2.09 mV, a sigma of 1.20 mV and a worst sample of -2.09 mV, against 4 mV of sigma and 12 mV worst. Three of the six still flip in the same step, so the estimate is coarse. Twenty seeds, as ``make comparator-offset`` runs for ``comparator``, were not run for this comparator, and no split of the offset by device group was made.
+
+Attempts
+~~~~~~~~
+
+Two input pairs were tried with every other device as kept. The first figures come from design copies of the two testbenches that are not committed, each with its variant of the subcircuit under another name (12 cycles for the delay, the offset testbench unchanged with six seeds), and the kept pair was then run in the committed testbenches as above.
+
+=======  ============================  ===============  ===============  ===========================  ==============  ===============
+Attempt  Input pair                    Delay at ss,     Delay at ss,     Kick, worst of ss and ff     Wrong           Offset sigma,
+                                       0.7 V            0.9 V            at 0.9 V                     decisions       six seeds
+=======  ============================  ===============  ===============  ===========================  ==============  ===============
+1        nfet_01v8, 40 by 1 um         2.54 ns          0.79 ns          0.43 mV                      0               1.03 mV
+2        nfet_01v8_lvt, 40 by 1 um     1.03 ns          0.62 ns          0.54 mV                      0               1.27 mV
+=======  ============================  ===============  ===============  ===========================  ==============  ===============
+
+The delays, kicks and wrong decisions of attempt 1 come from its three short runs (ss_m20C_1v62 at 0.7 and 0.9 V, ff_85C_1v98 at 0.9 V), and its offset from 2 mV steps. The standard pair matches better, but at ss_m20C_1v62 and 0.7 V it sits near its threshold and took 2.54 ns, which leaves too little margin for the drawn wiring. The lvt pair was kept. Both sets of six offsets lie on the same two steps of the 2 mV ramp, so the sigmas are quantised and do not rank the two pairs.
