@@ -9,18 +9,20 @@ XD GND VOUT GND GND sky130_fd_pr__nfet_01v8_lvt w=10 l=5 m=3600 mult=3600 ad=2.9
 .ends decap_array
 
 * calibration logic in ngspice
-* TWO_CODE, CK, RST_N, FIRE, RANGE, HOLD and CODE_IN enter through adc bridges, the code and EVERY_CYCLE leave through dac
-* bridges into kit buffers on the logic supply.
-.subckt calibration_logic VLOG GND CK RST_N FIRE RANGE HOLD CI3 CI2 CI1 CI0 TWO_CODE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE
+* AUTO_RANGE, RATIO, TWO_CODE, CK, RST_N, FIRE, RANGE, HOLD and CODE_IN enter through adc bridges, the code, EVERY_CYCLE,
+* RANGE_OUT and RATIO_OUT leave through dac bridges into kit buffers on the logic supply.
+.subckt calibration_logic VLOG GND CK RST_N FIRE RANGE HOLD CI3 CI2 CI1 CI0 TWO_CODE RATIO AUTO_RANGE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE RANGE_OUT RATIO_OUT
 XFIREBUF FIRE GND GND VLOG VLOG fire_in sky130_fd_sc_hd__buf_1
-aadc [TWO_CODE CK RST_N fire_in RANGE HOLD CI3 CI2 CI1 CI0] [dtwo dck drst dfire drange dhold dci3 dci2 dci1 dci0] logic_in
-acal [dtwo dck drst dfire drange dhold dci3 dci2 dci1 dci0] [devery dc3 dc2 dc1 dc0] logic_core
-adac [devery dc3 dc2 dc1 dc0] [aevery ac3 ac2 ac1 ac0] logic_out
+aadc [AUTO_RANGE RATIO TWO_CODE CK RST_N fire_in RANGE HOLD CI3 CI2 CI1 CI0] [dauto dratio dtwo dck drst dfire drange dhold dci3 dci2 dci1 dci0] logic_in
+acal [dauto dratio dtwo dck drst dfire drange dhold dci3 dci2 dci1 dci0] [dratio_out drange_out devery dc3 dc2 dc1 dc0] logic_core
+adac [dratio_out drange_out devery dc3 dc2 dc1 dc0] [aratio_out arange_out aevery ac3 ac2 ac1 ac0] logic_out
 XB3 ac3 GND GND VLOG VLOG CODE3 sky130_fd_sc_hd__buf_2
 XB2 ac2 GND GND VLOG VLOG CODE2 sky130_fd_sc_hd__buf_2
 XB1 ac1 GND GND VLOG VLOG CODE1 sky130_fd_sc_hd__buf_2
 XB0 ac0 GND GND VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
 XBEVERY aevery GND GND VLOG VLOG EVERY_CYCLE sky130_fd_sc_hd__buf_1
+XBRANGE arange_out GND GND VLOG VLOG RANGE_OUT sky130_fd_sc_hd__buf_1
+XBRATIO aratio_out GND GND VLOG VLOG RATIO_OUT sky130_fd_sc_hd__buf_1
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_core d_cosim simulation="$ROOT/build/cosim/pulse_calibration_cosim.so" delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.3n t_fall=0.3n

@@ -5,7 +5,7 @@ apusc charge per firing over the codes of one range
 .include ../circuits/switch_matrix.sp
 .include bench_parts.sp
 
-.param vref=0.5 range=0 decision=1.5n
+.param vref=0.5 range=0 ratio=0 decision=1.5n
 .param period=50n first=10n edge=0.3n
 .param idle=2 settle=1
 
@@ -41,11 +41,13 @@ XB2 code2_raw 0 0 VLOG VLOG CODE2 sky130_fd_sc_hd__buf_2
 XB1 code1_raw 0 0 VLOG VLOG CODE1 sky130_fd_sc_hd__buf_2
 XB0 code0_raw 0 0 VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
 XBR range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+Vratio ratio_raw 0 {ratio*vdd}
+XBRATIO ratio_raw 0 0 VLOG VLOG RATIO sky130_fd_sc_hd__buf_1
 
 * blocks
 XBIAS VDDC 0 IBIAS bias
 XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
-XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE 0 P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
+XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
 XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
 
 * output held at vref
@@ -53,9 +55,9 @@ XDECAP VOUT 0 decap_array
 Vhold hold 0 {vref}
 RHOLD hold VOUT sky130_fd_pr__res_generic_m1 w=1 l=8
 
-.ic v(VOUT)={vref} v(XSWITCH.T1)={vref} v(XSWITCH.T2)={vref} v(XSWITCH.B1)=0
+.ic v(VOUT)={vref} v(XSWITCH.T1)={vref} v(XSWITCH.T2)={vref*(1-ratio/2)} v(XSWITCH.B1)={ratio*vref/2} v(XSWITCH.B2)=0
 .csparam period_value={period} first_value={first} idle_value={idle} start_value={start}
-.csparam stop_value={stop} supply_value={vdd} vref_value={vref} range_value={range}
+.csparam stop_value={stop} supply_value={vdd} vref_value={vref} range_value={range} ratio_value={ratio}
 
 .control
 save i(Vsupply) i(Vcontrol) i(Vhold) v(CK) v(VOUT) v(P2) v(XSWITCH.T1) v(XSWITCH.T2) v(XSWITCH.B1)
@@ -82,5 +84,6 @@ echo "start = $&start_value" >> charge_sweep.meta
 echo "vdd = $&supply_value" >> charge_sweep.meta
 echo "vout = $&vref_value" >> charge_sweep.meta
 echo "range = $&range_value" >> charge_sweep.meta
+echo "ratio = $&ratio_value" >> charge_sweep.meta
 .endc
 .end

@@ -3,7 +3,9 @@ apusc converter bench
 .include bench_parts.sp
 
 .param vref=0.5 iload=100u two_code=0
-.param range={vref >= 0.6 ? 1 : 0}
+.param ratio=0 auto_range=0
+* 2:3 uses the coarse range
+.param range={ratio > 0.5 ? 1 : (vref >= 0.6 ? 1 : 0)}
 * reset long enough for the widest-code window to hold a firing
 * At light load code 15 fires once in up to 61 cycles (about 61 pC at ff_85C_1v98, 0.65 V), so the
 * window spans 64 pC of load, and never less than the 16 cycles that 100 uA and above keep.
@@ -27,6 +29,8 @@ Vreference reference 0 {vref}
 XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
 Vrange range_raw 0 {range*vdd}
 XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+Vratio ratio_raw 0 {ratio*vdd}
+XRATIO ratio_raw 0 0 VLOG VLOG RATIO sky130_fd_sc_hd__buf_1
 Vreset reset_raw 0 pwl(0 0 {release} 0 {release+0.3n} {vdd})
 XRST reset_raw 0 0 VLOG VLOG RST_N sky130_fd_sc_hd__buf_1
 Vhold HOLD 0 0
@@ -34,10 +38,13 @@ Vcode_in CODE_IN 0 0
 
 Vtwo_code two_code_raw 0 {two_code*vdd}
 XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
+Vauto auto_raw 0 {auto_range*vdd}
+XAUTO auto_raw 0 0 VLOG VLOG AUTO_RANGE sky130_fd_sc_hd__buf_1
 
 * device under test
-XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
-XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE calibration_logic
+* The logic passes RANGE and RATIO to the core while AUTO_RANGE is low, and picks them itself when it is high.
+XDUT VIN VDDC 0 VOUT VREF CK RANGE_CORE RATIO_CORE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE RATIO AUTO_RANGE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE RANGE_CORE RATIO_CORE calibration_logic
 
 * load
 XDECAP VOUT 0 decap_array
@@ -46,8 +53,8 @@ Vsink sink sink_i 0
 Isink sink_i 0 {iload}
 
 .csparam vref_value={vref} load_value={iload} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
-.csparam two_code_value={two_code} widest_value={widest_span}
-.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+.csparam two_code_value={two_code} widest_value={widest_span} ratio_value={ratio} auto_value={auto_range}
+.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref*(1-ratio/2)} v(XDUT.xswitch.B1)={ratio*vref/2} v(XDUT.xswitch.B2)=0
 
 .control
 set num_threads=1
@@ -85,5 +92,7 @@ echo "window_start_cycle = 200" >> converter.meta
 echo "window_end_cycle = 240" >> converter.meta
 echo "widest_span = $&widest_value" >> converter.meta
 echo "two_code = $&two_code_value" >> converter.meta
+echo "ratio = $&ratio_value" >> converter.meta
+echo "auto_range = $&auto_value" >> converter.meta
 .endc
 .end

@@ -3,7 +3,9 @@ apusc converter bench at a held code
 .include bench_parts.sp
 
 .param vref=0.5 iload=100u code=0
-.param range={vref >= 0.6 ? 1 : 0}
+.param ratio=0
+* 2:3 uses the coarse range
+.param range={ratio > 0.5 ? 1 : (vref >= 0.6 ? 1 : 0)}
 .param period=50n tstop=2.01u from=0.41u
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
@@ -22,6 +24,8 @@ Vreference reference 0 {vref}
 XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
 Vrange range_raw 0 {range*vdd}
 XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+Vratio ratio_raw 0 {ratio*vdd}
+XRATIO ratio_raw 0 0 VLOG VLOG RATIO sky130_fd_sc_hd__buf_1
 Vevery every_raw 0 0
 XEVERY every_raw 0 0 VLOG VLOG EVERY_CYCLE sky130_fd_sc_hd__buf_1
 
@@ -36,7 +40,7 @@ XB1 code1_raw 0 0 VLOG VLOG CODE1 sky130_fd_sc_hd__buf_2
 XB0 code0_raw 0 0 VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
 
 * device under test
-XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XDUT VIN VDDC 0 VOUT VREF CK RANGE RATIO EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
 XFIREBUF FIRE 0 0 VLOG VLOG fire_in sky130_fd_sc_hd__buf_1
 
 * load
@@ -46,7 +50,7 @@ Vsink sink sink_i 0
 Isink sink_i 0 {iload}
 
 .csparam vref_value={vref} from_value={from} stop_value={tstop} code_value={code}
-.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref*(1-ratio/2)} v(XDUT.xswitch.B1)={ratio*vref/2} v(XDUT.xswitch.B2)=0
 
 .control
 save v(VOUT) v(FIRE)

@@ -3,7 +3,9 @@ apusc idle bench
 .include bench_parts.sp
 
 .param vref=0.5
-.param range={vref >= 0.6 ? 1 : 0}
+.param ratio=0 auto_range=0
+* 2:3 uses the coarse range
+.param range={ratio > 0.5 ? 1 : (vref >= 0.6 ? 1 : 0)}
 .param period=50n release=0.2u from=0.5u tstop=2.5u
 
 * supplies through metal
@@ -23,6 +25,8 @@ Vreference reference 0 {vref}
 XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
 Vrange range_raw 0 {range*vdd}
 XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+Vratio ratio_raw 0 {ratio*vdd}
+XRATIO ratio_raw 0 0 VLOG VLOG RATIO sky130_fd_sc_hd__buf_1
 Vreset reset_raw 0 pwl(0 0 5n 0 5.3n {vdd})
 XRST reset_raw 0 0 VLOG VLOG RST_N sky130_fd_sc_hd__buf_1
 
@@ -34,14 +38,16 @@ Vcode_in CODE_IN 0 0
 * default mode
 Vtwo_code two_code_raw 0 0
 XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
+Vauto auto_raw 0 {auto_range*vdd}
+XAUTO auto_raw 0 0 VLOG VLOG AUTO_RANGE sky130_fd_sc_hd__buf_1
 
 * device under test, no load
-XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
-XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE calibration_logic
+XDUT VIN VDDC 0 VOUT VREF CK RANGE_CORE RATIO_CORE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE RATIO AUTO_RANGE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE RANGE_CORE RATIO_CORE calibration_logic
 XDECAP VOUT 0 decap_array
 
 .csparam from_value={from} stop_value={tstop}
-.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref*(1-ratio/2)} v(XDUT.xswitch.B1)={ratio*vref/2} v(XDUT.xswitch.B2)=0
 
 .control
 set num_threads=1

@@ -3,7 +3,9 @@ apusc load step bench
 .include bench_parts.sp
 
 .param vref=0.5 ilight=20u iheavy=300u
-.param range={vref >= 0.6 ? 1 : 0}
+.param ratio=0 auto_range=0
+* 2:3 uses the coarse range
+.param range={ratio > 0.5 ? 1 : (vref >= 0.6 ? 1 : 0)}
 .param period=50n release=0.2u step=2.5u tstop=6u
 
 * supplies through metal
@@ -23,6 +25,8 @@ Vreference reference 0 {vref}
 XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
 Vrange range_raw 0 {range*vdd}
 XRANGE range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
+Vratio ratio_raw 0 {ratio*vdd}
+XRATIO ratio_raw 0 0 VLOG VLOG RATIO sky130_fd_sc_hd__buf_1
 Vreset reset_raw 0 pwl(0 0 5n 0 5.3n {vdd})
 XRST reset_raw 0 0 VLOG VLOG RST_N sky130_fd_sc_hd__buf_1
 
@@ -35,10 +39,13 @@ Vcode_in CODE_IN 0 0
 * default mode
 Vtwo_code two_code_raw 0 0
 XTWO two_code_raw 0 0 VLOG VLOG TWO_CODE sky130_fd_sc_hd__buf_1
+Vauto auto_raw 0 {auto_range*vdd}
+XAUTO auto_raw 0 0 VLOG VLOG AUTO_RANGE sky130_fd_sc_hd__buf_1
 
 * device under test
-XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
-XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE calibration_logic
+* The logic passes RANGE and RATIO to the core while AUTO_RANGE is low, and picks them itself when it is high.
+XDUT VIN VDDC 0 VOUT VREF CK RANGE_CORE RATIO_CORE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XLOGIC VLOG 0 CK RST_N FIRE RANGE HOLD CODE_IN CODE_IN CODE_IN CODE_IN TWO_CODE RATIO AUTO_RANGE CODE3 CODE2 CODE1 CODE0 EVERY_CYCLE RANGE_CORE RATIO_CORE calibration_logic
 
 * stepped sink behind metal
 XDECAP VOUT 0 decap_array
@@ -47,7 +54,7 @@ Vsink sink sink_i 0
 Isink sink_i 0 pwl(0 {ilight} {step} {ilight} {step+1n} {iheavy})
 
 .csparam vref_value={vref} step_value={step} stop_value={tstop}
-.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref} v(XDUT.xswitch.B1)=0
+.ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref*(1-ratio/2)} v(XDUT.xswitch.B1)={ratio*vref/2} v(XDUT.xswitch.B2)=0
 
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ Routput output VOUT sky130_fd_pr__res_generic_m4 w=10 l=50
 XDECAP VOUT 0 decap_array
 
 * device under test and the logic's input buffer
-XDUT VIN VDDC 0 VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
+XDUT VIN VDDC 0 VOUT VREF CK RANGE 0 EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE apusc
 XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
 
 .ic v(VOUT)={vref-below} v(XDUT.xswitch.T1)={vref-below} v(XDUT.xswitch.T2)={vref-below} v(XDUT.xswitch.B1)=0

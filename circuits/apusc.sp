@@ -2,16 +2,19 @@
 
 .include switch_matrix.sp
 .include comparator.sp
+.include comparator_high.sp
+.include comparator_select.sp
 .include nonoverlap.sp
 .include delay_generator.sp
 .include bias.sp
 
-.subckt apusc VIN VDDC GND VOUT VREF CK RANGE EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE
-xcomparator VDDC GND CK VREF VOUT FIRE_NOW FIRE comparator
-* RATIO is tied low, 2:1, until the switch matrix takes the 2:3 gates
-xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE GND P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
+* RATIO low selects 2:1 and the low-range comparator, high 2:3 and the high-range comparator.
+.subckt apusc VIN VDDC GND VOUT VREF CK RANGE RATIO EVERY_CYCLE CODE3 CODE2 CODE1 CODE0 FIRE
+xcomparator VDDC GND CK_LOW VREF VOUT FIRE_NOW_LOW FIRE_LOW comparator
+xcomparator_high VDDC GND CK_HIGH VREF VOUT FIRE_NOW_HIGH FIRE_HIGH comparator_high
+xselect VDDC GND CK RATIO FIRE_NOW_LOW FIRE_NOW_HIGH FIRE_LOW FIRE_HIGH CK_LOW CK_HIGH FIRE_NOW FIRE comparator_select
+xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
 xdelay VDDC GND P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 xbias VDDC GND IBIAS bias
-* 2:3 ports tied for 2:1 until the phase generator drives them
-xswitch VIN GND VOUT P1 P2 S1A_N S1B_N P1 P2 VDDC GND VDDC switch_matrix
+xswitch VIN GND VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
 .ends apusc

@@ -12,13 +12,17 @@ module apusc_model #(
     input  logic       HOLD,
     input  logic [3:0] CODE_IN,
     input  logic       TWO_CODE,
+    input  logic       RATIO,
+    input  logic       AUTO_RANGE,
     input  real        VREF,
     input  real        ILOAD,
     output logic [3:0] CODE,
     output logic       FIRE,
     output real        VOUT,
     output real        E_IN,
-    output real        E_OUT
+    output real        E_OUT,
+    output logic       RANGE_OUT,
+    output logic       RATIO_OUT
 );
 
     localparam int MAX_POINTS = 4;
@@ -61,8 +65,12 @@ module apusc_model #(
         .HOLD       (HOLD),
         .CODE_IN    (CODE_IN),
         .TWO_CODE   (TWO_CODE),
+        .RATIO      (RATIO),
+        .AUTO_RANGE (AUTO_RANGE),
         .CODE       (CODE),
-        .EVERY_CYCLE(every_cycle)
+        .EVERY_CYCLE(every_cycle),
+        .RANGE_OUT  (RANGE_OUT),
+        .RATIO_OUT  (RATIO_OUT)
     );
 
     // Look up one entry of the tables of a sweep point
@@ -232,7 +240,7 @@ module apusc_model #(
         int range_bit;
         decision = VOUT < VREF + comparator_offset;
         firing = decision || every_cycle === 1'b1;
-        range_bit = RANGE;
+        range_bit = RANGE_OUT;
         fired <= firing;
         E_IN = E_IN + vddc * (comparator_charge + idle_charge);
         FIRE <= #(comparator_delay / NS) decision;
@@ -246,7 +254,7 @@ module apusc_model #(
         int range_bit;
         int code_now;
         real charge;
-        range_bit = RANGE;
+        range_bit = RANGE_OUT;
         code_now = CODE;
         if (fired) begin
             charge = charge_out(range_bit, code_now, VOUT);
@@ -266,7 +274,7 @@ module apusc_model #(
         real current1;
         real current2;
         dt = STEP_NS * NS;
-        range_bit = RANGE;
+        range_bit = RANGE_OUT;
         current1 = 0.0;
         current2 = 0.0;
         if (connected) begin

@@ -43,6 +43,8 @@ module model_run;
         .HOLD    (hold),
         .CODE_IN (code_in),
         .TWO_CODE(two_code),
+        .RATIO   (1'b0),
+        .AUTO_RANGE(1'b0),
         .VREF    (vref),
         .ILOAD   (iload),
         .CODE    (code),

@@ -10,8 +10,12 @@ module pulse_calibration (
     input  logic       HOLD,
     input  logic [3:0] CODE_IN,
     input  logic       TWO_CODE,
+    input  logic       RATIO,
+    input  logic       AUTO_RANGE,
     output logic [3:0] CODE,
-    output logic       EVERY_CYCLE
+    output logic       EVERY_CYCLE,
+    output logic       RANGE_OUT,
+    output logic       RATIO_OUT
 );
 
     localparam logic [4:0] SETTLE_CYCLES = 5'd8;
@@ -337,5 +341,9 @@ module pulse_calibration (
             end
         end
     end
+
+    // The range and ratio pins reach the core unchanged while AUTO_RANGE is low
+    assign RANGE_OUT = RANGE;
+    assign RATIO_OUT = RATIO;
 
 endmodule

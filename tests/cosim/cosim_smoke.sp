@@ -8,15 +8,17 @@ Vrange range_a 0 0
 Vhold hold_a 0 0
 Vcodein codein_a 0 0
 Vtwo two_a 0 0
+Vratio ratio_a 0 0
+Vauto auto_a 0 0
 
 * Bridge into the digital domain
 Ack [ck_a] [ck] bridge_in
 Arst [rst_a] [rst_n] bridge_in
-Actl [two_a range_a hold_a codein_a codein_a codein_a codein_a] [two range hold ci3 ci2 ci1 ci0] bridge_in
+Actl [auto_a ratio_a two_a range_a hold_a codein_a codein_a codein_a codein_a] [auto ratio two range hold ci3 ci2 ci1 ci0] bridge_in
 .model bridge_in adc_bridge (in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
 
-* Calibration logic, TWO_CODE first as the wrapper's top bit
-Acal [two ck rst_n fire range hold ci3 ci2 ci1 ci0] [every c3 c2 c1 c0] calibration
+* Calibration logic, AUTO_RANGE first as the wrapper's top bit
+Acal [auto ratio two ck rst_n fire range hold ci3 ci2 ci1 ci0] [ratio_out range_out every c3 c2 c1 c0] calibration
 .model calibration d_cosim (simulation="$ROOT/build/cosim/pulse_calibration_cosim.so" delay=1n)
 
 * Stand-in comparator fires every other cycle below code 10

@@ -94,6 +94,8 @@ module pulse_calibration_tb;
         .HOLD    (hold),
         .CODE_IN (code_in),
         .TWO_CODE(two_code),
+        .RATIO   (1'b0),
+        .AUTO_RANGE(1'b0),
         .VREF    (vref),
         .ILOAD   (iload),
         .CODE    (code),
@@ -111,8 +113,12 @@ module pulse_calibration_tb;
         .HOLD    (s_hold),
         .CODE_IN (s_code_in),
         .TWO_CODE   (s_two_code),
+        .RATIO      (1'b0),
+        .AUTO_RANGE (1'b0),
         .CODE       (s_code),
-        .EVERY_CYCLE(s_every)
+        .EVERY_CYCLE(s_every),
+        .RANGE_OUT  (),
+        .RATIO_OUT  ()
     );
 
     // Clock from 10 ns, as in the model runs
