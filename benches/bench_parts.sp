@@ -1,6 +1,6 @@
 * apusc bench load and feeds
 
-* output decoupling, 1 nF or more from 0.45 to 0.7 V
+* output decoupling, 1 nF or more from 0.45 to 0.9 V
 * lvt gates stay inverted across the output range. The kit's mult scales only the mismatch term,
 * so m sets the count and mult follows it. 3420 units gave 0.996 nF at 0.45 V when slow and cold,
 * so the array carries 3600.

@@ -1,5 +1,7 @@
 apusc fire and no-fire phase bench
 .include ../circuits/comparator.sp
+.include ../circuits/comparator_high.sp
+.include ../circuits/comparator_select.sp
 .include ../circuits/nonoverlap.sp
 .include ../circuits/delay_generator.sp
 .include ../circuits/bias.sp
@@ -45,7 +47,9 @@ Routput output VOUT sky130_fd_pr__res_generic_m4 w=10 l=50
 XDECAP VOUT 0 decap_array
 
 * blocks, wired as in the top level but with RATIO from the bench
-XCOMPARATOR VDDC 0 CK VREF VOUT FIRE_NOW FIRE comparator
+XCOMPARATOR VDDC 0 CK_LOW VREF VOUT FIRE_NOW_LOW FIRE_LOW comparator
+XCOMPARATOR_HIGH VDDC 0 CK_HIGH VREF VOUT FIRE_NOW_HIGH FIRE_HIGH comparator_high
+XSELECT VDDC 0 CK RATIO FIRE_NOW_LOW FIRE_NOW_HIGH FIRE_LOW FIRE_HIGH CK_LOW CK_HIGH FIRE_NOW FIRE comparator_select
 XPHASE VDDC 0 CK FIRE_NOW EVERY_CYCLE PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
 XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 XBIAS VDDC 0 IBIAS bias
