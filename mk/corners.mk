@@ -4,7 +4,7 @@ CORNERS_CONFIG := mk/corners.toml
 CORNERS_OUT ?= build/corners
 CORNERS_JOBS ?= 3
 CROSSINGS := ss_m20C_1v98,ff_85C_1v62,ss_m20C_1v62_rclow,ff_85C_1v98_rchigh
-CROSSING_BENCHES := comparator fire_nofire charge pulse startup
+CROSSING_BENCHES := comparator comparator_high fire_nofire charge pulse startup
 OFFSET_SAMPLES := 20
 
 .PHONY: comparator-offset crossings
@@ -78,3 +78,27 @@ load-samples: all layout extracted
 		grep -E '^load .*mismatch' $(LOAD_SAMPLES_OUT)/load_$$level.log || { echo "make load-samples: no mismatch figures at $$level V"; exit 1; }; \
 	done
 	@cat $(LOAD_SAMPLES_OUT)/load_0.5/spec/table.md $(LOAD_SAMPLES_OUT)/load_0.65/spec/table.md
+
+# Run the own rows of the 2:3 ratio at every corner, outside CI
+# CI judges each at its binding corner. A missed row is printed, and only a run that gave no figure is an error.
+RATIO_OUT_DIR ?= build/ratio
+
+.PHONY: two-three
+
+two-three: all layout extracted
+	rm -rf $(RATIO_OUT_DIR)
+	mkdir -p $(RATIO_OUT_DIR)
+	for point in $(RANGE_POINTS); do \
+		corner=$${point%%:*}; supply=$${point##*:}; \
+		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.9 \
+			--at iload=300u --at ratio=1 --at two_code=0 --out $(RATIO_OUT_DIR)/converter_$$corner -j 1 \
+			> $(RATIO_OUT_DIR)/converter_$$corner.log 2>&1 & \
+		signoff sim signoff/apusc.toml ratio_change --corner $$corner --at vdd=$$supply \
+			--out $(RATIO_OUT_DIR)/ratio_change_$$corner -j 1 > $(RATIO_OUT_DIR)/ratio_change_$$corner.log 2>&1 & \
+	done; \
+	signoff sim signoff/apusc.toml loss --corner tt_27C_1v80 --at vdd=1.8 \
+		--out $(RATIO_OUT_DIR)/loss -j 1 > $(RATIO_OUT_DIR)/loss.log 2>&1 & \
+	wait
+	@for log in $(RATIO_OUT_DIR)/*.log; do \
+		grep -E '^(converter|ratio_change|loss) ' $$log || { echo "make two-three: no figures in $$log"; exit 1; }; \
+	done
