@@ -10,7 +10,9 @@ apusc converter bench
 * At light load code 15 fires once in up to 61 cycles (about 61 pC at ff_85C_1v98, 0.65 V), so the
 * window spans 64 pC of load, and never less than the 16 cycles that 100 uA and above keep.
 .param widest_span={max(0.8u, 64p/max(iload, 1u))}
-.param period=50n release={0.22u+widest_span} tstop={release+12.03u}
+* the figures' window is the last 40 of the cycles after release
+.param cycles=240
+.param period=50n release={0.22u+widest_span} tstop={release+cycles*period+30n}
 
 * supplies through metal
 Vsupply supply 0 {vdd}
@@ -53,7 +55,7 @@ Vsink sink sink_i 0
 Isink sink_i 0 {iload}
 
 .csparam vref_value={vref} load_value={iload} period_value={period} release_value={release} stop_value={tstop} supply_value={vdd}
-.csparam two_code_value={two_code} widest_value={widest_span} ratio_value={ratio} auto_value={auto_range}
+.csparam cycles_value={cycles} two_code_value={two_code} widest_value={widest_span} ratio_value={ratio} auto_value={auto_range}
 .ic v(VOUT)={vref} v(XDUT.xswitch.T1)={vref} v(XDUT.xswitch.T2)={vref*(1-ratio/2)} v(XDUT.xswitch.B1)={ratio*vref/2} v(XDUT.xswitch.B2)=0
 
 .control
@@ -88,8 +90,9 @@ echo "iload = $&load_value" >> converter.meta
 echo "period = $&period_value" >> converter.meta
 echo "release = $&release_value" >> converter.meta
 echo "threshold = $&threshold_value" >> converter.meta
-echo "window_start_cycle = 200" >> converter.meta
-echo "window_end_cycle = 240" >> converter.meta
+let window_start_value = cycles_value - 40
+echo "window_start_cycle = $&window_start_value" >> converter.meta
+echo "window_end_cycle = $&cycles_value" >> converter.meta
 echo "widest_span = $&widest_value" >> converter.meta
 echo "two_code = $&two_code_value" >> converter.meta
 echo "ratio = $&ratio_value" >> converter.meta

@@ -3,7 +3,7 @@ apusc ratio change bench
 .include bench_parts.sp
 
 .param vlow=0.7 vhigh=0.8 iload=100u
-.param period=50n release=0.2u change=2.01u tstop=14.01u window=2u
+.param period=50n release=0.2u change=1.01u tstop=11.01u window=2u
 
 * supplies through metal
 Vsupply supply 0 {vdd}
