@@ -32,6 +32,9 @@ module pulse_calibration (
     localparam logic [5:0] RETURN_SPAN = 6'd32;
     localparam logic [4:0] ATTACK_FIRST_STEP = 5'd8;
     localparam logic [4:0] ATTACK_SECOND_STEP = 5'd4;
+    localparam logic [4:0] UNDERLOAD_THRESHOLD = 5'd4;
+    localparam logic [1:0] SPAN_FIRINGS = 2'd3;
+    localparam logic [9:0] SPAN_LIMIT = 10'd1023;
 
     typedef enum logic [1:0] {
         CALM,
@@ -39,6 +42,12 @@ module pulse_calibration (
         ATTACK_SECOND,
         ATTACK_RETURNED
     } attack_state_t;
+
+    typedef enum logic [1:0] {
+        FINE_STEP,
+        COARSE_STEP,
+        RATIO_STEP
+    } setting_t;
 
     logic          searching;
     logic [3:0]    kept;
@@ -58,6 +67,19 @@ module pulse_calibration (
     logic          moved_up;
     logic          moved_down;
     logic          waited;
+    logic          ratio_seen;
+    setting_t      setting;
+    logic [3:0]    step_cycle;
+    logic [4:0]    step_fires;
+    logic          at_top;
+    logic          at_bottom;
+    logic          overload_mark;
+    logic          span_open;
+    logic [1:0]    span_fires;
+    logic [9:0]    span_cycles;
+    logic [9:0]    last_span;
+    logic [1:0]    spans_done;
+    logic [9:0]    reference_span;
 
     logic [4:0] fire_total;
     logic [4:0] search_threshold;
@@ -83,6 +105,20 @@ module pulse_calibration (
     logic       base_up;
     logic       base_down;
     logic [3:0] next_base;
+    logic       range_selected;
+    logic       ratio_selected;
+    logic       applied;
+    logic [3:0] step_code;
+    logic [4:0] step_total;
+    logic       step_window_done;
+    logic       overloaded;
+    logic       underloaded;
+    logic [9:0] span_now;
+    logic       span_long;
+
+    // Select the range and ratio from the pins or the automatic step
+    assign range_selected = AUTO_RANGE ? setting != FINE_STEP : RANGE;
+    assign ratio_selected = AUTO_RANGE ? setting == RATIO_STEP : RATIO;
 
     // Count the decision held from the last rising edge
     assign counting   = !searching || cycle >= SETTLE_CYCLES;
@@ -159,6 +195,7 @@ module pulse_calibration (
             moved_up      <= 1'b0;
             moved_down    <= 1'b0;
             waited        <= 1'b0;
+            ratio_seen    <= 1'b0;
         end else if (HOLD) begin
             // Apply the held code and resume tracking on release
             // In two-code mode CODE_IN is the kept code, and the decision still
@@ -169,7 +206,8 @@ module pulse_calibration (
             cycle         <= 5'd0;
             fire_count    <= 5'd0;
             run           <= 4'd0;
-            range_seen    <= RANGE;
+            range_seen    <= range_selected;
+            ratio_seen    <= ratio_selected;
             two_code_seen <= TWO_CODE;
             pinned        <= 1'b0;
             left_age      <= RETURN_SPAN;
@@ -177,7 +215,26 @@ module pulse_calibration (
             attack        <= CALM;
             moved_up      <= 1'b0;
             moved_down    <= 1'b0;
-        end else if (RANGE != range_seen || (!searching && TWO_CODE != two_code_seen)) begin
+        end else if (ratio_selected != ratio_seen) begin
+            // Resume tracking from code 0 after a change of ratio, as a release of HOLD does
+            // A search restarted at code 8 would move the output by about 120 mV a
+            // firing in 2:3. A range change on the same edge is taken with it.
+            CODE          <= TWO_CODE && FIRE ? 4'd1 : 4'd0;
+            kept          <= 4'd0;
+            searching     <= 1'b0;
+            cycle         <= 5'd0;
+            fire_count    <= 5'd0;
+            run           <= 4'd0;
+            range_seen    <= range_selected;
+            ratio_seen    <= ratio_selected;
+            two_code_seen <= TWO_CODE;
+            pinned        <= 1'b0;
+            left_age      <= RETURN_SPAN;
+            armed         <= 1'b0;
+            attack        <= CALM;
+            moved_up      <= 1'b0;
+            moved_down    <= 1'b0;
+        end else if (range_selected != range_seen || (!searching && TWO_CODE != two_code_seen)) begin
             // Restart the search after a change of range or mode
             // This edge is the first settling cycle.
             CODE          <= 4'b1000;
@@ -187,7 +244,7 @@ module pulse_calibration (
             cycle         <= 5'd1;
             fire_count    <= 5'd0;
             run           <= 4'd0;
-            range_seen    <= RANGE;
+            range_seen    <= range_selected;
             two_code_seen <= TWO_CODE;
             pinned        <= 1'b0;
             left_age      <= RETURN_SPAN;
@@ -342,8 +399,122 @@ module pulse_calibration (
         end
     end
 
-    // The range and ratio pins reach the core unchanged while AUTO_RANGE is low
-    assign RANGE_OUT = RANGE;
-    assign RATIO_OUT = RATIO;
+    // Judge the automatic step over 16-cycle windows at the end codes
+    // The windows run only while tracking with the selected setting applied, and
+    // two-code mode judges its kept code.
+    assign applied          = AUTO_RANGE && !HOLD && !searching && range_selected == range_seen
+                              && ratio_selected == ratio_seen;
+    assign step_code        = two_code_seen ? kept : CODE;
+    assign step_total       = step_fires + {4'd0, FIRE};
+    assign step_window_done = step_cycle == 4'd15;
+    assign overloaded       = step_window_done && at_top && step_code == 4'd15
+                              && step_total == WINDOW_CYCLES && setting != RATIO_STEP;
+    assign underloaded      = step_window_done && at_bottom && step_code == 4'd0
+                              && step_total < UNDERLOAD_THRESHOLD && setting != FINE_STEP
+                              && (!overload_mark || span_long);
+
+    // Compare the spacing of firings at code 0 with the one after the overload
+    // Near 0.85 V coarse 2:1 carries no load at all while 2:3 code 0 still fires on
+    // fewer than 4 of 16 cycles at light load, so the plain rule would hop between the
+    // two. After an overload into 2:3, the step down also waits until four firings
+    // at code 0 span more than 1.5 times the cycles that they spanned after the step
+    // up, which takes a third less load or about 0.15 V less output. The first span
+    // after the step up is skipped, because the output is still refilling then.
+    assign span_now  = span_open && span_cycles > last_span ? span_cycles : last_span;
+    assign span_long = spans_done == 2'd2 && {1'b0, span_now, 1'b0} > {2'b0, reference_span} + {1'b0, reference_span, 1'b0};
+
+    always_ff @(negedge CK or negedge RST_N) begin
+        if (!RST_N) begin
+            setting        <= FINE_STEP;
+            step_cycle     <= 4'd0;
+            step_fires     <= 5'd0;
+            at_top         <= 1'b1;
+            at_bottom      <= 1'b1;
+            overload_mark  <= 1'b0;
+            span_open      <= 1'b0;
+            span_fires     <= 2'd0;
+            span_cycles    <= 10'd0;
+            last_span      <= 10'd0;
+            spans_done     <= 2'd0;
+            reference_span <= 10'd0;
+        end else begin
+            // Follow the pins while AUTO_RANGE is low, so that raising it changes nothing at once
+            if (!AUTO_RANGE) begin
+                if (RATIO)
+                    setting <= RATIO_STEP;
+                else if (RANGE)
+                    setting <= COARSE_STEP;
+                else
+                    setting <= FINE_STEP;
+            end else if (overloaded) begin
+                if (setting == FINE_STEP)
+                    setting <= COARSE_STEP;
+                else
+                    setting <= RATIO_STEP;
+            end else if (underloaded) begin
+                if (setting == RATIO_STEP)
+                    setting <= COARSE_STEP;
+                else
+                    setting <= FINE_STEP;
+            end
+
+            // Mark an overload of coarse 2:1 until the step down
+            if (!AUTO_RANGE || underloaded)
+                overload_mark <= 1'b0;
+            else if (overloaded && setting == COARSE_STEP)
+                overload_mark <= 1'b1;
+
+            // Count the window, and whether the code stayed at an end through it
+            if (!applied || step_window_done) begin
+                step_cycle <= 4'd0;
+                step_fires <= 5'd0;
+                at_top     <= 1'b1;
+                at_bottom  <= 1'b1;
+            end else begin
+                step_cycle <= step_cycle + 4'd1;
+                step_fires <= step_total;
+                at_top     <= at_top && step_code == 4'd15;
+                at_bottom  <= at_bottom && step_code == 4'd0;
+            end
+
+            // Time each four firings at code 0 while the overload is marked
+            if (overloaded) begin
+                spans_done <= 2'd0;
+            end
+            if (!applied || !overload_mark || step_code != 4'd0) begin
+                span_open   <= 1'b0;
+                span_fires  <= 2'd0;
+                span_cycles <= 10'd0;
+                last_span   <= 10'd0;
+            end else if (!span_open) begin
+                span_open   <= FIRE;
+                span_fires  <= 2'd0;
+                span_cycles <= 10'd0;
+            end else begin
+                if (span_cycles != SPAN_LIMIT)
+                    span_cycles <= span_cycles + 10'd1;
+                if (FIRE && span_fires == SPAN_FIRINGS) begin
+                    last_span   <= span_cycles == SPAN_LIMIT ? SPAN_LIMIT : span_cycles + 10'd1;
+                    span_fires  <= 2'd0;
+                    span_cycles <= 10'd0;
+                    if (spans_done != 2'd2)
+                        spans_done <= spans_done + 2'd1;
+                    if (spans_done == 2'd1)
+                        reference_span <= span_cycles == SPAN_LIMIT ? SPAN_LIMIT : span_cycles + 10'd1;
+                end else if (FIRE) begin
+                    span_fires <= span_fires + 2'd1;
+                end
+            end
+        end
+    end
+
+    // Register the range and ratio on the falling edge, as the code
+    // These two have no reset, because under reset the core must still take the
+    // pins' setting while AUTO_RANGE is low. They are known from the first falling
+    // edge of CK.
+    always_ff @(negedge CK) begin
+        RANGE_OUT <= range_selected;
+        RATIO_OUT <= ratio_selected;
+    end
 
 endmodule

@@ -29,8 +29,21 @@ module pulse_calibration_tb;
     localparam int HELD_LOW_CYCLES = 40;
     localparam int TWO_CODE_SETTLE_CYCLES = 200;
     localparam int TWO_CODE_WATCH_CYCLES = 160;
+    localparam real RATIO_LOW_VREF = 0.7;
+    localparam real RATIO_HIGH_VREF = 0.8;
+    localparam real RATIO_BAND_LOW = 0.65;
+    localparam real RATIO_BAND_HIGH = 0.85;
+    localparam int RATIO_TRACK_CYCLES = 400;
+    localparam int AUTO_RUN_CYCLES = 600;
+    localparam int AUTO_QUIET_CYCLES = 200;
+    localparam real SWEEP_LOW = 0.45;
+    localparam real SWEEP_HIGH = 0.9;
+    localparam real SWEEP_STEP = 0.01;
+    localparam int SWEEP_STEP_CYCLES = 200;
+    localparam real SWEEP_LOAD = 100e-6;
 
     string range_name [0:1] = '{"fine", "coarse"};
+    string setting_name [0:3] = '{"fine 2:1", "coarse 2:1", "coarse 2:3", "2:3 without the coarse range"};
 
     logic ck = 1'b0;
 
@@ -40,6 +53,10 @@ module pulse_calibration_tb;
     logic       hold;
     logic [3:0] code_in;
     logic       two_code;
+    logic       ratio_sel;
+    logic       auto_range;
+    logic       range_out;
+    logic       ratio_out;
     real        vref = FINE_VREF;
     real        iload = 100e-6;
     logic [3:0] code;
@@ -55,8 +72,12 @@ module pulse_calibration_tb;
     logic       s_hold;
     logic [3:0] s_code_in;
     logic       s_two_code;
+    logic       s_ratio;
+    logic       s_auto;
     logic [3:0] s_code;
     logic       s_every;
+    logic       s_range_out;
+    logic       s_ratio_out;
     logic       scripted_fire;
 
     int failures = 0;
@@ -64,7 +85,9 @@ module pulse_calibration_tb;
     string listed_case = "";
     int reset_unknowns = 0;
     bit reset_seen = 0;
+    bit outputs_loaded = 0;
     int seed = 1;
+    int control_seed = 7;
     string corner = "tt_27C_1v80";
 
     // Output charge table of the parameter file
@@ -94,15 +117,17 @@ module pulse_calibration_tb;
         .HOLD    (hold),
         .CODE_IN (code_in),
         .TWO_CODE(two_code),
-        .RATIO   (1'b0),
-        .AUTO_RANGE(1'b0),
+        .RATIO   (ratio_sel),
+        .AUTO_RANGE(auto_range),
         .VREF    (vref),
         .ILOAD   (iload),
         .CODE    (code),
         .FIRE    (fire),
         .VOUT    (vout),
         .E_IN    (e_in),
-        .E_OUT   (e_out)
+        .E_OUT   (e_out),
+        .RANGE_OUT(range_out),
+        .RATIO_OUT(ratio_out)
     );
 
     pulse_calibration scripted (
@@ -113,12 +138,12 @@ module pulse_calibration_tb;
         .HOLD    (s_hold),
         .CODE_IN (s_code_in),
         .TWO_CODE   (s_two_code),
-        .RATIO      (1'b0),
-        .AUTO_RANGE (1'b0),
+        .RATIO      (s_ratio),
+        .AUTO_RANGE (s_auto),
         .CODE       (s_code),
         .EVERY_CYCLE(s_every),
-        .RANGE_OUT  (),
-        .RATIO_OUT  ()
+        .RANGE_OUT  (s_range_out),
+        .RATIO_OUT  (s_ratio_out)
     );
 
     // Clock from 10 ns, as in the model runs
@@ -136,9 +161,14 @@ module pulse_calibration_tb;
     always @(posedge ck) #3 s_fire = scripted_fire;
 
     // Count unknown output bits after the first reset
+    // RANGE_OUT and RATIO_OUT have no reset and follow their pins, so they count
+    // from the first falling edge under reset and while those pins are known.
     always @(negedge ck) begin
         #1;
-        if (reset_seen) count_unknowns();
+        if (reset_seen) begin
+            outputs_loaded = 1;
+            count_unknowns();
+        end
     end
 
     always @(posedge ck) begin
@@ -161,6 +191,12 @@ module pulse_calibration_tb;
             if ($isunknown(s_code[i])) reset_unknowns++;
         if ($isunknown(fire)) reset_unknowns++;
         if ($isunknown(s_every)) reset_unknowns++;
+        if (outputs_loaded && !$isunknown({range_sel, ratio_sel, auto_range})
+            && $isunknown({range_out, ratio_out}))
+            reset_unknowns++;
+        if (outputs_loaded && !$isunknown({s_range, s_ratio, s_auto})
+            && $isunknown({s_range_out, s_ratio_out}))
+            reset_unknowns++;
     endfunction
 
     // Count a failure, or a listed miss while a listed case runs
@@ -776,6 +812,230 @@ module pulse_calibration_tb;
         s_rst_n = 1'b0;
     endtask
 
+    task automatic check_setting(input string what, input logic range_wanted, input logic ratio_wanted);
+        if (s_range_out !== range_wanted || s_ratio_out !== ratio_wanted)
+            fail($sformatf("%s: RANGE_OUT %b and RATIO_OUT %b, expected %b and %b", what, s_range_out,
+                           s_ratio_out, range_wanted, ratio_wanted));
+    endtask
+
+    // Fire the same way for a count of cycles without checking the code
+    task automatic fire_for(input logic value, input int count);
+        scripted_fire = value;
+        cycles(count);
+    endtask
+
+    // Fire once in every period and check that the code and the setting hold
+    task automatic play_period(input int period, input int count, input logic [3:0] wanted,
+                               input logic range_wanted, input logic ratio_wanted);
+        for (int i = 0; i < count; i++) begin
+            scripted_fire = i % period == 0;
+            next_cycle();
+            if (s_code !== wanted || s_range_out !== range_wanted || s_ratio_out !== ratio_wanted) begin
+                check($sformatf("cycle %0d of one firing in %0d", i + 1, period), s_code, wanted);
+                check_setting($sformatf("cycle %0d of one firing in %0d", i + 1, period), range_wanted,
+                              ratio_wanted);
+                break;
+            end
+        end
+    endtask
+
+    // Count the falling edges until the setting changes, at most a limit
+    task automatic edges_to_setting(input int limit, output int edges);
+        logic [1:0] start;
+        start = {s_ratio_out, s_range_out};
+        edges = -1;
+        for (int i = 1; i <= limit; i++) begin
+            next_cycle();
+            if ({s_ratio_out, s_range_out} !== start) begin
+                edges = i;
+                break;
+            end
+        end
+    endtask
+
+    task automatic scripted_ratio_section();
+        int edges;
+        $display("scripted ratio: a change of RATIO resumes tracking from code 0");
+        s_range = 1'b1;
+        s_ratio = 1'b0;
+        s_hold = 1'b0;
+        s_two_code = 1'b0;
+        s_auto = 1'b0;
+        scripted_fire = 1'b0;
+        scripted_reset(4);
+        hold_at(4'd6);
+        @(posedge ck);
+        #10 s_ratio = 1'b1;
+        #1 check_setting("RATIO_OUT waits for the falling edge", 1'b1, 1'b0);
+        next_cycle();
+        check("first code after RATIO rose", s_code, 4'd0);
+        check_setting("setting after RATIO rose", 1'b1, 1'b1);
+
+        // Track on from code 0 without a search
+        play("111", 4'd0);
+        play("1", 4'd1);
+        play(times("0", 15), 4'd1);
+        play("0", 4'd0);
+        play(times("0", 32), 4'd0);
+
+        $display("scripted ratio: RATIO falling resumes from code 0 too");
+        hold_at(4'd5);
+        @(posedge ck);
+        #10 s_ratio = 1'b0;
+        next_cycle();
+        check("first code after RATIO fell", s_code, 4'd0);
+        check_setting("setting after RATIO fell", 1'b1, 1'b0);
+
+        $display("scripted ratio: a change of RANGE still restarts the search");
+        hold_at(4'd5);
+        @(posedge ck);
+        #10 s_range = 1'b0;
+        #1 check_setting("RANGE_OUT waits for the falling edge", 1'b1, 1'b0);
+        next_cycle();
+        check("first trial after a range change", s_code, 4'd8);
+        check_setting("setting after RANGE fell", 1'b0, 1'b0);
+
+        $display("scripted ratio: RANGE and RATIO on one edge resume from code 0");
+        hold_at(4'd5);
+        @(posedge ck);
+        #10;
+        s_range = 1'b1;
+        s_ratio = 1'b1;
+        next_cycle();
+        check("first code after RANGE and RATIO rose", s_code, 4'd0);
+        check_setting("setting after RANGE and RATIO rose", 1'b1, 1'b1);
+        play(times("0", 24), 4'd0);
+
+        $display("scripted ratio: a RATIO change while held keeps CODE_IN");
+        @(posedge ck);
+        #10;
+        s_hold = 1'b1;
+        s_code_in = 4'd7;
+        s_next_check("held code", 4'd7);
+        @(posedge ck);
+        #10 s_ratio = 1'b0;
+        s_next_check("held code through a RATIO change", 4'd7);
+        check_setting("setting while held", 1'b1, 1'b0);
+        @(posedge ck);
+        #10 s_hold = 1'b0;
+        play(times("0", 15), 4'd7);
+        play("0", 4'd6);
+
+        $display("scripted ratio: RATIO_OUT follows the pin under reset, and tracking starts at code 0");
+        @(posedge ck);
+        s_rst_n = 1'b0;
+        s_next_check("code under reset", 4'd15);
+        @(posedge ck);
+        #10 s_ratio = 1'b1;
+        #1 check_setting("RATIO_OUT under reset waits for the falling edge", 1'b1, 1'b0);
+        s_next_check("code under reset", 4'd15);
+        check_setting("RATIO_OUT under reset", 1'b1, 1'b1);
+        @(posedge ck);
+        #10 s_rst_n = 1'b1;
+        next_cycle();
+        check("first code after reset with RATIO high", s_code, 4'd0);
+        play(times("0", 40), 4'd0);
+        s_ratio = 1'b0;
+        s_rst_n = 1'b0;
+    endtask
+
+    task automatic scripted_auto_section();
+        int edges;
+        $display("scripted automatic range: reset selects fine 2:1 whatever the pins");
+        s_range = 1'b1;
+        s_ratio = 1'b1;
+        s_hold = 1'b0;
+        s_two_code = 1'b0;
+        s_auto = 1'b1;
+        scripted_fire = 1'b1;
+        scripted_reset(4);
+        check_setting("setting from reset", 1'b0, 1'b0);
+
+        $display("scripted automatic range: a full window at code 15 moves up to coarse 2:1");
+        fire_for(1'b1, SEARCH_CYCLES);
+        check("search with every cycle firing", s_code, 4'd15);
+        check_setting("setting after the fine search", 1'b0, 1'b0);
+        edges_to_setting(40, edges);
+        $display("  falling edges from the search to coarse 2:1: %0d", edges);
+        if (edges != 17) fail($sformatf("coarse 2:1 came %0d edges after the search, expected 17", edges));
+        check("search restarted in coarse 2:1", s_code, 4'd8);
+        check_setting("setting after the first step up", 1'b1, 1'b0);
+
+        $display("scripted automatic range: a full window at code 15 moves up to 2:3 at code 0");
+        fire_for(1'b1, SEARCH_CYCLES - 1);
+        check("coarse search with every cycle firing", s_code, 4'd15);
+        edges_to_setting(40, edges);
+        $display("  falling edges from the search to 2:3: %0d", edges);
+        if (edges != 17) fail($sformatf("2:3 came %0d edges after the search, expected 17", edges));
+        check("tracking resumed in 2:3", s_code, 4'd0);
+        check_setting("setting after the second step up", 1'b1, 1'b1);
+
+        $display("scripted automatic range: after the overload, sparse windows at code 0 keep 2:3");
+        play_period(6, 300, 4'd0, 1'b1, 1'b1);
+
+        $display("scripted automatic range: firings spaced 1.5 times wider move down to coarse 2:1");
+        scripted_fire = 1'b0;
+        edges = -1;
+        for (int i = 0; i < 80; i++) begin
+            scripted_fire = i % 10 == 0;
+            next_cycle();
+            if (s_ratio_out === 1'b0) begin
+                edges = i + 1;
+                break;
+            end
+        end
+        $display("  falling edges at one firing in 10 before the step down: %0d", edges);
+        if (edges < 0) fail("2:3 did not step down at one firing in 10");
+        check("tracking resumed in coarse 2:1", s_code, 4'd0);
+        check_setting("setting after the step down", 1'b1, 1'b0);
+
+        $display("scripted automatic range: a sparse window at coarse code 0 moves down to fine 2:1");
+        edges = -1;
+        for (int i = 0; i < 40; i++) begin
+            scripted_fire = i % 10 == 0;
+            next_cycle();
+            if (s_range_out === 1'b0) begin
+                edges = i + 1;
+                break;
+            end
+        end
+        $display("  falling edges to fine 2:1: %0d", edges);
+        if (edges != 17) fail($sformatf("fine 2:1 came %0d edges after coarse 2:1, expected 17", edges));
+        check("search restarted in fine 2:1", s_code, 4'd8);
+
+        $display("scripted automatic range: 15 of 16 firings at code 15 keep the range");
+        hold_at(4'd15);
+        for (int i = 0; i < 64; i++) begin
+            scripted_fire = i % 16 != 7;
+            next_cycle();
+        end
+        check("code after 15 of 16 firings", s_code, 4'd15);
+        check_setting("setting after 15 of 16 firings", 1'b0, 1'b0);
+
+        $display("scripted automatic range: raising AUTO_RANGE keeps a 2:3 setting, which no overload marked");
+        s_auto = 1'b0;
+        s_range = 1'b1;
+        s_ratio = 1'b1;
+        fire_for(1'b0, 2);
+        check_setting("pins' setting with AUTO_RANGE low", 1'b1, 1'b1);
+        check("code after the pins chose 2:3", s_code, 4'd0);
+        @(posedge ck);
+        #10 s_auto = 1'b1;
+        play_period(6, 16, 4'd0, 1'b1, 1'b1);
+        play_period(6, 2, 4'd0, 1'b1, 1'b0);
+
+        $display("scripted automatic range: lowering AUTO_RANGE returns to the pins' setting");
+        s_ratio = 1'b0;
+        s_range = 1'b0;
+        hold_at(4'd3);
+        @(posedge ck);
+        #10 s_auto = 1'b0;
+        next_cycle();
+        check("first trial after AUTO_RANGE fell", s_code, 4'd8);
+        check_setting("setting after AUTO_RANGE fell", 1'b0, 1'b0);
+        s_rst_n = 1'b0;
+    endtask
+
     // Cases around the model
 
     // Track the output's extremes while a case watches it
@@ -966,6 +1226,198 @@ module pulse_calibration_tb;
         two_code = 1'b0;
     endtask
 
+    // Rank the setting on the core's pins as fine 2:1, coarse 2:1 and coarse 2:3
+    function automatic int setting_rank();
+        if ($isunknown({ratio_out, range_out})) return -1;
+        if (ratio_out && !range_out) return 3;
+        return ratio_out ? 2 : range_out;
+    endfunction
+
+    function automatic string setting_label(input int rank);
+        if (rank < 0) return "unknown";
+        return setting_name[rank];
+    endfunction
+
+    // Hold reset with AUTO_RANGE high and bring the output to VREF
+    // Under reset the core runs fine 2:1 at code 15, which carries no 500 uA
+    // above about 0.6 V, so the output is pulled down only while it lies above
+    // VREF, and then given the time to rise to it under the load of the case.
+    task automatic auto_reset(input real amps);
+        @(posedge ck);
+        #10 rst_n = 1'b0;
+        auto_range = 1'b1;
+        two_code = 1'b0;
+        for (int i = 0; i < 4 * PULL_DOWN_CYCLES && vout > vref; i++) begin
+            iload = PULL_DOWN_LOAD;
+            next_cycle();
+        end
+        iload = amps;
+        for (int i = 0; i < 4 * PULL_DOWN_CYCLES && vout < vref - 0.5 * RELEASE_WINDOW; i++) next_cycle();
+        cycles(4);
+        check("plant code under reset", code, 4'd15);
+        if (setting_rank() != 0)
+            fail($sformatf("setting %0d under reset with AUTO_RANGE high, expected fine 2:1", setting_rank()));
+        if (vout < vref - RELEASE_WINDOW || vout > vref + RELEASE_WINDOW)
+            fail($sformatf("output %.4f V at release, VREF %.3f V", vout, vref));
+        @(posedge ck);
+        #10 rst_n = 1'b1;
+    endtask
+
+    // Raise RATIO with VREF and check that tracking resumes from code 0
+    task automatic ratio_change_case();
+        int last_change;
+        int highest_code;
+        real mean;
+        logic [3:0] previous;
+        $display("ratio change: %.3f V in coarse 2:1 to %.3f V in 2:3 at 100 uA", RATIO_LOW_VREF,
+                 RATIO_HIGH_VREF);
+        set_vref(RATIO_LOW_VREF);
+        iload = 100e-6;
+        plant_reset();
+        cycles(SEARCH_CYCLES + TRACK_CYCLES);
+        $display("  code %0d in coarse 2:1 before the change", code);
+        @(posedge ck);
+        #10;
+        ratio_sel = 1'b1;
+        set_vref(RATIO_HIGH_VREF);
+        watch_start();
+        next_cycle();
+        check("first code after RATIO rose", code, 4'd0);
+        previous = code;
+        highest_code = code;
+        last_change = 0;
+        for (int i = 1; i <= RATIO_TRACK_CYCLES; i++) begin
+            next_cycle();
+            if (code !== previous) begin
+                if (code !== previous + 4'd1 && code !== previous - 4'd1 && i < SEARCH_CYCLES)
+                    fail($sformatf("code moved from %0d to %0d in cycle %0d after the change", previous, code, i));
+                last_change = i;
+            end
+            if (code > highest_code) highest_code = code;
+            previous = code;
+        end
+        watching = 0;
+        $display("  ratio_change_low_v = %.4f", watch_low);
+        $display("  ratio_change_high_v = %.4f", watch_high);
+        $display("  ratio_change_settle_cycles = %0d, highest code %0d, code %0d at the end", last_change,
+                 highest_code, code);
+        if (watch_low < RATIO_BAND_LOW || watch_high > RATIO_BAND_HIGH)
+            fail($sformatf("output left %.2f to %.2f V after the RATIO change", RATIO_BAND_LOW, RATIO_BAND_HIGH));
+        if (last_change > SETTLE_LIMIT)
+            fail($sformatf("code still moved at cycle %0d after the RATIO change, limit %0d", last_change,
+                           SETTLE_LIMIT));
+        mean_output(32, mean);
+        $display("  mean output %.4f V after the change", mean);
+        if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
+            fail($sformatf("mean output %.4f V after the RATIO change, VREF %.3f V", mean, vref));
+        ratio_sel = 1'b0;
+    endtask
+
+    // Run AUTO_RANGE from reset and check that one setting is kept and regulates
+    task automatic auto_case(input string name, input real volts, input real amps);
+        int rank;
+        int changes;
+        int last_setting_change;
+        int last_code_change;
+        real mean;
+        logic [3:0] previous;
+        $display("automatic range: %.3f V, %.0f uA, from reset", volts, 1e6 * amps);
+        set_vref(volts);
+        auto_reset(amps);
+        rank = setting_rank();
+        previous = code;
+        changes = 0;
+        last_setting_change = 0;
+        last_code_change = 0;
+        for (int i = 1; i <= AUTO_RUN_CYCLES; i++) begin
+            next_cycle();
+            if (setting_rank() != rank) begin
+                rank = setting_rank();
+                changes++;
+                last_setting_change = i;
+                $display("  cycle %0d: %0s", i, setting_label(rank));
+            end
+            if (code !== previous) last_code_change = i;
+            previous = code;
+        end
+        mean_output(32, mean);
+        $display("  auto_setting_%0s = %0d (%0s), %0d changes, the last in cycle %0d", name, rank,
+                 setting_label(rank), changes, last_setting_change);
+        $display("  auto_settle_cycles_%0s = %0d", name, last_code_change);
+        $display("  auto_mean_error_mv_%0s = %.2f", name, 1e3 * (mean > vref ? mean - vref : vref - mean));
+        if (rank < 0 || rank > 2)
+            fail($sformatf("setting %0d is not one of the three steps", rank));
+        if (last_setting_change > AUTO_RUN_CYCLES - AUTO_QUIET_CYCLES)
+            fail($sformatf("setting still changed at cycle %0d of %0d", last_setting_change, AUTO_RUN_CYCLES));
+        if (last_code_change > AUTO_RUN_CYCLES - AUTO_QUIET_CYCLES)
+            fail($sformatf("code still changed at cycle %0d of %0d", last_code_change, AUTO_RUN_CYCLES));
+        if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
+            fail($sformatf("mean output %.4f V, VREF %.3f V", mean, vref));
+        auto_range = 1'b0;
+    endtask
+
+    // Sweep VREF up and back with AUTO_RANGE high and count the setting changes
+    // A change against the sweep's direction means that two settings alternate.
+    task automatic sweep_case();
+        int steps;
+        int rank;
+        int changes;
+        int against;
+        int worst_step;
+        real worst;
+        real error;
+        real mean;
+        string direction [0:1] = '{"falling", "rising"};
+        steps = $rtoi((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP + 0.5);
+        $display("automatic sweep: VREF %.2f to %.2f V and back in %.0f mV steps of %0d cycles, %.0f uA",
+                 SWEEP_LOW, SWEEP_HIGH, 1e3 * SWEEP_STEP, SWEEP_STEP_CYCLES, 1e6 * SWEEP_LOAD);
+        set_vref(SWEEP_LOW);
+        auto_reset(SWEEP_LOAD);
+        cycles(SWEEP_STEP_CYCLES);
+        rank = setting_rank();
+        $display("  %0s at %.3f V", setting_label(rank), vref);
+        changes = 0;
+        against = 0;
+        worst = 0.0;
+        worst_step = 0;
+        for (int step = 1; step <= 2 * steps; step++) begin
+            bit rising;
+            rising = step <= steps;
+            @(posedge ck);
+            #10 set_vref(rising ? SWEEP_LOW + step * SWEEP_STEP : SWEEP_HIGH - (step - steps) * SWEEP_STEP);
+            for (int i = 0; i < SWEEP_STEP_CYCLES - 32; i++) begin
+                next_cycle();
+                if (setting_rank() != rank) begin
+                    changes++;
+                    if (setting_rank() < 0 || setting_rank() > 2 || (rising ? setting_rank() < rank
+                                                                           : setting_rank() > rank))
+                        against++;
+                    rank = setting_rank();
+                    $display("  %0s at %.3f V, VREF %0s", setting_label(rank), vref,
+                             direction[rising]);
+                end
+            end
+            mean_output(32, mean);
+            error = mean > vref ? mean - vref : vref - mean;
+            if (error > worst) begin
+                worst = error;
+                worst_step = step;
+            end
+        end
+        $display("  sweep_setting_changes = %0d", changes);
+        $display("  sweep_changes_against = %0d", against);
+        $display("  sweep_worst_mean_error_mv = %.2f at %.3f V", 1e3 * worst,
+                 worst_step <= steps ? SWEEP_LOW + worst_step * SWEEP_STEP
+                                     : SWEEP_HIGH - (worst_step - steps) * SWEEP_STEP);
+        if (against != 0)
+            fail($sformatf("%0d setting changes went against the sweep, so two settings alternated", against));
+        if (changes > 4)
+            fail($sformatf("%0d setting changes over the sweep, at most 4 for three steps", changes));
+        if (worst > 0.035)
+            fail($sformatf("mean output %.2f mV from VREF in the sweep", 1e3 * worst));
+        auto_range = 1'b0;
+    endtask
+
     task automatic saturation_case(input real amps, input logic [3:0] wanted);
         search_case(FINE_VREF, amps);
         for (int i = 0; i < SATURATION_CYCLES; i++) begin
@@ -1078,11 +1530,15 @@ module pulse_calibration_tb;
         hold = 1'bx;
         code_in = 4'bx;
         two_code = 1'bx;
+        ratio_sel = 1'bx;
+        auto_range = 1'bx;
         s_rst_n = 1'bx;
         s_range = 1'bx;
         s_hold = 1'bx;
         s_code_in = 4'bx;
         s_two_code = 1'bx;
+        s_ratio = 1'bx;
+        s_auto = 1'bx;
         scripted_fire = 1'bx;
 
         read_params();
@@ -1111,6 +1567,10 @@ module pulse_calibration_tb;
             s_code_in = $random(seed);
             s_two_code = $random(seed);
             scripted_fire = $random(seed);
+            ratio_sel = $random(control_seed);
+            auto_range = $random(control_seed);
+            s_ratio = $random(control_seed);
+            s_auto = $random(control_seed);
             next_cycle();
             check("plant code under reset with toggling inputs", code, 4'd15);
             check("scripted code under reset with toggling inputs", s_code, 4'd15);
@@ -1121,15 +1581,29 @@ module pulse_calibration_tb;
         code_in = 4'd0;
         two_code = 1'b0;
         s_two_code = 1'b0;
+        ratio_sel = 1'b0;
+        auto_range = 1'b0;
+        s_ratio = 1'b0;
+        s_auto = 1'b0;
 
         if (params_read && $test$plusargs("step_only")) begin
             // Load steps alone, for the other corners
             tracking_step_case();
+        end else if (params_read && $test$plusargs("ratio_only")) begin
+            // Ratio change and the automatic range and ratio alone
+            scripted_ratio_section();
+            scripted_auto_section();
+            ratio_change_case();
+            auto_case("0v62", 0.62, 100e-6);
+            auto_case("0v8", 0.8, 100e-6);
+            sweep_case();
         end else if (params_read) begin
             // Calibration alone, the plant held in reset
             scripted_section();
             scripted_attack_section();
             scripted_two_code_section();
+            scripted_ratio_section();
+            scripted_auto_section();
 
             // Search from reset, fine range
             search_case(FINE_VREF, 45e-6);
@@ -1175,6 +1649,12 @@ module pulse_calibration_tb;
             // Output held low, and two-code mode
             held_low_case();
             two_code_case(300e-6);
+
+            // Ratio change and the automatic range and ratio
+            ratio_change_case();
+            auto_case("0v62", 0.62, 100e-6);
+            auto_case("0v8", 0.8, 100e-6);
+            sweep_case();
         end
 
         $display("failures = %0d", failures);
