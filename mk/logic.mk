@@ -84,3 +84,7 @@ cosim-smoke: $(COSIM_LIB)
 		status=$$? ; grep -E '^[a-z_]+ = ' cosim_smoke.log ; test $$status -eq 0
 	grep -q '^code_reset = 15$$' $(COSIM_BUILD)/cosim_smoke.log
 	grep -q '^final_code = 9$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^ratio_out_before = 0$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^ratio_out_after = 1$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^range_out_after = 0$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^code_after_ratio = 0$$' $(COSIM_BUILD)/cosim_smoke.log

@@ -8,7 +8,8 @@ Vrange range_a 0 0
 Vhold hold_a 0 0
 Vcodein codein_a 0 0
 Vtwo two_a 0 0
-Vratio ratio_a 0 0
+* RATIO rises after the rising edge at 7.025 us, and the logic takes it at the falling edge at 7.05 us
+Vratio ratio_a 0 PWL(0 0 7.03u 0 7.031u {vdd})
 Vauto auto_a 0 0
 
 * Bridge into the digital domain
@@ -37,12 +38,12 @@ Azero zero tie_low
 .model tie_low d_pulldown (load=1p)
 
 * Bridge the code back for printing
-Aout [c3 c2 c1 c0 fire] [code3 code2 code1 code0 fire_a] bridge_out
+Aout [c3 c2 c1 c0 fire range_out ratio_out] [code3 code2 code1 code0 fire_a range_out_a ratio_out_a] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1p t_rise=100p t_fall=100p)
 
 .control
 set num_threads=1
-tran 1n 7u
+tran 1n 7.1u
 let code = code3 * 8 + code2 * 4 + code1 * 2 + code0
 meas tran code_reset find code at=900n
 meas tran code_trial1 find code at=2.1u
@@ -51,8 +52,16 @@ meas tran code_trial3 find code at=4.5u
 meas tran code_trial4 find code at=5.7u
 meas tran code_final find code at=6.95u
 meas tran fires avg fire_a from=6u to=6.95u
+meas tran ratio_before find ratio_out_a at=7.04u
+meas tran ratio_after find ratio_out_a at=7.09u
+meas tran range_after find range_out_a at=7.09u
+meas tran code_ratio find code at=7.09u
 echo "code_reset = $&code_reset"
 echo "final_code = $&code_final"
 echo "fire_rate = $&fires"
+echo "ratio_out_before = $&ratio_before"
+echo "ratio_out_after = $&ratio_after"
+echo "range_out_after = $&range_after"
+echo "code_after_ratio = $&code_ratio"
 .endc
 .end
