@@ -196,8 +196,8 @@ Review of the plan beyond the specification
      - Load bench at 0.5 V without mismatch (own rows ``load_step_droop``, 30 mV or less, and ``load_step_recovery``, 35 mV or less, at ss_m20C_1v62), 27.2, 27.5 and 17.4 mV of droop at tt, ss and ff, and 27.6, 28.1 and 17.4 mV with the comparator drawn (``make operating-range``, revision 73b4984). Icarus step cases at each corner's parameters with the model as plant, the step back down, the straddle case and a release after 40 cycles held low (logic bench).
    * - A change of RATIO overshoots through a restarted search.
      - high
-     - None yet. The 2:3 ratio is not built.
-     - None yet.
+     - In the logic, a change of RATIO resumes tracking from code 0, as a release of HOLD does, and RANGE_OUT and RATIO_OUT change only on the falling edge of CK. The 2:3 stage of the core is not built, so the overshoot itself is not yet shown on transistors.
+     - Logic testbench, scripted ratio cases, and the change from 0.7 V in coarse 2:1 to 0.8 V in 2:3 at 100 uA around the model, which stays within 0.65 to 0.85 V. The model's parameters have no 2:3 table yet, so that case is listed.
    * - The 2:3 efficiency target had no loss budget, and S7 had no sizing rule.
      - medium
      - A 2:3 loss budget of 90 uW at tt for the controller, the gates and the bottom plates. S7 is 160 um of nfet_01v8, which keeps the 2:1 charging time constant at 7.43 ns at ss_m20C_1v62 (7.13 ns without S7, 8.05 ns with 64 um). The rest of the 2:3 ratio is not built.

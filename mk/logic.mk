@@ -13,7 +13,7 @@ LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 COSIM_BUILD := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB := $(COSIM_BUILD)/pulse_calibration_cosim.so
 
-.PHONY: logic-test logic-inputs logic-bench cosim cosim-smoke
+.PHONY: logic-test logic-inputs logic-bench logic-ratio-corners cosim cosim-smoke
 
 logic-test: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS) logic-inputs
 	vvp -n $< +apusc_params=$(LOGIC_PARAMS)
@@ -53,6 +53,16 @@ logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS)
 	@cat $(LOGIC_BUILD)/logic-bench.log $(foreach corner,$(LOGIC_STEP_CORNERS),$(LOGIC_BUILD)/logic-bench-$(corner).log) \
 		| awk '/^failures = / {failures += $$3} /^reset_unknowns = / {unknowns += $$3} /^listed_misses = / {misses += $$3} \
 			END {print "failures = " failures; print "reset_unknowns = " unknowns; print "listed_misses = " misses}'
+
+# Run the ratio and automatic range cases with the other corners' parameters, outside CI
+logic-ratio-corners: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
+	for corner in $(LOGIC_STEP_CORNERS) ; do \
+		echo "logic ratio cases: $$corner" ; \
+		vvp -n $< +apusc_params=$(LOGIC_ROOT)/model/params/$$corner.params +corner=$$corner +ratio_only \
+			+no_fatal > $(LOGIC_BUILD)/logic-ratio-$$corner.log 2>&1 || exit 1 ; \
+		grep -v '^scripted' $(LOGIC_BUILD)/logic-ratio-$$corner.log ; \
+		grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-ratio-$$corner.log || exit 1 ; \
+	done
 
 $(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB)
 	mkdir -p $(LOGIC_BUILD)

@@ -36,6 +36,7 @@ module pulse_calibration_tb;
     localparam int RATIO_TRACK_CYCLES = 400;
     localparam int AUTO_RUN_CYCLES = 600;
     localparam int AUTO_QUIET_CYCLES = 200;
+    localparam real AUTO_LOAD_VREF = 0.55;
     localparam real SWEEP_LOW = 0.45;
     localparam real SWEEP_HIGH = 0.9;
     localparam real SWEEP_STEP = 0.01;
@@ -92,6 +93,7 @@ module pulse_calibration_tb;
 
     // Output charge table of the parameter file
     bit  params_read = 0;
+    bit  ratio_table = 0;
     real vin;
     real offset;
     int  decap_levels = 0;
@@ -184,6 +186,12 @@ module pulse_calibration_tb;
         end
     end
 
+    // Spot an unknown bit through the reduction, because Icarus 13.0 answers
+    // $isunknown of a concatenation wrongly, even of known bits
+    function automatic bit unknown(input logic [2:0] bits);
+        return (^bits) === 1'bx;
+    endfunction
+
     function automatic void count_unknowns();
         foreach (code[i])
             if ($isunknown(code[i])) reset_unknowns++;
@@ -191,11 +199,9 @@ module pulse_calibration_tb;
             if ($isunknown(s_code[i])) reset_unknowns++;
         if ($isunknown(fire)) reset_unknowns++;
         if ($isunknown(s_every)) reset_unknowns++;
-        if (outputs_loaded && !$isunknown({range_sel, ratio_sel, auto_range})
-            && $isunknown({range_out, ratio_out}))
+        if (outputs_loaded && !unknown({range_sel, ratio_sel, auto_range}) && unknown({range_out, ratio_out}))
             reset_unknowns++;
-        if (outputs_loaded && !$isunknown({s_range, s_ratio, s_auto})
-            && $isunknown({s_range_out, s_ratio_out}))
+        if (outputs_loaded && !unknown({s_range, s_ratio, s_auto}) && unknown({s_range_out, s_ratio_out}))
             reset_unknowns++;
     endfunction
 
@@ -1228,7 +1234,7 @@ module pulse_calibration_tb;
 
     // Rank the setting on the core's pins as fine 2:1, coarse 2:1 and coarse 2:3
     function automatic int setting_rank();
-        if ($isunknown({ratio_out, range_out})) return -1;
+        if (unknown({1'b0, ratio_out, range_out})) return -1;
         if (ratio_out && !range_out) return 3;
         return ratio_out ? 2 : range_out;
     endfunction
@@ -1263,6 +1269,15 @@ module pulse_calibration_tb;
         #10 rst_n = 1'b1;
     endtask
 
+    // List the misses of a case that needs the model's 2:3 charges
+    // Without them the model runs 2:3 as coarse 2:1, so the case still runs and
+    // its every miss is listed.
+    task automatic need_ratio_table(input string what);
+        if (ratio_table) return;
+        listed_case = {what, " on a parameter file without a 2:3 table"};
+        fail("the parameter file has no 2:3 table, so the model runs 2:3 as coarse 2:1");
+    endtask
+
     // Raise RATIO with VREF and check that tracking resumes from code 0
     task automatic ratio_change_case();
         int last_change;
@@ -1271,6 +1286,7 @@ module pulse_calibration_tb;
         logic [3:0] previous;
         $display("ratio change: %.3f V in coarse 2:1 to %.3f V in 2:3 at 100 uA", RATIO_LOW_VREF,
                  RATIO_HIGH_VREF);
+        need_ratio_table("ratio change");
         set_vref(RATIO_LOW_VREF);
         iload = 100e-6;
         plant_reset();
@@ -1311,6 +1327,7 @@ module pulse_calibration_tb;
         if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
             fail($sformatf("mean output %.4f V after the RATIO change, VREF %.3f V", mean, vref));
         ratio_sel = 1'b0;
+        listed_case = "";
     endtask
 
     // Run AUTO_RANGE from reset and check that one setting is kept and regulates
@@ -1319,6 +1336,7 @@ module pulse_calibration_tb;
         int changes;
         int last_setting_change;
         int last_code_change;
+        bit ratio_used;
         real mean;
         logic [3:0] previous;
         $display("automatic range: %.3f V, %.0f uA, from reset", volts, 1e6 * amps);
@@ -1329,6 +1347,7 @@ module pulse_calibration_tb;
         changes = 0;
         last_setting_change = 0;
         last_code_change = 0;
+        ratio_used = 0;
         for (int i = 1; i <= AUTO_RUN_CYCLES; i++) begin
             next_cycle();
             if (setting_rank() != rank) begin
@@ -1337,9 +1356,11 @@ module pulse_calibration_tb;
                 last_setting_change = i;
                 $display("  cycle %0d: %0s", i, setting_label(rank));
             end
+            if (rank == 2) ratio_used = 1;
             if (code !== previous) last_code_change = i;
             previous = code;
         end
+        if (ratio_used) need_ratio_table($sformatf("automatic range at %.3f V", volts));
         mean_output(32, mean);
         $display("  auto_setting_%0s = %0d (%0s), %0d changes, the last in cycle %0d", name, rank,
                  setting_label(rank), changes, last_setting_change);
@@ -1353,6 +1374,53 @@ module pulse_calibration_tb;
             fail($sformatf("code still changed at cycle %0d of %0d", last_code_change, AUTO_RUN_CYCLES));
         if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
             fail($sformatf("mean output %.4f V, VREF %.3f V", mean, vref));
+        auto_range = 1'b0;
+        listed_case = "";
+    endtask
+
+    // Step the load over fine code 15's charge and back with AUTO_RANGE high
+    // The heavy load overloads fine code 15, and the light one leaves coarse
+    // code 0 firing on fewer than 4 of 16 cycles, so the setting must go to
+    // coarse 2:1 and come back once each.
+    task automatic auto_load_case(input real volts, input real light, input real heavy);
+        int rank;
+        int changes;
+        int ranks [0:2];
+        real mean;
+        $display("automatic range: %.3f V, load from %.0f to %.0f uA and back", volts, 1e6 * light, 1e6 * heavy);
+        if (heavy * CYCLE_TIME < 1.2 * charge(0, 15, volts) || light * CYCLE_TIME > 0.15 * charge(1, 0, volts))
+            fail($sformatf("loads of %.0f and %.0f uA do not bracket fine code 15 and coarse code 0 at %.3f V",
+                           1e6 * light, 1e6 * heavy, volts));
+        set_vref(volts);
+        auto_reset(light);
+        cycles(AUTO_QUIET_CYCLES);
+        changes = 0;
+        for (int turn = 0; turn < 3; turn++) begin
+            rank = setting_rank();
+            ranks[turn] = rank;
+            if (turn == 1) iload = heavy;
+            if (turn == 2) iload = light;
+            for (int i = 1; i <= AUTO_RUN_CYCLES; i++) begin
+                next_cycle();
+                if (setting_rank() != rank) begin
+                    rank = setting_rank();
+                    changes++;
+                    $display("  cycle %0d at %.0f uA: %0s", i, 1e6 * iload, setting_label(rank));
+                end
+            end
+            if (turn > 0) begin
+                mean_output(32, mean);
+                $display("  %0s at %.0f uA, mean output %.4f V", setting_label(rank), 1e6 * iload, mean);
+                if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
+                    fail($sformatf("mean output %.4f V at %.0f uA, VREF %.3f V", mean, 1e6 * iload, vref));
+            end
+            ranks[turn] = rank;
+        end
+        $display("  auto_load_setting_changes = %0d", changes);
+        if (ranks[0] != 0 || ranks[1] != 1 || ranks[2] != 0 || changes != 2)
+            fail($sformatf("settings %0d, %0d and %0d with %0d changes, expected fine, coarse and fine 2:1",
+                           ranks[0], ranks[1], ranks[2], changes));
+        iload = light;
         auto_range = 1'b0;
     endtask
 
@@ -1371,6 +1439,7 @@ module pulse_calibration_tb;
         steps = $rtoi((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP + 0.5);
         $display("automatic sweep: VREF %.2f to %.2f V and back in %.0f mV steps of %0d cycles, %.0f uA",
                  SWEEP_LOW, SWEEP_HIGH, 1e3 * SWEEP_STEP, SWEEP_STEP_CYCLES, 1e6 * SWEEP_LOAD);
+        need_ratio_table("automatic sweep");
         set_vref(SWEEP_LOW);
         auto_reset(SWEEP_LOAD);
         cycles(SWEEP_STEP_CYCLES);
@@ -1416,6 +1485,7 @@ module pulse_calibration_tb;
         if (worst > 0.035)
             fail($sformatf("mean output %.2f mV from VREF in the sweep", 1e3 * worst));
         auto_range = 1'b0;
+        listed_case = "";
     endtask
 
     task automatic saturation_case(input real amps, input logic [3:0] wanted);
@@ -1596,6 +1666,7 @@ module pulse_calibration_tb;
             ratio_change_case();
             auto_case("0v62", 0.62, 100e-6);
             auto_case("0v8", 0.8, 100e-6);
+            auto_load_case(AUTO_LOAD_VREF, 20e-6, 900e-6);
             sweep_case();
         end else if (params_read) begin
             // Calibration alone, the plant held in reset
@@ -1654,6 +1725,7 @@ module pulse_calibration_tb;
             ratio_change_case();
             auto_case("0v62", 0.62, 100e-6);
             auto_case("0v8", 0.8, 100e-6);
+            auto_load_case(AUTO_LOAD_VREF, 20e-6, 900e-6);
             sweep_case();
         end
 
