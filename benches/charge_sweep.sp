@@ -60,7 +60,7 @@ RHOLD hold VOUT sky130_fd_pr__res_generic_m1 w=1 l=8
 .csparam stop_value={stop} supply_value={vdd} vref_value={vref} range_value={range} ratio_value={ratio}
 
 .control
-save i(Vsupply) i(Vcontrol) i(Vhold) v(CK) v(VOUT) v(P2) v(XSWITCH.T1) v(XSWITCH.T2) v(XSWITCH.B1)
+save i(Vsupply) i(Vcontrol) i(Vhold) v(CK) v(VOUT) v(P2) v(XSWITCH.T1) v(XSWITCH.T2) v(XSWITCH.B1) v(XSWITCH.B2)
 tran 0.05n $&stop_value 0 0.2n
 
 * write the running charges and the dump waveforms
@@ -73,10 +73,11 @@ let vout = v(VOUT)
 let t1 = v(XSWITCH.T1)
 let t2 = v(XSWITCH.T2)
 let b1 = v(XSWITCH.B1)
-linearize q_vin q_vddc q_out ck p2 vout t1 t2 b1
+let b2 = v(XSWITCH.B2)
+linearize q_vin q_vddc q_out ck p2 vout t1 t2 b1 b2
 set wr_singlescale
 set wr_vecnames
-wrdata charge_sweep.dat q_vin q_vddc q_out ck p2 vout t1 t2 b1
+wrdata charge_sweep.dat q_vin q_vddc q_out ck p2 vout t1 t2 b1 b2
 echo "period = $&period_value" > charge_sweep.meta
 echo "first = $&first_value" >> charge_sweep.meta
 echo "idle = $&idle_value" >> charge_sweep.meta

@@ -6,11 +6,12 @@ source [file join $root scripts model_figures.tcl]
 source [file join $root scripts comparator_figures.tcl]
 source [file join $root scripts comparator_offset_figures.tcl]
 
-set leafCells {switch_matrix comparator nonoverlap delay_generator bias}
+set leafCells {switch_matrix comparator comparator_high comparator_select nonoverlap delay_generator bias}
 set kitCells {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
 
 # Output points of each range's sweep, and the point that the agreement is judged at
-set sweepPoints {0 {0.45 0.5 0.6} 1 {0.6 0.65 0.7}}
+# Table 2 is the 2:3 ratio, which always runs in the coarse range.
+set sweepPoints {0 {0.45 0.5 0.6} 1 {0.6 0.65 0.7} 2 {0.7 0.8 0.9}}
 set agreementVref 0.5
 set agreementLoad 100e-6
 
@@ -18,6 +19,10 @@ set agreementLoad 100e-6
 set heavyVref 0.59
 set heavyLoad 300e-6
 set heavyVin 1.62
+
+# Point of the 2:3 agreement, printed beside the judged one
+set ratioVref 0.8
+set ratioLoad 100e-6
 
 proc say {text} {
     puts $text
@@ -44,10 +49,13 @@ proc read_run {runFolder stem} {
                  [waveform::read_meta [file join $runFolder $stem.meta]]]
 }
 
-proc number_list {values} {
-    set out {}
-    foreach value $values {lappend out [format %.6g $value]}
-    return [join $out " "]
+# Hold the transistors at one code for 2 us and return their ripple in mV
+proc held_ripple {name vref load code ratio} {
+    lassign [run_bench $name held.sp [list vref $vref iload [format %g $load] code $code ratio $ratio]] runFolder
+    lassign [read_run $runFolder held] table meta
+    set times [waveform::column $table time]
+    return [expr {1e3 * [waveform::peak_to_peak $times [waveform::column $table vout] \
+        [waveform::meta $meta from] [waveform::meta $meta to]]}]
 }
 
 # Name each cell of the run's netlist, with how it was extracted
@@ -60,37 +68,6 @@ proc netlist_cells {netlist} {
         if {![string match "The cells of*" $cell]} {lappend cells $cell}
     }
     return [join $cells "; "]
-}
-
-# Write the model's parameter file
-proc write_params {path corner params sweeps cells} {
-    set out [open $path w]
-    puts $out "# apusc model parameters at $corner"
-    puts $out "# Written by benches/model.tcl from the block runs of the model bench at this corner."
-    puts $out "# Cells: $cells"
-    foreach key {vin vddc comparator_delay comparator_offset comparator_charge idle_charge flying} {
-        puts $out "$key [format %.6g [dict get $params $key]]"
-    }
-    set levels [dict get $params decap]
-    puts $out "decap [expr {[llength $levels] / 2}] [number_list $levels]"
-    foreach {rangeBit points} $sweeps {
-        set index 0
-        foreach sweep $points {
-            set vout [dict get $sweep vout]
-            set headroom [expr {[dict get $params vin] - 2.0 * $vout}]
-            puts $out "point $rangeBit $index [number_list [list $vout \
-                [dict get $sweep dump_tau1] [dict get $sweep dump_tau2] \
-                [dict get $sweep p2_off] [dict get $sweep p2_on]]]"
-            foreach code [dict get $sweep codes] {
-                puts $out "  [number_list [list \
-                    [expr {[dict get $code q_out] / $headroom}] \
-                    [expr {[dict get $code q_vin] / $headroom}] \
-                    [dict get $code q_vddc]]]"
-            }
-            incr index
-        }
-    }
-    close $out
 }
 
 # Compile the model and its run once for this corner
@@ -136,21 +113,25 @@ set failed [catch {
     lassign [run_bench decap decap.sp {}] runFolder log
     set decap [model_figures::decoupling $log]
 
-    # Charge per firing over the codes at each output point of each range
+    # Charge per firing over the codes at each output point of each table
     set sweeps {}
-    foreach {rangeBit points} $sweepPoints {
+    foreach {table points} $sweepPoints {
+        set ratio [expr {$table == 2}]
+        set rangeBit [expr {$table >= 1}]
         set swept {}
         foreach vout $points {
-            set name sweep_${rangeBit}_$vout
-            lassign [run_bench $name charge_sweep.sp [list vref $vout range $rangeBit decision $delay]] runFolder
+            set name [expr {$ratio ? "sweep_ratio_$vout" : "sweep_${rangeBit}_$vout"}]
+            lassign [run_bench $name charge_sweep.sp \
+                [list vref $vout range $rangeBit ratio $ratio decision $delay]] runFolder
             set sweep [model_figures::sweep {*}[read_run $runFolder charge_sweep]]
             lappend swept $sweep
-            say [format "  range %d at %.2f V: code 0 %.2f pC, code 15 %.2f pC out, dump %.2f and %.2f ns" \
-                $rangeBit $vout [expr {1e12 * [dict get [lindex [dict get $sweep codes] 0] q_out]}] \
+            say [format "  %s at %.2f V: code 0 %.2f pC, code 15 %.2f pC out, dump %.2f and %.2f ns" \
+                [expr {$ratio ? "2:3" : "range $rangeBit"}] $vout \
+                [expr {1e12 * [dict get [lindex [dict get $sweep codes] 0] q_out]}] \
                 [expr {1e12 * [dict get [lindex [dict get $sweep codes] 15] q_out]}] \
                 [expr {1e9 * [dict get $sweep dump_tau1]}] [expr {1e9 * [dict get $sweep dump_tau2]}]]
         }
-        lappend sweeps $rangeBit $swept
+        lappend sweeps $table $swept
     }
 
     # Write the parameters where the model and make map find them
@@ -163,7 +144,7 @@ set failed [catch {
         comparator_charge $comparatorCharge \
         idle_charge $idle flying $flying decap $decap]
     set paramFile [file join $folder apusc_model.params]
-    write_params $paramFile $corner $params $sweeps [netlist_cells $::env(SIGNOFF_NETLIST)]
+    model_figures::write_params $paramFile $corner $params $sweeps [netlist_cells $::env(SIGNOFF_NETLIST)]
     set shared [file join $root build model $corner]
     file mkdir $shared
     file copy -force $paramFile [file join $shared apusc_model.params]
@@ -176,18 +157,27 @@ set failed [catch {
     say "  model: code $code, ripple [dict get $model ripple_mv] mV, settled after [dict get $model cal_cycles] cycles"
 
     # Hold the transistors at the model's code for 2 us
-    lassign [run_bench held held.sp [list vref $agreementVref iload [format %g $agreementLoad] code $code]] runFolder
-    lassign [read_run $runFolder held] table meta
-    set times [waveform::column $table time]
-    set transistors [expr {1e3 * [waveform::peak_to_peak $times [waveform::column $table vout] \
-        [waveform::meta $meta from] [waveform::meta $meta to]]}]
+    set transistors [held_ripple held $agreementVref $agreementLoad $code 0]
     say "  transistors at code $code: ripple [format %.3f $transistors] mV"
 
     # Load the fine range with 300 uA at 0.59 V from the lowest input
     set heavy [run_model $binary $paramFile [list +vref=$heavyVref +iload=$heavyLoad +vin=$heavyVin]]
     say "  model at $heavyVref V, [expr {1e6 * $heavyLoad}] uA from $heavyVin V: code [dict get $heavy code], mean error [dict get $heavy mean_error_mv] mV"
 
+    # Hold the model and the transistors at the model's 2:3 code
+    # The model is held too, because in 2:3 its calibration can move between two codes. It keeps
+    # the low-range comparator's delay and offset, while the transistors decide with the
+    # high-range comparator in 2:3.
+    set ratioCalibrated [run_model $binary $paramFile [list +vref=$ratioVref +iload=$ratioLoad +ratio=1]]
+    set ratioCode [dict get $ratioCalibrated code]
+    say "  model in 2:3 at $ratioVref V, [expr {1e6 * $ratioLoad}] uA: code $ratioCode, ripple [dict get $ratioCalibrated ripple_mv] mV"
+    set ratioModel [run_model $binary $paramFile \
+        [list +vref=$ratioVref +iload=$ratioLoad +ratio=1 +held_code=$ratioCode]]
+    set ratioTransistors [held_ripple held_ratio $ratioVref $ratioLoad $ratioCode 1]
+    say "  2:3 held at code $ratioCode: model ripple [dict get $ratioModel ripple_mv] mV, transistors [format %.3f $ratioTransistors] mV"
+
     set error [model_figures::ripple_error [dict get $model ripple_mv] $transistors]
+    set ratioError [model_figures::ripple_error [dict get $ratioModel ripple_mv] $ratioTransistors]
     waveform::report model_code $code
     waveform::report model_ripple_mv [dict get $model ripple_mv]
     waveform::report transistor_ripple_mv $transistors
@@ -196,6 +186,10 @@ set failed [catch {
     waveform::report fine_heavy_mean_error_mv [dict get $heavy mean_error_mv]
     waveform::report comparator_delay_ns [dict get $comparator delay_ns]
     waveform::report comparator_offset_mv [dict get $offset offset_mv]
+    waveform::report ratio_model_code $ratioCode
+    waveform::report ratio_model_ripple_mv [dict get $ratioModel ripple_mv]
+    waveform::report ratio_transistor_ripple_mv $ratioTransistors
+    waveform::report ratio_ripple_error_pct $ratioError
 } message]
 if {$failed} {
     puts stderr "model: $message"

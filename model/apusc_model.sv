@@ -27,6 +27,8 @@ module apusc_model #(
 
     localparam int MAX_POINTS = 4;
     localparam int MAX_LEVELS = 8;
+    localparam int SWEEPS = 3;
+    localparam int RATIO_SWEEP = 2;
     localparam real NS = 1e-9;
 
     // Parameters from the block runs
@@ -40,15 +42,16 @@ module apusc_model #(
     int  decap_levels;
     real decap_volts [0:MAX_LEVELS-1];
     real decap_farads [0:MAX_LEVELS-1];
-    int  points [0:1];
-    real point_volts [0:1][0:MAX_POINTS-1];
-    real gain_out [0:1][0:MAX_POINTS-1][0:15];
-    real gain_in [0:1][0:MAX_POINTS-1][0:15];
-    real gate_charge [0:1][0:MAX_POINTS-1][0:15];
-    real dump_tau1 [0:1][0:MAX_POINTS-1];
-    real dump_tau2 [0:1][0:MAX_POINTS-1];
-    real p2_off [0:1][0:MAX_POINTS-1];
-    real p2_on [0:1][0:MAX_POINTS-1];
+    // Sweep 0 is the fine range, 1 the coarse range and 2 the 2:3 ratio
+    int  points [0:SWEEPS-1];
+    real point_volts [0:SWEEPS-1][0:MAX_POINTS-1];
+    real gain_out [0:SWEEPS-1][0:MAX_POINTS-1][0:15];
+    real gain_in [0:SWEEPS-1][0:MAX_POINTS-1][0:15];
+    real gate_charge [0:SWEEPS-1][0:MAX_POINTS-1][0:15];
+    real dump_tau1 [0:SWEEPS-1][0:MAX_POINTS-1];
+    real dump_tau2 [0:SWEEPS-1][0:MAX_POINTS-1];
+    real p2_off [0:SWEEPS-1][0:MAX_POINTS-1];
+    real p2_on [0:SWEEPS-1][0:MAX_POINTS-1];
 
     // State
     real vfly1;
@@ -76,44 +79,54 @@ module apusc_model #(
     // Look up one entry of the tables of a sweep point
     localparam int OUT = 0, IN = 1, GATE = 2, TAU1 = 3, TAU2 = 4, P2_OFF = 5, P2_ON = 6;
 
-    function automatic real entry(input int which, input int range_bit, input int point,
+    function automatic real entry(input int which, input int sweep, input int point,
                                   input int code);
         case (which)
-            OUT: return gain_out[range_bit][point][code];
-            IN: return gain_in[range_bit][point][code];
-            GATE: return gate_charge[range_bit][point][code];
-            TAU1: return dump_tau1[range_bit][point];
-            TAU2: return dump_tau2[range_bit][point];
-            P2_OFF: return p2_off[range_bit][point];
-            default: return p2_on[range_bit][point];
+            OUT: return gain_out[sweep][point][code];
+            IN: return gain_in[sweep][point][code];
+            GATE: return gate_charge[sweep][point][code];
+            TAU1: return dump_tau1[sweep][point];
+            TAU2: return dump_tau2[sweep][point];
+            P2_OFF: return p2_off[sweep][point];
+            default: return p2_on[sweep][point];
         endcase
     endfunction
 
     // Interpolate over the output voltage, held at the ends of the sweep
     // Holding the end values keeps an overloaded output from driving a table through zero.
-    function automatic real across_vout(input int which, input int range_bit, input real volts,
+    function automatic real across_vout(input int which, input int sweep, input real volts,
                                         input int code);
         int last;
         int low;
         real fraction;
-        last = points[range_bit] - 1;
-        if (last == 0) return entry(which, range_bit, 0, code);
+        last = points[sweep] - 1;
+        if (last == 0) return entry(which, sweep, 0, code);
         low = 0;
-        while (low < last - 1 && volts > point_volts[range_bit][low + 1]) low++;
-        fraction = (volts - point_volts[range_bit][low])
-                   / (point_volts[range_bit][low + 1] - point_volts[range_bit][low]);
+        while (low < last - 1 && volts > point_volts[sweep][low + 1]) low++;
+        fraction = (volts - point_volts[sweep][low])
+                   / (point_volts[sweep][low + 1] - point_volts[sweep][low]);
         fraction = fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
-        return entry(which, range_bit, low, code)
-               + fraction * (entry(which, range_bit, low + 1, code) - entry(which, range_bit, low, code));
+        return entry(which, sweep, low, code)
+               + fraction * (entry(which, sweep, low + 1, code) - entry(which, sweep, low, code));
     endfunction
 
-    // Charge per pulse, Q = G(code, range, VOUT) (VIN - 2 VOUT)
-    function automatic real charge_out(input int range_bit, input int code, input real volts);
-        return across_vout(OUT, range_bit, volts, code) * (vin - 2.0 * volts);
+    // Sweep of the present range and ratio
+    function automatic int sweep_now();
+        return RATIO_OUT === 1'b1 ? RATIO_SWEEP : (RANGE_OUT === 1'b1 ? 1 : 0);
     endfunction
 
-    function automatic real charge_in(input int range_bit, input int code, input real volts);
-        return across_vout(IN, range_bit, volts, code) * (vin - 2.0 * volts);
+    // Headroom below the ideal output, VIN / 2 in 2:1 and 2 VIN / 3 in 2:3
+    function automatic real headroom(input int sweep, input real volts);
+        return sweep == RATIO_SWEEP ? vin - 1.5 * volts : vin - 2.0 * volts;
+    endfunction
+
+    // Charge per pulse, Q = G(code, sweep, VOUT) times the headroom
+    function automatic real charge_out(input int sweep, input int code, input real volts);
+        return across_vout(OUT, sweep, volts, code) * headroom(sweep, volts);
+    endfunction
+
+    function automatic real charge_in(input int sweep, input int code, input real volts);
+        return across_vout(IN, sweep, volts, code) * headroom(sweep, volts);
     endfunction
 
     // Output decoupling at the present output voltage
@@ -136,7 +149,7 @@ module apusc_model #(
     task automatic read_params();
         int file;
         int count;
-        int range_bit;
+        int sweep;
         int point;
         string key;
         string rest;
@@ -147,7 +160,7 @@ module apusc_model #(
         if (!$value$plusargs("apusc_params=%s", path)) path = PARAMS;
         file = $fopen(path, "r");
         if (file == 0) fail("no such file");
-        points = '{0, 0};
+        points = '{0, 0, 0};
         found = '0;
         while (!$feof(file)) begin
             count = $fscanf(file, " %s", key);
@@ -184,24 +197,25 @@ module apusc_model #(
                     decap_farads[i] = value[1];
                 end
             end else if (key == "point") begin
-                count = $fscanf(file, " %d %d", range_bit, point);
-                if (count != 2 || range_bit > 1 || point >= MAX_POINTS) fail("bad point");
+                count = $fscanf(file, " %d %d", sweep, point);
+                if (count != 2 || sweep < 0 || sweep >= SWEEPS || point < 0 || point >= MAX_POINTS)
+                    fail("bad point");
                 count = $fscanf(file, " %f %f %f %f %f", value[0], value[1], value[2],
                                 value[3], value[4]);
                 if (count != 5) fail("short point line");
-                point_volts[range_bit][point] = value[0];
-                dump_tau1[range_bit][point] = value[1];
-                dump_tau2[range_bit][point] = value[2];
-                p2_off[range_bit][point] = value[3];
-                p2_on[range_bit][point] = value[4];
+                point_volts[sweep][point] = value[0];
+                dump_tau1[sweep][point] = value[1];
+                dump_tau2[sweep][point] = value[2];
+                p2_off[sweep][point] = value[3];
+                p2_on[sweep][point] = value[4];
                 for (int c = 0; c < 16; c++) begin
                     count = $fscanf(file, " %f %f %f", value[0], value[1], value[2]);
                     if (count != 3) fail("short code table");
-                    gain_out[range_bit][point][c] = value[0];
-                    gain_in[range_bit][point][c] = value[1];
-                    gate_charge[range_bit][point][c] = value[2];
+                    gain_out[sweep][point][c] = value[0];
+                    gain_in[sweep][point][c] = value[1];
+                    gate_charge[sweep][point][c] = value[2];
                 end
-                if (point + 1 > points[range_bit]) points[range_bit] = point + 1;
+                if (point + 1 > points[sweep]) points[sweep] = point + 1;
             end else begin
                 fail({"unknown key ", key});
             end
@@ -209,6 +223,7 @@ module apusc_model #(
         end
         $fclose(file);
         if (points[0] == 0 || points[1] == 0) fail("a range has no sweep");
+        if (points[RATIO_SWEEP] == 0) fail("the 2:3 ratio has no sweep");
         if (!(&found) || decap_levels < 2) fail("a parameter is missing");
 
         // Take another input voltage, to which the charge law extrapolates
@@ -228,6 +243,14 @@ module apusc_model #(
         FIRE = 1'b0;
         E_IN = 0.0;
         E_OUT = 0.0;
+
+        // Start C1 and C2 at half the output each in 2:3, as the benches precharge them
+        // The wait lets the harness drive RATIO at time zero first.
+        #0;
+        if (RATIO_OUT === 1'b1) begin
+            vfly1 = 0.5 * VOUT;
+            vfly2 = 0.5 * VOUT;
+        end
     end
 
     // Decide at the clock's rise, and take the flying capacitors off the output when firing
@@ -237,49 +260,64 @@ module apusc_model #(
     always @(posedge CK) begin : sample
         logic decision;
         logic firing;
-        int range_bit;
+        int sweep;
         decision = VOUT < VREF + comparator_offset;
         firing = decision || every_cycle === 1'b1;
-        range_bit = RANGE_OUT;
+        sweep = sweep_now();
         fired <= firing;
         E_IN = E_IN + vddc * (comparator_charge + idle_charge);
         FIRE <= #(comparator_delay / NS) decision;
         if (firing)
-            connected <= #(across_vout(P2_OFF, range_bit, VOUT, 0) / NS) 1'b0;
+            connected <= #(across_vout(P2_OFF, sweep, VOUT, 0) / NS) 1'b0;
     end
 
     // End the pulse at the clock's fall and return the charged capacitors to the output
-    // The code is read before the calibration moves it on this edge.
+    // The code and the ratio are read before the calibration moves them on this edge. In 2:1
+    // the charge reaches the output only in the dump. In 2:3 P1 charges C1 and C2 in parallel
+    // through the output, which takes two thirds of the cycle's charge at once, and the series
+    // dump brings the last third.
     always @(negedge CK) begin : pulse
-        int range_bit;
+        int sweep;
         int code_now;
         real charge;
-        range_bit = RANGE_OUT;
+        sweep = sweep_now();
         code_now = CODE;
         if (fired) begin
-            charge = charge_out(range_bit, code_now, VOUT);
-            vfly1 = vfly1 + 0.5 * charge / flying;
-            vfly2 = vfly2 + 0.5 * charge / flying;
-            E_IN = E_IN + vin * charge_in(range_bit, code_now, VOUT)
-                        + vddc * across_vout(GATE, range_bit, VOUT, code_now);
-            connected <= #(across_vout(P2_ON, range_bit, VOUT, 0) / NS) 1'b1;
+            charge = charge_out(sweep, code_now, VOUT);
+            if (sweep == RATIO_SWEEP) begin
+                vfly1 = vfly1 + charge / (3.0 * flying);
+                vfly2 = vfly2 + charge / (3.0 * flying);
+                VOUT = VOUT + 2.0 * charge / (3.0 * decap(VOUT));
+            end else begin
+                vfly1 = vfly1 + 0.5 * charge / flying;
+                vfly2 = vfly2 + 0.5 * charge / flying;
+            end
+            E_IN = E_IN + vin * charge_in(sweep, code_now, VOUT)
+                        + vddc * across_vout(GATE, sweep, VOUT, code_now);
+            connected <= #(across_vout(P2_ON, sweep, VOUT, 0) / NS) 1'b1;
         end
     end
 
     // Integrate the output and the dump currents
-    // C dV/dt = i1 + i2 - ILOAD, with each flying capacitor dumping through its own path.
+    // C dV/dt = i1 + i2 - ILOAD. In 2:1 each flying capacitor dumps across VOUT through its own
+    // path. In 2:3 the two are stacked from ground to VOUT, so one current of the series
+    // capacitance C / 2 leaves both.
     always #(STEP_NS) begin : integrate
-        int range_bit;
+        int sweep;
         real dt;
         real current1;
         real current2;
         dt = STEP_NS * NS;
-        range_bit = RANGE_OUT;
+        sweep = sweep_now();
         current1 = 0.0;
         current2 = 0.0;
-        if (connected) begin
-            current1 = (vfly1 - VOUT) * flying / across_vout(TAU1, range_bit, VOUT, 0);
-            current2 = (vfly2 - VOUT) * flying / across_vout(TAU2, range_bit, VOUT, 0);
+        if (connected && sweep == RATIO_SWEEP) begin
+            current1 = (vfly1 + vfly2 - VOUT) * 0.5 * flying / across_vout(TAU1, sweep, VOUT, 0);
+            vfly1 = vfly1 - current1 * dt / flying;
+            vfly2 = vfly2 - current1 * dt / flying;
+        end else if (connected) begin
+            current1 = (vfly1 - VOUT) * flying / across_vout(TAU1, sweep, VOUT, 0);
+            current2 = (vfly2 - VOUT) * flying / across_vout(TAU2, sweep, VOUT, 0);
             vfly1 = vfly1 - current1 * dt / flying;
             vfly2 = vfly2 - current2 * dt / flying;
         end

@@ -13,6 +13,7 @@ module model_run;
     logic       hold = 1'b0;
     logic [3:0] code_in = 4'd0;
     logic       two_code = 1'b0;
+    logic       ratio = 1'b0;
     real        vref = 0.5;
     real        iload = 100e-6;
     logic [3:0] code;
@@ -35,6 +36,7 @@ module model_run;
     real e_out_start;
     logic [3:0] previous;
     int  mode;
+    int  ratio_setting;
 
     apusc_model dut (
         .CK      (ck),
@@ -43,7 +45,7 @@ module model_run;
         .HOLD    (hold),
         .CODE_IN (code_in),
         .TWO_CODE(two_code),
-        .RATIO   (1'b0),
+        .RATIO   (ratio),
         .AUTO_RANGE(1'b0),
         .VREF    (vref),
         .ILOAD   (iload),
@@ -99,7 +101,11 @@ module model_run;
         void'($value$plusargs("window_end=%d", window_end));
         void'($value$plusargs("held_code=%d", held_code));
         if (!$value$plusargs("two_code=%d", mode)) mode = 0;
-        range_sel = vref >= 0.6;
+        if (!$value$plusargs("ratio=%d", ratio_setting)) ratio_setting = 0;
+
+        // Take the coarse range from 0.6 V, and always in 2:3
+        ratio = ratio_setting != 0;
+        range_sel = ratio || vref >= 0.6;
 
         // Hold a fixed code, or release reset into the search
         if (held_code >= 0) begin

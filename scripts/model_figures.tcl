@@ -55,7 +55,8 @@ proc model_figures::decay_tau {times excess from to} {
 
 # Charges, dump and phase timing from one charge sweep
 # Cycle c spans first + c period to first + (c + 1) period. The last idle cycle gives the
-# controller's charge without a firing, and cycle start + k fires at code k.
+# controller's charge without a firing, and cycle start + k fires at code k. A sweep whose meta
+# has no ratio is read as 2:1.
 proc model_figures::sweep {table meta} {
     set times [waveform::column $table time]
     set period [waveform::meta $meta period]
@@ -64,6 +65,7 @@ proc model_figures::sweep {table meta} {
     set start [waveform::meta $meta start]
     set vdd [waveform::meta $meta vdd]
     set vout [waveform::meta $meta vout]
+    set ratio [expr {[dict exists $meta ratio] && [dict get $meta ratio] > 0.5}]
     set half [expr {$vdd / 2.0}]
 
     set qVin [waveform::column $table q_vin]
@@ -107,25 +109,88 @@ proc model_figures::sweep {table meta} {
     }
 
     set outNode [waveform::column $table vout]
-    set excess1 {}
-    set excess2 {}
-    foreach t1 [waveform::column $table t1] b1 [waveform::column $table b1] \
-            t2 [waveform::column $table t2] level $outNode {
-        lappend excess1 [expr {$t1 - $b1 - $level}]
-        lappend excess2 [expr {$t2 - $level}]
-    }
     set end [expr {$clockRise + $period - 0.5e-9}]
-    set tau1 [decay_tau $times $excess1 $clockFall $end]
-    set tau2 [decay_tau $times $excess2 $clockFall $end]
-    set peak1 [waveform::maximum $times $excess1 $clockFall $end]
-    set peak2 [waveform::maximum $times $excess2 $clockFall $end]
-    set flying [expr {[dict get [lindex $codes 15] q_out] / ($peak1 + $peak2)}]
+    set widest [dict get [lindex $codes 15] q_out]
+    if {$ratio} {
+        # Take one time constant from the series stack of 2:3
+        # P2 stacks C2 on C1 from ground to VOUT, so both dump through one loop. Each capacitor
+        # rises by a third of the cycle's output charge, and the stack's excess by two thirds.
+        set stack {}
+        foreach t1 [waveform::column $table t1] b1 [waveform::column $table b1] \
+                t2 [waveform::column $table t2] b2 [waveform::column $table b2] level $outNode {
+            lappend stack [expr {$t1 - $b1 + $t2 - $b2 - $level}]
+        }
+        set tau1 [decay_tau $times $stack $clockFall $end]
+        set tau2 $tau1
+        set flying [expr {$widest / (1.5 * [waveform::maximum $times $stack $clockFall $end])}]
+    } else {
+        set excess1 {}
+        set excess2 {}
+        foreach t1 [waveform::column $table t1] b1 [waveform::column $table b1] \
+                t2 [waveform::column $table t2] level $outNode {
+            lappend excess1 [expr {$t1 - $b1 - $level}]
+            lappend excess2 [expr {$t2 - $level}]
+        }
+        set tau1 [decay_tau $times $excess1 $clockFall $end]
+        set tau2 [decay_tau $times $excess2 $clockFall $end]
+        set peak1 [waveform::maximum $times $excess1 $clockFall $end]
+        set peak2 [waveform::maximum $times $excess2 $clockFall $end]
+        set flying [expr {$widest / ($peak1 + $peak2)}]
+    }
 
     return [dict create \
-        vdd $vdd vout $vout codes $codes \
+        vdd $vdd vout $vout ratio $ratio codes $codes \
         idle_vddc $idleVddc idle_out $idleOut \
         dump_tau1 $tau1 dump_tau2 $tau2 flying $flying \
         p2_off [expr {$p2Fall - $clockRise}] p2_on [expr {$p2Rise - $clockFall}]]
+}
+
+# Numbers of a parameter line, each to six digits
+proc model_figures::number_list {values} {
+    set out {}
+    foreach value $values {lappend out [format %.6g $value]}
+    return [join $out " "]
+}
+
+# Headroom that a table's gains are taken over
+# The ideal output is VIN / 2 in 2:1 and 2 VIN / 3 in 2:3.
+proc model_figures::headroom {table vin vout} {
+    return [expr {$table == 2 ? $vin - 1.5 * $vout : $vin - 2.0 * $vout}]
+}
+
+# Write the model's parameter file
+proc model_figures::write_params {path corner params sweeps cells} {
+    set out [open $path w]
+    puts $out "# apusc model parameters at $corner"
+    puts $out "# Written by benches/model.tcl from the block runs of the model bench at this corner."
+    puts $out "# Cells: $cells"
+    foreach key {vin vddc comparator_delay comparator_offset comparator_charge idle_charge flying} {
+        puts $out "$key [format %.6g [dict get $params $key]]"
+    }
+    set levels [dict get $params decap]
+    puts $out "decap [expr {[llength $levels] / 2}] [number_list $levels]"
+    foreach {table points} $sweeps {
+        if {$table == 2} {
+            puts $out "# Table 2 is the 2:3 ratio in the coarse range, with its gains over VIN - 1.5 VOUT."
+            puts $out "# Both of its dump time constants are those of the series stack."
+        }
+        set index 0
+        foreach sweep $points {
+            set vout [dict get $sweep vout]
+            set headroom [headroom $table [dict get $params vin] $vout]
+            puts $out "point $table $index [number_list [list $vout \
+                [dict get $sweep dump_tau1] [dict get $sweep dump_tau2] \
+                [dict get $sweep p2_off] [dict get $sweep p2_on]]]"
+            foreach code [dict get $sweep codes] {
+                puts $out "  [number_list [list \
+                    [expr {[dict get $code q_out] / $headroom}] \
+                    [expr {[dict get $code q_vin] / $headroom}] \
+                    [dict get $code q_vddc]]]"
+            }
+            incr index
+        }
+    }
+    close $out
 }
 
 # Output decoupling at each level printed by the decoupling bench

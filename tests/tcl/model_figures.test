@@ -12,8 +12,9 @@ proc near {value expected tolerance} {
 # Code k delivers (k + 1) pC to the output and takes half of it from VIN. The controller draws
 # 0.3 pC a cycle and 0.1 pC more in a firing cycle. CK rises 0.2 ns into each cycle, P2 falls
 # 1.5 ns after it in firing cycles and rises 0.6 ns after CK falls, and the excess on the
-# flying capacitors decays with 3 ns on C1 and 1.5 ns on C2.
-proc synthetic_sweep {{tau1 3e-9} {tau2 1.5e-9} {reverse 0}} {
+# flying capacitors decays with 3 ns on C1 and 1.5 ns on C2. In 2:3 each capacitor rises by a
+# third of the charge above half the output, and the stack's excess decays with tau1.
+proc synthetic_sweep {{tau1 3e-9} {tau2 1.5e-9} {reverse 0} {ratio 0}} {
     set period 50e-9
     set first 10e-9
     set idle 2
@@ -22,7 +23,7 @@ proc synthetic_sweep {{tau1 3e-9} {tau2 1.5e-9} {reverse 0}} {
     set vdd 1.8
     set vout 0.5
     set flying 100e-12
-    set table [dict create time {} q_vin {} q_vddc {} q_out {} ck {} p2 {} vout {} t1 {} t2 {} b1 {}]
+    set table [dict create time {} q_vin {} q_vddc {} q_out {} ck {} p2 {} vout {} t1 {} t2 {} b1 {} b2 {}]
     set stop [expr {$first + $cycles * $period}]
     set steps [expr {int(round($stop / 50e-12))}]
     for {set step 0} {$step <= $steps} {incr step} {
@@ -48,12 +49,12 @@ proc synthetic_sweep {{tau1 3e-9} {tau2 1.5e-9} {reverse 0}} {
         set p2 [expr {$firing && $into >= 1.7e-9 && $into < 25.8e-9 ? 0.0 : $vdd}]
         set code [expr {max(0, $cycle - $start)}]
         if {$reverse} {set code [expr {15 - $code}]}
-        set peak [expr {($code + 1) * 1e-12 / 2.0 / $flying}]
+        set peak [expr {($code + 1) * 1e-12 / ($ratio ? 3.0 : 2.0) / $flying}]
         set excess1 0.0
         set excess2 0.0
         if {$firing && $into >= 25.8e-9} {
             set excess1 [expr {$peak * exp(-($into - 25.8e-9) / $tau1)}]
-            set excess2 [expr {$peak * exp(-($into - 25.8e-9) / $tau2)}]
+            set excess2 [expr {$peak * exp(-($into - 25.8e-9) / ($ratio ? $tau1 : $tau2))}]
         } elseif {$firing && $into >= 20e-9} {
             set excess1 $peak
             set excess2 $peak
@@ -62,11 +63,20 @@ proc synthetic_sweep {{tau1 3e-9} {tau2 1.5e-9} {reverse 0}} {
             dict lappend table $name $value
         }
         dict lappend table vout $vout
-        dict lappend table b1 0.1
-        dict lappend table t1 [expr {$vout + 0.1 + $excess1}]
-        dict lappend table t2 [expr {$vout + $excess2}]
+        if {$ratio} {
+            dict lappend table b1 $vout
+            dict lappend table b2 0.02
+            dict lappend table t1 [expr {1.5 * $vout + $excess1}]
+            dict lappend table t2 [expr {0.5 * $vout + 0.02 + $excess2}]
+        } else {
+            dict lappend table b1 0.1
+            dict lappend table b2 0.0
+            dict lappend table t1 [expr {$vout + 0.1 + $excess1}]
+            dict lappend table t2 [expr {$vout + $excess2}]
+        }
     }
     set meta [dict create period $period first $first idle $idle start $start vdd $vdd vout $vout range 0]
+    if {$ratio} {dict set meta range 1; dict set meta ratio 1}
     return [list $table $meta]
 }
 
@@ -114,6 +124,94 @@ test sweep-no-idle-cycle {a sweep without an idle cycle is refused} -body {
     lassign [synthetic_sweep] table meta
     model_figures::sweep $table [dict replace $meta idle 0]
 } -returnCodes error -match glob -result {*idle cycle*}
+
+set stacked [model_figures::sweep {*}[synthetic_sweep 3e-9 1.5e-9 0 1]]
+
+test sweep-ratio-stack {a 2:3 sweep takes one time constant from the series stack} {
+    list [dict get $stacked ratio] [near [dict get $stacked dump_tau1] 3e-9 0.06e-9] \
+         [expr {[dict get $stacked dump_tau2] == [dict get $stacked dump_tau1]}]
+} {1 1 1}
+
+test sweep-ratio-doubled {a stack that dumps twice as slowly is read twice as slow} {
+    set slow [model_figures::sweep {*}[synthetic_sweep 6e-9 1.5e-9 0 1]]
+    near [dict get $slow dump_tau1] 6e-9 0.12e-9
+} 1
+
+test sweep-ratio-flying {a 2:3 sweep finds the flying capacitance from a third of the charge} {
+    near [dict get $stacked flying] 100e-12 2e-12
+} 1
+
+test sweep-ratio-charges {a 2:3 sweep reads each code's charge as a 2:1 sweep does} {
+    set codes [dict get $stacked codes]
+    list [near [dict get [lindex $codes 0] q_out] 1e-12 0.01e-12] \
+         [near [dict get [lindex $codes 15] q_out] 16e-12 0.05e-12]
+} {1 1}
+
+test sweep-ratio-low {a meta with ratio 0 is read as 2:1} {
+    lassign [synthetic_sweep] table meta
+    set low [model_figures::sweep $table [dict replace $meta ratio 0]]
+    list [dict get $low ratio] [expr {[dict get $low dump_tau1] == [dict get $sweep dump_tau1]}] \
+         [expr {[dict get $low dump_tau2] == [dict get $sweep dump_tau2]}]
+} {0 1 1}
+
+test sweep-ratio-missing-b2 {a 2:3 sweep without C2's bottom plate is refused} -body {
+    lassign [synthetic_sweep 3e-9 1.5e-9 0 1] table meta
+    model_figures::sweep [dict remove $table b2] $meta
+} -returnCodes error -match glob -result {*no column b2*}
+
+test sweep-two-one-without-b2 {a 2:1 sweep needs no column for C2's bottom plate} {
+    lassign [synthetic_sweep] table meta
+    near [dict get [model_figures::sweep [dict remove $table b2] $meta] dump_tau2] 1.5e-9 0.06e-9
+} 1
+
+test headroom-both-ratios {the gains of the 2:3 table are taken over VIN - 1.5 VOUT} {
+    list [near [model_figures::headroom 0 1.8 0.5] 0.8 1e-12] [near [model_figures::headroom 1 1.8 0.6] 0.6 1e-12] \
+         [near [model_figures::headroom 2 1.8 0.8] 0.6 1e-12]
+} {1 1 1}
+
+# Write a parameter file from one sweep in each table and read it back by lines
+proc written_params {} {
+    global sweep stacked
+    set path [file join [::tcltest::temporaryDirectory] written.params]
+    set params [dict create vin 1.8 vddc 1.8 comparator_delay 1e-9 comparator_offset 0.4e-3 \
+        comparator_charge 1.4e-12 idle_charge 0.3e-12 flying 100e-12 decap {0.45 1.1e-9 0.9 1.3e-9}]
+    set low [dict replace $sweep vout 0.5]
+    set high [dict replace $stacked vout 0.8]
+    model_figures::write_params $path tt_27C_1v80 $params [list 0 [list $low] 1 [list $low] 2 [list $high]] \
+        "bias; switch_matrix"
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    file delete $path
+    return $lines
+}
+
+test write-params-two-one-form {the 2:1 tables keep their point lines and gains over VIN - 2 VOUT} {
+    set lines [written_params]
+    set point [lsearch -inline -glob $lines "point 0 0 *"]
+    set first [lindex $lines [expr {[lsearch -exact $lines $point] + 1}]]
+    list [llength $point] [lindex $point 3] [near [lindex $first 0] [expr {1e-12 / 0.8}] 0.01e-12] \
+         [llength [lsearch -all -glob $lines "point 1 *"]]
+} {8 0.5 1 1}
+
+test write-params-ratio-table {the 2:3 table is named by comment lines and taken over VIN - 1.5 VOUT} {
+    set lines [written_params]
+    set index [lsearch -glob $lines "point 2 0 *"]
+    set point [lindex $lines $index]
+    list [string match "# Table 2 is the 2:3 ratio*" [lindex $lines [expr {$index - 2}]]] \
+         [string match "# *series stack*" [lindex $lines [expr {$index - 1}]]] \
+         [lindex $point 3] [expr {[lindex $point 4] == [lindex $point 5]}] \
+         [near [lindex $lines [expr {$index + 16}] 0] [expr {16e-12 / 0.6}] 0.1e-12]
+} {1 1 0.8 1 1}
+
+test write-params-comments {every line that is not a key and its numbers is a comment} {
+    set keys {}
+    foreach line [written_params] {
+        set word [lindex $line 0]
+        if {![string is double -strict $word]} {lappend keys $word}
+    }
+    lsort -unique $keys
+} {{#} comparator_charge comparator_delay comparator_offset decap flying idle_charge point vddc vin}
 
 test decay-no-excess {a node that never rises above the output is refused} -body {
     model_figures::decay_tau {0 1e-9 2e-9 3e-9} {0 0 0 0} 0 3e-9
