@@ -41,7 +41,6 @@ module pulse_calibration_tb;
     localparam real SWEEP_HIGH = 0.9;
     localparam real SWEEP_STEP = 0.01;
     localparam int SWEEP_STEP_CYCLES = 200;
-    localparam real SWEEP_LOAD = 100e-6;
 
     string range_name [0:1] = '{"fine", "coarse"};
     string setting_name [0:3] = '{"fine 2:1", "coarse 2:1", "coarse 2:3", "2:3 without the coarse range"};
@@ -93,15 +92,15 @@ module pulse_calibration_tb;
 
     // Output charge table of the parameter file
     bit  params_read = 0;
-    bit  ratio_table = 0;
     real vin;
     real offset;
     int  decap_levels = 0;
     real decap_volts [0:MAX_LEVELS-1];
     real decap_farads [0:MAX_LEVELS-1];
-    int  points [0:1];
-    real point_volts [0:1][0:MAX_POINTS-1];
-    real gain [0:1][0:MAX_POINTS-1][0:15];
+    // Sweep 0 is the fine range, 1 the coarse range and 2 the 2:3 ratio
+    int  points [0:2];
+    real point_volts [0:2][0:MAX_POINTS-1];
+    real gain [0:2][0:MAX_POINTS-1][0:15];
 
     // Mean output over a window
     bit  averaging = 0;
@@ -245,7 +244,7 @@ module pulse_calibration_tb;
             fail({"cannot open ", path});
             return;
         end
-        points = '{0, 0};
+        points = '{0, 0, 0};
         found = '0;
         fields = 0;
         while (fields >= 0) begin
@@ -275,7 +274,7 @@ module pulse_calibration_tb;
             end else if (key == "point") begin
                 count = $fscanf(file, " %d %d %f %f %f %f %f", range_bit, point, value[0],
                                 value[1], value[2], value[3], value[4]);
-                if (count != 7 || range_bit < 0 || range_bit > 1 || point < 0
+                if (count != 7 || range_bit < 0 || range_bit > 2 || point < 0
                     || point >= MAX_POINTS) begin
                     fields = -1;
                 end else begin
@@ -299,14 +298,15 @@ module pulse_calibration_tb;
             fail("the parameter file lacks vin, comparator_offset or decap");
             return;
         end
-        if (points[0] < 2 || points[1] < 2) begin
-            fail("a range of the parameter file has fewer than two points");
+        if (points[0] < 2 || points[1] < 2 || points[2] < 2) begin
+            fail("a range or the 2:3 ratio of the parameter file has fewer than two points");
             return;
         end
         params_read = 1;
     endtask
 
     // Interpolate the output gain over VOUT, straight beyond the ends
+    // The 2:3 sweep's gain multiplies VIN - 1.5 VOUT, the others' VIN - 2 VOUT.
     function automatic real charge(input int range_bit, input int code_now, input real volts);
         int low;
         real fraction;
@@ -318,7 +318,7 @@ module pulse_calibration_tb;
                    / (point_volts[range_bit][low + 1] - point_volts[range_bit][low]);
         low_gain = gain[range_bit][low][code_now];
         high_gain = gain[range_bit][low + 1][code_now];
-        return (low_gain + fraction * (high_gain - low_gain)) * (vin - 2.0 * volts);
+        return (low_gain + fraction * (high_gain - low_gain)) * (vin - (range_bit == 2 ? 1.5 : 2.0) * volts);
     endfunction
 
     function automatic real decap(input real volts);
@@ -1269,15 +1269,6 @@ module pulse_calibration_tb;
         #10 rst_n = 1'b1;
     endtask
 
-    // List the misses of a case that needs the model's 2:3 charges
-    // Without them the model runs 2:3 as coarse 2:1, so the case still runs and
-    // its every miss is listed.
-    task automatic need_ratio_table(input string what);
-        if (ratio_table) return;
-        listed_case = {what, " on a parameter file without a 2:3 table"};
-        fail("the parameter file has no 2:3 table, so the model runs 2:3 as coarse 2:1");
-    endtask
-
     // Raise RATIO with VREF and check that tracking resumes from code 0
     task automatic ratio_change_case();
         int last_change;
@@ -1286,7 +1277,6 @@ module pulse_calibration_tb;
         logic [3:0] previous;
         $display("ratio change: %.3f V in coarse 2:1 to %.3f V in 2:3 at 100 uA", RATIO_LOW_VREF,
                  RATIO_HIGH_VREF);
-        need_ratio_table("ratio change");
         set_vref(RATIO_LOW_VREF);
         iload = 100e-6;
         plant_reset();
@@ -1327,7 +1317,6 @@ module pulse_calibration_tb;
         if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
             fail($sformatf("mean output %.4f V after the RATIO change, VREF %.3f V", mean, vref));
         ratio_sel = 1'b0;
-        listed_case = "";
     endtask
 
     // Run AUTO_RANGE from reset and check that one setting is kept and regulates
@@ -1336,7 +1325,6 @@ module pulse_calibration_tb;
         int changes;
         int last_setting_change;
         int last_code_change;
-        bit ratio_used;
         real mean;
         logic [3:0] previous;
         $display("automatic range: %.3f V, %.0f uA, from reset", volts, 1e6 * amps);
@@ -1347,7 +1335,6 @@ module pulse_calibration_tb;
         changes = 0;
         last_setting_change = 0;
         last_code_change = 0;
-        ratio_used = 0;
         for (int i = 1; i <= AUTO_RUN_CYCLES; i++) begin
             next_cycle();
             if (setting_rank() != rank) begin
@@ -1356,11 +1343,9 @@ module pulse_calibration_tb;
                 last_setting_change = i;
                 $display("  cycle %0d: %0s", i, setting_label(rank));
             end
-            if (rank == 2) ratio_used = 1;
             if (code !== previous) last_code_change = i;
             previous = code;
         end
-        if (ratio_used) need_ratio_table($sformatf("automatic range at %.3f V", volts));
         mean_output(32, mean);
         $display("  auto_setting_%0s = %0d (%0s), %0d changes, the last in cycle %0d", name, rank,
                  setting_label(rank), changes, last_setting_change);
@@ -1375,7 +1360,6 @@ module pulse_calibration_tb;
         if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
             fail($sformatf("mean output %.4f V, VREF %.3f V", mean, vref));
         auto_range = 1'b0;
-        listed_case = "";
     endtask
 
     // Step the load over fine code 15's charge and back with AUTO_RANGE high
@@ -1426,7 +1410,7 @@ module pulse_calibration_tb;
 
     // Sweep VREF up and back with AUTO_RANGE high and count the setting changes
     // A change against the sweep's direction means that two settings alternate.
-    task automatic sweep_case();
+    task automatic sweep_case(input real amps);
         int steps;
         int rank;
         int changes;
@@ -1438,10 +1422,9 @@ module pulse_calibration_tb;
         string direction [0:1] = '{"falling", "rising"};
         steps = $rtoi((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP + 0.5);
         $display("automatic sweep: VREF %.2f to %.2f V and back in %.0f mV steps of %0d cycles, %.0f uA",
-                 SWEEP_LOW, SWEEP_HIGH, 1e3 * SWEEP_STEP, SWEEP_STEP_CYCLES, 1e6 * SWEEP_LOAD);
-        need_ratio_table("automatic sweep");
+                 SWEEP_LOW, SWEEP_HIGH, 1e3 * SWEEP_STEP, SWEEP_STEP_CYCLES, 1e6 * amps);
         set_vref(SWEEP_LOW);
-        auto_reset(SWEEP_LOAD);
+        auto_reset(amps);
         cycles(SWEEP_STEP_CYCLES);
         rank = setting_rank();
         $display("  %0s at %.3f V", setting_label(rank), vref);
@@ -1485,7 +1468,6 @@ module pulse_calibration_tb;
         if (worst > 0.035)
             fail($sformatf("mean output %.2f mV from VREF in the sweep", 1e3 * worst));
         auto_range = 1'b0;
-        listed_case = "";
     endtask
 
     task automatic saturation_case(input real amps, input logic [3:0] wanted);
@@ -1667,7 +1649,8 @@ module pulse_calibration_tb;
             auto_case("0v62", 0.62, 100e-6);
             auto_case("0v8", 0.8, 100e-6);
             auto_load_case(AUTO_LOAD_VREF, 20e-6, 900e-6);
-            sweep_case();
+            sweep_case(20e-6);
+            sweep_case(100e-6);
         end else if (params_read) begin
             // Calibration alone, the plant held in reset
             scripted_section();
@@ -1726,7 +1709,8 @@ module pulse_calibration_tb;
             auto_case("0v62", 0.62, 100e-6);
             auto_case("0v8", 0.8, 100e-6);
             auto_load_case(AUTO_LOAD_VREF, 20e-6, 900e-6);
-            sweep_case();
+            sweep_case(20e-6);
+            sweep_case(100e-6);
         end
 
         $display("failures = %0d", failures);
