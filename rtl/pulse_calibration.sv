@@ -155,7 +155,10 @@ module pulse_calibration (
     // A code that fired on fewer than half the cycles lifts the next sample
     // above VREF, so two consecutive firings after such a window mean that
     // the load has grown.
-    assign attack_start  = armed && FIRE && run != 4'd0;
+    // Keep the attack out of 2:3, because code 0 fires in pairs there at 100 uA
+    // and a widening by 8 lifts the output by tens of millivolts, so the attack
+    // and its return followed each other for ever in the model at 0.8 V.
+    assign attack_start  = armed && FIRE && run != 4'd0 && !ratio_seen;
     assign attack_second = attack == ATTACK_FIRST && FIRE;
     assign attack_return = attack != CALM && attack != ATTACK_FIRST && window_done && quiet
                            && !run_done;

@@ -37,6 +37,10 @@ module pulse_calibration_tb;
     localparam int AUTO_RUN_CYCLES = 600;
     localparam int AUTO_QUIET_CYCLES = 200;
     localparam real AUTO_LOAD_VREF = 0.55;
+    // Hold the heavy load of the automatic load case to the specification's 35 mV,
+    // because it lies far beyond 300 uA, where pulse density leaves the mean
+    // output lower.
+    localparam real HEAVY_MEAN_WINDOW = 0.035;
     localparam real SWEEP_LOW = 0.45;
     localparam real SWEEP_HIGH = 0.9;
     localparam real SWEEP_STEP = 0.01;
@@ -912,6 +916,11 @@ module pulse_calibration_tb;
         check_setting("setting after RANGE and RATIO rose", 1'b1, 1'b1);
         play(times("0", 24), 4'd0);
 
+        $display("scripted ratio: no attack in 2:3, where a run of four widens by one");
+        play("111", 4'd0);
+        play("1", 4'd1);
+        play("0", 4'd1);
+
         $display("scripted ratio: a RATIO change while held keeps CODE_IN");
         @(posedge ck);
         #10;
@@ -1363,14 +1372,16 @@ module pulse_calibration_tb;
     endtask
 
     // Step the load over fine code 15's charge and back with AUTO_RANGE high
-    // The heavy load overloads fine code 15, and the light one leaves coarse
-    // code 0 firing on fewer than 4 of 16 cycles, so the setting must go to
-    // coarse 2:1 and come back once each.
-    task automatic auto_load_case(input real volts, input real light, input real heavy);
+    // The heavy load lies midway between the charges of fine and coarse code 15,
+    // and the light one leaves coarse code 0 firing on fewer than 4 of 16 cycles,
+    // so the setting must go to coarse 2:1 and come back once each.
+    task automatic auto_load_case(input real volts, input real light);
         int rank;
         int changes;
         int ranks [0:2];
+        real heavy;
         real mean;
+        heavy = 0.5 * (charge(0, 15, volts) + charge(1, 15, volts)) / CYCLE_TIME;
         $display("automatic range: %.3f V, load from %.0f to %.0f uA and back", volts, 1e6 * light, 1e6 * heavy);
         if (heavy * CYCLE_TIME < 1.2 * charge(0, 15, volts) || light * CYCLE_TIME > 0.15 * charge(1, 0, volts))
             fail($sformatf("loads of %.0f and %.0f uA do not bracket fine code 15 and coarse code 0 at %.3f V",
@@ -1393,9 +1404,11 @@ module pulse_calibration_tb;
                 end
             end
             if (turn > 0) begin
+                real window;
+                window = turn == 1 ? HEAVY_MEAN_WINDOW : MEAN_WINDOW;
                 mean_output(32, mean);
                 $display("  %0s at %.0f uA, mean output %.4f V", setting_label(rank), 1e6 * iload, mean);
-                if (mean < vref - MEAN_WINDOW || mean > vref + MEAN_WINDOW)
+                if (mean < vref - window || mean > vref + window)
                     fail($sformatf("mean output %.4f V at %.0f uA, VREF %.3f V", mean, 1e6 * iload, vref));
             end
             ranks[turn] = rank;
@@ -1648,7 +1661,7 @@ module pulse_calibration_tb;
             ratio_change_case();
             auto_case("0v62", 0.62, 100e-6);
             auto_case("0v8", 0.8, 100e-6);
-            auto_load_case(AUTO_LOAD_VREF, 20e-6, 900e-6);
+            auto_load_case(AUTO_LOAD_VREF, 20e-6);
             sweep_case(20e-6);
             sweep_case(100e-6);
         end else if (params_read) begin
@@ -1708,7 +1721,7 @@ module pulse_calibration_tb;
             ratio_change_case();
             auto_case("0v62", 0.62, 100e-6);
             auto_case("0v8", 0.8, 100e-6);
-            auto_load_case(AUTO_LOAD_VREF, 20e-6, 900e-6);
+            auto_load_case(AUTO_LOAD_VREF, 20e-6);
             sweep_case(20e-6);
             sweep_case(100e-6);
         end
