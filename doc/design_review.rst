@@ -197,7 +197,7 @@ Review of the plan beyond the specification
    * - A change of RATIO overshoots through a restarted search.
      - high
      - In the logic, a change of RATIO resumes tracking from code 0, as a release of HOLD does, and RANGE_OUT and RATIO_OUT change only on the falling edge of CK. The 2:3 stage of the core is not built, so the overshoot itself is not yet shown on transistors.
-     - Logic testbench, scripted ratio cases, and the change from 0.7 V in coarse 2:1 to 0.8 V in 2:3 at 100 uA around the model, which stays within 0.65 to 0.85 V. The model's parameters have no 2:3 table yet, so that case is listed.
+     - Logic testbench, scripted ratio cases, and the change from 0.7 V in coarse 2:1 to 0.8 V in 2:3 at 100 uA around the model with its 2:3 table, which must stay within 0.65 to 0.85 V. It gave 0.701 to 0.841 V at tt_27C_1v80 (``make logic-test``), and 0.700 to 0.828 V and 0.696 to 0.843 V with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make logic-ratio-corners``, outside CI).
    * - The 2:3 efficiency target had no loss budget, and S7 had no sizing rule.
      - medium
      - A 2:3 loss budget of 90 uW at tt for the controller, the gates and the bottom plates. S7 is 160 um of nfet_01v8, which keeps the 2:1 charging time constant at 7.43 ns at ss_m20C_1v62 (7.13 ns without S7, 8.05 ns with 64 um). The rest of the 2:3 ratio is not built.

@@ -606,3 +606,23 @@ Routed logic
 ------------
 
 ``make flow`` took 157 to 192 s of wall time on two cores and 222 s on one, most of it in detailed routing. The logic without fast attack and two-code mode synthesised to 225 cells, 39 of them flip-flops. With both, and with EVERY_CYCLE constrained like CODE, ``make flow`` gave a worst setup slack of 9.36 ns at the slow corner, a worst hold slack of 0.21 ns at the fast corner, and no routing, antenna or DRC violation.
+
+Range and ratio in the calibration logic
+----------------------------------------
+
+RANGE_OUT and RATIO_OUT are registered on the falling edge of CK. Against the pass-through that came before, this moved four figures of the logic testbench by a little, and no case changed its result (``make -f mk/logic.mk logic-bench`` with the parameters that carry the 2:3 table, the pass-through at revision 2bc4d2e with its testbench taught to read that table, which was not committed there):
+
+================================================  ============  ============  ==========
+Figure                                            Parameters    Pass-through  Registered
+================================================  ============  ============  ==========
+``straddle_settle_cycles``                        tt_27C_1v80   133           132
+``straddle_step_recovery_cycles``                 tt_27C_1v80   5             4
+``step_droop_mv_ss_m20C_1v62``                    ss_m20C_1v62  35.85         35.73
+``step_droop_mv_ff_85C_1v98``                     ff_85C_1v98   35.19         34.55
+================================================  ============  ============  ==========
+
+The testbench sets RANGE with VREF just after a falling edge, before or under reset, and the model takes its range from RANGE_OUT. With the register the model fires one more pulse in the old range, so each search starts from a slightly different output. With the parameters from before the 2:3 table, the same change took the coarse search at 250 uA from code 1 to code 0 (tracking still widened it to code 1), the straddle case from 136 to 134 cycles and the step droop at ss_m20C_1v62 from 25.43 to 34.88 mV. A copy of the logic that passed RANGE and RATIO through while reset was asserted gave every old figure exactly, so the moves come from the cycles under reset.
+
+The cases of the range and ratio run with the model as plant, at tt_27C_1v80 in ``make logic-test`` and CI, and at the other corners in ``make -f mk/logic.mk logic-ratio-corners`` outside CI (about 5.5 CPU minutes for both corners). With them the logic bench takes about 195 CPU s against 41 s before, most of it in the two VREF sweeps.
+
+Before the overload mark, the plain step rule hopped between coarse 2:1 and 2:3 at 0.9 V in sweeps at 20, 40 and 100 uA (note "Automatic range hops between coarse 2:1 and 2:3 near 0.9 V"). Before fast attack was kept out of 2:3, the automatic case at 0.8 V and 100 uA did not settle with the ss_m20C_1v62 parameters (note "Fast attack cycles in 2:3").

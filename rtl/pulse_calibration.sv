@@ -220,8 +220,8 @@ module pulse_calibration (
             moved_down    <= 1'b0;
         end else if (ratio_selected != ratio_seen) begin
             // Resume tracking from code 0 after a change of ratio, as a release of HOLD does
-            // A search restarted at code 8 would move the output by about 120 mV a
-            // firing in 2:3. A range change on the same edge is taken with it.
+            // A search restarted at code 8 would move the output by tens of millivolts
+            // a firing in 2:3. A range change on the same edge is taken with it.
             CODE          <= TWO_CODE && FIRE ? 4'd1 : 4'd0;
             kept          <= 4'd0;
             searching     <= 1'b0;
@@ -417,12 +417,13 @@ module pulse_calibration (
                               && (!overload_mark || span_long);
 
     // Compare the spacing of firings at code 0 with the one after the overload
-    // Near 0.85 V coarse 2:1 carries no load at all while 2:3 code 0 still fires on
+    // Near VIN / 2 coarse 2:1 carries almost no load while 2:3 code 0 still fires on
     // fewer than 4 of 16 cycles at light load, so the plain rule would hop between the
     // two. After an overload into 2:3, the step down also waits until four firings
     // at code 0 span more than 1.5 times the cycles that they spanned after the step
-    // up, which takes a third less load or about 0.15 V less output. The first span
-    // after the step up is skipped, because the output is still refilling then.
+    // up, which takes a third less load or a lower output. The first span after the
+    // step up is skipped, because the output is still refilling then. A span still
+    // running counts once it is that long, so a pause after a fall of VREF counts too.
     assign span_now  = span_open && span_cycles > last_span ? span_cycles : last_span;
     assign span_long = spans_done == 2'd2 && {1'b0, span_now, 1'b0} > {2'b0, reference_span} + {1'b0, reference_span, 1'b0};
 

@@ -864,7 +864,6 @@ module pulse_calibration_tb;
     endtask
 
     task automatic scripted_ratio_section();
-        int edges;
         $display("scripted ratio: a change of RATIO resumes tracking from code 0");
         s_range = 1'b1;
         s_ratio = 1'b0;

@@ -101,7 +101,7 @@ The code saturates at 0 and 15 and changes on the falling edge of CK, while P1 i
 
 ### Fast attack
 
-Fast attack is always on. A code that fires on well under half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. A window of 7 firings at code 0 does not arm it, because code 0 then carries about twice the load and pairs of firings are normal (in the model at 0.7 V, 200 uA, fast and hot, it started false attacks). The attack is armed by a window with fewer than 7 firings at code 0, or with fewer than 4 at any code, whether or not the code is pinned, and it is not armed during the attack's first step. A window with 4 to 6 firings at a wider code only narrows the code, because the narrower code may fire in pairs at the same load, while fewer than 4 firings mean a light load whatever the code.
+Fast attack is always on in 2:1, and never starts in 2:3 (note "Fast attack cycles in 2:3"). A code that fires on well under half the cycles lifts the next sample above VREF, so two consecutive firings at such a code mean that the load has grown. A window of 7 firings at code 0 does not arm it, because code 0 then carries about twice the load and pairs of firings are normal (in the model at 0.7 V, 200 uA, fast and hot, it started false attacks). The attack is armed by a window with fewer than 7 firings at code 0, or with fewer than 4 at any code, whether or not the code is pinned, and it is not armed during the attack's first step. A window with 4 to 6 firings at a wider code only narrows the code, because the narrower code may fire in pairs at the same load, while fewer than 4 firings mean a light load whatever the code.
 
 | Event | Action |
 |---|---|
@@ -121,8 +121,8 @@ With TWO_CODE high and the search done, every cycle fires, and the comparator's 
 
 | Pin | Direction | Function |
 |---|---|---|
-| TWO_CODE | input of the logic | high selects two-code mode, low (the default) pulse density with one code. In the d_cosim wrapper it is the top input bit, IN[9] |
-| EVERY_CYCLE | output of the logic, input of the phase generator and of `apusc` | high while two-code tracking runs, so that every cycle fires. In the d_cosim wrapper it is the top output bit, OUT[4] |
+| TWO_CODE | input of the logic | high selects two-code mode, low (the default) pulse density with one code. In the d_cosim wrapper it is IN[9] |
+| EVERY_CYCLE | output of the logic, input of the phase generator and of `apusc` | high while two-code tracking runs, so that every cycle fires. In the d_cosim wrapper it is OUT[4] |
 
 | Event | Action |
 |---|---|
@@ -141,6 +141,58 @@ The ripple against load in both modes, from the model at each corner (`make map`
 ![Ripple against load, default mode, model](doc/plots/model_ripple_map.png)
 
 ![Ripple against load, two-code mode, model](doc/plots/model_two_code_ripple_map.png)
+
+### Range and ratio
+
+The logic hands the core its setting on RANGE_OUT and RATIO_OUT. Both are registered and change only on the falling edge of CK, together with CODE, because the comparator select and the phase generator take them while the clock is low. They have no reset. Under reset they still take the selected setting at every falling edge, so that the core holds the output at code 15 in the range that you chose, and they are unknown only until the first falling edge of CK.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RATIO | input of the logic | high selects 2:3 for VOUT of 0.7 to 0.9 V, always with RANGE high, and low (the default) 2:1. In the d_cosim wrapper it is IN[10] |
+| AUTO_RANGE | input of the logic | high lets the logic choose the range and the ratio, and RANGE and RATIO are then ignored. Low is the default. In the d_cosim wrapper it is the top input bit, IN[11] |
+| RANGE_OUT | output of the logic, RANGE of the core | the selected range. In the d_cosim wrapper it is OUT[5] |
+| RATIO_OUT | output of the logic, RATIO of the core | the selected ratio. In the d_cosim wrapper it is the top output bit, OUT[6] |
+
+| Event | Action |
+|---|---|
+| A change of RATIO | tracking resumes from code 0 without a search, as after a release of HOLD |
+| A change of RANGE and RATIO on the same edge | as a change of RATIO |
+| A change of RANGE alone | the search starts again from code 8 |
+| Reset released with RATIO high | the first falling edge counts as a change of RATIO, so tracking starts at code 0 |
+| A change of RATIO while HOLD is asserted | CODE_IN stays applied, and tracking resumes from it on release |
+
+A search restarted at code 8 would move the output by about 70 mV a firing in 2:3 at 0.8 V in the model at tt_27C_1v80 (the plan's estimate in Architecture, section 2:3 ratio, is about 120 mV), because both flying capacitors charge in parallel. From code 0 the runs of four widen the code within a few cycles if the load needs more.
+
+#### Automatic range and ratio
+
+With AUTO_RANGE high the logic steps through three settings in this order: fine 2:1, coarse 2:1 and coarse 2:3. Reset selects fine 2:1. The steps are judged over 16-cycle windows of their own, which count only while tracking runs with the selected setting applied and HOLD is low.
+
+| Event | Action |
+|---|---|
+| A window in which code 15 fires on all 16 cycles | one step up |
+| A window at code 0 with fewer than 4 firings | one step down, except as below after an overload of coarse 2:1 |
+| A step between fine 2:1 and coarse 2:1 | the search starts again, as after a change of RANGE |
+| A step between coarse 2:1 and coarse 2:3 | tracking resumes from code 0, as after a change of RATIO |
+| AUTO_RANGE raised | the pins' setting is kept as the present step |
+| AUTO_RANGE lowered | the pins' setting applies again, with the action of its change |
+
+In two-code mode the windows judge the kept code K, and a firing there is a cycle that asked for K + 1.
+
+The step between the two ranges of 2:1 does not hop, because coarse code 0 carries about 45% of fine code 15's charge (Architecture, section Operating range). The step between coarse 2:1 and 2:3 would. Near VIN / 2 coarse 2:1 carries almost nothing, while 2:3 code 0 fires on fewer than 4 of 16 cycles at light load, so a plain rule steps up on the overload and straight back down (note "Automatic range hops between coarse 2:1 and 2:3 near 0.9 V"). After a step up from an overloaded coarse 2:1, the logic therefore times each four firings at code 0. The first four after the step are skipped, because the output is still refilling, and the next four give the reference. The step down then also needs four firings at code 0 that span more than 1.5 times the reference's cycles (a span that is still running counts once it is that long), which takes a third less load or a lower output, where 2:3 code 0 carries more charge. A fall of VREF pauses the firings until the output has followed it, and such a pause counts as well. In the 20 uA sweep this took the logic back to coarse 2:1 at the first step down from 0.9 V, where coarse 2:1 already carried the load again. The spans are counted to 1023 cycles, so a reference longer than 682 cycles, which only a load under about 1 uA gives at 0.9 V, keeps the logic in 2:3.
+
+The logic testbench runs the cases below with the model as plant, at tt_27C_1v80 in `make logic-test` and in CI, and at the other two corners in `make logic-ratio-corners`, which CI does not run. From 1.98 V fine 2:1 carries both loads up to 0.9 V, so the sweeps change nothing at ff_85C_1v98.
+
+| Case | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| RATIO raised with VREF from 0.7 V in coarse 2:1 to 0.8 V, 100 uA, output after the change | 0.701 to 0.841 V | 0.700 to 0.828 V | 0.696 to 0.843 V |
+| The same, last code change after the change | 71 cycles | 88 cycles | 71 cycles |
+| AUTO_RANGE from reset at 0.62 V, 100 uA, setting, last code change and mean error | fine 2:1, 72, 0.74 mV | fine 2:1, 72, 0.29 mV | fine 2:1, 96, 0.06 mV |
+| AUTO_RANGE from reset at 0.8 V, 100 uA | fine 2:1, 72, 0.02 mV | coarse 2:3, 225, 0.44 mV | fine 2:1, 72, 0.11 mV |
+| VREF from 0.45 to 0.9 V and back in 10 mV steps of 200 cycles, 20 uA, setting changes | 4, up at 0.89 and 0.90 V, down at 0.89 and 0.85 V | 4, up at 0.80 and 0.81 V, down at 0.78 and 0.77 V | none |
+| The same at 100 uA | 2, up at 0.84 and 0.88 V | 4, up at 0.77 and 0.79 V, down at 0.58 and 0.55 V | none |
+| Worst mean error of the sweep's steps, 20 and 100 uA | 3.78 and 3.73 mV | 2.56 and 3.79 mV | 4.54 and 1.69 mV |
+
+At 100 uA and tt_27C_1v80 the logic never steps back down from 2:3, and regulates there down to 0.45 V. 2:3 code 0 carries 9.0 pC at 0.8 V, under twice the load's 5 pC a cycle, so no window at code 0 has fewer than 4 firings, with or without the overload mark. Below 0.7 V 2:3 lies outside the range that the architecture gives it, and its ideal efficiency, 1.5 VOUT / VIN, is below the 2 VOUT / VIN of 2:1. Lower AUTO_RANGE and select 2:1 yourself if you move VREF down at such a load.
 
 ## Layout of the core
 
@@ -187,6 +239,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
 | `make map` | runs the real-number model alone over load and output at each corner, in the default mode, in two-code mode and held at code 15, and writes `doc/model_map.rst` and its plots |
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
+| `make logic-ratio-corners` | runs the logic testbench's ratio change and automatic range cases with the ss_m20C_1v62 and ff_85C_1v98 model parameters, outside CI (about 5.5 CPU minutes) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make noise` | runs the noise estimate at the three corners |
 | `make vref-input` | runs the VREF input bench at the three corners, one after the other (about 15 minutes for ss_m20C_1v62), and prints the capacitance at the VREF pin and the settling of a VREF step through the 10 kohm feed |

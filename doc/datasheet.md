@@ -31,7 +31,8 @@ The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibratio
 | VOUT | output | 0.45 to 0.7 V | regulated output to the core domain |
 | VREF | input | 0.45 to 0.7 V | target for VOUT, held on about 290 to 345 pF inside the comparator (see VREF input) |
 | CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
-| RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above |
+| RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above. Driven by the calibration logic's RANGE_OUT |
+| RATIO | input | VDDC logic levels | high selects 2:3 and the high-range comparator, low 2:1. Driven by the calibration logic's RATIO_OUT |
 | EVERY_CYCLE | input | VDDC logic levels | from the calibration logic, high makes every cycle fire whatever the comparator decides (two-code mode) |
 | CODE3 to CODE0 | input | VDDC logic levels | pulse width code from the calibration logic, CODE3 the most significant |
 | FIRE | output | VDDC logic levels | decision of the last clock edge, held by the SR latch for the calibration logic |
@@ -45,12 +46,16 @@ VIN and VDDC may be tied to one supply, as every testbench does. They are separa
 | CK | input | 1 | the converter's clock; the code and the counters move on its falling edge |
 | RST_N | input | 1 | asynchronous reset, active low, sets the code to 15 |
 | FIRE | input | 1 | the converter's FIRE |
-| RANGE | input | 1 | the converter's RANGE; a change restarts the search |
+| RANGE | input | 1 | the range that you select; a change restarts the search |
 | HOLD | input | 1 | applies CODE_IN while asserted |
 | CODE_IN | input | 4 | code applied under HOLD |
 | TWO_CODE | input | 1 | high selects two-code mode, low (the default) pulse density with one code. A change restarts the search |
+| RATIO | input | 1 | the ratio that you select, high for 2:3 (with RANGE high); a change resumes tracking from code 0 |
+| AUTO_RANGE | input | 1 | high lets the logic choose the range and the ratio and ignore RANGE and RATIO, low (the default) takes them from the pins |
 | CODE | output | 4 | pulse width code to the converter's CODE3 to CODE0 |
 | EVERY_CYCLE | output | 1 | to the converter's EVERY_CYCLE, high while two-code tracking runs |
+| RANGE_OUT | output | 1 | to the converter's RANGE, registered on the falling edge of CK |
+| RATIO_OUT | output | 1 | to the converter's RATIO, registered on the falling edge of CK |
 
 ## Operating conditions
 
@@ -76,6 +81,7 @@ After reset the code is 15, the widest pulse. A successive-approximation search 
 | A step back to the code left within the last 32 cycles | the narrower code of the two is pinned |
 | While pinned, 12 consecutive firings, or a window with fewer than 4 firings | the code widens or narrows by one and tracking is free again |
 | A change of RANGE or TWO_CODE | the search starts again from code 8 |
+| A change of RATIO, alone or with RANGE | tracking resumes from code 0 without a search |
 | HOLD asserted | CODE_IN is applied, and tracking resumes from it when HOLD is released |
 
 The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 is low, so a pulse never changes width in flight. You set RANGE from VREF: low below 0.6 V and high from 0.6 V. Tracking narrows only below 7 firings, one short of the search's 8, so that a code that fires on exactly every other cycle is not narrowed by one slip of its pattern. The logic holds one register that you can see:
@@ -86,7 +92,13 @@ The code saturates at 0 and 15. It changes on the falling edge of CK, while P1 i
 
 ### Fast attack
 
-Fast attack is always on and answers a load step from light load. A window with fewer than 7 firings at code 0, or with fewer than 4 at any code, arms it, and a second consecutive firing after that widens the code by 8, the next consecutive firing by 4. The first window with fewer than 4 firings after an attack returns the code to the one held before the last widening and arms a fresh attack, and a second such window returns it to the code held before the attack, so a short overload leaves the code where it was. A window with 8 or more firings, or a widening by tracking after the first return, ends the attack. A step from 20 to 300 uA at 0.5 V droops 27.6, 28.1 and 17.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (Load step, below).
+Fast attack is always on in 2:1 and answers a load step from light load. It never starts in 2:3, where code 0 fires in pairs at ordinary loads and a widening by 8 would lift the output by about 25 mV a firing. A window with fewer than 7 firings at code 0, or with fewer than 4 at any code, arms it, and a second consecutive firing after that widens the code by 8, the next consecutive firing by 4. The first window with fewer than 4 firings after an attack returns the code to the one held before the last widening and arms a fresh attack, and a second such window returns it to the code held before the attack, so a short overload leaves the code where it was. A window with 8 or more firings, or a widening by tracking after the first return, ends the attack. A step from 20 to 300 uA at 0.5 V droops 27.6, 28.1 and 17.4 mV at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98 (Load step, below).
+
+### Range and ratio
+
+RANGE_OUT and RATIO_OUT change only on the falling edge of CK, with CODE, and have no reset. They take the selected setting at every falling edge, reset included, so the core holds the output at code 15 in the range that you chose while reset is asserted. With AUTO_RANGE low they follow RANGE and RATIO one falling edge later. A change of RATIO resumes tracking from code 0 because a search restarted at code 8 would move the output by about 120 mV a firing in 2:3. If reset is released with RATIO high, tracking starts at code 0 in the same way.
+
+With AUTO_RANGE high the logic starts from reset in fine 2:1 and steps between fine 2:1, coarse 2:1 and coarse 2:3. A 16-cycle window in which code 15 fires on every cycle moves one step up, and a window at code 0 with fewer than 4 firings one step down. A step between the two ranges of 2:1 restarts the search, and a step between coarse 2:1 and 2:3 resumes tracking from code 0. After coarse 2:1 was overloaded, the step back down from 2:3 also waits until four firings at code 0 span more than 1.5 times the cycles that they spanned just after the step up, because near VIN / 2 coarse 2:1 carries almost nothing while 2:3 code 0 fires sparsely at light load.
 
 ### Modes
 
@@ -302,4 +314,7 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 - Two-code mode does not regulate below about 100 uA at 0.5 V.
 - Fast attack is armed only by a quiet window (fewer than 4 firings) or a sparse one at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
 - The 2:3 ratio that extends the output range is not built.
+- A change of RATIO and the automatic range and ratio are shown only in Icarus, with the real-number model as plant. No transistor run with AUTO_RANGE high or with a change of RATIO was made.
+- With AUTO_RANGE high at 100 uA from 1.8 V the logic stays in 2:3 once it has stepped there, down to 0.45 V, because 2:3 code 0 never fires on fewer than 4 of 16 cycles at that load (logic testbench, model at tt_27C_1v80).
+- Fast attack never starts in 2:3, so a load step in 2:3 is followed by runs of four alone. No load step in 2:3 was run.
 - The testbench loads of the logic bench are chosen for the tt_27C_1v80 model parameters. CI runs the logic only with those.
