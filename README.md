@@ -239,7 +239,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
 | `make map` | runs the real-number model alone over load and output at each corner, in the default mode, in two-code mode and held at code 15, and writes `doc/model_map.rst` and its plots |
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
-| `make logic-ratio-corners` | runs the logic testbench's ratio change and automatic range cases with the ss_m20C_1v62 and ff_85C_1v98 model parameters, outside CI (about 5.5 CPU minutes) |
+| `make logic-ratio-corners` | runs the logic testbench's ratio change and automatic range cases with the ss_m20C_1v62 and ff_85C_1v98 model parameters, outside CI (about 6 CPU minutes) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make noise` | runs the noise estimate at the three corners |
 | `make vref-input` | runs the VREF input bench at the three corners, one after the other (about 15 minutes for ss_m20C_1v62), and prints the capacitance at the VREF pin and the settling of a VREF step through the 10 kohm feed |
