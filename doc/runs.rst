@@ -600,7 +600,55 @@ The parameters were written again for the 6 coarse legs with the command of ``ma
 
 The parameters were written again once the comparator was drawn (``make model-params`` at revision 5cc657c, with the comparator, the delay generator and the bias extracted, 35 CPU minutes and 12.7 minutes of wall time for the three corners beside two other runs). The model bench now reads a comparator delay of 1.07, 1.71 and 0.84 ns and an offset of 0.45, 0.08 and 0.34 mV at tt, ss and ff. The model held at its code met the transistors within 11.65, 1.43 and 4.86% (``model_agreement``, 20% or less), against 1.12, 1.07 and 5.21% before: at tt_27C_1v80 the transistors gave 9.22 mV and the model 8.15 mV, both at code 3. The cause of the larger error at tt was not looked into. ``model_fine_heavy`` gave 4.62 mV at ff_85C_1v98. In the CI run of revision ef41ee4, with the comparator's capacitor fingers merged and the same parameters, ``model_agreement`` read 11.88, 1.60 and 4.86% and ``model_fine_heavy`` 4.62 mV. With these parameters ``make logic-test`` gives no failure and its 3 listed misses (52 s).
 
-``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute.
+With the high-range comparator in the top level the bench stopped in its held run, because its list of cells did not name ``comparator_high`` and ``comparator_select`` (note "Model bench lost its held run when the top level gained the high-range comparator"). This was seen in ``signoff sim signoff/apusc.toml model --corner tt_27C_1v80 --schematic`` at revision a845513 with the 2:3 sweeps added, so the figures of that revision could not be taken again and the CI run of revision ef41ee4 above is the last record before the 2:3 tables.
+
+For the 2:3 ratio the bench adds three charge sweeps with RATIO high in the coarse range, at 0.7, 0.8 and 0.9 V, and writes them into the parameter file as table 2, with the gains over VIN - 1.5 VOUT. The 2:1 tables keep their form. In 2:3 P2 stacks the two capacitors from ground to VOUT, so the bench takes one time constant from the decay of (T1 - B1) + (T2 - B2) - VOUT, and the charge sweep now also writes B2. At tt_27C_1v80 and 0.7 V with code 15 the stack's excess peaked at 0.907 V for 136.2 pC a cycle, which gives 100 pF a capacitor, and 64% of the charge flowed through the output in P1, against the two thirds that the model assumes. The bench then holds the model and the transistors at the code that the model's calibration picks in 2:3 at 0.8 V and 100 uA, and prints both ripples, which no row judges. The model is held too, because in 2:3 its calibration can end between two codes.
+
+The parameters were written again with the 2:3 sweeps (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2`` at revision 2bc4d2e, with the comparator, the delay generator and the bias extracted, 21 minutes of wall time for the three corners). A corner's runs took 486 to 550 s, of which the three 2:3 sweeps took 45 to 51 s and the 2:3 held run 125 to 138 s.
+
+.. list-table:: 2:3 charge sweeps, charge of code 0 and code 15 to the output and the stack's dump time constant
+   :header-rows: 1
+
+   * - Corner
+     - 0.7 V
+     - 0.8 V
+     - 0.9 V
+   * - tt_27C_1v80
+     - 11.33 and 136.19 pC, 1.28 ns
+     - 8.98 and 111.41 pC, 1.48 ns
+     - 6.76 and 83.14 pC, 1.84 ns
+   * - ss_m20C_1v62
+     - 13.68 and 79.64 pC, 2.08 ns
+     - 8.48 and 50.15 pC, 3.27 ns
+     - 4.68 and 28.57 pC, 10.74 ns
+   * - ff_85C_1v98
+     - 11.09 and 176.87 pC, 1.00 ns
+     - 9.70 and 150.86 pC, 1.08 ns
+     - 7.24 and 123.24 pC, 1.16 ns
+
+.. list-table:: Model rows and the 2:3 agreement with the new parameters
+   :header-rows: 1
+
+   * - Corner
+     - ``model_agreement``, model and transistors at code 3
+     - ``model_fine_heavy``
+     - 2:3 at 0.8 V, 100 uA, model and transistors at code 0
+   * - tt_27C_1v80
+     - 1.91% (9.15 and 9.32 mV)
+     - 3.55 mV
+     - 8.1% (9.90 and 9.16 mV)
+   * - ss_m20C_1v62
+     - 0.18% (9.15 and 9.17 mV)
+     - 2.20 mV
+     - 8.7% (9.13 and 8.40 mV)
+   * - ff_85C_1v98
+     - 1.58% (8.99 and 9.13 mV)
+     - 4.87 mV
+     - 10.9% (10.48 and 9.45 mV)
+
+Both rows stay within their limits (20% and 35 mV), against 11.88, 1.60 and 4.86% and 4.62 mV at ff_85C_1v98 in the CI run of revision ef41ee4. The 2:1 tables moved because the circuits changed since they were last written at revision 5cc657c, and the drop of the typical error from 11.9 to 1.9% was not looked into further. In 2:3 the model keeps the low-range comparator's delay and offset, because the bench characterises only that comparator, and it holds the decoupling at its 0.7 V value above 0.7 V, because the decoupling bench stops there. At ss_m20C_1v62 and 0.9 V the stack's time constant of 10.7 ns leaves about a tenth of the dump undone when the next cycle fires, because P2 then lasts about 25 ns.
+
+``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute. With the 2:3 rows from 0.7 to 0.9 V, ``make map MAP_JOBS=2`` at revision a15b787 ran 693 model points in 25 minutes of wall time and 48 CPU minutes.
 
 Routed logic
 ------------

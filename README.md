@@ -185,7 +185,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80 with the comparator extracted, outside CI |
 | `make load-samples` | runs the load bench at tt_27C_1v80 over 8 fixed seeds other than CI's, at 0.5 and 0.65 V, outside CI |
 | `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
-| `make map` | runs the real-number model alone over load and output at each corner, in the default mode, in two-code mode and held at code 15, and writes `doc/model_map.rst` and its plots |
+| `make map` | runs the real-number model alone over load and output at each corner (0.45 to 0.7 V in 2:1 and 0.7 to 0.9 V in 2:3), in the default mode, in two-code mode and held at code 15, and writes `doc/model_map.rst` and its plots |
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make noise` | runs the noise estimate at the three corners |

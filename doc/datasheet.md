@@ -170,14 +170,22 @@ Every figure in this table comes from the run of `.ci/run` on a clean clone of r
 
 Q = G(code, range, VOUT) (VIN - 2 VOUT)
 
-where G is the charge per pulse delivered to the output per volt of headroom, tabulated for every code of both ranges at a few output voltages and interpolated between them. Each flying capacitor then dumps into VOUT through its own path with its own time constant, and the output node integrates C dV/dt = i1 + i2 - ILOAD with the decoupling capacitance at the present VOUT. E_IN counts the energy drawn from VIN and VDDC (the charge of each pulse from VIN, the gate charge of each firing, and the comparator's and the idle controller's charge in every cycle) and E_OUT the energy delivered to the load, so their ratio over a window is the efficiency.
+where G is the charge per pulse delivered to the output per volt of headroom, tabulated for every code of both ranges at a few output voltages and interpolated between them. Each flying capacitor then dumps into VOUT through its own path with its own time constant, and the output node integrates C dV/dt = i1 + i2 - ILOAD with the decoupling capacitance at the present VOUT.
+
+While RATIO_OUT is high the model takes its 2:3 table, swept in the coarse range, and follows the 2:3 stage. P1 charges C1 and C2 in parallel between VIN and VOUT, so the charge of a firing is
+
+Q = G23(code, VOUT) (VIN - 1.5 VOUT)
+
+of which two thirds reach the output at the falling edge of CK, while each capacitor rises by Q / 3C. P2 stacks the two from ground to VOUT, and they dump the last third through one loop, i = (v1 + v2 - VOUT) C / (2 tau), with the stack's time constant tau. The capacitors keep their voltages across a change of ratio, so the first 2:3 dump after 2:1 stacks two capacitors that each held VOUT and lifts the output, as on transistors.
+
+E_IN counts the energy drawn from VIN and VDDC (the charge of each pulse from VIN, the gate charge of each firing, and the comparator's and the idle controller's charge in every cycle) and E_OUT the energy delivered to the load, so their ratio over a window is the efficiency.
 
 | Port | Type | Function |
 |---|---|---|
-| CK, RST_N, RANGE, HOLD, CODE_IN, TWO_CODE | logic | as on the core and the calibration logic |
+| CK, RST_N, RANGE, HOLD, CODE_IN, TWO_CODE, RATIO, AUTO_RANGE | logic | as on the core and the calibration logic |
 | VREF | real input | reference in volts |
 | ILOAD | real input | load current in amperes |
-| CODE, FIRE | logic output | as on the calibration logic and the core |
+| CODE, FIRE, RANGE_OUT, RATIO_OUT | logic output | as on the calibration logic and the core. RANGE_OUT and RATIO_OUT pick the table |
 | VOUT | real output | output in volts |
 | E_IN, E_OUT | real output | energy drawn and delivered since time 0, in joules |
 
@@ -185,8 +193,8 @@ The model reads its parameters from the file named by the plusarg `+apusc_params
 
 | Parameter | Block run that sets it |
 |---|---|
-| Charge per pulse from VIN and to VOUT, and gate charge, for every code of both ranges | charge sweep of the switch matrix, phase generator, delay generator and bias with VOUT held, at 0.45, 0.5 and 0.6 V (fine) and 0.6, 0.65 and 0.7 V (coarse) |
-| Dump time constant of each flying capacitor, and the flying capacitance | the same sweep, from the decay of each capacitor's excess voltage after P2 rises |
+| Charge per pulse from VIN and to VOUT, and gate charge, for every code of both ranges and of 2:3 | charge sweep of the switch matrix, phase generator, delay generator and bias with VOUT held, at 0.45, 0.5 and 0.6 V (fine), 0.6, 0.65 and 0.7 V (coarse) and 0.7, 0.8 and 0.9 V (2:3 in the coarse range) |
+| Dump time constant of each flying capacitor in 2:1 and of the series stack in 2:3, and the flying capacitance | the same sweep, from the decay of each capacitor's excess voltage after P2 rises, or of the stack's above VOUT in 2:3 |
 | Delay of P2's fall after CK and of its rise after CK falls | the same sweep |
 | Comparator delay and supply charge per cycle | comparator testbench at 2 mV of overdrive |
 | Comparator offset | comparator offset testbench without mismatch |
@@ -201,15 +209,21 @@ The model is checked against transistors once a CI run at each corner. The model
 | ss_m20C_1v62 | 9.10 mV | 9.08 mV | 0.2% |
 | ff_85C_1v98 | 9.44 mV | 9.88 mV | 4.5% |
 
-The model's efficiency at 0.7 V and 300 uA (62.1, 70.6 and 49.3% in the Model map) lies within 3 points of the transistors' 64.7, 71.5 and 50.3%, although the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 32.9 mV at the three corners, and two-code mode gives 11.7 to 17.4 mV there. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.7 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 4.3, 2.6 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
+The model testbench also holds the model and the transistors at the model's 2:3 code at 0.8 V and 100 uA and prints both ripples, which no row judges. With the parameters in `model/params` both are held at code 0, and the model gives 9.90, 9.13 and 10.48 mV against the transistors' 9.16, 8.40 and 9.45 mV at tt, ss and ff, a difference of 8.1, 8.7 and 10.9% (Run records, section Model bench). Note that in 2:3 the model keeps the low-range comparator's delay and offset, although the high-range comparator decides there, and that it holds the output decoupling at its 0.7 V value above 0.7 V.
 
-The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V) at each corner, in the default mode, in two-code mode and held at code 15, and writes the maps into the Model map document. The ripple against load in the default mode:
+The model's efficiency at 0.7 V and 300 uA is 54.1, 63.3 and 43.4% in the Model map, with the gate charge of the 2:3 switches in its 2:1 tables. The transistors gave 56.2, 67.4 and 47.1% in the CI run named under the table above, before the 2:3 switches joined the switch matrix, and the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 34.8 mV at the three corners, and two-code mode gives 12.0 to 17.9 mV there. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.7 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 3.6, 2.2 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
+
+The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V in 2:1, 0.7 to 0.9 V in 2:3) at each corner, in the default mode, in two-code mode and held at code 15, and writes the maps into the Model map document. The ripple against load in the default mode:
 
 ![Ripple map, model](plots/model_ripple_map.png)
 
 ![Efficiency map, model](plots/model_efficiency_map.png)
 
-The ripple against load in two-code mode, where it regulates. In the coarse range (0.6 V and above) code 0 alone carries more than 300 uA when it fires on every cycle, so two-code mode serves the fine range:
+The efficiency against the output at 100 and 300 uA shows where 2:3 takes over. At 0.7 V and 300 uA the 2:1 ratio is 9 to 14 points more efficient, so 2:3 pays only above the 2:1 stage's headroom. At 0.9 V and 300 uA the model gives 53.7, 66.9 and 45.6% at tt, ss and ff in the default mode, against 68.3, 66.9 and 59.4% with code 15 held, because the calibrated code 2 at tt fires more often and each firing costs its gate charge:
+
+![Efficiency against output, both ratios, model](plots/model_efficiency_vout.png)
+
+The ripple against load in two-code mode, where it regulates. In the coarse range (0.6 V and above) and in 2:3 code 0 alone carries about 100 to 300 uA when it fires on every cycle, so two-code mode regulates there only at the heavier loads and serves the fine range:
 
 ![Ripple map, model, two-code mode](plots/model_two_code_ripple_map.png)
 
