@@ -602,7 +602,7 @@ The parameters were written again once the comparator was drawn (``make model-pa
 
 With the high-range comparator in the top level the bench stopped in its held run, because its list of cells did not name ``comparator_high`` and ``comparator_select`` (note "Model bench lost its held run when the top level gained the high-range comparator"). This was seen in ``signoff sim signoff/apusc.toml model --corner tt_27C_1v80 --schematic`` at revision a845513 with the 2:3 sweeps added, so the figures of that revision could not be taken again and the CI run of revision ef41ee4 above is the last record before the 2:3 tables.
 
-For the 2:3 ratio the bench adds three charge sweeps with RATIO high in the coarse range, at 0.7, 0.8 and 0.9 V, and writes them into the parameter file as table 2, with the gains over VIN - 1.5 VOUT. The 2:1 tables keep their form. In 2:3 P2 stacks the two capacitors from ground to VOUT, so the bench takes one time constant from the decay of (T1 - B1) + (T2 - B2) - VOUT, and the charge sweep now also writes B2. At tt_27C_1v80 and 0.7 V with code 15 the stack's excess peaked at 0.907 V for 136.2 pC a cycle, which gives 100 pF a capacitor, and 64% of the charge flowed through the output in P1, against the two thirds that the model assumes. The bench then holds the model and the transistors at the code that the model's calibration picks in 2:3 at 0.8 V and 100 uA, and prints both ripples, which no row judges. The model is held too, because in 2:3 its calibration can end between two codes.
+For the 2:3 ratio the bench adds three charge sweeps with RATIO high in the coarse range, at 0.7, 0.8 and 0.9 V, and writes them into the parameter file with the gains over VIN - 1.5 VOUT, in lines that begin with ``#ratio``, so that the logic testbench's own reader of the 2:1 tables skips them as comments (note "2:3 table refused by the logic testbench"). The 2:1 tables keep their form. In 2:3 P2 stacks the two capacitors from ground to VOUT, so the bench takes one time constant from the decay of (T1 - B1) + (T2 - B2) - VOUT, and the charge sweep now also writes B2. At tt_27C_1v80 and 0.7 V with code 15 the stack's excess peaked at 0.907 V for 136.2 pC a cycle, which gives 100 pF a capacitor, and 64% of the charge flowed through the output in P1, against the two thirds that the model assumes. The bench then holds the model and the transistors at the code that the model's calibration picks in 2:3 at 0.8 V and 100 uA, and prints both ripples, which no row judges. The model is held too, because in 2:3 its calibration can end between two codes.
 
 The parameters were written again with the 2:3 sweeps (``signoff sim signoff/apusc.toml model --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 -j 2`` at revision 2bc4d2e, with the comparator, the delay generator and the bias extracted, 21 minutes of wall time for the three corners). A corner's runs took 486 to 550 s, of which the three 2:3 sweeps took 45 to 51 s and the 2:3 held run 125 to 138 s.
 

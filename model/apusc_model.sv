@@ -146,6 +146,33 @@ module apusc_model #(
         $fatal(1, "apusc_model: cannot read its parameters");
     endtask
 
+    // Read one sweep point and its code table
+    // The 2:3 table's code lines begin with their own key, so that readers of the 2:1 tables skip them.
+    task automatic read_point(input int file, input int sweep, input int point, input string code_key);
+        int count;
+        string word;
+        real value [0:4];
+        count = $fscanf(file, " %f %f %f %f %f", value[0], value[1], value[2], value[3], value[4]);
+        if (count != 5) fail("short point line");
+        point_volts[sweep][point] = value[0];
+        dump_tau1[sweep][point] = value[1];
+        dump_tau2[sweep][point] = value[2];
+        p2_off[sweep][point] = value[3];
+        p2_on[sweep][point] = value[4];
+        for (int c = 0; c < 16; c++) begin
+            if (code_key != "") begin
+                count = $fscanf(file, " %s", word);
+                if (count != 1 || word != code_key) fail("short code table");
+            end
+            count = $fscanf(file, " %f %f %f", value[0], value[1], value[2]);
+            if (count != 3) fail("short code table");
+            gain_out[sweep][point][c] = value[0];
+            gain_in[sweep][point][c] = value[1];
+            gate_charge[sweep][point][c] = value[2];
+        end
+        if (point + 1 > points[sweep]) points[sweep] = point + 1;
+    endtask
+
     task automatic read_params();
         int file;
         int count;
@@ -198,24 +225,13 @@ module apusc_model #(
                 end
             end else if (key == "point") begin
                 count = $fscanf(file, " %d %d", sweep, point);
-                if (count != 2 || sweep < 0 || sweep >= SWEEPS || point < 0 || point >= MAX_POINTS)
+                if (count != 2 || sweep < 0 || sweep >= RATIO_SWEEP || point < 0 || point >= MAX_POINTS)
                     fail("bad point");
-                count = $fscanf(file, " %f %f %f %f %f", value[0], value[1], value[2],
-                                value[3], value[4]);
-                if (count != 5) fail("short point line");
-                point_volts[sweep][point] = value[0];
-                dump_tau1[sweep][point] = value[1];
-                dump_tau2[sweep][point] = value[2];
-                p2_off[sweep][point] = value[3];
-                p2_on[sweep][point] = value[4];
-                for (int c = 0; c < 16; c++) begin
-                    count = $fscanf(file, " %f %f %f", value[0], value[1], value[2]);
-                    if (count != 3) fail("short code table");
-                    gain_out[sweep][point][c] = value[0];
-                    gain_in[sweep][point][c] = value[1];
-                    gate_charge[sweep][point][c] = value[2];
-                end
-                if (point + 1 > points[sweep]) points[sweep] = point + 1;
+                read_point(file, sweep, point, "");
+            end else if (key == "#ratio_point") begin
+                count = $fscanf(file, " %d", point);
+                if (count != 1 || point < 0 || point >= MAX_POINTS) fail("bad 2:3 point");
+                read_point(file, RATIO_SWEEP, point, "#ratio_code");
             end else begin
                 fail({"unknown key ", key});
             end

@@ -170,22 +170,29 @@ proc model_figures::write_params {path corner params sweeps cells} {
     set levels [dict get $params decap]
     puts $out "decap [expr {[llength $levels] / 2}] [number_list $levels]"
     foreach {table points} $sweeps {
+        # Write the 2:3 table in lines that a reader of the 2:1 tables takes for comments
+        # The logic testbench reads the 2:1 tables of this file and skips every line that begins with #.
+        set point "point $table"
+        set code ""
         if {$table == 2} {
-            puts $out "# Table 2 is the 2:3 ratio in the coarse range, with its gains over VIN - 1.5 VOUT."
-            puts $out "# Both of its dump time constants are those of the series stack."
+            puts $out "# The 2:3 ratio in the coarse range follows in lines that begin with #ratio, which readers of the"
+            puts $out "# 2:1 tables skip. Its gains are over VIN - 1.5 VOUT, and both of its dump time constants are those"
+            puts $out "# of the series stack."
+            set point "#ratio_point"
+            set code "#ratio_code "
         }
         set index 0
         foreach sweep $points {
             set vout [dict get $sweep vout]
             set headroom [headroom $table [dict get $params vin] $vout]
-            puts $out "point $table $index [number_list [list $vout \
+            puts $out "$point $index [number_list [list $vout \
                 [dict get $sweep dump_tau1] [dict get $sweep dump_tau2] \
                 [dict get $sweep p2_off] [dict get $sweep p2_on]]]"
-            foreach code [dict get $sweep codes] {
-                puts $out "  [number_list [list \
-                    [expr {[dict get $code q_out] / $headroom}] \
-                    [expr {[dict get $code q_vin] / $headroom}] \
-                    [dict get $code q_vddc]]]"
+            foreach entry [dict get $sweep codes] {
+                puts $out "  $code[number_list [list \
+                    [expr {[dict get $entry q_out] / $headroom}] \
+                    [expr {[dict get $entry q_vin] / $headroom}] \
+                    [dict get $entry q_vddc]]]"
             }
             incr index
         }

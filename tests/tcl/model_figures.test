@@ -194,24 +194,28 @@ test write-params-two-one-form {the 2:1 tables keep their point lines and gains 
          [llength [lsearch -all -glob $lines "point 1 *"]]
 } {8 0.5 1 1}
 
-test write-params-ratio-table {the 2:3 table is named by comment lines and taken over VIN - 1.5 VOUT} {
+test write-params-ratio-table {the 2:3 table is taken over VIN - 1.5 VOUT in lines that begin with #ratio} {
     set lines [written_params]
-    set index [lsearch -glob $lines "point 2 0 *"]
+    set index [lsearch -glob $lines "#ratio_point 0 *"]
     set point [lindex $lines $index]
-    list [string match "# Table 2 is the 2:3 ratio*" [lindex $lines [expr {$index - 2}]]] \
-         [string match "# *series stack*" [lindex $lines [expr {$index - 1}]]] \
-         [lindex $point 3] [expr {[lindex $point 4] == [lindex $point 5]}] \
-         [near [lindex $lines [expr {$index + 16}] 0] [expr {16e-12 / 0.6}] 0.1e-12]
-} {1 1 0.8 1 1}
+    set codes [lrange $lines [expr {$index + 1}] [expr {$index + 16}]]
+    list [string match "# The 2:3 ratio*" [lindex $lines [expr {$index - 3}]]] \
+         [lindex $point 2] [expr {[lindex $point 3] == [lindex $point 4]}] \
+         [llength [lsearch -all -index 0 -exact $codes "#ratio_code"]] \
+         [near [lindex $codes end 1] [expr {16e-12 / 0.6}] 0.1e-12]
+} {1 0.8 1 16 1}
 
-test write-params-comments {every line that is not a key and its numbers is a comment} {
+test write-params-two-one-reader {a reader that skips lines beginning with # finds only the 2:1 keys} {
     set keys {}
+    set points {}
     foreach line [written_params] {
         set word [lindex $line 0]
-        if {![string is double -strict $word]} {lappend keys $word}
+        if {[string index $word 0] eq "#" || [string is double -strict $word]} continue
+        lappend keys $word
+        if {$word eq "point"} {lappend points [lindex $line 1]}
     }
-    lsort -unique $keys
-} {{#} comparator_charge comparator_delay comparator_offset decap flying idle_charge point vddc vin}
+    list [lsort -unique $keys] $points
+} {{comparator_charge comparator_delay comparator_offset decap flying idle_charge point vddc vin} {0 1}}
 
 test decay-no-excess {a node that never rises above the output is refused} -body {
     model_figures::decay_tau {0 1e-9 2e-9 3e-9} {0 0 0 0} 0 3e-9
