@@ -671,7 +671,7 @@ Figure                                            Parameters    Pass-through  Re
 
 The testbench sets RANGE with VREF just after a falling edge, before or under reset, and the model takes its range from RANGE_OUT. With the register the model fires one more pulse in the old range, so each search starts from a slightly different output. With the parameters from before the 2:3 table, the same change took the coarse search at 250 uA from code 1 to code 0 (tracking still widened it to code 1), the straddle case from 136 to 134 cycles and the step droop at ss_m20C_1v62 from 25.43 to 34.88 mV. A copy of the logic that passed RANGE and RATIO through while reset was asserted gave every old figure exactly, so the moves come from the cycles under reset.
 
-The cases of the range and ratio run with the model as plant, at tt_27C_1v80 in ``make logic-test`` and CI, and at the other corners in ``make -f mk/logic.mk logic-ratio-corners`` outside CI (5.4 to 5.8 CPU minutes for both corners). With them the logic bench took 195 to 225 CPU s against 41 s before, most of it in the two VREF sweeps.
+The cases of the range and ratio run with the model as plant, at tt_27C_1v80 in ``make logic-test`` and CI, and at the other corners in ``make -f mk/logic.mk logic-ratio-corners`` outside CI (5.4 to 5.8 CPU minutes for both corners). With them the logic bench took 195 to 276 CPU s against 41 s before, the longer times with a second run beside it, most of it in the two VREF sweeps.
 
 With the range and ratio, ``tclsh flow/flow.tcl`` synthesised the logic to 789 cells, 106 of them flip-flops, and gave a worst setup slack of 8.40 ns at the slow corner, a worst hold slack of 0.17 ns at the fast corner, and no routing, antenna or DRC violation (191 s of wall time on two cores). RANGE_OUT and RATIO_OUT map to two flip-flops without reset on the inverted clock.
 

@@ -254,7 +254,22 @@ module pulse_calibration_tb;
         while (fields >= 0) begin
             count = $fscanf(file, " %s", key);
             if (count != 1) break;
-            if (key.substr(0, 0) == "#") begin
+            if (key == "#ratio_point") begin
+                // Read the 2:3 table, whose lines begin with keys of their own
+                count = $fscanf(file, " %d %f %f %f %f %f", point, value[0], value[1], value[2],
+                                value[3], value[4]);
+                if (count != 6 || point < 0 || point >= MAX_POINTS) begin
+                    fields = -1;
+                end else begin
+                    point_volts[2][point] = value[0];
+                    for (int c = 0; fields >= 0 && c < 16; c++) begin
+                        count = $fscanf(file, " %s %f %f %f", rest, value[0], value[1], value[2]);
+                        if (count != 4 || rest != "#ratio_code") fields = -1;
+                        gain[2][point][c] = value[0];
+                    end
+                    if (point + 1 > points[2]) points[2] = point + 1;
+                end
+            end else if (key.substr(0, 0) == "#") begin
                 count = $fgets(rest, file);
             end else if (key == "vin") begin
                 count = $fscanf(file, " %f", vin);
@@ -278,7 +293,7 @@ module pulse_calibration_tb;
             end else if (key == "point") begin
                 count = $fscanf(file, " %d %d %f %f %f %f %f", range_bit, point, value[0],
                                 value[1], value[2], value[3], value[4]);
-                if (count != 7 || range_bit < 0 || range_bit > 2 || point < 0
+                if (count != 7 || range_bit < 0 || range_bit > 1 || point < 0
                     || point >= MAX_POINTS) begin
                     fields = -1;
                 end else begin
