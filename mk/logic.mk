@@ -13,7 +13,7 @@ LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 COSIM_BUILD := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB := $(COSIM_BUILD)/pulse_calibration_cosim.so
 
-.PHONY: logic-test logic-inputs logic-bench cosim cosim-smoke
+.PHONY: logic-test logic-inputs logic-bench logic-ratio-corners cosim cosim-smoke
 
 logic-test: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS) logic-inputs
 	vvp -n $< +apusc_params=$(LOGIC_PARAMS)
@@ -54,6 +54,16 @@ logic-bench: $(LOGIC_BUILD)/pulse_calibration_tb.vvp $(LOGIC_PARAMS)
 		| awk '/^failures = / {failures += $$3} /^reset_unknowns = / {unknowns += $$3} /^listed_misses = / {misses += $$3} \
 			END {print "failures = " failures; print "reset_unknowns = " unknowns; print "listed_misses = " misses}'
 
+# Run the ratio and automatic range cases with the other corners' parameters, outside CI
+logic-ratio-corners: $(LOGIC_BUILD)/pulse_calibration_tb.vvp
+	for corner in $(LOGIC_STEP_CORNERS) ; do \
+		echo "logic ratio cases: $$corner" ; \
+		vvp -n $< +apusc_params=$(LOGIC_ROOT)/model/params/$$corner.params +corner=$$corner +ratio_only \
+			+no_fatal > $(LOGIC_BUILD)/logic-ratio-$$corner.log 2>&1 || exit 1 ; \
+		grep -v '^scripted' $(LOGIC_BUILD)/logic-ratio-$$corner.log ; \
+		grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/logic-ratio-$$corner.log || exit 1 ; \
+	done
+
 $(LOGIC_BUILD)/pulse_calibration_tb.vvp: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB)
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB)
@@ -84,3 +94,7 @@ cosim-smoke: $(COSIM_LIB)
 		status=$$? ; grep -E '^[a-z_]+ = ' cosim_smoke.log ; test $$status -eq 0
 	grep -q '^code_reset = 15$$' $(COSIM_BUILD)/cosim_smoke.log
 	grep -q '^final_code = 9$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^ratio_out_before = 0$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^ratio_out_after = 1$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^range_out_after = 0$$' $(COSIM_BUILD)/cosim_smoke.log
+	grep -q '^code_after_ratio = 0$$' $(COSIM_BUILD)/cosim_smoke.log
