@@ -29,7 +29,7 @@ sim: all layout extracted
 	rm -rf $(SIM_OUT)
 	mkdir -p $(SIM_OUT)
 	signoff sim signoff/apusc.toml converter --corner tt_27C_1v80 --at vdd=1.8 --at vref=0.5 --at iload=100u \
-		--at two_code=0 --out $(SIM_OUT) -j 1 > build/sim.log 2>&1 ; true
+		--at two_code=0 --at ratio=0 --at cycles=240 --at auto_range=0 --out $(SIM_OUT) -j 1 > build/sim.log 2>&1 ; true
 	@grep -q 'ripple_mv=' build/sim.log || { cat build/sim.log; echo "make sim: the converter run did not complete"; exit 1; }
 	@awk -v rows=" $(SIM_ROWS) " '/^row / { name = $$2; sub(/,$$/, "", name); \
 		if (index(rows, " " name " ") == 0) { print "row " name ": stated at another point, not judged by this run"; next } } \

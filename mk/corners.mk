@@ -47,11 +47,11 @@ operating-range: all layout extracted
 		corner=$${point%%:*}; supply=$${point##*:}; \
 		for mode in 0 1; do \
 			signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.5 \
-				--at iload=300u --at two_code=$$mode --out $(RANGE_OUT)/converter_$${mode}_$$corner -j 1 \
+				--at iload=300u --at two_code=$$mode --at ratio=0 --at cycles=240 --at auto_range=0 --out $(RANGE_OUT)/converter_$${mode}_$$corner -j 1 \
 				> $(RANGE_OUT)/converter_$${mode}_$$corner.log 2>&1 & \
 		done; \
 		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.65 \
-			--at iload=20u --at two_code=0 --out $(RANGE_OUT)/converter_light_$$corner -j 1 \
+			--at iload=20u --at two_code=0 --at ratio=0 --at cycles=240 --at auto_range=0 --out $(RANGE_OUT)/converter_light_$$corner -j 1 \
 			> $(RANGE_OUT)/converter_light_$$corner.log 2>&1 & \
 		signoff sim signoff/apusc.toml load --corner $$corner --at vref=0.5 --samples 0 \
 			--out $(RANGE_OUT)/load_$$corner -j 1 > $(RANGE_OUT)/load_$$corner.log 2>&1 & \
@@ -80,7 +80,8 @@ load-samples: all layout extracted
 	@cat $(LOAD_SAMPLES_OUT)/load_0.5/spec/table.md $(LOAD_SAMPLES_OUT)/load_0.65/spec/table.md
 
 # Run the own rows of the 2:3 ratio at every corner, outside CI
-# CI judges each at its binding corner. A missed row is printed, and only a run that gave no figure is an error.
+# CI judges each at its binding corner. One corner runs at a time, four runs at once, and the high-range comparator
+# at 0.8 V after them. A missed row is printed, and only a run that gave no figure is an error.
 RATIO_OUT_DIR ?= build/ratio
 
 .PHONY: two-three
@@ -91,14 +92,23 @@ two-three: all layout extracted
 	for point in $(RANGE_POINTS); do \
 		corner=$${point%%:*}; supply=$${point##*:}; \
 		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.9 \
-			--at iload=300u --at ratio=1 --at two_code=0 --at cycles=160 --out $(RATIO_OUT_DIR)/converter_$$corner -j 1 \
+			--at iload=300u --at ratio=1 --at two_code=0 --at cycles=160 --at auto_range=0 --out $(RATIO_OUT_DIR)/converter_$$corner -j 1 \
 			> $(RATIO_OUT_DIR)/converter_$$corner.log 2>&1 & \
 		signoff sim signoff/apusc.toml ratio_change --corner $$corner --at vdd=$$supply \
 			--out $(RATIO_OUT_DIR)/ratio_change_$$corner -j 1 > $(RATIO_OUT_DIR)/ratio_change_$$corner.log 2>&1 & \
+		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.62 \
+			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=240 \
+			--out $(RATIO_OUT_DIR)/auto_low_$$corner -j 1 > $(RATIO_OUT_DIR)/auto_low_$$corner.log 2>&1 & \
+		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.8 \
+			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=320 \
+			--out $(RATIO_OUT_DIR)/auto_high_$$corner -j 1 > $(RATIO_OUT_DIR)/auto_high_$$corner.log 2>&1 & \
+		wait; \
 	done; \
+	signoff sim signoff/apusc.toml comparator_high --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 --at vref=0.8 \
+		--out $(RATIO_OUT_DIR)/comparator_high -j 3 > $(RATIO_OUT_DIR)/comparator_high.log 2>&1 & \
 	signoff sim signoff/apusc.toml loss --corner tt_27C_1v80 --at vdd=1.8 \
 		--out $(RATIO_OUT_DIR)/loss -j 1 > $(RATIO_OUT_DIR)/loss.log 2>&1 & \
 	wait
 	@for log in $(RATIO_OUT_DIR)/*.log; do \
-		grep -E '^(converter|ratio_change|loss) ' $$log || { echo "make two-three: no figures in $$log"; exit 1; }; \
+		grep -E '^(converter|ratio_change|loss|comparator_high) ' $$log || { echo "make two-three: no figures in $$log"; exit 1; }; \
 	done

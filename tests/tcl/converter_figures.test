@@ -59,7 +59,7 @@ proc synthetic_run {args} {
 }
 
 set meta [dict create vref 0.5 period 50e-9 release 1e-6 threshold 0.9 \
-    window_start_cycle 200 window_end_cycle 240 widest_span 0.8e-6]
+    window_start_cycle 200 window_end_cycle 240 widest_span 0.8e-6 auto_range 0]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -147,6 +147,15 @@ test converter-widest-jump {a widest window of droops and jumps reads its ripple
 test converter-widest-no-firing {a widest window that only droops fails} -body {
     converter::figures [synthetic_run widest_shape droop] $::meta
 } -returnCodes error -match glob -result {*no firing*}
+
+test converter-automatic-no-widest {automatic mode takes no widest-code figures, even from a droop} {
+    set figures [converter::figures [synthetic_run widest_shape droop] [dict replace $::meta auto_range 1]]
+    list [dict exists $figures reduction_pct] [dict exists $figures widest_ripple_mv] [near [dict get $figures ripple_mv] 20 0.5]
+} {0 0 1}
+
+test converter-missing-mode {a meta without the automatic mode fails} -body {
+    converter::figures [synthetic_run] [dict remove $::meta auto_range]
+} -returnCodes error -match glob -result {*no auto_range*}
 
 test converter-missing-column {a table without the reference pin fails} -body {
     set table [synthetic_run]

@@ -34,9 +34,9 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-test ratio-change-bounds {the stacking step sets the highest output} {
-    set figures [ratio_change::figures [synthetic_change 0.04 0.8 0.01] $::changeMeta]
-    list [near [dict get $figures highest_v] 0.805 0.001] [near [dict get $figures lowest_v] 0.7 0.001]
+test ratio-change-bounds {the step at the change sets the highest output, and the output before it is left out} {
+    set figures [ratio_change::figures [synthetic_change 0.15 0.8 0.01] $::changeMeta]
+    list [near [dict get $figures highest_v] 0.85 0.001] [near [dict get $figures lowest_v] 0.7975 0.0005]
 } {1 1}
 
 test ratio-change-window {ripple and mean come from the final window} {
