@@ -646,7 +646,7 @@ The parameters were written again with the 2:3 sweeps (``signoff sim signoff/apu
      - 4.87 mV
      - 10.9% (10.48 and 9.45 mV)
 
-Both rows stay within their limits (20% and 35 mV), against 11.88, 1.60 and 4.86% and 4.62 mV at ff_85C_1v98 in the CI run of revision ef41ee4. The 2:1 tables moved because the circuits changed since they were last written at revision 5cc657c, and the drop of the typical error from 11.9 to 1.9% was not looked into further. In 2:3 the model keeps the low-range comparator's delay and offset, because the bench characterises only that comparator, and it holds the decoupling at its 0.7 V value above 0.7 V, because the decoupling bench stops there. At ss_m20C_1v62 and 0.9 V the stack's time constant of 10.7 ns leaves about a tenth of the dump undone when the next cycle fires, because P2 then lasts about 25 ns.
+Both rows stay within their limits (20% and 35 mV), against 11.88, 1.60 and 4.86% and 4.62 mV at ff_85C_1v98 in the CI run of revision ef41ee4. The 2:1 tables moved because the circuits changed since they were last written at revision 5cc657c, and the drop of the typical error from 11.9 to 1.9% was not looked into further. In 2:3 the model keeps the low-range comparator's delay and offset, because the bench characterises only that comparator, and it holds the decoupling at its 0.7 V value above 0.7 V, because the decoupling bench stops there. With these parameters ``make logic-test`` gives no failure, no unknown output after reset, its 3 listed misses and ``straddle_settle_cycles`` of 133 (28 s). Written in the first form of the 2:3 table, the parameter files had stopped it at its reader (note "2:3 table refused by the logic testbench"). The same bench command run again at revision ec22502 wrote all three files byte for byte as committed. At ss_m20C_1v62 and 0.9 V the stack's time constant of 10.7 ns leaves about a tenth of the dump undone when the next cycle fires, because P2 then lasts about 25 ns.
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute. With the 2:3 rows from 0.7 to 0.9 V, ``make map MAP_JOBS=2`` at revision a15b787 ran 693 model points in 25 minutes of wall time and 48 CPU minutes.
 
