@@ -21,8 +21,11 @@ set heavyLoad 300e-6
 set heavyVin 1.62
 
 # Point of the 2:3 agreement, printed beside the judged one
+# The 2:3 sweeps and their agreement run only with ratio_table = 1, as make model-params gives it.
+# They take longer than the rest of the bench, and no CI row reads them.
 set ratioVref 0.8
 set ratioLoad 100e-6
+set withRatio [expr {[info exists ::env(SIGNOFF_RATIO_TABLE)] && $::env(SIGNOFF_RATIO_TABLE) > 0.5}]
 
 proc say {text} {
     puts $text
@@ -117,6 +120,10 @@ set failed [catch {
     set sweeps {}
     foreach {table points} $sweepPoints {
         set ratio [expr {$table == 2}]
+        if {$ratio && !$withRatio} {
+            say "  2:3 sweeps left out, ratio_table is not 1"
+            continue
+        }
         set rangeBit [expr {$table >= 1}]
         set swept {}
         foreach vout $points {
@@ -164,20 +171,7 @@ set failed [catch {
     set heavy [run_model $binary $paramFile [list +vref=$heavyVref +iload=$heavyLoad +vin=$heavyVin]]
     say "  model at $heavyVref V, [expr {1e6 * $heavyLoad}] uA from $heavyVin V: code [dict get $heavy code], mean error [dict get $heavy mean_error_mv] mV"
 
-    # Hold the model and the transistors at the model's 2:3 code
-    # The model is held too, because in 2:3 its calibration can move between two codes. It keeps
-    # the low-range comparator's delay and offset, while the transistors decide with the
-    # high-range comparator in 2:3.
-    set ratioCalibrated [run_model $binary $paramFile [list +vref=$ratioVref +iload=$ratioLoad +ratio=1]]
-    set ratioCode [dict get $ratioCalibrated code]
-    say "  model in 2:3 at $ratioVref V, [expr {1e6 * $ratioLoad}] uA: code $ratioCode, ripple [dict get $ratioCalibrated ripple_mv] mV"
-    set ratioModel [run_model $binary $paramFile \
-        [list +vref=$ratioVref +iload=$ratioLoad +ratio=1 +held_code=$ratioCode]]
-    set ratioTransistors [held_ripple held_ratio $ratioVref $ratioLoad $ratioCode 1]
-    say "  2:3 held at code $ratioCode: model ripple [dict get $ratioModel ripple_mv] mV, transistors [format %.3f $ratioTransistors] mV"
-
     set error [model_figures::ripple_error [dict get $model ripple_mv] $transistors]
-    set ratioError [model_figures::ripple_error [dict get $ratioModel ripple_mv] $ratioTransistors]
     waveform::report model_code $code
     waveform::report model_ripple_mv [dict get $model ripple_mv]
     waveform::report transistor_ripple_mv $transistors
@@ -186,10 +180,25 @@ set failed [catch {
     waveform::report fine_heavy_mean_error_mv [dict get $heavy mean_error_mv]
     waveform::report comparator_delay_ns [dict get $comparator delay_ns]
     waveform::report comparator_offset_mv [dict get $offset offset_mv]
-    waveform::report ratio_model_code $ratioCode
-    waveform::report ratio_model_ripple_mv [dict get $ratioModel ripple_mv]
-    waveform::report ratio_transistor_ripple_mv $ratioTransistors
-    waveform::report ratio_ripple_error_pct $ratioError
+
+    if {$withRatio} {
+        # Hold the model and the transistors at the model's 2:3 code
+        # The model is held too, because in 2:3 its calibration can move between two codes. It keeps
+        # the low-range comparator's delay and offset, while the transistors decide with the
+        # high-range comparator in 2:3.
+        set ratioCalibrated [run_model $binary $paramFile [list +vref=$ratioVref +iload=$ratioLoad +ratio=1]]
+        set ratioCode [dict get $ratioCalibrated code]
+        say "  model in 2:3 at $ratioVref V, [expr {1e6 * $ratioLoad}] uA: code $ratioCode, ripple [dict get $ratioCalibrated ripple_mv] mV"
+        set ratioModel [run_model $binary $paramFile \
+            [list +vref=$ratioVref +iload=$ratioLoad +ratio=1 +held_code=$ratioCode]]
+        set ratioTransistors [held_ripple held_ratio $ratioVref $ratioLoad $ratioCode 1]
+        say "  2:3 held at code $ratioCode: model ripple [dict get $ratioModel ripple_mv] mV, transistors [format %.3f $ratioTransistors] mV"
+        set ratioError [model_figures::ripple_error [dict get $ratioModel ripple_mv] $ratioTransistors]
+        waveform::report ratio_model_code $ratioCode
+        waveform::report ratio_model_ripple_mv [dict get $ratioModel ripple_mv]
+        waveform::report ratio_transistor_ripple_mv $ratioTransistors
+        waveform::report ratio_ripple_error_pct $ratioError
+    }
 } message]
 if {$failed} {
     puts stderr "model: $message"

@@ -7,12 +7,12 @@ MAP_JOBS ?= 4
 
 .PHONY: model-params map plot-ripple-code
 
-# Run the model bench at the three corners and keep the parameters it wrote
+# Run the model bench at the three corners with its 2:3 sweeps and keep the parameters it wrote
 # signoff sim exits 1 when a row is missed, so each corner's parameter file decides.
 model-params: layout extracted
 	rm -rf build/model build/model-params
 	signoff sim signoff/apusc.toml model --corner $(subst $(MODEL_SPACE),$(MODEL_COMMA),$(MODEL_CORNERS)) \
-		--out build/model-params -j 3 > build/model-params.log 2>&1 ; true
+		--at ratio_table=1 --out build/model-params -j 3 > build/model-params.log 2>&1 ; true
 	@cat build/model-params.log
 	@for corner in $(MODEL_CORNERS); do \
 		test -f build/model/$$corner/apusc_model.params || { echo "make model-params: no parameters at $$corner"; exit 1; }; \

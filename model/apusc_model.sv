@@ -111,7 +111,11 @@ module apusc_model #(
     endfunction
 
     // Sweep of the present range and ratio
+    // A parameter file from the model bench of CI carries no 2:3 table, so a run that
+    // enters 2:3 without one stops here.
     function automatic int sweep_now();
+        if (RATIO_OUT === 1'b1 && points[RATIO_SWEEP] == 0)
+            $fatal(1, "apusc_model: the parameter file has no 2:3 table");
         return RATIO_OUT === 1'b1 ? RATIO_SWEEP : (RANGE_OUT === 1'b1 ? 1 : 0);
     endfunction
 
@@ -239,7 +243,6 @@ module apusc_model #(
         end
         $fclose(file);
         if (points[0] == 0 || points[1] == 0) fail("a range has no sweep");
-        if (points[RATIO_SWEEP] == 0) fail("the 2:3 ratio has no sweep");
         if (!(&found) || decap_levels < 2) fail("a parameter is missing");
 
         // Take another input voltage, to which the charge law extrapolates
