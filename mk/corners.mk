@@ -100,7 +100,7 @@ two-three: all layout extracted
 			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=240 \
 			--out $(RATIO_OUT_DIR)/auto_low_$$corner -j 1 > $(RATIO_OUT_DIR)/auto_low_$$corner.log 2>&1 & \
 		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.8 \
-			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=320 \
+			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=300 \
 			--out $(RATIO_OUT_DIR)/auto_high_$$corner -j 1 > $(RATIO_OUT_DIR)/auto_high_$$corner.log 2>&1 & \
 		wait; \
 	done; \
