@@ -39,8 +39,8 @@ XBR range_raw 0 0 VLOG VLOG RANGE sky130_fd_sc_hd__buf_1
 * blocks
 XBIAS VDDC 0 IBIAS bias
 XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
-XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE 0 P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
+XPHASE VDDC 0 CK FIRE_NOW 0 PW_N RANGE 0 P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G nonoverlap
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G switch_matrix
 
 * output held at vref
 XDECAP VOUT 0 decap_array

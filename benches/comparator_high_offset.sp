@@ -54,8 +54,8 @@ XDUT VDDC 0 CK VREF VOUT FIRE_NOW FIRE comparator_high
 XHOLD VDDH 0 0 VREF VOUT hold_fire_now hold_fire comparator
 
 * next stages, the phase generator with its switches and the logic's input buffer
-XPHASE VDRIVE 0 CK FIRE_NOW 0 PW_N RANGE 0 P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
+XPHASE VDRIVE 0 CK FIRE_NOW 0 PW_N RANGE 0 P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G nonoverlap
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G switch_matrix
 XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
 Cwire_fire_now FIRE_NOW 0 5f
 Cwire_fire FIRE 0 20f

@@ -46,10 +46,10 @@ XDECAP VOUT 0 decap_array
 
 * blocks, wired as in the top level but with RATIO from the bench
 XCOMPARATOR VDDC 0 CK VREF VOUT FIRE_NOW FIRE comparator
-XPHASE VDDC 0 CK FIRE_NOW EVERY_CYCLE PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
+XPHASE VDDC 0 CK FIRE_NOW EVERY_CYCLE PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G nonoverlap
 XDELAY VDDC 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 XBIAS VDDC 0 IBIAS bias
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G switch_matrix
 XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
 
 .ic v(VOUT)={vref} v(XSWITCH.T1)={vref} v(XSWITCH.T2)={vref} v(XSWITCH.B1)=0
@@ -58,7 +58,7 @@ XFIREBUF FIRE 0 0 VLOG VLOG fire_logic sky130_fd_sc_hd__buf_1
 .csparam stop_value={first+(cycles+0.2)*period}
 
 .control
-save v(CK) v(P1) v(P2) v(S1A_N) v(S1B_N) v(S2_G) v(S56_G) v(S7_G) v(PAR) v(PAR_N)
+save v(CK) v(P1) v(P2) v(S1A_N) v(S1B_N) v(S2_G) v(S56_G) v(S7_G) v(PAR) v(PAR_N) v(S2D_G) v(S7B_G)
 tran 0.05n $&stop_value 0 0.05n
 
 * write the table and the timing for the figure script
@@ -72,9 +72,11 @@ let s56_g = v(S56_G)
 let s7_g = v(S7_G)
 let par = v(PAR)
 let par_n = v(PAR_N)
+let s2d_g = v(S2D_G)
+let s7b_g = v(S7B_G)
 set wr_singlescale
 set wr_vecnames
-wrdata fire_nofire.dat ck p1 p2 s1a_n s1b_n s2_g s56_g s7_g par par_n
+wrdata fire_nofire.dat ck p1 p2 s1a_n s1b_n s2_g s56_g s7_g par par_n s2d_g s7b_g
 echo "period = $&period_value" > fire_nofire.meta
 echo "cycles = $&cycles_value" >> fire_nofire.meta
 echo "vdd = $&supply_value" >> fire_nofire.meta

@@ -48,10 +48,10 @@ XB0 code0_raw 0 0 VLOG VLOG CODE0 sky130_fd_sc_hd__buf_2
 XCOMPARATOR V_COMPARATOR 0 CK_LOW VREF VOUT FIRE_NOW_LOW FIRE_LOW comparator
 XCOMPARATOR_HIGH V_COMPARATOR_HIGH 0 CK_HIGH VREF VOUT FIRE_NOW_HIGH FIRE_HIGH comparator_high
 XSELECT V_SELECT 0 CK RATIO FIRE_NOW_LOW FIRE_NOW_HIGH FIRE_LOW FIRE_HIGH CK_LOW CK_HIGH FIRE_NOW FIRE comparator_select
-XPHASE V_PHASE 0 CK FIRE_NOW 0 PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
+XPHASE V_PHASE 0 CK FIRE_NOW 0 PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G nonoverlap
 XDELAY V_DELAY 0 P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 XBIAS V_BIAS 0 IBIAS bias
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G switch_matrix
 XFIREBUF FIRE 0 0 VLOG VLOG fire_in sky130_fd_sc_hd__buf_1
 
 * supply ammeters
@@ -89,6 +89,8 @@ meas tran e_vddc integ p_vddc from=$&from_value to=$&stop_value
 meas tran e_out integ p_out from=$&from_value to=$&stop_value
 meas tran q_stage integ i_stage from=$&from_value to=$&stop_value
 meas tran vin_mean avg v(VIN) from=$&from_value to=$&stop_value
+meas tran vout_mean avg v(VOUT) from=$&from_value to=$&stop_value
+meas tran q_decap integ i(Vdecap) from=$&from_value to=$&stop_value
 
 * take each block's charge from VDDC
 meas tran q_comparator integ i(Va_comparator) from=$&from_value to=$&stop_value
@@ -118,6 +120,12 @@ let stage_uw = vin_uw - 1e6*share*vin_mean*q_stage/span
 let loss_uw = controller_uw + gate_uw + stage_uw
 let other_uw = vddc_uw - controller_uw - gate_uw
 let efficiency_pct = 100*out_uw/(vin_uw + vddc_uw)
+
+* report what the decoupling gave up over the window
+* The window holds whole clock cycles but cuts the firing pattern anywhere, so the output may end up to
+* a ripple's height lower or higher than it began. out_uw and efficiency_pct include that energy, and
+* loss_uw does not, because the stage's charge counts the decoupling's current.
+let decap_uw = -1e6*vout_mean*q_decap/span
 echo "out_uw = $&out_uw"
 echo "vin_uw = $&vin_uw"
 echo "vddc_uw = $&vddc_uw"
@@ -132,5 +140,6 @@ echo "bottom_plate_uw = $&stage_uw"
 echo "unassigned_vddc_uw = $&other_uw"
 echo "loss_uw = $&loss_uw"
 echo "efficiency_pct = $&efficiency_pct"
+echo "decap_uw = $&decap_uw"
 .endc
 .end

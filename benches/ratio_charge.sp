@@ -30,20 +30,23 @@ Rdrive drive VDRV sky130_fd_pr__res_generic_m4 w=1 l=20
 Vlogic VLOG 0 {vdd}
 
 * phases of the selected ratio
-* ratio 1 is 2:3 (S2 and S7 in the dump phase, PAR in the charge phase) and ratio 0 is 2:1 (S2 in
-* the charge phase, S5 and S6 in the dump phase, S7 on throughout). P1 drives no device in the matrix.
+* ratio 1 is 2:3 (S2D and S7 in the dump phase, PAR in the charge phase) and ratio 0 is 2:1 (S2 in
+* the charge phase, S5 and S6 in the dump phase, S7 and S7B on throughout). P1 drives no device in the
+* matrix.
 XP1 P1 0 VLOG phase_drive charge={vdd}
 XP2 P2 0 VDRV phase_drive dump={vdd}
-XS2 S2_G 0 VDRV phase_drive charge={(1-ratio)*vdd} dump={ratio*vdd}
+XS2 S2_G 0 VDRV phase_drive charge={(1-ratio)*vdd}
+XS2D S2D_G 0 VDRV phase_drive dump={ratio*vdd}
 XS56 S56_G 0 VDRV phase_drive dump={(1-ratio)*vdd}
 XS7 S7_G 0 VDRV phase_drive dead={(1-ratio)*vdd} charge={(1-ratio)*vdd} dump={vdd}
+XS7B S7B_G 0 VDRV phase_drive dead={(1-ratio)*vdd} charge={(1-ratio)*vdd} dump={(1-ratio)*vdd}
 XPAR PAR 0 VDRV phase_drive charge={ratio*vdd}
 XPARN PAR_N 0 VDRV phase_drive dead={vdd} charge={(1-ratio)*vdd} dump={vdd}
 XS1A S1A_N 0 VDRV pulse_drive width={width} high={vdd}
 XS1B S1B_N 0 VDRV pulse_drive width={width} high={vdd}
 
 * device under test
-XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
+XSWITCH VIN 0 VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G switch_matrix
 
 * output held at vref
 XDECAP VOUT 0 decap_array

@@ -13,8 +13,8 @@
 xcomparator VDDC GND CK_LOW VREF VOUT FIRE_NOW_LOW FIRE_LOW comparator
 xcomparator_high VDDC GND CK_HIGH VREF VOUT FIRE_NOW_HIGH FIRE_HIGH comparator_high
 xselect VDDC GND CK RATIO FIRE_NOW_LOW FIRE_NOW_HIGH FIRE_LOW FIRE_HIGH CK_LOW CK_HIGH FIRE_NOW FIRE comparator_select
-xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N nonoverlap
+xnonoverlap VDDC GND CK FIRE_NOW EVERY_CYCLE PW_N RANGE RATIO P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G nonoverlap
 xdelay VDDC GND P1 IBIAS CODE3 CODE2 CODE1 CODE0 RANGE PW_N delay_generator
 xbias VDDC GND IBIAS bias
-xswitch VIN GND VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N switch_matrix
+xswitch VIN GND VOUT P1 P2 S1A_N S1B_N S2_G S56_G S7_G PAR PAR_N S2D_G S7B_G switch_matrix
 .ends apusc

@@ -19,8 +19,10 @@ XMT TAIL CK GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * VREF. The pair is lvt although the standard nfet matches better (3.36 against 5.46 mV um): a
 * standard pair of the same size took 2.54 ns at ss_m20C_1v62 and VREF 0.7 V, near its threshold,
 * against 1.03 ns, and both gave an offset sigma near 1 mV over six seeds.
-XM1 X_FIRE VREF TAIL GND sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 um2 each, 1.2 mV of pair sigma, wide for gm / ID
-XM2 X_SKIP VOUT TAIL GND sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The precharge refills the pair's channel and drains on every clock, which made the 40 um pair
+* draw 18.9 uW at 0.9 V, so the pair was narrowed against the offset budget.
+XM1 X_FIRE VREF TAIL GND sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 um2 each, about 2.2 mV of pair sigma
+XM2 X_SKIP VOUT TAIL GND sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Cross-coupled latch
 XM3 OUT_FIRE OUT_SKIP X_FIRE GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um wide for matching, minimum length for regeneration

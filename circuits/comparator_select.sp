@@ -17,12 +17,12 @@ XMckl_in CK_LOW ckl_x GND GND sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 XMckl_ip CK_LOW ckl_x VDDC VDDC sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * clock of the high-range comparator, CK AND RATIO
-XMckh_n1 ckh_x CK ckh_m GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the low-range clock
-XMckh_n2 ckh_m RATIO GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMckh_p1 ckh_x CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMckh_p2 ckh_x RATIO VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMckh_in CK_HIGH ckh_x GND GND sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the high-range comparator's clock gates are about 9 um
-XMckh_ip CK_HIGH ckh_x VDDC VDDC sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMckh_n1 ckh_x CK ckh_m GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the inverter's nfet
+XMckh_n2 ckh_m RATIO GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMckh_p1 ckh_x CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMckh_p2 ckh_x RATIO VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMckh_in CK_HIGH ckh_x GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 9 um of clock gates and 10 fF of wire; it toggles on every 2:3 cycle, so it is half the low-range clock's size
+XMckh_ip CK_HIGH ckh_x VDDC VDDC sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * present decision, FIRE_NOW_LOW OR FIRE_NOW_HIGH
 * Both are low while CK is low, and the comparator that is left out holds its output low, so an OR

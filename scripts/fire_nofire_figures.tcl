@@ -8,21 +8,21 @@ namespace eval fire_nofire {}
 # Each entry is {signal group level}. The group is p1 or p2 for the switches of that phase, and the
 # level (high or low) is the one that turns the switch on. An output that the ratio keeps still is in
 # group held, and its level is the one that it must hold.
-# P1 counts in the P1 group in both ratios, because it still carries S2 in the present switch matrix.
+# P1 counts in the P1 group in both ratios, because its edges lead the S1 pulse and the charge gates.
 proc fire_nofire::roles {ratio} {
     switch -- $ratio {
         0 {
             return {
                 {p1 p1 high} {s1a_n p1 low} {s1b_n p1 low} {s2_g p1 high}
                 {p2 p2 high} {s56_g p2 high}
-                {s7_g held high} {par held low} {par_n held high}
+                {s7_g held high} {s7b_g held high} {s2d_g held low} {par held low} {par_n held high}
             }
         }
         1 {
             return {
                 {p1 p1 high} {s1a_n p1 low} {s1b_n p1 low} {par p1 high} {par_n p1 low}
-                {p2 p2 high} {s2_g p2 high} {s7_g p2 high}
-                {s56_g held low}
+                {p2 p2 high} {s2d_g p2 high} {s7_g p2 high}
+                {s56_g held low} {s2_g held low} {s7b_g held low}
             }
         }
         default {

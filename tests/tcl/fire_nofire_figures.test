@@ -143,13 +143,15 @@ test fire-stray-new-gates {a bump on any new gate in a no-fire cycle is a stray 
     list [figure stray_moves strays {{1 s2_g 0.5}}] [figure stray_moves strays {{3 s56_g 0.5}}] \
         [figure stray_moves strays {{1 s1b_n 0.5}}] \
         [figure stray_moves ratio 1 strays {{1 par 0.5}}] [figure stray_moves ratio 1 strays {{3 par_n 0.5}}] \
-        [figure stray_moves ratio 1 strays {{5 s7_g 0.5}}]
-} {1 1 1 1 1 1}
+        [figure stray_moves ratio 1 strays {{5 s7_g 0.5}}] [figure stray_moves ratio 1 strays {{1 s2d_g 0.5}}]
+} {1 1 1 1 1 1 1}
 
 test fire-stray-held {a held gate that moves in a firing cycle is a stray move} {
     list [figure stray_moves strays {{0 s7_g 0.5}}] [figure stray_moves strays {{2 par 0.5}}] \
-        [figure stray_moves strays {{4 par_n 0.5}}] [figure stray_moves ratio 1 strays {{2 s56_g 0.5}}]
-} {1 1 1 1}
+        [figure stray_moves strays {{4 par_n 0.5}}] [figure stray_moves ratio 1 strays {{2 s56_g 0.5}}] \
+        [figure stray_moves strays {{0 s7b_g 0.5}}] [figure stray_moves strays {{2 s2d_g 0.5}}] \
+        [figure stray_moves ratio 1 strays {{2 s2_g 0.5}}] [figure stray_moves ratio 1 strays {{4 s7b_g 0.5}}]
+} {1 1 1 1 1 1 1 1}
 
 test fire-stuck-held {a held gate at the wrong rail is a stray move in every cycle} {
     list [figure stray_moves stuck {{s7_g 0.0}}] [figure stray_moves ratio 1 stuck {{s56_g 1.8}}]
@@ -164,7 +166,7 @@ test fire-stray-cycles {moves on two signals of one cycle count once, and two cy
 } 2
 
 test fire-stray-in-fire-cycle {a bump on a switching gate inside a firing cycle is no stray move} {
-    list [figure stray_moves strays {{2 p1 0.5}}] [figure stray_moves ratio 1 strays {{2 s2_g 0.5}}]
+    list [figure stray_moves strays {{2 p1 0.5}}] [figure stray_moves ratio 1 strays {{2 s2d_g 0.5}}]
 } {0 0}
 
 test fire-missed {a firing cycle whose gates reach only half the supply is missed} {
@@ -174,7 +176,7 @@ test fire-missed {a firing cycle whose gates reach only half the supply is misse
 test fire-missed-new-gates {a firing cycle in which one new gate stays at rest is missed} {
     list [figure missed_fires frozen {{0 s2_g}}] [figure missed_fires frozen {{2 s56_g}}] \
         [figure missed_fires ratio 1 frozen {{0 par}}] [figure missed_fires ratio 1 frozen {{4 par_n}}] \
-        [figure missed_fires ratio 1 frozen {{2 s7_g}}] [figure missed_fires ratio 1 frozen {{2 s2_g}}]
+        [figure missed_fires ratio 1 frozen {{2 s7_g}}] [figure missed_fires ratio 1 frozen {{2 s2d_g}}]
 } {1 1 1 1 1 1}
 
 test fire-missed-coarse {S1B_N must pulse in the coarse range only} {
