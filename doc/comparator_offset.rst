@@ -344,6 +344,11 @@ The seeded row (``signoff sim signoff/apusc.toml comparator_high_offset --corner
 
 The same seeds on 1 mV steps (``signoff sim signoff/apusc.toml comparator_high_offset --corner tt_27C_1v80 --at step=0.001 --schematic -j 2``, 140 cycles a sample) give -0.09, -0.09, -0.09, 1.41, 0.90 and -2.09 mV, a sigma of 1.20 mV and a worst sample of -2.09 mV, against 4 mV of sigma and 12 mV worst. Three of the six still flip in the same step, so the estimate is coarse. Twenty seeds, as ``make comparator-offset`` runs for ``comparator``, were not run for this comparator, and no split of the offset by device group was made.
 
+Narrowed input pair
+~~~~~~~~~~~~~~~~~~~
+
+The precharge refills the pair's channel and drains on every clock of the 2:3 ratio, so the comparator drew 18.9 uW at 0.9 V and 300 uA, a fifth of the 2:3 stage's loss budget. The pair was narrowed to 16 and then 12 um at 1 um length, with every other device kept. At 12 um the loss bench puts 8.3 uW in the comparator, the delay at ss_m20C_1v62 and 0.7 V is 1.12 ns, and the seeded sigma is 1.86 mV against the budget of 4 mV (Run records, section 2:3 stage losses). At 16 um the sigma was 1.51 mV and the comparator took 9.8 uW. The figures are from the schematic, and the drawn comparator lost about 1.5 ns to its wiring, so the narrower pair keeps most of the margin to 3 ns.
+
 Attempts
 ~~~~~~~~
 

@@ -580,6 +580,91 @@ Point                        Corner        Charge, VIN  Charge, VOUT   Time cons
 
 At 0.9 V from 1.62 V a full pulse carries 525 uA, so 300 uA takes a middle code of the coarse range. At the other end, a 2 ns pulse at ff_85C_1v98 and 0.8 V moves 13.58 pC from VIN and 18.97 pC into VOUT, about 19 mV on the 1 nF of decoupling, which the 30 mV ripple target at 0.8 V and 100 uA must allow for. The testbench also reads the gate charge from the drive supply and counts the VIN charge beyond two thirds of the output charge as the loss of the bottom plates and junctions. At tt_27C_1v80 and 0.9 V a firing costs 3.71 pJ in the gates, the kit buffers' own charge included, and 1.81 pJ in the plates with an 8 ns pulse, or 3.76 and 1.88 pJ with a 20 ns pulse. At 300 uA that is 30.5 and 14.9 uW at the 8.2 MHz of firings that the 8 ns pulse needs, and 14.9 and 7.5 uW at 4.0 MHz with the 20 ns pulse. With the idle controller's 31.8 uA from 1.8 V (57.2 uW, CI run of revision ef41ee4) the 8 ns case gives about 103 uW against the plan's 90 uW, so the 2:3 loss budget is not met at a code that fires on about 40% of cycles.
 
+2:3 stage losses
+----------------
+
+The 2:3 stage at 0.9 V and 300 uA gets 90 uW at tt_27C_1v80 for the controller, the switched gates and both bottom plates (Architecture, section 2:3 ratio). On revision a1041d9 the loss bench spent 140.7 uW there. Three changes bring it under the budget.
+
+- S2 and S7 are segmented by ratio. S2 (210 um) now conducts in 2:1 only, and a new segment S2D of 32 um on the new gate S2D_G takes its place in the 2:3 dump. S7 keeps its gate and shrinks to 16 um, and the new segment S7B of 144 um on S7B_G, high in 2:1 and low in 2:3, makes up the 160 um of the 2:1 charge path. S2D, S7 and S4 carry the 2:3 dump in series, and S4 at VOUT sets its time constant, so the small segments cost little charge. In 2:3 the gates of S2 and S7B stay still.
+- The nfet halves of S8 and S10 shrink from 60 to 20 um and S9 from 96 to 64 um. At 0.9 V slow and cold the pfet halves carry S8 and S10, and the nfet halves are needed only toward 0.7 V. The drivers of S7_G and PAR, and the P1 driver, which has driven only logic and wire since S2 got a driver of its own, are sized to their loads.
+- The high-range comparator's input pair narrows from 40 to 12 um at 1 um length. The precharge refills the pair's channel and drains on every 2:3 clock, so its current follows the pair's area. The clock buffer of the high-range comparator in the comparator select is halved.
+
+The loss bench splits the supply power at the code that the calibration picks. At a held code the firing rate follows the charge per firing, so a bench held at another code misreads the gates and plates. The design before the change calibrated to code 2 at tt_27C_1v80, and the design after it to code 3 (converter bench below). Each figure comes from ``signoff sim signoff/apusc.toml loss --corner tt_27C_1v80 --at vdd=1.8 --at code=CODE``, with the comparator, the delay generator and the bias extracted after ``make layout extracted``:
+
+=======================================  ===================  ==================  ==================
+Figure, uW unless marked                 a1041d9, code 2      this, code 2        this, code 3
+=======================================  ===================  ==================  ==================
+Output                                   270.2                269.7               270.2
+VIN                                      377.7                379.5               362.3
+VDDC                                     116.6                86.6                70.8
+High-range comparator                    18.9                 8.3                 8.3
+Comparator select                        3.8                  3.1                 3.1
+Delay generator                          4.0                  4.7                 4.0
+Bias                                     11.8                 11.7                11.7
+Controller                               38.3                 27.4                26.8
+Phase generator and switch gates         78.3                 59.2                44.1
+VIN beyond two thirds of the output      24.1                 20.0                14.2
+Loss                                     140.7                106.6               85.0
+Efficiency                               54.7%                57.9%               62.4%
+Decoupling's share of the output         not printed          0.4                 8.9
+=======================================  ===================  ==================  ==================
+
+The second column is the earlier design at its calibrated code and the last column the present design at its own. The present design held at code 2 fires on more cycles than at code 3 and shows what the calibration saves. The bench's efficiency counts the decoupling's energy over the window as output (``decap_uw``), so it reads up to two points above the converter bench, whose window starts and ends at the same output. ``loss_uw`` counts the charge that the stage delivered, the decoupling's included, and does not depend on the window.
+
+The switch matrix alone with ideal phases (``signoff sim signoff/apusc.toml ratio_charge --schematic --corner ss_m20C_1v62 --at vdd=1.62 --at width=21n --at cycles=24 --at settle=16 --at vref=VREF``) shows what the smaller switches cost in charge at the slowest corner:
+
+==========  ===========  =============  ===========  =============  ==============  ==============
+VOUT        VIN before   VOUT before    VIN after    VOUT after     Gates, before   Gates, after
+==========  ===========  =============  ===========  =============  ==============  ==============
+0.9 V       19.11 pC     27.20 pC       17.73 pC     25.23 pC       1.76 pC         0.96 pC
+0.7 V       51.94 pC     76.65 pC       40.97 pC     60.32 pC       1.75 pC         0.93 pC
+==========  ===========  =============  ===========  =============  ==============  ==============
+
+The charging time constant is 51.6 and 53.6 ns at 0.9 V and 65.5 and 66.8 ns at 0.7 V, before and after. 300 uA takes 15 pC a cycle.
+
+Each step was first taken on the switch matrix alone in design decks made from the ratio testbench, which are not committed. At ss_m20C_1v62, 0.9 V and a 21 ns pulse, S2D at 40 um and S7 at 20 um moved 26.28 pC into VOUT against 27.20 pC, and 24 and 12 um moved 25.57 pC. S8N and S10N at 20 um cost 1.3% beside that, and S9 at 64 um a further 2.8%. The pfet halves at 40 um cost 14% and were kept at 60 um. S4 at 72 um cut the charge by 17%, because S4 at VOUT sets the 2:3 dump, so S4 keeps 120 um.
+
+The first cut changed the switch matrix and the phase generator alone and was judged at code 2. It fired 27 times in the 40 cycles of the window against 23 before, because the smaller S8N, S10N and S9 lower the charge per firing at tt_27C_1v80, and so it read 118.4 uW (gates 59.0, plates 20.2, controller 39.2) and 56.4%. Held at code 3, which fires on 21 cycles of the 40, and with the comparator's pair at 16 um, it read 89.5 uW and 61.8%, and the converter bench gave 60.06% at code 3. The pair at 12 um and the smaller clock buffer give the figures in the table. The converter bench's own split over its window (a copy of its deck with the supplies integrated apart, not committed) gave 376.0 uW from VIN and 70.9 uW from VDDC at 20 firings in the 40 cycles, so the loss beyond the ideal two thirds of the output charge is 86.9 uW there.
+
+The converter bench from reset, with the comparator, the delay generator and the bias extracted (``signoff sim signoff/apusc.toml converter --corner CORNER --at vdd=SUPPLY --at vref=VREF --at iload=LOAD --at ratio=RATIO --at two_code=0``):
+
+=====================================  ============  =========  ===========  ==========  ==========  ===========
+Point                                  Corner        Revision   Efficiency   Mean error  Ripple      Final code
+=====================================  ============  =========  ===========  ==========  ==========  ===========
+2:3, 0.9 V, 300 uA                     tt_27C_1v80   a1041d9    55.1%        1.3 mV      22.9 mV     2
+2:3, 0.9 V, 300 uA                     tt_27C_1v80   this       60.36%       0.95 mV     14.63 mV    3
+2:3, 0.9 V, 300 uA, VIN 1.62 V         ss_m20C_1v62  this       68.81%       1.01 mV     11.25 mV    15
+2:1, 0.7 V, 300 uA                     tt_27C_1v80   a1041d9    55.57%       1.70 mV     26.46 mV    2
+2:1, 0.7 V, 300 uA                     tt_27C_1v80   this       55.95%       1.76 mV     26.51 mV    2
+2:1, 0.5 V, 100 uA                     tt_27C_1v80   a1041d9    25.85%       0.04 mV     10.92 mV    4
+2:1, 0.5 V, 100 uA                     tt_27C_1v80   this       26.12%       0.11 mV     11.43 mV    4
+=====================================  ============  =========  ===========  ==========  ==========  ===========
+
+The 2:3 point on revision a1041d9 was not run again for this record, and its figures are those recorded beside the loss bench's first split. The 2:3 ripple at tt falls with the wider code, which fires on half of the cycles. At 0.5 V and 100 uA the ripple reduction is 54.0% against 56.0% before, and every 2:1 point calibrated in 96 cycles on both revisions. The 2:3 points calibrated in 72 cycles.
+
+At ss_m20C_1v62 code 15 fires on 20 of the 40 cycles of the window, so the widest code still carries about twice the load at 0.9 V. The 2:1 points were run on revision a1041d9 and on this revision on the same machine.
+
+The blocks' own testbenches were run again:
+
+=========================================================  ============  ===================  ==================
+Testbench and point                                        Corner        a1041d9              This revision
+=========================================================  ============  ===================  ==================
+Fire and no-fire, 2:1, stray moves and missed firings      ss_m20C_1v62  0 and 0              0 and 0
+Fire and no-fire, 2:1, dead time before P1 and P2          ss_m20C_1v62  0.48 and 0.50 ns     0.43 and 0.50 ns
+Fire and no-fire, 2:3, stray moves and missed firings      ss_m20C_1v62  0 and 0              0 and 0
+Fire and no-fire, 2:3, dead time before P1 and P2          ss_m20C_1v62  0.56 and 0.48 ns     0.49 and 0.49 ns
+Charge, coarse code 15, 0.7 V, time constant               ss_m20C_1v62  7.51 ns              7.32 ns
+Charge, coarse code 15, 0.7 V                              ss_m20C_1v62  11.995 pC            11.986 pC
+Charge, fine code 15, 0.6 V                                ss_m20C_1v62  12.023 pC            12.020 pC
+Charge, fine code 15, 0.6 V, VIN 1.62 V                    ff_85C_1v98   8.894 pC             8.785 pC
+=========================================================  ============  ===================  ==================
+
+The fire and no-fire runs are ``signoff sim signoff/apusc.toml fire_nofire --corner ss_m20C_1v62 --at vdd=1.62``, which also runs the 2:3 rows, and their earlier figures are those of section Phase generator in the 2:3 ratio. The charge runs are ``signoff sim signoff/apusc.toml charge --corner CORNER --at vdd=1.62``, with ``--at vref=0.7 --at range=1`` for the coarse rows and ``--at vref=0.6`` at ff_85C_1v98, and the earlier figure at ff_85C_1v98 is the one recorded in that section. The fine charge at ff_85C_1v98 fell by 1.2%, because the lighter P1 driver and the junctions of S2D come with the new circuit, and it stays above the 8 pC of ``fine_charge_fast_hot``. The fine range's time constant from the charge testbench's default point, which no row holds, rose from 24.9 to 26.4 ns at ss_m20C_1v62 with the same charge.
+
+The high-range comparator's testbench with the 12 um pair (``signoff sim signoff/apusc.toml comparator_high --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 --at vref=0.7,0.8,0.9 -j 1``, schematic) made no wrong decision at any of the nine points. Its delay is 0.43 to 0.78 ns at tt_27C_1v80, 0.59 to 1.12 ns at ss_m20C_1v62 and 0.36 to 0.66 ns at ff_85C_1v98, the worst at 0.7 V, against 1.03 ns at ss_m20C_1v62 and 0.7 V with the 40 um pair. The kick is 0.16 mV at most, and the current 3.7 to 6.0 uA against 7.3 to 12.2 uA before. The seeded offset row (``signoff sim signoff/apusc.toml comparator_high_offset --corner tt_27C_1v80 --at vdd=1.8 --at vref=0.8 --at step=0.002 --samples 6 -j 1``) gives 1.86 mV of sigma against 4 mV, from offsets of 0.99, -0.01, -0.02, 1.99, 1.98 and -3.02 mV. One sample read a hysteresis of -1.99 mV, a flip one step apart in the two directions of the ramp.
+
+Not run for this record: the ratio change bench, the converter at ff_85C_1v98 in 2:3, the model bench (whose charge sweeps take the 2:1 switch matrix and phase generator, so its parameters in ``model/params`` were written before this change), the load bench and the full ``signoff run``.
+
 Output decoupling
 -----------------
 
