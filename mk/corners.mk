@@ -80,8 +80,8 @@ load-samples: all layout extracted
 	@cat $(LOAD_SAMPLES_OUT)/load_0.5/spec/table.md $(LOAD_SAMPLES_OUT)/load_0.65/spec/table.md
 
 # Run the own rows of the 2:3 ratio at every corner, outside CI
-# CI judges each at its binding corner. One corner runs at a time, four runs at once, and the high-range comparator
-# at 0.8 V after them. A missed row is printed, and only a run that gave no figure is an error.
+# CI judges each at its binding corner. All fourteen runs start at once. A missed row is printed, and only a run
+# that gave no figure is an error.
 RATIO_OUT_DIR ?= build/ratio
 
 .PHONY: two-three
@@ -102,7 +102,6 @@ two-three: all layout extracted
 		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.8 \
 			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=300 \
 			--out $(RATIO_OUT_DIR)/auto_high_$$corner -j 1 > $(RATIO_OUT_DIR)/auto_high_$$corner.log 2>&1 & \
-		wait; \
 	done; \
 	signoff sim signoff/apusc.toml comparator_high --corner tt_27C_1v80,ss_m20C_1v62,ff_85C_1v98 --at vref=0.8 \
 		--out $(RATIO_OUT_DIR)/comparator_high -j 3 > $(RATIO_OUT_DIR)/comparator_high.log 2>&1 & \
