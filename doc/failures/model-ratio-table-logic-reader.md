@@ -10,4 +10,4 @@ The 2:3 table was written as `point 2 ...` lines with bare code lines below them
 
 ## Fix
 
-The model bench now writes the 2:3 table in lines that begin with `#ratio_point` and `#ratio_code`, which the logic testbench skips as comments and the model reads by those keys. The numbers of the three parameter files are unchanged, and the model gives the same figures from them as before at 0.5 V, 0.59 V, 0.8 V and 0.9 V.
+The model bench now writes the 2:3 table in lines that begin with `#ratio_point` and `#ratio_code`, which a reader of the 2:1 tables skips as comments and the model reads by those keys. The logic testbench later gained its own reading of those lines, for its 2:3 cases, and still skips every other line that begins with `#`. The numbers of the three parameter files are unchanged, and the model gives the same figures from them as before at 0.5 V, 0.59 V, 0.8 V and 0.9 V.
