@@ -43,22 +43,29 @@ tcl-test:
 	tclsh tests/tcl/all.tcl
 
 # Run every configuration whole, all at once, and print each one's output in turn
-# The drawn blocks' configurations are short and run beside the whole converter's, on the cores that
-# its fault check leaves free. The target fails when any run exits other than 0 or leaves no status.
+# The drawn blocks' configurations and the logic testbench are short and run beside the whole
+# converter's, on the cores that its fault check leaves free. The target fails when any run exits
+# other than 0 or leaves no status.
 SIGNOFF_LOGS := build/signoff_logs
-signoff-run: all layout extracted
+signoff-run: all layout extracted $(LOGIC_BUILD)/pulse_calibration_tb.vvp
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 ; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
-	done; wait
+	done; \
+	( $(MAKE) -s logic-test > $(SIGNOFF_LOGS)/logic-test.log 2>&1 ; echo $$? > $(SIGNOFF_LOGS)/logic-test.status ) & \
+	wait
 	@failed=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
 		cat $(SIGNOFF_LOGS)/$$name.log; \
 		status=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null); \
 		test "$$status" = 0 || { echo "signoff run $$config: exit status '$$status'"; failed=1; }; \
-	done; test $$failed -eq 0
+	done; \
+	echo "make logic-test"; cat $(SIGNOFF_LOGS)/logic-test.log; \
+	status=$$(cat $(SIGNOFF_LOGS)/logic-test.status 2>/dev/null); \
+	test "$$status" = 0 || { echo "make logic-test: exit status '$$status'"; failed=1; }; \
+	test $$failed -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -79,4 +86,4 @@ ci-plot:
 	mkdir -p build/ci; \
 	tclsh scripts/plot_converter.tcl $$1 build/ci/converter_tt.png && echo "ci-plot: drew build/ci/converter_tt.png from $$1"
 
-test: all tcl-test logic-test signoff-run ci-plot pending
+test: all tcl-test signoff-run ci-plot pending

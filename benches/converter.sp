@@ -3,13 +3,15 @@ apusc converter bench
 .include bench_parts.sp
 
 .param vref=0.5 iload=100u two_code=0
-.param ratio=0 auto_range=0
+.param ratio=0
 * 2:3 uses the coarse range
 .param range={ratio > 0.5 ? 1 : (vref >= 0.6 ? 1 : 0)}
 * reset long enough for the widest-code window to hold a firing
 * At light load code 15 fires once in up to 61 cycles (about 61 pC at ff_85C_1v98, 0.65 V), so the
 * window spans 64 pC of load, and never less than the 16 cycles that 100 uA and above keep.
-.param widest_span={max(0.8u, 64p/max(iload, 1u))}
+.param auto_range=0
+* In automatic mode no figure reads the widest code, so the reset is kept short.
+.param widest_span={auto_range > 0.5 ? 0.1u : max(0.8u, 64p/max(iload, 1u))}
 * the figures' window is the last 40 of the cycles after release
 .param cycles=240
 .param period=50n release={0.22u+widest_span} tstop={release+cycles*period+30n}

@@ -8,7 +8,8 @@ apusc loss budget bench
 .include ../circuits/bias.sp
 .include bench_parts.sp
 
-.param vref=0.9 iload=300u code=2 ratio=1
+* the code that the calibration picks at 0.9 V and 300 uA at tt_27C_1v80 (converter bench)
+.param vref=0.9 iload=300u code=3 ratio=1
 .param range={ratio > 0.5 ? 1 : (vref >= 0.6 ? 1 : 0)}
 .param period=50n from=1.01u tstop=3.01u
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}

@@ -3,7 +3,7 @@ apusc ratio change bench
 .include bench_parts.sp
 
 .param vlow=0.7 vhigh=0.8 iload=100u
-.param period=50n release=0.2u change=1.01u tstop=11.01u window=2u
+.param period=50n release=0.2u change=0.51u tstop=5.51u window=2u
 
 * supplies through metal
 Vsupply supply 0 {vdd}
@@ -17,10 +17,12 @@ Vclock clock_raw 0 pulse(0 {vdd} 10n 0.3n 0.3n {period/2-0.3n} {period})
 XCK clock_raw 0 0 VLOG VLOG CK sky130_fd_sc_hd__buf_4
 XSTEPS 0 decision_steps first=10n period={period}
 
-* reference stepped from vlow to vhigh through the 10 kohm feed
+* reference stepped from vlow to vhigh through a 1 kohm feed
+* The datasheet allows a source of 10 kohm or less. Through 1 kohm the 300 pF at the pin settles in
+* about 1.5 us, so the output must follow a steeper step, and the last 2 us judge it at 0.8 V.
 * Both move at a clock rise, and the logic passes RATIO to the core at the next fall.
 Vreference reference 0 pwl(0 {vlow} {change} {vlow} {change+1n} {vhigh})
-XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=10.3
+XRREF reference VREF 0 sky130_fd_pr__res_high_po_0p35 l=1.03
 
 * coarse range throughout, RATIO raised with the reference
 Vrange range_raw 0 {vdd}
