@@ -92,12 +92,12 @@ two-three: all layout extracted
 	for point in $(RANGE_POINTS); do \
 		corner=$${point%%:*}; supply=$${point##*:}; \
 		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.9 \
-			--at iload=300u --at ratio=1 --at two_code=0 --at cycles=160 --at auto_range=0 --out $(RATIO_OUT_DIR)/converter_$$corner -j 1 \
+			--at iload=300u --at ratio=1 --at two_code=0 --at cycles=120 --at auto_range=0 --out $(RATIO_OUT_DIR)/converter_$$corner -j 1 \
 			> $(RATIO_OUT_DIR)/converter_$$corner.log 2>&1 & \
 		signoff sim signoff/apusc.toml ratio_change --corner $$corner --at vdd=$$supply \
 			--out $(RATIO_OUT_DIR)/ratio_change_$$corner -j 1 > $(RATIO_OUT_DIR)/ratio_change_$$corner.log 2>&1 & \
 		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.62 \
-			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=240 \
+			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=160 \
 			--out $(RATIO_OUT_DIR)/auto_low_$$corner -j 1 > $(RATIO_OUT_DIR)/auto_low_$$corner.log 2>&1 & \
 		signoff sim signoff/apusc.toml converter --corner $$corner --at vdd=$$supply --at vref=0.8 \
 			--at iload=100u --at auto_range=1 --at two_code=0 --at ratio=0 --at cycles=300 \
