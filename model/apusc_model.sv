@@ -26,7 +26,7 @@ module apusc_model #(
 );
 
     localparam int MAX_POINTS = 4;
-    localparam int MAX_LEVELS = 8;
+    localparam int MAX_LEVELS = 12;
     localparam int SWEEPS = 3;
     localparam int RATIO_SWEEP = 2;
     localparam real NS = 1e-9;

@@ -31,7 +31,9 @@ proc model_figures::first_after {list time} {
 }
 
 # Time constant of a decaying excess, from its fall between 70% and 20% of its peak
-# Taking two points on the decay leaves out the switch's turn-on.
+# Taking two points on the decay leaves out the switch's turn-on. A dump slower than the half
+# cycle (the 2:3 stack slow and cold at 0.9 V, near 14 ns) ends the window above 20%, and its
+# last sample is taken as the second point once it lies at 40% or less.
 proc model_figures::decay_tau {times excess from to} {
     set peak [waveform::maximum $times $excess $from $to]
     if {$peak <= 0} {
@@ -40,6 +42,7 @@ proc model_figures::decay_tau {times excess from to} {
     lassign [waveform::window $times $excess $from $to] windowTimes windowValues
     set high ""
     set low ""
+    set lowLevel 0.2
     set pastPeak 0
     foreach time $windowTimes value $windowValues {
         if {$value >= $peak} {set pastPeak 1}
@@ -47,10 +50,17 @@ proc model_figures::decay_tau {times excess from to} {
         if {$high eq "" && $value <= 0.7 * $peak} {set high $time}
         if {$low eq "" && $value <= 0.2 * $peak} {set low $time; break}
     }
-    if {$high eq "" || $low eq "" || $low <= $high} {
-        error "model_figures: the excess does not decay to 20% between $from and $to"
+    if {$low eq "" && $high ne ""} {
+        set lastValue [lindex $windowValues end]
+        if {$lastValue > 0 && $lastValue <= 0.4 * $peak} {
+            set low [lindex $windowTimes end]
+            set lowLevel [expr {$lastValue / $peak}]
+        }
     }
-    return [expr {($low - $high) / log(0.7 / 0.2)}]
+    if {$high eq "" || $low eq "" || $low <= $high} {
+        error "model_figures: the excess does not decay to 40% between $from and $to"
+    }
+    return [expr {($low - $high) / log(0.7 / $lowLevel)}]
 }
 
 # Charges, dump and phase timing from one charge sweep

@@ -24,7 +24,7 @@ module pulse_calibration_tb;
     localparam real FINE_VREF = 0.5;
     localparam real COARSE_VREF = 0.65;
     localparam int MAX_POINTS = 4;
-    localparam int MAX_LEVELS = 8;
+    localparam int MAX_LEVELS = 12;
     localparam real HELD_LOW_DEPTH = 0.1;
     localparam int HELD_LOW_CYCLES = 40;
     localparam int TWO_CODE_SETTLE_CYCLES = 200;

@@ -217,6 +217,26 @@ test write-params-two-one-reader {a reader that skips lines beginning with # fin
     list [lsort -unique $keys] $points
 } {{comparator_charge comparator_delay comparator_offset decap flying idle_charge point vddc vin} {0 1}}
 
+test decay-slow-window {a decay that ends the window between 20% and 40% still reads its time constant} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 250} {incr step} {
+        lappend times [expr {$step * 1e-10}]
+        lappend values [expr {exp(-$step * 1e-10 / 20e-9)}]
+    }
+    expr {abs([model_figures::decay_tau $times $values 0 25e-9] - 20e-9) < 0.2e-9}
+} 1
+
+test decay-too-slow {a decay that stays above 40% of its peak is refused} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 250} {incr step} {
+        lappend times [expr {$step * 1e-10}]
+        lappend values [expr {exp(-$step * 1e-10 / 40e-9)}]
+    }
+    model_figures::decay_tau $times $values 0 25e-9
+} -returnCodes error -match glob -result {*does not decay to 40%*}
+
 test decay-no-excess {a node that never rises above the output is refused} -body {
     model_figures::decay_tau {0 1e-9 2e-9 3e-9} {0 0 0 0} 0 3e-9
 } -returnCodes error -match glob -result {*no excess*}
