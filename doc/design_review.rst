@@ -196,12 +196,12 @@ Review of the plan beyond the specification
      - Load bench at 0.5 V without mismatch (own rows ``load_step_droop``, 30 mV or less, and ``load_step_recovery``, 35 mV or less, at ss_m20C_1v62), 27.2, 27.5 and 17.4 mV of droop at tt, ss and ff, and 27.6, 28.1 and 17.4 mV with the comparator drawn (``make operating-range``, revision 73b4984). Icarus step cases at each corner's parameters with the model as plant, the step back down, the straddle case and a release after 40 cycles held low (logic bench).
    * - A change of RATIO overshoots through a restarted search.
      - high
-     - In the logic, a change of RATIO resumes tracking from code 0, as a release of HOLD does, and RANGE_OUT and RATIO_OUT change only on the falling edge of CK. The 2:3 stage of the core is not built, so the overshoot itself is not yet shown on transistors.
-     - Logic testbench, scripted ratio cases, and the change from 0.7 V in coarse 2:1 to 0.8 V in 2:3 at 100 uA around the model with its 2:3 table, which must stay within 0.65 to 0.85 V. It gave 0.701 to 0.841 V at tt_27C_1v80 (``make logic-test``), and 0.700 to 0.828 V and 0.696 to 0.843 V with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make logic-ratio-corners``, outside CI).
+     - In the logic, a change of RATIO resumes tracking from code 0, as a release of HOLD does, and RANGE_OUT and RATIO_OUT change only on the falling edge of CK. Fast attack is kept out of 2:3 (below).
+     - Logic testbench, scripted ratio cases, and the change from 0.7 V in coarse 2:1 to 0.8 V in 2:3 at 100 uA around the model with its 2:3 table, which must stay within 0.65 to 0.85 V. It gave 0.701 to 0.841 V at tt_27C_1v80 (``make logic-test``), and 0.700 to 0.828 V and 0.696 to 0.843 V with the ss_m20C_1v62 and ff_85C_1v98 parameters (``make logic-ratio-corners``, outside CI). On transistors the ratio change testbench (own rows ``ratio_change_high`` and ``ratio_change_low``, judged at ff_85C_1v98) steps RATIO and VREF at 100 uA; see the run records, section 2:3 ratio on transistors.
    * - The 2:3 efficiency target had no loss budget, and S7 had no sizing rule.
      - medium
-     - A 2:3 loss budget of 90 uW at tt for the controller, the gates and the bottom plates. S7 is 160 um of nfet_01v8, which keeps the 2:1 charging time constant at 7.43 ns at ss_m20C_1v62 (7.13 ns without S7, 8.05 ns with 64 um). The rest of the 2:3 ratio is not built.
-     - Charge testbench, ``tau_ns`` at coarse code 15, 0.7 V, ss_m20C_1v62 (schematic, not a CI row). Ratio testbench at tt_27C_1v80, 0.9 V: 45.4 uW of gates and plates at 300 uA with an 8 ns pulse, about 103 uW with the idle controller, so the budget is not met yet. The 2:3 efficiency row does not exist yet.
+     - A 2:3 loss budget of 90 uW at tt for the controller, the gates and the bottom plates. The 2:1 charge path through C2's bottom plate is S7 (16 um) beside S7B (144 um), which conducts in 2:1 only, so the charging time constant stays at 7.32 ns at ss_m20C_1v62 (7.43 ns with one 160 um S7, 8.05 ns with 64 um). S2 (210 um) conducts in 2:1 only and S2D (32 um) carries the 2:3 dump, so the two large gates stay still in 2:3 (run records, section 2:3 stage losses).
+     - Loss testbench at 0.9 V, 300 uA, tt_27C_1v80, held at the calibrated code 3 (own row ``two_three_loss``, 90 uW or less): 85.0 uW, of which 26.8 uW controller, 44.1 uW gates and 14.2 uW bottom plates, against 140.7 uW before the segmentation. Own rows ``two_three_efficiency_typical`` (60% or more at tt) and ``two_three_efficiency`` (45% or more, judged at ff_85C_1v98), from the converter testbench. Charge testbench, ``tau_ns`` at coarse code 15, 0.7 V, ss_m20C_1v62 (not a CI row).
    * - The new rows do not fit CI's 30 minutes if each runs at every corner.
      - medium
      - Each new row is judged in CI at the corner where it binds, and ``make operating-range`` runs the other corners.
@@ -313,3 +313,50 @@ The coarse range now takes 6 of the 21 legs, so coarse code 15 is 30.5 ns at tt_
      - low
      - Open. The case stays in as a listed miss and in ``signoff/pending``.
      - Logic testbench, ``listed_misses`` 3.
+
+Found while building the 2:3 ratio
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In 2:3 code 0 carries less than twice the load at 100 uA, so pairs of firings are normal. With the ss_m20C_1v62 parameters at 0.8 V the fast attack and its return cycled between codes 0 and 8 about every 25 cycles, 12.6 mV from VREF on the mean, and on transistors at ff_85C_1v98 (revision a1041d9, before the fix) the ratio change peaked at 0.868 V with 75 mV of ripple.
+     - high
+     - Fixed. Fast attack never starts in 2:3 (note "Fast attack cycles in 2:3").
+     - Scripted ratio case and the ratio change case around the model (logic bench). Own rows ``ratio_change_high``, ``ratio_change_low``, ``two_three_ripple`` and ``two_three_mean`` on transistors.
+   * - With AUTO_RANGE high, near 0.9 V coarse 2:1 carries almost nothing while 2:3 code 0 fires on fewer than 4 of 16 cycles at light load, so the plain step rule hopped between the two, 8 setting changes in the 20 uA sweep.
+     - high
+     - Fixed. After an overload of coarse 2:1 the step down from 2:3 also waits until four firings at code 0 span more than 1.5 times the cycles they spanned after the step up (note "Automatic range hops between coarse 2:1 and 2:3 near 0.9 V").
+     - VREF sweeps from 0.45 to 0.9 V and back at 20 and 100 uA around the model (logic bench), 4 and 2 setting changes at tt_27C_1v80, none against the sweep.
+   * - At 100 uA and 1.8 V the logic never steps back down from 2:3, because 2:3 code 0 never fires on fewer than 4 of 16 cycles there, and it regulates in 2:3 down to 0.45 V, where 2:1 is more efficient.
+     - low
+     - Open. The step-down threshold is the plan's and was not changed. The datasheet tells you to lower AUTO_RANGE and select 2:1 if you move VREF down at such a load.
+     - VREF sweep at 100 uA around the model (logic bench).
+   * - The first 2:3 stage lost 140.7 uW at 0.9 V and 300 uA, tt, against the budget of 90 uW, 78.3 uW of it gate charge, because S2 (210 um) and S7 (160 um) switched on every 2:3 firing.
+     - high
+     - Fixed. S2 and S7 segmented by ratio, the nfet halves of S8 and S10 and S9 trimmed, their drivers sized to their loads, and the high-range comparator's pair narrowed from 40 to 12 um.
+     - As the loss budget row above.
+   * - The model bench's held run stopped with an unknown subcircuit once the top level took the high-range comparator and the select, because its cell list did not name them.
+     - medium
+     - Fixed. Both lists name the two blocks (note "Model bench lost its held run when the top level gained the high-range comparator").
+     - Model bench in CI at every corner.
+   * - The 2:3 sweeps and the 2:3 held run more than doubled the model bench, about 600 s a corner, which CI's model rows and the planted fault on the model row would have paid.
+     - medium
+     - The 2:3 sweeps and their agreement run only with ``ratio_table = 1``, which ``make model-params`` gives. A model run that enters 2:3 without a 2:3 table stops.
+     - CI's own time. ``make model-params``.
+   * - With AUTO_RANGE high the reset holds code 15 in fine 2:1, which near 0.8 V from 1.62 V carries almost no load, so the converter figures' widest-code window would hold no firing and fail the run. Found by reading the reset, before a run.
+     - medium
+     - The converter figures take no widest-code figures in automatic mode, and the reset there lasts 0.1 us.
+     - Tcl tests of the figure script. Own rows ``auto_range_low_*`` and ``auto_range_high_*``.
+   * - The 2:3 stage moved the 2:1 point at 0.5 V, 100 uA, tt, from code 3 to code 4, and the ripple from 9.11 to 11.43 mV and the reduction from 63.2 to 54.0%.
+     - low
+     - Open. Every 2:1 row keeps its figure within its limit (ripple 30 mV and the stretch 15 mV, reduction 40%). The cause was not split between the extra bottom-plate switches, the comparator select's delay and the phase generator's later P1.
+     - Converter testbench at tt_27C_1v80 (run records, section 2:3 stage losses). The CI rows at every corner.
+   * - A change of RATIO while P2 is on turns S5 and S6 off and S2D on through gates of about the same depth, so VOUT may see a brief path to ground through S5, S2D and S6.
+     - medium
+     - Open. RATIO moves on the falling edge of CK, and the ratio change testbench shows no dip below 0.69 V at any corner, but the overlap itself was not measured.
+     - Ratio change testbench (own rows ``ratio_change_high`` and ``ratio_change_low``).

@@ -665,6 +665,31 @@ The high-range comparator's testbench with the 12 um pair (``signoff sim signoff
 
 Not run for this record: the ratio change bench, the converter at ff_85C_1v98 in 2:3, the model bench (whose charge sweeps take the 2:1 switch matrix and phase generator, so its parameters in ``model/params`` were written before this change), the load bench and the full ``signoff run``.
 
+2:3 ratio on transistors
+------------------------
+
+``make two-three`` at revision 053fa92 ran every 2:3 and automatic range row at the three corners, all fourteen runs at once with the comparator, the delay generator and the bias extracted. The 0.9 V points calibrate from reset over 120 cycles and judge cycles 80 to 120, the automatic points over 160 (0.62 V) and 300 cycles (0.8 V), and the ratio change steps RATIO and VREF from 0.7 to 0.8 V through 1 kohm at 0.51 us and judges the last 2 us of a 5.5 us run.
+
+===============================================  ================  ================  ================
+Figure                                           tt_27C_1v80       ss_m20C_1v62      ff_85C_1v98
+===============================================  ================  ================  ================
+0.9 V, 300 uA, efficiency                        60.45%            68.79%            53.06%
+0.9 V, 300 uA, mean error                        0.49 mV           0.98 mV           1.55 mV
+0.9 V, 300 uA, ripple                            15.1 mV           11.3 mV           24.1 mV
+0.9 V, 300 uA, code and last change              3, cycle 58       8, cycle 13       2, cycle 46
+Ratio change, highest and lowest output          0.811, 0.697 V    0.803, 0.700 V    0.816, 0.701 V
+Ratio change, last code change after it          57 cycles         58 cycles         57 cycles
+0.8 V, 100 uA, ripple and mean error             8.45, 0.53 mV     8.29, 0.93 mV     8.27, 0.10 mV
+AUTO_RANGE, 0.62 V, 100 uA, ripple and mean      10.20, 0.09 mV    9.03, 0.61 mV     9.67, 0.87 mV
+AUTO_RANGE, 0.62 V, last change                  cycle 72          cycle 72          cycle 96
+===============================================  ================  ================  ================
+
+The AUTO_RANGE point at 0.8 V and 100 uA is given below. The high-range comparator at VREF 0.8 V made no wrong decision at any corner and decided in 0.53, 0.72 and 0.47 ns with 0.12, 0.10 and 0.14 mV of kick at tt, ss and ff. The loss bench at tt_27C_1v80, code 3, gave the split of the section above again, 85.0 uW. Each row is judged in CI at the corner where these runs put it closest to its limit.
+
+An earlier run of the target, at revision 13bd3ce, with 160 cycles at 0.9 V and the ratio change through the 10 kohm feed over 11 us, gave 60.37, 68.80 and 51.01% at 0.9 V. There the reference at the pin was still 3 to 12 mV below 0.8 V at the end of the run, which made the mean error of the 0.8 V point 9.3, 12.1 and 6.7 mV against the nominal reference and 0.01, 0.33 and 0.19 mV against the pin's own mean. The feed was made 1 kohm, which the datasheet allows, and the run shortened.
+
+Before the fast attack was kept out of 2:3, the ratio change at ff_85C_1v98 on revision a1041d9 (with RATIO passed through by the logic, 10 kohm feed) went between codes 0 and 8 in turns, peaked at 0.868 V and read 75.5 mV of ripple at its end (note "Fast attack cycles in 2:3"). On revision a845513, before the loss work, the 0.9 V point from reset over 240 cycles gave 55.1, 64.1 and 43.7% at tt, ss and ff.
+
 Output decoupling
 -----------------
 

@@ -236,7 +236,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make crossings` | runs each block's shortest bench at the four crossings of the corners, with the drawn blocks extracted, outside CI |
 | `make comparator-offset` | runs the comparator's offset bench over 20 fixed seeds at tt_27C_1v80 with the comparator extracted, outside CI |
 | `make load-samples` | runs the load bench at tt_27C_1v80 over 8 fixed seeds other than CI's, at 0.5 and 0.65 V, outside CI |
-| `make model-params` | runs the model bench at the three corners and copies the parameters it writes into `model/params/` |
+| `make model-params` | runs the model bench at the three corners with its 2:3 sweeps (`ratio_table=1`, which CI's model runs leave out) and copies the parameters it writes into `model/params/` |
 | `make map` | runs the real-number model alone over load and output at each corner (0.45 to 0.7 V in 2:1 and 0.7 to 0.9 V in 2:3), in the default mode, in two-code mode and held at code 15, and writes `doc/model_map.rst` and its plots |
 | `make plot-ripple-code` | runs the model held at each fine code at 0.5 V and 100 uA and plots the ripple |
 | `make logic-ratio-corners` | runs the logic testbench's ratio change and automatic range cases with the ss_m20C_1v62 and ff_85C_1v98 model parameters, outside CI (about 6 CPU minutes) |
@@ -244,8 +244,9 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 | `make noise` | runs the noise estimate at the three corners |
 | `make vref-input` | runs the VREF input bench at the three corners, one after the other (about 15 minutes for ss_m20C_1v62), and prints the capacitance at the VREF pin and the settling of a VREF step through the 10 kohm feed |
 | `make operating-range` | runs the converter at 0.5 V and 300 uA in both modes, at 0.65 V and 20 uA, and the load step at 0.5 V at every corner, outside CI, for the own rows that CI judges at one corner |
+| `make two-three` | runs the 2:3 rows (the converter at 0.9 V and 300 uA, the ratio change into 0.8 V, the automatic range at 0.62 and 0.8 V, the high-range comparator at 0.8 V) at every corner and the loss bench at tt_27C_1v80, all at once, outside CI |
 | `make plot-pulse`, `make plot-load-step` | rerun the pulse bench and the load step and redraw their plots in `doc/plots/` |
-| `make test` | runs the Tcl measurement tests, the Icarus logic test, draws the layout and merges the comparator's extraction, runs `signoff run` on every configuration in `signoff/` at once and prints their outputs in turn, draws the converter plot from signoff's typical run into `build/ci/converter_tt.png`, and prints `signoff/pending` |
+| `make test` | runs the Tcl measurement tests, draws the layout and merges the comparator's extraction, runs `signoff run` on every configuration in `signoff/` and the Icarus logic test at once and prints their outputs in turn, draws the converter plot from signoff's typical run into `build/ci/converter_tt.png`, and prints `signoff/pending` |
 
 `.ci/run` runs `make test` on a clean clone.
 
@@ -253,7 +254,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Tc
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file, and the top level `apusc.sp` |
+| `circuits/` | one subcircuit a file (the two comparators and their select, the phase generator, the switch matrix, the delay generator and the bias), and the top level `apusc.sp` |
 | `layout/` | Magic scripts that draw the delay generator, the bias and the comparator from the PDK's device generators, the helpers that two of them share, and the picture script |
 | `benches/` | ngspice decks that signoff runs |
 | `rtl/` | the calibration logic and its d_cosim wrapper |

@@ -1,20 +1,22 @@
 # apusc datasheet
 
-apusc is a 2:1 switched-capacitor step-down converter on the SKY130A PDK for the near-threshold core domain of an accelerator tile. It takes 1.62 to 1.98 V at VIN and regulates VOUT between 0.45 and 0.7 V, with an output ripple of 30 mV or less at 0.5 V. It regulates by pulse density and pulse width modulation. On each rising edge of the 20 MHz clock a StrongARM comparator decides whether the cycle fires. A firing cycle charges two 100 pF MIM flying capacitors in series from VIN through the switch S1, which conducts only for a pulse whose width a 4-bit code sets, and then dumps them in parallel into VOUT. The calibration logic picks the widest code that still fires on at least 8 of 16 cycles, so each pulse carries about twice the charge that the load takes in a cycle. The technique follows "A Variable Output Voltage Switched-Capacitor DC-DC Converter with Pulse Density and Width Modulation (PDWM) for 57% Ripple Reduction at Low Output Voltage" (IEICE Transactions on Electronics, 2011), sections on the PDWM principle and the pulse width control circuit.
+apusc is a switched-capacitor step-down converter on the SKY130A PDK for the near-threshold core domain of an accelerator tile. It takes 1.62 to 1.98 V at VIN and regulates VOUT between 0.45 and 0.7 V in its 2:1 ratio, with an output ripple of 30 mV or less at 0.5 V, and between 0.7 and 0.9 V in its 2:3 ratio. It regulates by pulse density and pulse width modulation. On each rising edge of the 20 MHz clock a StrongARM comparator decides whether the cycle fires. A firing cycle charges two 100 pF MIM flying capacitors in series from VIN through the switch S1, which conducts only for a pulse whose width a 4-bit code sets, and then dumps them in parallel into VOUT. The calibration logic picks the widest code that still fires on at least 8 of 16 cycles, so each pulse carries about twice the charge that the load takes in a cycle. The technique follows "A Variable Output Voltage Switched-Capacitor DC-DC Converter with Pulse Density and Width Modulation (PDWM) for 57% Ripple Reduction at Low Output Voltage" (IEICE Transactions on Electronics, 2011), sections on the PDWM principle and the pulse width control circuit.
 
 ```
-             +------------+ FIRE_NOW +------------+ P1 P2 S1A_N S1B_N +---------------+
- VREF, VOUT >| comparator |--------->| nonoverlap |------------------>| switch_matrix |--> VOUT
- CK -------->| + SR latch |    CK -->| + drivers  |                   | S1 S2 S4 S5 S6|<-- VIN
-             +-----+------+          +--+-----^---+                   | C1 C2 (MIM)   |
-                   | FIRE            P1 |     | PW_N                  +---------------+
-                   v                    v     |
-          +-------------------+ CODE +-----------------+  IBIAS  +------+
- RANGE -->| pulse_calibration |----->| delay_generator |<--------| bias |
- RST_N -->|  (SystemVerilog)  |      | (RANGE too)     |         +------+
- TWO_CODE>|                   |      +-----------------+
-          +---------+---------+
-                    | EVERY_CYCLE to nonoverlap
+              +-------------------+ FIRE_NOW +------------+ P1 P2 S1A_N S1B_N +-----------------+
+ VREF, VOUT ->| comparator        |--------->| nonoverlap |------------------>| switch_matrix   |--> VOUT
+ CK --------->| comparator_high   |    CK -->| + drivers  | S2_G S56_G S7_G   | S1 S2 S4 to S10 |<-- VIN
+ RATIO ------>| comparator_select |          |            | PAR PAR_N         | C1 C2 (MIM)     |
+              +---------+---------+          +--+-----^---+                   +-----------------+
+                        | FIRE             P1 |     | PW_N
+                        v                     v     |
+             +-------------------+  CODE  +-----------------+  IBIAS  +------+
+ RANGE ----->| pulse_calibration |------->| delay_generator |<--------| bias |
+ RATIO ----->| (SystemVerilog)   |        | (RANGE too)     |         +------+
+ AUTO_RANGE >|                   |        +-----------------+
+ RST_N ----->|                   |--> RANGE_OUT, RATIO_OUT to the core's RANGE and RATIO
+ TWO_CODE -->|                   |--> EVERY_CYCLE to nonoverlap
+             +-------------------+
 ```
 
 The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibration logic is the module `pulse_calibration` in `rtl/pulse_calibration.sv`, and `model/apusc_model.sv` is a real-number model of both for your chip-level simulations.
@@ -28,8 +30,8 @@ The analog core is the subcircuit `apusc` in `circuits/apusc.sp`. The calibratio
 | VIN | supply | 1.62 to 1.98 V | power stage input, S1 source |
 | VDDC | supply | same as VIN | comparator, phase generator, delay generator and bias |
 | GND | supply | 0 V | ground, and through S7 the bottom plate of C2 |
-| VOUT | output | 0.45 to 0.7 V | regulated output to the core domain |
-| VREF | input | 0.45 to 0.7 V | target for VOUT, held on about 290 to 345 pF inside the comparator (see VREF input) |
+| VOUT | output | 0.45 to 0.9 V | regulated output to the core domain |
+| VREF | input | 0.45 to 0.9 V | target for VOUT, held on about 290 to 345 pF inside the comparator (see VREF input) |
 | CK | input | VDDC logic levels | 20 MHz clock, 50% duty |
 | RANGE | input | VDDC logic levels | high selects the coarse pulse step, for VREF of 0.6 V and above. Driven by the calibration logic's RANGE_OUT |
 | RATIO | input | VDDC logic levels | high selects 2:3 and the high-range comparator, low 2:1. Driven by the calibration logic's RATIO_OUT |
@@ -63,12 +65,66 @@ VIN and VDDC may be tied to one supply, as every testbench does. They are separa
 |---|---|---|---|---|
 | VIN and VDDC | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
-| VREF and VOUT | 0.45 | | 0.7 | V |
+| VREF and VOUT, 2:1 | 0.45 | | 0.7 | V |
+| VREF and VOUT, 2:3 | 0.7 | | 0.9 | V |
 | Load current | 20 | | 300 | uA |
 | Clock frequency | | 20 | | MHz |
 | Output decoupling | 1.0 | | | nF |
 
 Every figure in this datasheet is taken at the three corners tt_27C_1v80, ss_m20C_1v62 (slow devices, -20 C, 1.62 V, resistors and capacitors high) and ff_85C_1v98 (fast devices, 85 C, 1.98 V, resistors and capacitors low).
+
+## Ratios and ranges
+
+The switch matrix runs in one of two ratios, and the delay generator in one of two pulse ranges. You select them on RANGE and RATIO of the calibration logic, or let the logic pick them with AUTO_RANGE high (Calibration, section Range and ratio). The 2:3 ratio always takes the coarse range.
+
+| Setting | RATIO | RANGE | VOUT | Ideal output | Comparator |
+|---|---|---|---|---|---|
+| fine 2:1 | low | low | 0.45 to 0.6 V | VIN / 2 | `comparator`, PMOS input pair |
+| coarse 2:1 | low | high | 0.6 to 0.7 V | VIN / 2 | `comparator`, PMOS input pair |
+| coarse 2:3 | high | high | 0.7 to 0.9 V | 2 VIN / 3 | `comparator_high`, NMOS input pair |
+
+In 2:3 the bottom plate of C2 leaves ground for node B2, and the phases join the two capacitors as below. S1 is the pulsed switch in both ratios, so the code sets the charge of a firing in both.
+
+| Phase | 2:1 | 2:3 |
+|---|---|---|
+| P1, charge | S1, S2 and S7: C1 and C2 in series from VIN to ground | S1, S9, S8 and S10: C1 and C2 in parallel from VIN to VOUT |
+| P2, dump | S4, S5, S6 and S7: C1 and C2 in parallel across VOUT | S7, S2 and S4: C2 and C1 in series from ground to VOUT |
+
+In 2:3 the charge that a firing takes from VIN passes through the output in P1, and the series dump in P2 adds half as much again, so the stage draws two thirds of the output current from VIN and is at most 75% efficient at 0.9 V from 1.8 V. The comparator select (`circuits/comparator_select.sp`) clocks only the comparator of the selected ratio and holds the other in reset, where it draws no current. RATIO moves on the falling edge of CK, while both comparator clocks are low. The phase generator keeps dead time between the P1 and P2 groups of switches in both ratios.
+
+## 2:3 ratio
+
+From 0.7 to 0.9 V the 2:3 ratio carries the output (transistors with the comparator, the delay generator and the bias extracted, `make two-three` at revision 053fa92, where the 0.9 V runs calibrate from reset over 120 cycles and are judged over the last 40):
+
+| Figure | tt_27C_1v80 | ss_m20C_1v62 | ff_85C_1v98 | Limit |
+|---|---|---|---|---|
+| Efficiency at 0.9 V, 300 uA, controller included | 60.4% | 68.8% | 53.1% | 60% at tt, 45% at every corner |
+| Mean output at 0.9 V, 300 uA, from VREF | 0.49 mV | 0.98 mV | 1.55 mV | within 35 mV |
+| Ripple at 0.9 V, 300 uA | 15.1 mV | 11.3 mV | 24.1 mV | |
+| Calibrated code at 0.9 V, 300 uA | 3 | 8 | 2 | |
+| Output after RATIO rises at 0.7 V and VREF moves to 0.8 V, 100 uA | 0.697 to 0.811 V | 0.700 to 0.803 V | 0.701 to 0.816 V | 0.65 to 0.85 V |
+| Ripple at 0.8 V, 100 uA, at the end of that run | 8.45 mV | 8.29 mV | 8.27 mV | 30 mV or less |
+| Mean output at 0.8 V, 100 uA, from VREF | 0.53 mV | 0.93 mV | 0.10 mV | within 35 mV |
+| High-range comparator at VREF 0.8 V, 2 mV overdrive: decision time | 0.53 ns | 0.72 ns | 0.47 ns | 3 ns or less |
+| High-range comparator: VREF kick | 0.12 mV | 0.10 mV | 0.14 mV | 2 mV or less |
+| High-range comparator: supply current | 4.6 uA | 4.0 uA | 5.7 uA | |
+
+The ratio change testbench raises RATIO at a clock rise while VREF steps from 0.7 to 0.8 V through a 1 kohm feed, so the output must follow a steeper step than the 10 kohm feed would give, and the last 2 us of the 5.5 us run judge the 0.8 V point. At 1.62 V the widest 2:3 code still carries 300 uA at 0.9 V, but there the series dump decays with about 14 ns and does not finish within the low half of the clock.
+
+The loss testbench splits the power at 0.9 V and 300 uA, tt_27C_1v80, held at the calibrated code 3 (`make two-three` at revision 053fa92). Each block takes VDDC through an ammeter of its own, and the bottom-plate share is what VIN gives beyond two thirds of the output charge:
+
+| Loss | Power |
+|---|---|
+| High-range comparator | 8.3 uW |
+| Comparator select | 3.1 uW |
+| Delay generator | 4.0 uW |
+| Bias | 11.7 uW |
+| Controller in all | 26.8 uW |
+| Switch gates (the phase generator's supply) | 44.1 uW |
+| Bottom plates and any conduction overlap | 14.2 uW |
+| Total, against the budget of 90 uW | 85.0 uW |
+
+Held at code 2 the total is 106.6 uW (`make two-three` at revision 13bd3ce), because each firing carries less charge and the stage fires more often for the same load. The 2:1 ratio remains the better choice at 0.7 V, where it is 9 to 14 points more efficient in the Model map.
 
 ## Calibration
 
@@ -221,7 +277,7 @@ The model is checked against transistors once a CI run at each corner. The model
 | ss_m20C_1v62 | 9.10 mV | 9.08 mV | 0.2% |
 | ff_85C_1v98 | 9.44 mV | 9.88 mV | 4.5% |
 
-The model testbench also holds the model and the transistors at the model's 2:3 code at 0.8 V and 100 uA and prints both ripples, which no row judges. With the parameters in `model/params` both are held at code 0, and the model gives 9.90, 9.13 and 10.48 mV against the transistors' 9.16, 8.40 and 9.45 mV at tt, ss and ff, a difference of 8.1, 8.7 and 10.9% (Run records, section Model bench). Note that in 2:3 the model keeps the low-range comparator's delay and offset, although the high-range comparator decides there, and that it holds the output decoupling at its 0.7 V value above 0.7 V.
+With `ratio_table=1`, as `make model-params` runs it, the model testbench also sweeps the 2:3 table and holds the model and the transistors at the model's 2:3 code at 0.8 V and 100 uA, and prints both ripples, which no row judges. CI's model runs leave the 2:3 part out, because it doubles the bench's time. With the parameters of revision ec22502 both were held at code 0, and the model gives 9.90, 9.13 and 10.48 mV against the transistors' 9.16, 8.40 and 9.45 mV at tt, ss and ff, a difference of 8.1, 8.7 and 10.9% (Run records, section Model bench). Note that in 2:3 the model keeps the low-range comparator's delay and offset, although the high-range comparator decides there, and that those parameters hold the output decoupling at its 0.7 V value above 0.7 V.
 
 The model's efficiency at 0.7 V and 300 uA is 54.1, 63.3 and 43.4% in the Model map, with the gate charge of the 2:3 switches in its 2:1 tables. The transistors gave 56.2, 67.4 and 47.1% in the CI run named under the table above, before the 2:3 switches joined the switch matrix, and the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 34.8 mV at the three corners, and two-code mode gives 12.0 to 17.9 mV there. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.7 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 3.6, 2.2 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
 
@@ -319,16 +375,17 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 
 ## Not met, and limits of this datasheet
 
-- The comparator decides in 12.2 ns at ss_m20C_1v62 and VREF 0.9 V, against the 3 ns that the own row `comparator_delay_high` asks for the 2:3 ratio (pending). It meets 3 ns over the 2:1 range, 0.45 to 0.7 V.
-- The phase generator and the switch matrix are simulated from their schematics with estimated wire loads. They are not drawn.
+- The PMOS-input comparator decides in 12.2 ns at ss_m20C_1v62 and VREF 0.9 V, against the 3 ns of the own row `comparator_delay_high` (pending). It meets 3 ns over the 2:1 range, 0.45 to 0.7 V, and the NMOS-input `comparator_high` decides the 2:3 range.
+- The phase generator, the switch matrix, the high-range comparator and the comparator select are simulated from their schematics with estimated wire loads. They are not drawn.
 - The whole-circuit testbenches resolve each comparator decision to within 0.0001 mV of a 0.05 ns step cap on the resolution testbench's ramp at 0.5 V (row `decision_resolution`), and a ripple figure still carries the spread of its firing pattern.
 - The noise figures are estimates from `.noise` and no transient carries noise.
 - LVS of the routed logic is not run.
 - In the default mode at 0.5 V and 300 uA the transistors give 31.6 and 30.7 mV of ripple at ss_m20C_1v62 and ff_85C_1v98, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.4 to 15.9 mV there (Modes, above).
 - Two-code mode does not regulate below about 100 uA at 0.5 V.
 - Fast attack is armed only by a quiet window (fewer than 4 firings) or a sparse one at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
-- The 2:3 ratio that extends the output range is not built.
-- A change of RATIO and the automatic range and ratio are shown only in Icarus, with the real-number model as plant. No transistor run with AUTO_RANGE high or with a change of RATIO was made.
+- A change of RATIO while P2 is on may give VOUT a brief path to ground through S5, S2D and S6, because S5 and S6 turn off as S2D turns on. The ratio change testbench shows no dip below 0.69 V, but the overlap itself was not measured.
+- The efficiency at 0.9 V and 300 uA meets 60% at tt_27C_1v80 by 0.4 points only.
+- `make model-params` at revision 053fa92 stopped at ss_m20C_1v62 on the 2:3 dump at 0.9 V, which decays with about 14 ns, slower than the bench's window allowed. The bench now reads such a dump from the window's end.
 - With AUTO_RANGE high at 100 uA from 1.8 V the logic stays in 2:3 once it has stepped there, down to 0.45 V, because 2:3 code 0 never fires on fewer than 4 of 16 cycles at that load (logic testbench, model at tt_27C_1v80).
 - Fast attack never starts in 2:3, so a load step in 2:3 is followed by runs of four alone. No load step in 2:3 was run.
 - The testbench loads of the logic bench are chosen for the tt_27C_1v80 model parameters. CI runs the logic only with those.
