@@ -760,6 +760,8 @@ Both rows stay within their limits (20% and 35 mV), against 11.88, 1.60 and 4.86
 
 ``make map`` runs 126 model points in about 4 minutes with four runs at once, and ``make plot-ripple-code`` 48 held points in about one minute. With the 2:3 rows from 0.7 to 0.9 V, ``make map MAP_JOBS=2`` at revision a15b787 ran 693 model points in 25 minutes of wall time and 48 CPU minutes.
 
+After the 2:3 stage was segmented (section 2:3 stage losses), ``make model-params`` at revision 053fa92 stopped. Its parameter files had ten decoupling levels, since the decoupling bench now reaches 0.9 V, and the model and the logic testbench held eight, so the model refused them at tt and ff. At ss_m20C_1v62 the series stack of 2:3 at 0.9 V decayed with about 14 ns and had not fallen to 20% of its peak by the end of the low half cycle. Both now hold twelve levels, and the dump time constant is read from the window's end when it lies between 20% and 40% of the peak (Tcl tests ``decay-slow-window`` and ``decay-too-slow``). ``make model-params`` at revision 028516b then wrote the three parameter files in ``model/params/``. With them the model ripple agreement at 0.5 V and 100 uA is 5.60, 2.74 and 4.55% and the fine range's heavy point 3.68, 2.18 and 4.87 mV from VREF at tt, ss and ff, and the 2:3 agreement at 0.8 V and 100 uA, held at code 0, is 9.1, 10.1 and 10.4% (model 8.09, 7.84 and 8.83 mV, transistors 7.41, 7.12 and 8.00 mV). A run of the model bench at tt_27C_1v80 without the 2:3 part, as CI runs it, gave the same 5.60% and 3.68 mV.
+
 Routed logic
 ------------
 

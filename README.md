@@ -72,6 +72,21 @@ The project's own rows hold the cases that the specification's rows could miss. 
 | The droop in the 4 mismatch samples of the mean output runs, printed (stretch) | 30 mV or less | 17.8 to 28.0 mV | 17.8 to 27.9 mV | 17.7 to 27.9 mV |
 | Ripple of the calibrated code at 0.65 V, 20 uA, below the widest code's | reduction 0% or more | | 61.9% | |
 
+The 2:3 ratio carries the output from 0.7 to 0.9 V, and AUTO_RANGE lets the logic choose the range and the ratio (datasheet, sections Ratios and ranges and 2:3 ratio). CI judges each of its own rows at the corner where it binds, and `make two-three` runs them at every corner. The figures below come from `make two-three` at revision 053fa92, with the comparator, the delay generator and the bias extracted:
+
+| Own row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Efficiency at 0.9 V, 300 uA in 2:3, controller included | 60% or more at tt, 45% or more | 60.4% | 68.8% | 53.1% |
+| Mean output at 0.9 V, 300 uA in 2:3 | within 35 mV | 0.5 mV | 1.0 mV | 1.6 mV |
+| Output after RATIO rises at 0.7 V and VREF moves to 0.8 V, 100 uA | 0.65 to 0.85 V | 0.697 to 0.811 V | 0.700 to 0.803 V | 0.701 to 0.816 V |
+| Ripple and mean at 0.8 V, 100 uA in 2:3, at the end of that run | 30 mV, within 35 mV | 8.5 and 0.5 mV | 8.3 and 0.9 mV | 8.3 and 0.1 mV |
+| AUTO_RANGE from reset, 0.62 V, 100 uA: ripple and mean | 30 mV, within 35 mV | 10.2 and 0.1 mV | 9.0 and 0.6 mV | 9.7 and 0.9 mV |
+| AUTO_RANGE from reset, 0.8 V, 100 uA: ripple and mean | 30 mV, within 35 mV | 6.0 and 0.4 mV | 7.2 and 0.4 mV | 9.5 and 0.3 mV |
+| Loss of the 2:3 stage at 0.9 V, 300 uA, calibrated code 3 | 90 uW or less | 85.0 uW | | |
+| High-range comparator at VREF 0.8 V: decision time and kick | 3 ns, 2 mV | 0.53 ns, 0.12 mV | 0.72 ns, 0.10 mV | 0.47 ns, 0.14 mV |
+
+With AUTO_RANGE high at 0.8 V the logic keeps fine 2:1 at tt and ff and steps through coarse 2:1 to 2:3 at ss, where its last code change comes at cycle 225. At 0.62 V it keeps fine 2:1 at every corner.
+
 At 0.5 V and 300 uA the default mode gives 25.8, 31.6 and 30.7 mV of ripple and two-code mode 12.4, 15.0 and 15.9 mV at tt, ss and ff, at 39.7, 47.6 and 32.5% against 36.6, 44.3 and 30.0% efficiency (`make operating-range` at revision 73b4984, with the comparator drawn; Run records, section Operating range). None of the twelve mismatch samples of that CI run droops more than 30 mV after the load step. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
 
 The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.29 and 0.49 ns, `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, and `signoff/comparator.toml` gives the comparator's systematic offset at 0.34, 0.16 and 0.59 mV, at tt, ss and ff. All three are clean in DRC and match in LVS.

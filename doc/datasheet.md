@@ -124,7 +124,7 @@ The loss testbench splits the power at 0.9 V and 300 uA, tt_27C_1v80, held at th
 | Bottom plates and any conduction overlap | 14.2 uW |
 | Total, against the budget of 90 uW | 85.0 uW |
 
-Held at code 2 the total is 106.6 uW (`make two-three` at revision 13bd3ce), because each firing carries less charge and the stage fires more often for the same load. The 2:1 ratio remains the better choice at 0.7 V, where it is 9 to 14 points more efficient in the Model map.
+Held at code 2 the total is 106.6 uW (`make two-three` at revision 13bd3ce), because each firing carries less charge and the stage fires more often for the same load. The 2:1 ratio remains the better choice at 0.7 V, where it is 8 to 12 points more efficient in the Model map.
 
 ## Calibration
 
@@ -277,9 +277,9 @@ The model is checked against transistors once a CI run at each corner. The model
 | ss_m20C_1v62 | 9.10 mV | 9.08 mV | 0.2% |
 | ff_85C_1v98 | 9.44 mV | 9.88 mV | 4.5% |
 
-With `ratio_table=1`, as `make model-params` runs it, the model testbench also sweeps the 2:3 table and holds the model and the transistors at the model's 2:3 code at 0.8 V and 100 uA, and prints both ripples, which no row judges. CI's model runs leave the 2:3 part out, because it doubles the bench's time. With the parameters of revision ec22502 both were held at code 0, and the model gives 9.90, 9.13 and 10.48 mV against the transistors' 9.16, 8.40 and 9.45 mV at tt, ss and ff, a difference of 8.1, 8.7 and 10.9% (Run records, section Model bench). Note that in 2:3 the model keeps the low-range comparator's delay and offset, although the high-range comparator decides there, and that those parameters hold the output decoupling at its 0.7 V value above 0.7 V.
+With `ratio_table=1`, as `make model-params` runs it, the model testbench also sweeps the 2:3 table and holds the model and the transistors at the model's 2:3 code at 0.8 V and 100 uA, and prints both ripples, which no row judges. CI's model runs leave the 2:3 part out, because it doubles the bench's time. With the parameters in `model/params`, written by `make model-params` at revision 028516b, both are held at code 0, and the model gives 8.09, 7.84 and 8.83 mV against the transistors' 7.41, 7.12 and 8.00 mV at tt, ss and ff, a difference of 9.1, 10.1 and 10.4% (Run records, section Model bench). Note that in 2:3 the model keeps the low-range comparator's delay and offset, although the high-range comparator decides there, and that those parameters hold the output decoupling at its 0.7 V value above 0.7 V.
 
-The model's efficiency at 0.7 V and 300 uA is 54.1, 63.3 and 43.4% in the Model map, with the gate charge of the 2:3 switches in its 2:1 tables. The transistors gave 56.2, 67.4 and 47.1% in the CI run named under the table above, before the 2:3 switches joined the switch matrix, and the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 34.8 mV at the three corners, and two-code mode gives 12.0 to 17.9 mV there. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.7 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 3.6, 2.2 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
+The model's efficiency at 0.7 V and 300 uA is 54.6, 64.3 and 43.9% in the Model map, with the gate charge of the 2:3 switches in its 2:1 tables, and the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 34.8 mV at the three corners, and two-code mode gives 12.0 to 17.9 mV there. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.7 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 3.6, 2.2 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
 
 The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V in 2:1, 0.7 to 0.9 V in 2:3) at each corner, in the default mode, in two-code mode and held at code 15, and writes the maps into the Model map document. The ripple against load in the default mode:
 
@@ -287,7 +287,7 @@ The model alone records what is too long for transistors. `make map` runs it ove
 
 ![Efficiency map, model](plots/model_efficiency_map.png)
 
-The efficiency against the output at 100 and 300 uA shows where 2:3 takes over. At 0.7 V and 300 uA the 2:1 ratio is 9 to 14 points more efficient, so 2:3 pays only above the 2:1 stage's headroom. At 0.9 V and 300 uA the model gives 53.7, 66.9 and 45.6% at tt, ss and ff in the default mode, against 68.3, 66.9 and 59.4% with code 15 held, because the calibrated code 2 at tt fires more often and each firing costs its gate charge:
+The efficiency against the output at 100 and 300 uA shows where 2:3 takes over. At 0.7 V and 300 uA the 2:1 ratio is 8 to 12 points more efficient (54.6, 64.3 and 43.9% against 42.9, 53.9 and 36.3% at tt, ss and ff), so 2:3 pays only above the 2:1 stage's headroom. At 0.9 V and 300 uA the model gives 57.9, 69.4 and 47.0% in the default mode, against 67.8, 69.2 and 59.1% with code 15 held, because the calibrated code fires more often and each firing costs the gates' charge. On transistors the converter testbench gave 60.4, 68.8 and 53.1% there (section 2:3 ratio).
 
 ![Efficiency against output, both ratios, model](plots/model_efficiency_vout.png)
 
