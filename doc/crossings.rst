@@ -21,13 +21,14 @@ You run every crossing with::
 
     make crossings
 
-The target draws the layout and runs ``signoff sim`` on ``mk/corners.toml`` with the comparator, fire_nofire, charge, pulse and startup testbenches at the four corners, prints each run's figures and the rows that they meet or miss, and leaves the table in ``build/corners/crossings/spec/table.md``. A missed row is printed and does not stop the target, while a run that gives no figure does. The configuration lies outside ``signoff/``, so CI never runs it. It gives the three drawn blocks, the comparator, the delay generator and the bias, their layout, as ``signoff/apusc.toml`` does, so they are simulated from their extraction (capacitance only) and the phase generator and the switch matrix from their schematics. Before the comparator was drawn, the crossings ran every block on its schematic.
+The target draws the layout and runs ``signoff sim`` on ``mk/corners.toml`` with the comparator, comparator_high, fire_nofire, charge, pulse and startup testbenches at the four corners, prints each run's figures and the rows that they meet or miss, and leaves the table in ``build/corners/crossings/spec/table.md``. A missed row is printed and does not stop the target, while a run that gives no figure does. The configuration lies outside ``signoff/``, so CI never runs it. It gives the three drawn blocks, the comparator, the delay generator and the bias, their layout, as ``signoff/apusc.toml`` does, so they are simulated from their extraction (capacitance only) and the phase generator and the switch matrix from their schematics. Before the comparator was drawn, the crossings ran every block on its schematic.
 
 ========================  ================  =============================================================
 Block                     Testbench         Rows
 ========================  ================  =============================================================
 comparator                comparator        ``comparator_decisions``, ``comparator_delay``, ``comparator_kick`` at VREF 0.5 and 0.7 V, and at 0.9 V ``comparator_decisions``, ``comparator_kick`` and ``comparator_delay_high``
-phase generator, gating   fire_nofire       ``fire_nofire_stray``, ``fire_nofire_missed``
+high-range comparator     comparator_high   ``comparator_high_decisions``, ``comparator_high_delay``, ``comparator_high_kick`` at VREF 0.7, 0.8 and 0.9 V
+phase generator, gating   fire_nofire       ``fire_nofire_stray``, ``fire_nofire_missed``, and in 2:3 at VREF 0.8 V ``fire_nofire_stray_two_three``, ``fire_nofire_missed_two_three``
 switch matrix             charge            ``fine_charge`` (fine code 15 at VOUT 0.6 V, 8 pC or more, at the corner's own supply)
 delay generator           pulse             ``pulse_fine_monotonic``, ``pulse_coarse_monotonic``, ``pulse_fine_min``, ``pulse_coarse_max``
 bias                      startup           ``bias_startup``
@@ -88,3 +89,31 @@ Corner                    Fine (ns)   Fine step     Coarse (ns)    Coarse step  
 Steps are in ns and IBIAS in uA. Fine code 0 stays at 1.23 ns or less against 2 ns, and coarse code 15 at 27.39 ns or more against 20 ns, fast and hot at 1.62 V. The largest fine step, 0.91 ns at ``ss_m20C_1v62_rclow``, is above the plan's 0.7 ns, which is a budget at the typical corner only, but a wide step is what lets tracking hop between neighbouring codes.
 
 Bias, after a 1 us ramp of VDDC: settled in 0.96, 0.96, 0.97 and 0.95 us at ``ss_m20C_1v98``, ``ff_85C_1v62``, ``ss_m20C_1v62_rclow`` and ``ff_85C_1v98_rchigh``, with 3.54, 3.09, 2.50 and 3.82 uA, so ``bias_startup`` is met at every crossing.
+
+The 2:3 stage
+-------------
+
+The high-range comparator and the fire and no-fire testbench in both ratios ran once at the four crossings at revision 25546d2 (``signoff sim mk/corners.toml comparator_high fire_nofire --corner ss_m20C_1v98,ff_85C_1v62,ss_m20C_1v62_rclow,ff_85C_1v98_rchigh -j 4``, at the lowest priority beside a CI run), with the comparator, the delay generator and the bias extracted and the other blocks from their schematics. The other testbenches of the target were not run again at that revision.
+
+High-range comparator, at 2 mV from VREF on alternate cycles, 60 cycles:
+
+========================  ====  =====  =====  =====  ===========
+Corner                    VREF  Wrong  Delay  Kick   Current
+========================  ====  =====  =====  =====  ===========
+``ss_m20C_1v98``          0.7   0      1.03   0.08   4.37 uA
+``ss_m20C_1v98``          0.8   0      0.59   0.10   4.69 uA
+``ss_m20C_1v98``          0.9   0      0.44   0.12   5.04 uA
+``ff_85C_1v62``           0.7   0      0.65   0.11   4.37 uA
+``ff_85C_1v62``           0.8   0      0.50   0.13   4.69 uA
+``ff_85C_1v62``           0.9   0      0.43   0.15   5.04 uA
+``ss_m20C_1v62_rclow``    0.7   0      1.12   0.08   3.65 uA
+``ss_m20C_1v62_rclow``    0.8   0      0.72   0.10   4.00 uA
+``ss_m20C_1v62_rclow``    0.9   0      0.59   0.13   4.37 uA
+``ff_85C_1v98_rchigh``    0.7   0      0.66   0.11   5.50 uA
+``ff_85C_1v98_rchigh``    0.8   0      0.47   0.13   5.76 uA
+``ff_85C_1v98_rchigh``    0.9   0      0.36   0.15   6.00 uA
+========================  ====  =====  =====  =====  ===========
+
+Delay is in ns and kick in mV. Every high-range comparator row is met at every crossing, and the slowest decision, 1.12 ns at 0.7 V, is at ``ss_m20C_1v62_rclow``.
+
+Fire and no-fire, 12 alternate cycles at 5 mV: no stray move and no missed firing at any crossing in either ratio. The dead times before P1 and before P2 are 0.26 and 0.30 ns at ``ss_m20C_1v98``, 0.26 and 0.32 ns at ``ff_85C_1v62``, 0.43 and 0.50 ns at ``ss_m20C_1v62_rclow`` and 0.19 and 0.24 ns at ``ff_85C_1v98_rchigh`` in 2:1, and 0.29 and 0.29, 0.30 and 0.33, 0.50 and 0.48, and 0.21 and 0.23 ns in 2:3.

@@ -232,6 +232,8 @@ The table gives every row of the specification and of the project's own checks, 
 Every figure in this table comes from the run of `.ci/run` on a clean clone of revision ef41ee4, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
 <!-- end of rows -->
 
+The table predates the 2:3 ratio. The run of `.ci/run` on a clean clone of revision 25546d2, the first with the 2:3 ratio, failed (Not met, below), and `scripts/datasheet_rows.tcl` refuses its values because one own row, `two_three_mean`, has none, so the table was not written again. The 2:3 and automatic rows are given in section 2:3 ratio, from `make two-three`.
+
 ## Real-number model
 
 `model/apusc_model.sv` models the converter with its calibration logic for chip-level simulation. It reads like its equations. At each rising edge of CK the comparator compares VOUT with VREF plus its offset, and its held output FIRE follows after the comparator's delay. In a firing cycle the flying capacitors leave the output when P2 falls, and at the falling edge of CK they return charged by
@@ -385,6 +387,7 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 - Fast attack is armed only by a quiet window (fewer than 4 firings) or a sparse one at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
 - A change of RATIO while P2 is on may give VOUT a brief path to ground through S5, S2D and S6, because S5 and S6 turn off as S2D turns on. The ratio change testbench shows no dip below 0.69 V, but the overlap itself was not measured.
 - The efficiency at 0.9 V and 300 uA meets 60% at tt_27C_1v80 by 0.4 points only.
+- The run of `.ci/run` on a clean clone of revision 25546d2 took 49 minutes 29 seconds, over CI's 30 minutes, and failed: signoff refused the ratio change's mean error, which has no `as_printed` entry, and the S1A fault patch no longer applied to the segmented switch matrix. Both are mended on the next revision, which has not been through `.ci/run`.
 - `make model-params` at revision 053fa92 stopped at ss_m20C_1v62 on the 2:3 dump at 0.9 V, which decays with about 14 ns, slower than the bench's window allowed. The bench now reads such a dump from the window's end.
 - With AUTO_RANGE high at 100 uA from 1.8 V the logic stays in 2:3 once it has stepped there, down to 0.45 V, because 2:3 code 0 never fires on fewer than 4 of 16 cycles at that load (logic testbench, model at tt_27C_1v80).
 - Fast attack never starts in 2:3, so a load step in 2:3 is followed by runs of four alone. No load step in 2:3 was run.
