@@ -19,7 +19,7 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-The CI run on a clean clone of revision 25546d2, the first with the 2:3 ratio, took 49 minutes 29 seconds of wall time and 344 CPU minutes on 8 cores, over the 30 minutes that CI is allowed (note "CI over its time with the 2:3 ratio"). It ended in SIGNOFF FAIL for the whole converter and in SIGNOFF PASS for the drawn comparator, delay generator and bias, and the logic testbench passed beside them. The spec check failed the own row `two_three_mean` (signoff read its 0.93 mV as a figure not printed in mV, because the ratio change bench had no `as_printed` entry) and the pending `comparator_delay_high`, and the fault check could not apply the S1A fault patch to the segmented switch matrix. Both are mended on revision bbea907, which has not been through `.ci/run`. The datasheet's table of rows comes from that run. Each 2:1 whole-circuit run took about twice the CPU time of before, because the 2:3 switches, their drivers, the high-range comparator and the comparator select are simulated in every run, although they are static in 2:1. The items open in `signoff/pending`, which `make test` prints, are the PMOS-input comparator's decision at VREF 0.9 V, which the high-range comparator now serves, and one listed miss of the logic testbench. The datasheet is `doc/datasheet.md`.
+The CI run on a clean clone of revision 25546d2, the first with the 2:3 ratio, took 49 minutes 29 seconds of wall time and 344 CPU minutes on 8 cores, over the 30 minutes that CI is allowed (note "CI over its time with the 2:3 ratio"). It ended in SIGNOFF FAIL for the whole converter and in SIGNOFF PASS for the drawn comparator, delay generator and bias, and the logic testbench passed beside them. The spec check failed the own row `two_three_mean` (signoff read its 0.93 mV as a figure not printed in mV, because the ratio change bench had no `as_printed` entry) and the pending `comparator_delay_high`, and the fault check could not apply the S1A fault patch to the segmented switch matrix. Both are mended on revision bbea907, which has not been through `.ci/run`. The datasheet's table of rows comes from that run. Each 2:1 whole-circuit run took about twice the CPU time of before, because the 2:3 switches, their drivers, the high-range comparator and the comparator select are simulated in every run, although they are static in 2:1. The items open in `signoff/pending`, which `make test` prints, are the PMOS-input comparator's decision at VREF 0.9 V, which the high-range comparator now serves, one listed miss of the logic testbench, and CI's time. The datasheet is `doc/datasheet.md`.
 
 The figures below come from the earlier CI run on a clean clone of revision ef41ee4, before the 2:3 ratio, which ended in SIGNOFF OPEN for the whole converter with only the pending `comparator_delay_high` failed, and in SIGNOFF PASS for the drawn comparator, delay generator and bias.
 
