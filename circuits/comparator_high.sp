@@ -17,8 +17,8 @@ XMT TAIL CK GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * Input pair
 * VREF is on the X_FIRE side, so X_FIRE falls first and OUT_FIRE is pulled down when VOUT is below
 * VREF. The pair is lvt although the standard nfet matches better (3.36 against 5.46 mV um): a
-* standard pair of the same size took 2.54 ns at ss_m20C_1v62 and VREF 0.7 V, near its threshold,
-* against 1.03 ns, and both gave an offset sigma near 1 mV over six seeds.
+* standard pair of the first size, 40 um, took 2.54 ns at ss_m20C_1v62 and VREF 0.7 V, near its threshold,
+* against 1.03 ns, and at that size both gave an offset sigma near 1 mV over six seeds.
 * The precharge refills the pair's channel and drains on every clock, which made the 40 um pair
 * draw 18.9 uW at 0.9 V, so the pair was narrowed against the offset budget.
 XM1 X_FIRE VREF TAIL GND sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 um2 each, about 2.2 mV of pair sigma
