@@ -424,7 +424,7 @@ The first run with the comparator drawn, on a clean clone of revision f7492d2 (`
 
 After the cause was looked into (note "CI over its time with the comparator drawn"), the whole-circuit benches took a time point every 0.2 ns in the first 3 ns after each clock edge and simulated the comparator with its capacitor's 80 fingers merged into one device. A run of ``.ci/run`` on a clean clone of revision 8fe2ba2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) then took 31 minutes 8 seconds of wall time and 160 CPU minutes, still one minute over, with the four sign-off configurations run one after the other: the spec check of ``signoff/apusc.toml`` took 1137 s, its fault check 269 s, and ``signoff/comparator.toml`` about 6 minutes, of which its offset row took 272 s. Every configuration ended in SIGNOFF PASS, except ``signoff/apusc.toml`` in SIGNOFF OPEN, whose only failed item is the pending ``comparator_delay_high``. ``make test`` now starts the four configurations at once. A run of ``.ci/run`` on a clean clone of revision ef41ee4 took 25 minutes 33 seconds of wall time and 154 CPU minutes, with the same verdicts: the spec check took 1188 s and the fault check 262 s, and the comparator's own spec check 446 s beside them. Every figure of the four configurations' values.csv was the same in both runs. A last run, on a clean clone of revision 8eeb7b0, which adds the documents and reads quoted points in the datasheet rows script, took 26 minutes 12 seconds and 150 CPU minutes (spec check 1190 s, fault check 296 s), with the same verdicts and every figure of values.csv the same again.
 
-The first run with the 2:3 ratio, on a clean clone of revision 25546d2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone), took 49 minutes 29 seconds of wall time and 344 CPU minutes, over the 30 minutes that CI is allowed. It ended in SIGNOFF FAIL for ``signoff/apusc.toml`` and in SIGNOFF PASS for the three drawn blocks' configurations, and the logic testbench passed beside them. The spec check failed the own row ``two_three_mean``, whose 0.93 mV signoff took for a figure not printed in mV because the ratio change bench had no ``as_printed`` entry, and the pending ``comparator_delay_high``. The fault check could not apply ``s1a_half_width``, whose patch still held the switch matrix before its segmentation. Both are mended on revision bbea907, which has not been through ``.ci/run``. The spec check took 2654 s and the fault check 258 s. The 2:1 converter runs of the spec check took 353 to 806 s of wall time against 164 to 386 s in the run of revision ef41ee4, and three copies of the converter testbench held 2 us beside it gave 46.9, 74.4 and 90.7 CPU s for the netlists of revision 4d775fe, of 25546d2 without the high-range comparator and the comparator select, and of 25546d2 (note "CI over its time with the 2:3 ratio"). Those three copies and the crossings of the 2:3 stage's short benches, at the lowest priority, ran beside that CI run. The logic testbench now runs beside the sign-off configurations instead of before them.
+The first run with the 2:3 ratio, on a clean clone of revision 25546d2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone), took 49 minutes 29 seconds of wall time and 344 CPU minutes, over the 30 minutes that CI is allowed. It ended in SIGNOFF FAIL for ``signoff/apusc.toml`` and in SIGNOFF PASS for the three drawn blocks' configurations, and the logic testbench passed beside them. The spec check failed the own row ``two_three_mean``, whose 0.93 mV signoff took for a figure not printed in mV because the ratio change bench had no ``as_printed`` entry, and the pending ``comparator_delay_high``. The fault check could not apply ``s1a_half_width``, whose patch still held the switch matrix before its segmentation. Both are mended on revision bbea907, which has not been through ``.ci/run``. On that revision ``signoff run signoff/apusc.toml --only faults`` caught ``s1a_half_width`` on ``model_fine_heavy`` with 191.2 mV at ff_85C_1v98, and the run was stopped while it ran the clean design's spec check again, so it gave no verdict. The spec check took 2654 s and the fault check 258 s. The 2:1 converter runs of the spec check took 353 to 806 s of wall time against 164 to 386 s in the run of revision ef41ee4, and three copies of the converter testbench held 2 us beside it gave 46.9, 74.4 and 90.7 CPU s for the netlists of revision 4d775fe, of 25546d2 without the high-range comparator and the comparator select, and of 25546d2 (note "CI over its time with the 2:3 ratio"). Those three copies and the crossings of the 2:3 stage's short benches, at the lowest priority, ran beside that CI run. The logic testbench now runs beside the sign-off configurations instead of before them.
 
 Whole-circuit runs in CI
 ------------------------
