@@ -18,4 +18,4 @@ The switch matrix's 2:3 switches and the phase generator's 2:3 gates and drivers
 
 ## Fix
 
-Not found yet. The spec check must either simulate fewer devices per time point in the 2:1 runs or run fewer or shorter 2:1 runs, and neither was tried in this landing.
+Not found yet. The spec check must either simulate fewer devices per time point in the 2:1 runs or run fewer or shorter 2:1 runs, and neither was tried in this landing. One lead was measured but not applied. The same 2 us deck of revision 25546d2 took 64.7 s of user CPU time with ngspice's default solver and 51.7 s with `.options klu`, on an idle machine. The output differed by 0.023 mV at most. A change of solver moves every figure a little, so it needs a CI run of its own.
