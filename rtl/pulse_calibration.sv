@@ -107,6 +107,7 @@ module pulse_calibration (
     logic [3:0] next_base;
     logic       range_selected;
     logic       ratio_selected;
+    logic [3:0] resume_code;
     logic       applied;
     logic [3:0] step_code;
     logic [4:0] step_total;
@@ -115,6 +116,9 @@ module pulse_calibration (
     logic       underloaded;
     logic [9:0] span_now;
     logic       span_long;
+
+    // Code that HOLD or a change of ratio applies
+    assign resume_code = HOLD ? CODE_IN : 4'd0;
 
     // Select the range and ratio from the pins or the automatic step
     assign range_selected = AUTO_RANGE ? setting != FINE_STEP : RANGE;
@@ -199,31 +203,14 @@ module pulse_calibration (
             moved_down    <= 1'b0;
             waited        <= 1'b0;
             ratio_seen    <= 1'b0;
-        end else if (HOLD) begin
-            // Apply the held code and resume tracking on release
-            // In two-code mode CODE_IN is the kept code, and the decision still
-            // picks it or the next code.
-            CODE          <= TWO_CODE && FIRE && CODE_IN != 4'd15 ? CODE_IN + 4'd1 : CODE_IN;
-            kept          <= CODE_IN;
-            searching     <= 1'b0;
-            cycle         <= 5'd0;
-            fire_count    <= 5'd0;
-            run           <= 4'd0;
-            range_seen    <= range_selected;
-            ratio_seen    <= ratio_selected;
-            two_code_seen <= TWO_CODE;
-            pinned        <= 1'b0;
-            left_age      <= RETURN_SPAN;
-            armed         <= 1'b0;
-            attack        <= CALM;
-            moved_up      <= 1'b0;
-            moved_down    <= 1'b0;
-        end else if (ratio_selected != ratio_seen) begin
-            // Resume tracking from code 0 after a change of ratio, as a release of HOLD does
-            // A search restarted at code 8 would move the output by tens of millivolts
-            // a firing in 2:3. A range change on the same edge is taken with it.
-            CODE          <= TWO_CODE && FIRE ? 4'd1 : 4'd0;
-            kept          <= 4'd0;
+        end else if (HOLD || ratio_selected != ratio_seen) begin
+            // Apply the held code, or code 0 after a change of ratio, and resume tracking
+            // In two-code mode the applied code is the kept code, and the decision still
+            // picks it or the next code. A search restarted at code 8 would move the output
+            // by tens of millivolts a firing in 2:3, so a change of ratio resumes from code 0
+            // as a release of HOLD does. A range change on the same edge is taken with it.
+            CODE          <= TWO_CODE && FIRE && resume_code != 4'd15 ? resume_code + 4'd1 : resume_code;
+            kept          <= resume_code;
             searching     <= 1'b0;
             cycle         <= 5'd0;
             fire_count    <= 5'd0;
