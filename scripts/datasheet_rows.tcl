@@ -121,6 +121,9 @@ proc datasheet_rows::source {figure netlists} {
         comparator.* - comparator_offset.* - noise.* {
             return "comparator extracted, phase generator and switch matrix schematic"
         }
+        comparator_high.* - comparator_high_offset.* {
+            return "high-range comparator, phase generator and switch matrix schematic, comparator extracted"
+        }
     }
     if {[lsort -unique $netlists] eq "extracted"} {return "extracted"}
     return "transistors, comparator, delay generator and bias extracted"

@@ -57,6 +57,11 @@ test source-by-testbench {each testbench's figure names the blocks it simulates}
          [datasheet_rows::source model.fine_heavy_mean_error_mv {schematic}]
 } {extracted {comparator extracted, phase generator and switch matrix schematic} {transistors, comparator, delay generator and bias extracted} {model against transistors} model}
 
+test source-high-range-comparator {the high-range comparator's testbenches hold no delay generator or bias} {
+    list [datasheet_rows::source comparator_high.delay_ns {schematic}] \
+         [datasheet_rows::source comparator_high_offset.offset_mv {schematic}]
+} {{high-range comparator, phase generator and switch matrix schematic, comparator extracted} {high-range comparator, phase generator and switch matrix schematic, comparator extracted}}
+
 test values-quoted-where {a quoted point with a comma in it is one field} -setup {
     set path [file join [::tcltest::temporaryDirectory] quoted_values.csv]
     set channel [open $path w]
