@@ -424,7 +424,30 @@ The first run with the comparator drawn, on a clean clone of revision f7492d2 (`
 
 After the cause was looked into (note "CI over its time with the comparator drawn"), the whole-circuit benches took a time point every 0.2 ns in the first 3 ns after each clock edge and simulated the comparator with its capacitor's 80 fingers merged into one device. A run of ``.ci/run`` on a clean clone of revision 8fe2ba2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone) then took 31 minutes 8 seconds of wall time and 160 CPU minutes, still one minute over, with the four sign-off configurations run one after the other: the spec check of ``signoff/apusc.toml`` took 1137 s, its fault check 269 s, and ``signoff/comparator.toml`` about 6 minutes, of which its offset row took 272 s. Every configuration ended in SIGNOFF PASS, except ``signoff/apusc.toml`` in SIGNOFF OPEN, whose only failed item is the pending ``comparator_delay_high``. ``make test`` now starts the four configurations at once. A run of ``.ci/run`` on a clean clone of revision ef41ee4 took 25 minutes 33 seconds of wall time and 154 CPU minutes, with the same verdicts: the spec check took 1188 s and the fault check 262 s, and the comparator's own spec check 446 s beside them. Every figure of the four configurations' values.csv was the same in both runs. A last run, on a clean clone of revision 8eeb7b0, which adds the documents and reads quoted points in the datasheet rows script, took 26 minutes 12 seconds and 150 CPU minutes (spec check 1190 s, fault check 296 s), with the same verdicts and every figure of values.csv the same again.
 
-The first run with the 2:3 ratio, on a clean clone of revision 25546d2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone), took 49 minutes 29 seconds of wall time and 344 CPU minutes, over the 30 minutes that CI is allowed. It ended in SIGNOFF FAIL for ``signoff/apusc.toml`` and in SIGNOFF PASS for the three drawn blocks' configurations, and the logic testbench passed beside them. The spec check failed the own row ``two_three_mean``, whose 0.93 mV signoff took for a figure not printed in mV because the ratio change bench had no ``as_printed`` entry, and the pending ``comparator_delay_high``. The fault check could not apply ``s1a_half_width``, whose patch still held the switch matrix before its segmentation. Both are mended on revision bbea907, which has not been through ``.ci/run``. On that revision ``signoff run signoff/apusc.toml --only faults`` caught ``s1a_half_width`` on ``model_fine_heavy`` with 191.2 mV at ff_85C_1v98, and the run was stopped while it ran the clean design's spec check again, so it gave no verdict. The spec check took 2654 s and the fault check 258 s. The 2:1 converter runs of the spec check took 353 to 806 s of wall time against 164 to 386 s in the run of revision ef41ee4, and three copies of the converter testbench held 2 us beside it gave 46.9, 74.4 and 90.7 CPU s for the netlists of revision 4d775fe, of 25546d2 without the high-range comparator and the comparator select, and of 25546d2 (note "CI over its time with the 2:3 ratio"). Those three copies and the crossings of the 2:3 stage's short benches, at the lowest priority, ran beside that CI run. The logic testbench now runs beside the sign-off configurations instead of before them.
+The first run with the 2:3 ratio, on a clean clone of revision 25546d2 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone), took 49 minutes 29 seconds of wall time and 344 CPU minutes, over the 30 minutes that CI is allowed. It ended in SIGNOFF FAIL for ``signoff/apusc.toml`` and in SIGNOFF PASS for the three drawn blocks' configurations, and the logic testbench passed beside them. The spec check failed the own row ``two_three_mean``, whose 0.93 mV signoff took for a figure not printed in mV because the ratio change bench had no ``as_printed`` entry, and the pending ``comparator_delay_high``. The fault check could not apply ``s1a_half_width``, whose patch still held the switch matrix before its segmentation. Both are mended on revision bbea907. On that revision ``signoff run signoff/apusc.toml --only faults`` caught ``s1a_half_width`` on ``model_fine_heavy`` with 191.2 mV at ff_85C_1v98, and the run was stopped while it ran the clean design's spec check again, so it gave no verdict. The spec check took 2654 s and the fault check 258 s. The 2:1 converter runs of the spec check took 353 to 806 s of wall time against 164 to 386 s in the run of revision ef41ee4, and three copies of the converter testbench held 2 us beside it gave 46.9, 74.4 and 90.7 CPU s for the netlists of revision 4d775fe, of 25546d2 without the high-range comparator and the comparator select, and of 25546d2 (note "CI over its time with the 2:3 ratio"). Those three copies and the crossings of the 2:3 stage's short benches, at the lowest priority, ran beside that CI run. The logic testbench now runs beside the sign-off configurations instead of before them.
+
+A run of ``.ci/run`` on a clean clone of revision c063bc3, which holds both mends of revision bbea907 (``/usr/bin/time``, empty HOME, 8 cores, ``../shared`` copied beside the clone), took 47 minutes 33 seconds of wall time and 329 CPU minutes, still over the 30 minutes that CI is allowed, and exited with status 0. ``signoff/apusc.toml`` ended in SIGNOFF OPEN, its spec check passing 58 of its 59 items in 2466 s with only the pending ``comparator_delay_high`` failed, and its fault check caught all 6 planted faults in 337 s. The three drawn blocks' configurations ended in SIGNOFF PASS, and the logic testbench gave 0 failures and its 3 listed misses. The datasheet's table of rows, its pulse width and converter plots, and the README's status tables were written from this run. Against the CI run of revision ef41ee4, before the 2:3 stage, these figures moved, each still within its limit:
+
+==========================================================  ============  ========  ========
+Figure                                                      Corner        ef41ee4   c063bc3
+==========================================================  ============  ========  ========
+Calibrated code at 0.5 V, 100 uA                            tt_27C_1v80   3         4
+Last code change after reset at that point                  tt_27C_1v80   72        96
+Ripple at that point                                        tt_27C_1v80   9.11 mV   11.43 mV
+Ripple reduction against code 15 at that point              tt_27C_1v80   63.2%     54.0%
+Efficiency at that point, calibrated code                   tt_27C_1v80   32.2%     26.1%
+Efficiency at that point, code 15                           tt_27C_1v80   46.6%     34.2%
+Efficiency at that point, calibrated code                   ff_85C_1v98   25.8%     18.2%
+Efficiency at that point, code 15                           ff_85C_1v98   35.9%     24.5%
+Efficiency at 0.7 V, 300 uA                                 ff_85C_1v98   47.1%     44.3%
+Controller current without load                             tt_27C_1v80   31.8 uA   33.4 uA
+Worst mean output, 20 to 300 uA, 4 mismatch samples         ff_85C_1v98   2.6 mV    10.6 mV
+Mean output, 20 to 300 uA at 0.65 V                         ff_85C_1v98   8.24 mV   13.8 mV
+Decision resolution (``decision_resolution``)               ff_85C_1v98   0.00 mV   0.40 mV
+Ripple at 0.5 V, 300 uA, two-code mode                      ff_85C_1v98   15.9 mV   17.8 mV
+==========================================================  ============  ========  ========
+
+The move to code 4 at tt_27C_1v80 first showed when S7 was widened and S8 to S10 joined the switch matrix (section 2:3 switch matrix). The causes of the other moves were not looked into in this record.
 
 Whole-circuit runs in CI
 ------------------------

@@ -19,60 +19,58 @@ apusc is a 2:1 switched-capacitor step-down converter on SKY130 for the near-thr
 
 ## Status
 
-The CI run on a clean clone of revision 25546d2, the first with the 2:3 ratio, took 49 minutes 29 seconds of wall time and 344 CPU minutes on 8 cores, over the 30 minutes that CI is allowed (note "CI over its time with the 2:3 ratio"). It ended in SIGNOFF FAIL for the whole converter and in SIGNOFF PASS for the drawn comparator, delay generator and bias, and the logic testbench passed beside them. The spec check failed the own row `two_three_mean` (signoff read its 0.93 mV as a figure not printed in mV, because the ratio change bench had no `as_printed` entry) and the pending `comparator_delay_high`, and the fault check could not apply the S1A fault patch to the segmented switch matrix. Both are mended on revision bbea907, which has not been through `.ci/run`. The datasheet's table of rows comes from that run. Each 2:1 whole-circuit run took about twice the CPU time of before, because the 2:3 switches, their drivers, the high-range comparator and the comparator select are simulated in every run, although they are static in 2:1. The items open in `signoff/pending`, which `make test` prints, are the PMOS-input comparator's decision at VREF 0.9 V, which the high-range comparator now serves, one listed miss of the logic testbench, and CI's time. The datasheet is `doc/datasheet.md`.
+The CI run on a clean clone of revision c063bc3 took 47 minutes 33 seconds of wall time and 329 CPU minutes on 8 cores, over the 30 minutes that CI is allowed (note "CI over its time with the 2:3 ratio"). It ended in SIGNOFF OPEN for the whole converter, whose only failed item is the pending `comparator_delay_high`, and in SIGNOFF PASS for the drawn comparator, delay generator and bias, and the logic testbench passed beside them with its 3 listed misses. Each 2:1 whole-circuit run takes about twice the CPU time that it took before the 2:3 ratio, because the 2:3 switches, their drivers, the high-range comparator and the comparator select are simulated in every run, although they are static in 2:1. The items open in `signoff/pending`, which `make test` prints, are the PMOS-input comparator's decision at VREF 0.9 V, which the high-range comparator now serves, one listed miss of the logic testbench, and CI's time. The datasheet is `doc/datasheet.md`, and its table of rows comes from the same run.
 
-The figures below come from the earlier CI run on a clean clone of revision ef41ee4, before the 2:3 ratio, which ended in SIGNOFF OPEN for the whole converter with only the pending `comparator_delay_high` failed, and in SIGNOFF PASS for the drawn comparator, delay generator and bias.
-
-Its `signoff run signoff/apusc.toml` ran at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low) and simulated the comparator, the delay generator and the bias from their extracted layout, the comparator with its capacitor fingers merged, and the phase generator and the switch matrix from their schematics.
+The figures below come from that run. Its `signoff run signoff/apusc.toml` ran at the three corners (tt_27C_1v80, ss_m20C_1v62 with resistors and capacitors high, ff_85C_1v98 with both low) and simulated the comparator, the delay generator and the bias from their extracted layout, the comparator with its capacitor fingers merged, and the phase generator, the switch matrix, the high-range comparator and the comparator select from their schematics.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 9.1 mV | 9.1 mV | 9.6 mV |
+| Ripple at 0.5 V, 100 uA, calibrated code | 30 mV or less | 11.4 mV | 9.5 mV | 9.3 mV |
 | Ripple, stretch row | 15 mV or less | met | met | met |
-| Ripple reduction against code 15, typical | 40% or more | 63.2% | | |
-| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 56.2% | 67.4% | 47.1% |
-| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 2.5 mV | 3.9 mV | 2.6 mV |
-| Mean output at 0.5 V, 100 uA | within 35 mV | 0.9 mV | 0.9 mV | 0.8 mV |
-| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.5 and 1.2 mV | | |
-| Calibration from reset | 200 cycles or less | 72 | 72 | 72 |
-| Controller current without load, typical | 60 uA or less | 31.8 uA | | |
+| Ripple reduction against code 15, typical | 40% or more | 54.0% | | |
+| Efficiency at 0.7 V, 300 uA, controller included | 40% or more | 54.1% | 64.5% | 44.3% |
+| Mean output from 20 to 300 uA, 4 mismatch samples, untrimmed | within 35 mV | 7.8 mV | 5.6 mV | 10.6 mV |
+| Mean output at 0.5 V, 100 uA | within 35 mV | 0.1 mV | 0.9 mV | 0.9 mV |
+| Mean output at 0.45 and 0.7 V, 100 uA, typical | within 35 mV | 0.8 and 0.2 mV | | |
+| Calibration from reset | 200 cycles or less | 96 | 72 | 72 |
+| Controller current without load, typical | 60 uA or less | 33.4 uA | | |
 | Fine pulse width at code 0 | 2 ns or less | 0.71 ns | 1.29 ns | 0.48 ns |
 | Coarse pulse width at code 15 | 20 ns or more | 30.5 ns | 48.0 ns | 22.5 ns |
 | Least step from code to code, fine and coarse | above 0 | 0.26 and 1.17 ns | 0.61 and 2.39 ns | 0.21 and 0.90 ns |
 | Bias settled after a 1 us VIN ramp | 3 us or less | 0.96 us | 0.97 us | 0.95 us |
-| Model ripple against the transistors, held at the model's code | within 20% | 11.9% | 1.6% | 4.9% |
+| Model ripple against the transistors, held at the model's code | within 20% | 5.6% | 2.7% | 4.5% |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
-| Routed logic, worst setup and hold slack at the slow and fast libraries, 5% derate | 0 ns or more | 10.80 and 0.21 ns | | |
+| Routed logic, worst setup and hold slack at the slow and fast libraries, 5% derate | 0 ns or more | 9.23 and 0.16 ns | | |
 | Routed logic, routing, antenna and DRC violations | 0 | 0 | | |
 
-The controller current was 12.3 uA before the comparator was redesigned for its offset and drawn, and is 31.8 uA now. The comparator testbench puts 27.4 uA of it in the comparator at tt_27C_1v80 and VREF 0.5 V (Comparator offset, section Drawn comparator).
+The controller current was 12.3 uA before the comparator was redesigned for its offset and drawn, and is 33.4 uA now. The comparator testbench puts 27.4 uA of it in the comparator at tt_27C_1v80 and VREF 0.5 V (Comparator offset, section Drawn comparator).
 
 The project's own rows hold the cases that the specification's rows could miss. Each row added for the operating range is judged in CI at the corner where it binds, and `make operating-range` runs the other corners (Run records, section Operating range):
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Mean output from 20 to 300 uA at 0.65 V, coarse range | within 35 mV | 6.2 mV | 3.8 mV | 8.2 mV |
-| The same with 4 mismatch samples | within 35 mV | 7.8 mV | | |
-| Mean output at 0.7 V, 300 uA | within 35 mV | 0.4 mV | 3.1 mV | 1.9 mV |
-| Mean output at 0.59 V, 300 uA, fine range, VIN 1.62 V | within 35 mV | | | 5.0 mV |
-| Charge of fine code 15 at 0.6 V, VIN 1.62 V | 8 pC or more | | | 8.88 pC |
-| Model's mean output at 0.59 V, 300 uA, VIN 1.62 V | within 35 mV | | | 4.6 mV |
-| Output decoupling of the benches, 0.45 to 0.7 V | 1.0 nF or more | 1.10 nF | 1.05 nF | 1.14 nF |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range | within 35 mV | 7.0 mV | 3.6 mV | 13.8 mV |
+| The same with 4 mismatch samples | within 35 mV | 11.9 mV | | |
+| Mean output at 0.7 V, 300 uA | within 35 mV | 1.9 mV | 2.9 mV | 1.4 mV |
+| Mean output at 0.59 V, 300 uA, fine range, VIN 1.62 V | within 35 mV | | | 5.7 mV |
+| Charge of fine code 15 at 0.6 V, VIN 1.62 V | 8 pC or more | | | 8.79 pC |
+| Model's mean output at 0.59 V, 300 uA, VIN 1.62 V | within 35 mV | | | 4.9 mV |
+| Output decoupling of the benches, 0.45 to 0.9 V | 1.0 nF or more | 1.10 nF | 1.05 nF | 1.14 nF |
 | Comparator wrong decisions at 2 mV, VREF 0.5, 0.7 and 0.9 V | 0 | 0 | 0 | 0 |
 | Comparator decision time at 2 mV, VREF 0.5 and 0.7 V | 3 ns or less | 1.20 ns | 2.69 ns | 0.87 ns |
 | Comparator decision time at 2 mV, VREF 0.9 V (pending) | 3 ns or less | 1.64 ns | 12.23 ns | 0.97 ns |
 | VREF kick during a decision | 2 mV or less | 1.10 mV | 0.53 mV | 1.73 mV |
 | Comparator offset sigma, 6 fixed seeds | 4 mV or less | 2.83 mV | | |
-| Stray and missed phase moves, alternate fire and no-fire cycles | 0 | | 0 and 0 | |
-| Calibration settling with the load between codes 0 and 1, Icarus, model as plant | 200 cycles or less | 136 | | |
+| Stray and missed phase moves, alternate fire and no-fire cycles, 2:1 and 2:3 | 0 | | 0 and 0 | |
+| Calibration settling with the load between codes 0 and 1, Icarus, model as plant | 200 cycles or less | 132 | | |
 | Comparator and reference noise referred to VOUT, estimate from .noise | 2 mV or less | 0.60 mV | 0.50 mV | 0.69 mV |
-| Comparator switching point in a whole-circuit deck against a 0.05 ns cap | 1 mV or less | 0.00 mV | 0.00 mV | 0.00 mV |
-| Ripple at 0.5 V, 300 uA, two-code mode | 20 mV or less | | | 15.9 mV |
-| Calibration from reset at 0.5 V, 300 uA, default mode | 200 cycles or less | | | 96 |
-| Droop of the 20 to 300 uA step at 0.5 V | 30 mV or less | | 28.1 mV | |
+| Comparator switching point in a whole-circuit deck against a 0.05 ns cap | 1 mV or less | 0.00 mV | 0.00 mV | 0.40 mV |
+| Ripple at 0.5 V, 300 uA, two-code mode | 20 mV or less | | | 17.8 mV |
+| Calibration from reset at 0.5 V, 300 uA, default mode | 200 cycles or less | | | 72 |
+| Droop of the 20 to 300 uA step at 0.5 V | 30 mV or less | | 28.2 mV | |
 | Mean output after that step | within 35 mV | | 2.1 mV | |
-| The droop in the 4 mismatch samples of the mean output runs, printed (stretch) | 30 mV or less | 17.8 to 28.0 mV | 17.8 to 27.9 mV | 17.7 to 27.9 mV |
-| Ripple of the calibrated code at 0.65 V, 20 uA, below the widest code's | reduction 0% or more | | 61.9% | |
+| The droop in the 4 mismatch samples of the mean output runs, printed (stretch) | 30 mV or less | 27.2 to 27.8 mV | 26.8 to 27.8 mV | 18.1 to 27.8 mV |
+| Ripple of the calibrated code at 0.65 V, 20 uA, below the widest code's | reduction 0% or more | | 60.6% | |
 
 The 2:3 ratio carries the output from 0.7 to 0.9 V, and AUTO_RANGE lets the logic choose the range and the ratio (datasheet, sections Ratios and ranges and 2:3 ratio). CI judges each of its own rows at the corner where it binds, and `make two-three` runs them at every corner. The figures below come from `make two-three` at revision 053fa92, with the comparator, the delay generator and the bias extracted:
 
@@ -89,11 +87,11 @@ The 2:3 ratio carries the output from 0.7 to 0.9 V, and AUTO_RANGE lets the logi
 
 With AUTO_RANGE high at 0.8 V the logic keeps fine 2:1 at tt and ff and steps through coarse 2:1 to 2:3 at ss, where its last code change comes at cycle 225. At 0.62 V it keeps fine 2:1 at every corner.
 
-At 0.5 V and 300 uA the default mode gives 25.8, 31.6 and 30.7 mV of ripple and two-code mode 12.4, 15.0 and 15.9 mV at tt, ss and ff, at 39.7, 47.6 and 32.5% against 36.6, 44.3 and 30.0% efficiency (`make operating-range` at revision 73b4984, with the comparator drawn; Run records, section Operating range). None of the twelve mismatch samples of that CI run droops more than 30 mV after the load step. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
+At 0.5 V and 300 uA the default mode gives 25.8, 31.6 and 30.7 mV of ripple and two-code mode 12.4, 15.0 and 15.9 mV at tt, ss and ff, at 39.7, 47.6 and 32.5% against 36.6, 44.3 and 30.0% efficiency (`make operating-range` at revision 73b4984, with the comparator drawn, before the 2:3 stage; Run records, section Operating range). The CI run named above gives 17.8 mV in two-code mode at ff_85C_1v98, the only corner at which it runs that point. None of the twelve mismatch samples of that CI run droops more than 30 mV after the load step. The row on the droop is judged without mismatch, and the samples are printed by a stretch row that gates nothing.
 
 The pulse and bias rows are also judged on each block alone by its own configuration, from the same run of `.ci/run`. `signoff/delay_generator.toml` gives fine code 0 at 0.72, 1.29 and 0.49 ns, `signoff/bias.toml` gives the bias settled at 0.96, 0.97 and 0.95 us, and `signoff/comparator.toml` gives the comparator's systematic offset at 0.34, 0.16 and 0.59 mV, at tt, ss and ff. All three are clean in DRC and match in LVS.
 
-The comparator's offset sigma is 2.24 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.27 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 73b4984, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.2 ns in the first 3 ns after each rising clock edge, which places each comparator decision within 0.0001 mV of a run capped at 0.05 ns (own row `decision_resolution`; Run records, section Decision accuracy; note "Decision resolution missed with the comparator drawn").
+The comparator's offset sigma is 2.24 mV over 20 fixed seeds at tt_27C_1v80, with mismatch on its extracted devices, and the worst sample is 6.27 mV, against the plan's budget of 4 mV of sigma and 12 mV worst (`make comparator-offset` at revision 73b4984, Comparator offset, section Drawn comparator). CI holds it with the own row `comparator_offset_seeded` over six of those seeds. The first comparator's sigma was 8.88 mV. The whole-circuit benches force a time point every 0.2 ns in the first 3 ns after each rising clock edge, which places the comparator's switching point within 0.0001 mV of a run capped at 0.05 ns at tt_27C_1v80 and ss_m20C_1v62 and within 0.40 mV at ff_85C_1v98, two cycles of the resolution testbench's ramp of 0.2 mV a cycle (own row `decision_resolution`, 1 mV or less; Run records, section Decision accuracy; note "Decision resolution missed with the comparator drawn").
 
 The four crossings of the corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against the transistors) are recorded in Corner crossings, section Results, with the comparator, the delay generator and the bias extracted (`make crossings` at revision 9391b0a). Each block's shortest bench meets its rows there, except the own row `comparator_delay_high` at ss_m20C_1v62_rclow, which is in `signoff/pending`.
 

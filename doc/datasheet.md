@@ -176,7 +176,7 @@ At 0.5 V and 300 uA, from reset (converter testbench, `make operating-range` at 
 | Calibration, last code change | default | 72 cycles | 72 cycles | 96 cycles |
 | Calibration, last code change | two-code | 238 cycles | 228 cycles | 240 cycles |
 
-Two-code mode costs 2.5 to 3.2 points of efficiency, because every cycle switches the gates and the bottom plates.
+Two-code mode costs 2.5 to 3.2 points of efficiency, because every cycle switches the gates and the bottom plates. These figures were taken before the 2:3 stage joined the core. In the CI run named under the table of rows, which runs this point at ff_85C_1v98 only, two-code mode gives 17.8 mV of ripple there and the default mode changes its code last at cycle 72.
 
 ## Electrical characteristics
 
@@ -185,54 +185,72 @@ The table gives every row of the specification and of the project's own checks, 
 <!-- rows: written by scripts/datasheet_rows.tcl -->
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output ripple at 0.5 V, 100 uA, calibrated code | at most 30 | 9.11 | 9.11 | 9.60 | mV | transistors, comparator, delay generator and bias extracted |
-| Output ripple at 0.5 V, 100 uA, calibrated code (stretch) | at most 15 (stretch) | 9.11 | 9.11 | 9.60 | mV | transistors, comparator, delay generator and bias extracted |
-| Ripple reduction at 0.5 V, 100 uA, against the widest code | at least 40 | 63.2 | 63.2 | 63.2 | % | transistors, comparator, delay generator and bias extracted |
-| Efficiency at 0.7 V, 300 uA, controller included | at least 40 | 47.1 | 56.2 | 67.4 | % | transistors, comparator, delay generator and bias extracted |
-| Calibration from reset settles within 200 cycles | at most 200 | 72 | 72 | 72 | cycles | transistors, comparator, delay generator and bias extracted |
-| Mean output at 0.5 V, 100 uA, after calibration, from VREF | at most 35 | 0.84 | 0.89 | 0.89 | mV | transistors, comparator, delay generator and bias extracted |
-| Mean output at both ends of the output range, 100 uA, from VREF | at most 35 | 0.49 | 1.21 | 1.21 | mV | transistors, comparator, delay generator and bias extracted |
-| Mean output from 20 to 300 uA within 35 mV of VREF, with mismatch, untrimmed | at most 35 | 1.21 | 2.49 | 3.94 | mV | transistors, comparator, delay generator and bias extracted |
-| Controller current without load | at most 60 | 31.8 | 31.8 | 31.8 | uA | transistors, comparator, delay generator and bias extracted |
+| Output ripple at 0.5 V, 100 uA, calibrated code | at most 30 | 9.28 | 11.4 | 11.4 | mV | transistors, comparator, delay generator and bias extracted |
+| Output ripple at 0.5 V, 100 uA, calibrated code (stretch) | at most 15 (stretch) | 9.28 | 11.4 | 11.4 | mV | transistors, comparator, delay generator and bias extracted |
+| Ripple reduction at 0.5 V, 100 uA, against the widest code | at least 40 | 54.0 | 54.0 | 54.0 | % | transistors, comparator, delay generator and bias extracted |
+| Efficiency at 0.7 V, 300 uA, controller included | at least 40 | 44.3 | 54.1 | 64.5 | % | transistors, comparator, delay generator and bias extracted |
+| Calibration from reset settles within 200 cycles | at most 200 | 72 | 96 | 96 | cycles | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.5 V, 100 uA, after calibration, from VREF | at most 35 | 0.11 | 0.11 | 0.92 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at both ends of the output range, 100 uA, from VREF | at most 35 | 0.23 | 0.78 | 0.78 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output from 20 to 300 uA within 35 mV of VREF, with mismatch, untrimmed | at most 35 | 1.22 | 7.77 | 10.6 | mV | transistors, comparator, delay generator and bias extracted |
+| Controller current without load | at most 60 | 33.4 | 33.4 | 33.4 | uA | transistors, comparator, delay generator and bias extracted |
 | Pulse width never falls from one fine code to the next | at least 0 | 0.21 | 0.26 | 0.61 | ns | extracted |
 | Pulse width never falls from one coarse code to the next | at least 0 | 0.90 | 1.17 | 2.39 | ns | extracted |
 | Fine range minimum pulse width | at most 2 | 0.48 | 0.71 | 1.29 | ns | extracted |
 | Coarse range maximum pulse width | at least 20 | 22.5 | 30.5 | 48.0 | ns | extracted |
 | Bias current within 10% of final, from the start of a 1 us VIN ramp | at most 3 | 0.95 | 0.96 | 0.97 | us | extracted |
-| Model ripple at 0.5 V, 100 uA, against the transistors | at most 20 | 1.60 | 11.9 | 11.9 | % | model against transistors |
+| Model ripple at 0.5 V, 100 uA, against the transistors | at most 20 | 2.74 | 5.60 | 5.60 | % | model against transistors |
 | Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
 | Output bits still unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 10.8 | 10.8 | 10.8 | ns | routed logic |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.21 | 0.21 | 0.21 | ns | routed logic |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 9.23 | 9.23 | 9.23 | ns | routed logic |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.16 | 0.16 | 0.16 | ns | routed logic |
 | Routing and DRC violations of the routed calibration logic | at most 0 | 0 | 0 | 0 | count | routed logic |
-| Last code change after reset with the load between codes 0 and 1, Icarus | at most 200 | 136 | 136 | 136 | cycles | RTL in Icarus |
-| Mean output at 0.7 V, 300 uA, from VREF, from the efficiency runs | at most 35 | 0.38 | 0.38 | 3.14 | mV | transistors, comparator, delay generator and bias extracted |
-| Mean output from 20 to 300 uA at 0.65 V, coarse range, untrimmed | at most 35 | 3.78 | 6.19 | 8.24 | mV | transistors, comparator, delay generator and bias extracted |
-| Mean output from 20 to 300 uA at 0.65 V, coarse range, with mismatch, untrimmed | at most 35 | 6.16 | 7.85 | 7.85 | mV | transistors, comparator, delay generator and bias extracted |
-| Mean output at 0.59 V, 300 uA, fine range, from VREF, fast and hot at 1.62 V | at most 35 | 5.04 |  | 5.04 | mV | transistors, comparator, delay generator and bias extracted |
+| Last code change after reset with the load between codes 0 and 1, Icarus | at most 200 | 132 | 132 | 132 | cycles | RTL in Icarus |
+| Mean output at 0.7 V, 300 uA, from VREF, from the efficiency runs | at most 35 | 1.41 | 1.86 | 2.86 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, untrimmed | at most 35 | 3.61 | 7.01 | 13.8 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output from 20 to 300 uA at 0.65 V, coarse range, with mismatch, untrimmed | at most 35 | 4.88 | 11.9 | 11.9 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.59 V, 300 uA, fine range, from VREF, fast and hot at 1.62 V | at most 35 | 5.70 |  | 5.70 | mV | transistors, comparator, delay generator and bias extracted |
 | Comparator cycles with a wrong FIRE_NOW or held FIRE, 2 mV from VREF on alternate cycles | at most 0 | 0 | 0 | 0 | count | comparator extracted, phase generator and switch matrix schematic |
 | Comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive | at most 3 | 0.85 | 1.20 | 2.69 | ns | comparator extracted, phase generator and switch matrix schematic |
 | VREF deviation during a decision, through the 10 kohm reference feed | at most 2 | 0.06 | 1.10 | 1.73 | mV | comparator extracted, phase generator and switch matrix schematic |
 | Comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive, VREF 0.9 V for the 2:3 range | at most 3 | 0.97 | 1.64 | 12.2 | ns | comparator extracted, phase generator and switch matrix schematic |
 | Comparator input offset, VOUT minus VREF where the decisions flip, sigma over six fixed seeds, 2 mV steps | at most 4 | 2.83 | 2.83 | 2.83 | mV | comparator extracted, phase generator and switch matrix schematic |
-| No-fire cycles in which P1, P2 or S1A_N moved by more than 10% of the supply | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
-| Firing cycles in which P1 did not rise or S1A_N did not fall | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
-| Charge from VIN at fine code 15, VOUT 0.6 V, VIN 1.62 V, fast and hot | at least 8 | 8.88 |  | 8.88 | pC | transistors, comparator, delay generator and bias extracted |
+| High-range comparator cycles with a wrong FIRE_NOW or held FIRE, 2 mV from VREF on alternate cycles | at most 0 | 0 |  | 0 | count | high-range comparator, phase generator and switch matrix schematic, comparator extracted |
+| High-range comparator decision, CK rise to FIRE_NOW rise, at 2 mV overdrive | at most 3 | 0.59 |  | 1.12 | ns | high-range comparator, phase generator and switch matrix schematic, comparator extracted |
+| VREF deviation during a decision of the high-range comparator, through the 10 kohm reference feed onto the low-range comparator's hold capacitor | at most 2 | 0.16 |  | 0.16 | mV | high-range comparator, phase generator and switch matrix schematic, comparator extracted |
+| High-range comparator input offset at VREF 0.8 V, VOUT minus VREF where the decisions flip, sigma over six fixed seeds, 2 mV steps | at most 4 | 1.83 | 1.83 | 1.83 | mV | high-range comparator, phase generator and switch matrix schematic, comparator extracted |
+| Cycles in which a phase output moved by more than 10% of the supply without a firing, or a gate that the ratio holds left its rail | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
+| Firing cycles in which a P1 gate did not turn on, or a P2 gate did not turn off and back on | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
+| The same stray moves in the 2:3 ratio, with S2, S4 and S7 in the P2 group and S8 to S10 in the P1 group | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
+| The same missed firings in the 2:3 ratio | at most 0 | 0 |  | 0 | count | transistors, comparator, delay generator and bias extracted |
+| Charge from VIN at fine code 15, VOUT 0.6 V, VIN 1.62 V, fast and hot | at least 8 | 8.79 |  | 8.79 | pC | transistors, comparator, delay generator and bias extracted |
 | Comparator and reference noise referred to VOUT, an estimate from .noise | at most 2000 | 502 | 598 | 686 | uV | comparator extracted, phase generator and switch matrix schematic |
-| Comparator switching point in a whole-circuit deck at the benches' time points, from the same deck at a 0.05 ns cap, slow ramp of VOUT through VREF | at most 1 | 0.00 | 0.00 | 0.00 | mV | transistors, comparator, delay generator and bias extracted |
-| Ripple at 0.5 V, 300 uA in two-code mode, calibrated from reset | at most 20 | 15.9 |  | 15.9 | mV | transistors, comparator, delay generator and bias extracted |
-| Calibration from reset at 0.5 V, 300 uA, default mode, last code change | at most 200 | 96 |  | 96 | cycles | transistors, comparator, delay generator and bias extracted |
-| Droop of the 20 to 300 uA step at 0.5 V below the light-load mean | at most 30 | 28.1 |  | 28.1 | mV | transistors, comparator, delay generator and bias extracted |
-| Mean output at 0.5 V after the 20 to 300 uA step, from VREF, in the same run | at most 35 | 2.10 |  | 2.10 | mV | transistors, comparator, delay generator and bias extracted |
-| Droop of the 20 to 300 uA step at 0.5 V in every mismatch sample of the mean output runs, printed | at most 30 (stretch) | 17.7 | 28.0 | 28.0 | mV | transistors, comparator, delay generator and bias extracted |
-| Model mean output at 0.59 V, 300 uA, fine range, from VREF, VIN 1.62 V, fast and hot parameters | at most 35 | 4.62 |  | 4.62 | mV | model |
-| Ripple reduction at 0.65 V, 20 uA, coarse range, calibrated code against the widest code | at least 0 | 61.9 |  | 61.9 | % | transistors, comparator, delay generator and bias extracted |
-| Output decoupling array of the benches, least capacitance from 0.45 to 0.7 V | at least 1.0 | 1.05 | 1.10 | 1.14 | nF | testbench load, transistors |
+| Comparator switching point in a whole-circuit deck at the benches' time points, from the same deck at a 0.05 ns cap, slow ramp of VOUT through VREF | at most 1 | 0.00 | 0.00 | 0.40 | mV | transistors, comparator, delay generator and bias extracted |
+| Ripple at 0.5 V, 300 uA in two-code mode, calibrated from reset | at most 20 | 17.8 |  | 17.8 | mV | transistors, comparator, delay generator and bias extracted |
+| Calibration from reset at 0.5 V, 300 uA, default mode, last code change | at most 200 | 72 |  | 72 | cycles | transistors, comparator, delay generator and bias extracted |
+| Droop of the 20 to 300 uA step at 0.5 V below the light-load mean | at most 30 | 28.2 |  | 28.2 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.5 V after the 20 to 300 uA step, from VREF, in the same run | at most 35 | 2.11 |  | 2.11 | mV | transistors, comparator, delay generator and bias extracted |
+| Droop of the 20 to 300 uA step at 0.5 V in every mismatch sample of the mean output runs, printed | at most 30 (stretch) | 18.1 | 27.8 | 27.8 | mV | transistors, comparator, delay generator and bias extracted |
+| Model mean output at 0.59 V, 300 uA, fine range, from VREF, VIN 1.62 V, fast and hot parameters | at most 35 | 4.87 |  | 4.87 | mV | model |
+| Ripple reduction at 0.65 V, 20 uA, coarse range, calibrated code against the widest code | at least 0 | 60.6 |  | 60.6 | % | transistors, comparator, delay generator and bias extracted |
+| Output decoupling array of the benches, least capacitance from 0.45 to 0.9 V | at least 1.0 | 1.05 | 1.10 | 1.14 | nF | testbench load, transistors |
+| Highest output after RATIO rises at 0.7 V, 100 uA, with VREF moved to 0.8 V | at most 0.85 | 0.82 |  | 0.82 | V | transistors, comparator, delay generator and bias extracted |
+| Lowest output after RATIO rises at 0.7 V, 100 uA, with VREF moved to 0.8 V | at least 0.65 | 0.70 | 0.70 | 0.70 | V | transistors, comparator, delay generator and bias extracted |
+| Ripple at 0.8 V, 100 uA in 2:3, at the end of the ratio change run | at most 30 | 8.45 | 8.45 | 8.45 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.8 V, 100 uA in 2:3, from VREF, at the end of the ratio change run | at most 35 | 0.93 |  | 0.93 | mV | transistors, comparator, delay generator and bias extracted |
+| Efficiency at 0.9 V, 300 uA in 2:3, controller included, calibrated from reset | at least 60 | 60.4 | 60.4 | 60.4 | % | transistors, comparator, delay generator and bias extracted |
+| Efficiency at 0.9 V, 300 uA in 2:3, controller included, calibrated from reset, at every corner | at least 45 | 53.1 |  | 53.1 | % | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.9 V, 300 uA in 2:3, from VREF, calibrated from reset | at most 35 | 1.55 |  | 1.55 | mV | transistors, comparator, delay generator and bias extracted |
+| Controller, gate and bottom-plate losses at 0.9 V, 300 uA in 2:3, held at the calibrated code | at most 90 | 85.0 | 85.0 | 85.0 | uW | transistors, comparator, delay generator and bias extracted |
+| Ripple at 0.62 V, 100 uA, with AUTO_RANGE high from reset | at most 30 | 10.2 | 10.2 | 10.2 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.62 V, 100 uA, from VREF, with AUTO_RANGE high from reset | at most 35 | 0.87 |  | 0.87 | mV | transistors, comparator, delay generator and bias extracted |
+| Ripple at 0.8 V, 100 uA, with AUTO_RANGE high from reset | at most 30 | 9.52 |  | 9.52 | mV | transistors, comparator, delay generator and bias extracted |
+| Mean output at 0.8 V, 100 uA, from VREF, with AUTO_RANGE high from reset | at most 35 | 0.24 | 0.24 | 0.24 | mV | transistors, comparator, delay generator and bias extracted |
 
-Every figure in this table comes from the run of `.ci/run` on a clean clone of revision ef41ee4, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
+Every figure in this table comes from the run of `.ci/run` on a clean clone of revision c063bc3, at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98.
 <!-- end of rows -->
 
-The table predates the 2:3 ratio. The run of `.ci/run` on a clean clone of revision 25546d2, the first with the 2:3 ratio, failed (Not met, below), and `scripts/datasheet_rows.tcl` refuses its values because one own row, `two_three_mean`, has none, so the table was not written again. The 2:3 and automatic rows are given in section 2:3 ratio, from `make two-three`.
+CI judges most of the project's own rows only at the corner where they bind, so their Min and Max are that corner's figure. `make operating-range` and `make two-three` run them at every corner (sections Modes and 2:3 ratio).
 
 ## Real-number model
 
@@ -271,17 +289,17 @@ The model reads its parameters from the file named by the plusarg `+apusc_params
 | Controller charge of an idle cycle | the idle cycles at the start of the charge sweep |
 | Output decoupling against VOUT | decoupling testbench |
 
-The model is checked against transistors once a CI run at each corner. The model testbench runs the model's calibration at 0.5 V and 100 uA from reset, then holds the transistors at the code the model picked for 2 us and compares the peak-to-peak output ripple. The transistor run caps the step at 0.05 ns over the whole run, so it is the reference against which the model is judged. In the CI run named under the table above, all three corners held the transistors at code 3:
+The model is checked against transistors once a CI run at each corner. The model testbench runs the model's calibration at 0.5 V and 100 uA from reset, then holds the transistors at the code the model picked for 2 us and compares the peak-to-peak output ripple. The transistor run caps the step at 0.05 ns over the whole run, so it is the reference against which the model is judged. In the CI run named under the table above, the model picked code 4 at tt_27C_1v80 and code 3 at the other two corners:
 
-| Corner | Model ripple | Transistor ripple | Difference |
-|---|---|---|---|
-| tt_27C_1v80 | 9.28 mV | 9.58 mV | 3.1% |
-| ss_m20C_1v62 | 9.10 mV | 9.08 mV | 0.2% |
-| ff_85C_1v98 | 9.44 mV | 9.88 mV | 4.5% |
+| Corner | Code | Model ripple | Transistor ripple | Difference |
+|---|---|---|---|---|
+| tt_27C_1v80 | 4 | 10.51 mV | 11.13 mV | 5.6% |
+| ss_m20C_1v62 | 3 | 9.43 mV | 9.18 mV | 2.7% |
+| ff_85C_1v98 | 3 | 9.50 mV | 9.09 mV | 4.5% |
 
 With `ratio_table=1`, as `make model-params` runs it, the model testbench also sweeps the 2:3 table and holds the model and the transistors at the model's 2:3 code at 0.8 V and 100 uA, and prints both ripples, which no row judges. CI's model runs leave the 2:3 part out, because it doubles the bench's time. With the parameters in `model/params`, written by `make model-params` at revision 028516b, both are held at code 0, and the model gives 8.09, 7.84 and 8.83 mV against the transistors' 7.41, 7.12 and 8.00 mV at tt, ss and ff, a difference of 9.1, 10.1 and 10.4% (Run records, section Model bench). Note that in 2:3 the model keeps the low-range comparator's delay and offset, although the high-range comparator decides there, and that those parameters hold the output decoupling at its 0.7 V value above 0.7 V.
 
-The model's efficiency at 0.7 V and 300 uA is 54.6, 64.3 and 43.9% in the Model map, with the gate charge of the 2:3 switches in its 2:1 tables, and the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 34.8 mV at the three corners, and two-code mode gives 12.0 to 17.9 mV there. The specification's ripple row is judged at 100 uA, where it is 9.2 to 9.7 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 3.6, 2.2 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
+The model's efficiency at 0.7 V and 300 uA is 54.6, 64.3 and 43.9% in the Model map, with the gate charge of the 2:3 switches in its 2:1 tables, and the efficiency is not part of the agreement row. Note that in the default mode at 300 uA and 0.45 to 0.5 V the model's ripple reaches 21.9 to 34.8 mV at the three corners, and two-code mode gives 12.0 to 17.9 mV there. The specification's ripple row is judged at 100 uA, where it is 9.3 to 11.4 mV on transistors. The model also holds the fine range's highest load: at 0.59 V and 300 uA from 1.62 V it gives a mean output 3.6, 2.2 and 4.9 mV from VREF with the tt, ss and ff parameters (own row `model_fine_heavy`, judged at ff_85C_1v98).
 
 The model alone records what is too long for transistors. `make map` runs it over load (20 to 300 uA) and output (0.45 to 0.7 V in 2:1, 0.7 to 0.9 V in 2:3) at each corner, in the default mode, in two-code mode and held at code 15, and writes the maps into the Model map document. The ripple against load in the default mode:
 
@@ -305,21 +323,21 @@ The main comparison of the reference paper ("A Variable Output Voltage Switched-
 
 ![Calibrated code against code 15, model](plots/model_widest_comparison.png)
 
-The calibrated code lowers the ripple most at light load and low output (89% at 0.45 V and 20 uA, 65% at 0.5 V and 100 uA), and buys little at 300 uA in the fine range, where two-code mode takes over. The narrower pulses cost efficiency, because the comparator fires more often for the same charge. On transistors at 0.5 V and 100 uA (converter testbench in the CI run named under the table of rows, the last 0.8 us of the reset at code 15 against cycles 200 to 240 at the calibrated code 3) the efficiency is:
+The calibrated code lowers the ripple most at light load and low output (89% at 0.45 V and 20 uA, 65% at 0.5 V and 100 uA), and buys little at 300 uA in the fine range, where two-code mode takes over. The narrower pulses cost efficiency, because the comparator fires more often for the same charge. On transistors at 0.5 V and 100 uA (converter testbench in the CI run named under the table of rows, the last 0.8 us of the reset at code 15 against cycles 200 to 240 at the calibrated code) the efficiency is:
 
-| Corner | Code 15 | Calibrated code |
-|---|---|---|
-| tt_27C_1v80 | 46.6% | 32.2% |
-| ss_m20C_1v62 | 42.7% | 39.4% |
-| ff_85C_1v98 | 35.9% | 25.8% |
+| Corner | Calibrated code | Efficiency at code 15 | Efficiency at the calibrated code |
+|---|---|---|---|
+| tt_27C_1v80 | 4 | 34.2% | 26.1% |
+| ss_m20C_1v62 | 3 | 35.1% | 30.5% |
+| ff_85C_1v98 | 3 | 24.5% | 18.2% |
 
 ## Pulse width
 
-The delay generator's pulse width against code, from the pulse testbench on the extracted delay generator and bias (`make plot-pulse`):
+The delay generator's pulse width against code, from the pulse testbench on the extracted delay generator and bias in the CI run named under the table of rows, drawn by `scripts/plot_pulse.tcl` (`make plot-pulse` runs the testbench and draws it again):
 
 ![Pulse width against code](plots/pulse_width.png)
 
-Fine code 0 is 0.72, 1.30 and 0.48 ns and coarse code 15 is 46.4, 72.4 and 34.3 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98. Both ranges are monotonic at every corner. P1 cuts pulses longer than about 22 ns, so only the lower coarse codes act in the loop.
+Fine code 0 is 0.71, 1.29 and 0.48 ns and coarse code 15 is 30.5, 48.0 and 22.5 ns at tt_27C_1v80, ss_m20C_1v62 and ff_85C_1v98. Both ranges are monotonic at every corner. P1 cuts pulses longer than about 22 ns, so only the lower coarse codes act in the loop.
 
 ## Ripple against code
 
@@ -371,7 +389,7 @@ The comparator's input pair is a common-centroid quad with dummies, its latch an
 | bias | 766 um2 | 24 fF |
 | comparator | 51744 um2 | 5700 fF in all: 319 fF, and 5.38 pF from VREF to GND in the hold capacitor's plates and buses |
 
-The areas and wiring come from each block's own configuration in the run of `.ci/run` on a clean clone of revision ef41ee4, which found each clean in DRC and matched in LVS. The split of the comparator's wiring into 319 fF and 5.38 pF comes from its extraction at revision 5cc657c, which later revisions draw unchanged.
+The areas and wiring come from each block's own configuration in the CI run named under the table of rows, which found each clean in DRC and matched in LVS. The split of the comparator's wiring into 319 fF and 5.38 pF comes from its extraction at revision 5cc657c, which later revisions draw unchanged.
 
 The calibration logic goes through the stock OpenROAD flow on sky130hd (`make flow`), routed with no violation and timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate. LVS of the routed logic is not run, because the flow's `make lvs` fails as installed.
 
@@ -379,15 +397,15 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 
 - The PMOS-input comparator decides in 12.2 ns at ss_m20C_1v62 and VREF 0.9 V, against the 3 ns of the own row `comparator_delay_high` (pending). It meets 3 ns over the 2:1 range, 0.45 to 0.7 V, and the NMOS-input `comparator_high` decides the 2:3 range.
 - The phase generator, the switch matrix, the high-range comparator and the comparator select are simulated from their schematics with estimated wire loads. They are not drawn.
-- The whole-circuit testbenches resolve each comparator decision to within 0.0001 mV of a 0.05 ns step cap on the resolution testbench's ramp at 0.5 V (row `decision_resolution`), and a ripple figure still carries the spread of its firing pattern.
+- The whole-circuit testbenches place the comparator's switching point on the resolution testbench's ramp at 0.5 V within 0.0001 mV of a 0.05 ns step cap at tt_27C_1v80 and ss_m20C_1v62, and within 0.40 mV at ff_85C_1v98, which is two cycles of the ramp's 0.2 mV a cycle (row `decision_resolution`, 1 mV or less). A ripple figure still carries the spread of its firing pattern.
 - The noise figures are estimates from `.noise` and no transient carries noise.
 - LVS of the routed logic is not run.
-- In the default mode at 0.5 V and 300 uA the transistors give 31.6 and 30.7 mV of ripple at ss_m20C_1v62 and ff_85C_1v98, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.4 to 15.9 mV there (Modes, above).
+- In the default mode at 0.5 V and 300 uA the transistors gave 31.6 and 30.7 mV of ripple at ss_m20C_1v62 and ff_85C_1v98 before the 2:3 stage, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.4 to 17.8 mV there (Modes, above).
 - Two-code mode does not regulate below about 100 uA at 0.5 V.
 - Fast attack is armed only by a quiet window (fewer than 4 firings) or a sparse one at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
 - A change of RATIO while P2 is on may give VOUT a brief path to ground through S5, S2D and S6, because S5 and S6 turn off as S2D turns on. The ratio change testbench shows no dip below 0.69 V, but the overlap itself was not measured.
 - The efficiency at 0.9 V and 300 uA meets 60% at tt_27C_1v80 by 0.4 points only.
-- The run of `.ci/run` on a clean clone of revision 25546d2 took 49 minutes 29 seconds, over CI's 30 minutes, and failed: signoff refused the ratio change's mean error, which has no `as_printed` entry, and the S1A fault patch no longer applied to the segmented switch matrix. Both are mended on the next revision, which has not been through `.ci/run`.
+- The run of `.ci/run` on a clean clone of revision c063bc3 passed, but took 47 minutes 33 seconds, over the 30 minutes that CI is allowed.
 - `make model-params` at revision 053fa92 stopped at ss_m20C_1v62 on the 2:3 dump at 0.9 V, which decays with about 14 ns, slower than the bench's window allowed. The bench now reads such a dump from the window's end.
 - With AUTO_RANGE high at 100 uA from 1.8 V the logic stays in 2:3 once it has stepped there, down to 0.45 V, because 2:3 code 0 never fires on fewer than 4 of 16 cycles at that load (logic testbench, model at tt_27C_1v80).
 - Fast attack never starts in 2:3, so a load step in 2:3 is followed by runs of four alone. No load step in 2:3 was run.

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first `.ci/run` with the 2:3 ratio, on a clean clone of revision 25546d2, took 49 minutes 29 seconds of wall time and 344 CPU minutes, against the 30 minutes that CI is allowed, with 2654 s in the spec check of `signoff/apusc.toml` (Run records, section CI time). The eight 2:1 converter runs that started first took 718 to 806 s of wall time and the later 2:1 runs 353 to 558 s, against 164 to 386 s in the CI run of revision ef41ee4, with the same 0.5 ns step cap, the same forced time points and about the same number of time points (88563 at tt_27C_1v80, 0.5 V and 100 uA). The new rows added 14 runs, of 51 to 313 s each.
+The first `.ci/run` with the 2:3 ratio, on a clean clone of revision 25546d2, took 49 minutes 29 seconds of wall time and 344 CPU minutes, against the 30 minutes that CI is allowed, with 2654 s in the spec check of `signoff/apusc.toml` (Run records, section CI time). The run of revision c063bc3, with no change for time, took 47 minutes 33 seconds and 329 CPU minutes, with 2466 s in that spec check. The eight 2:1 converter runs that started first took 718 to 806 s of wall time and the later 2:1 runs 353 to 558 s, against 164 to 386 s in the CI run of revision ef41ee4, with the same 0.5 ns step cap, the same forced time points and about the same number of time points (88563 at tt_27C_1v80, 0.5 V and 100 uA). The new rows added 14 runs, of 51 to 313 s each.
 
 ## Cause
 
