@@ -400,7 +400,7 @@ The calibration logic goes through the stock OpenROAD flow on sky130hd (`make fl
 - The whole-circuit testbenches place the comparator's switching point on the resolution testbench's ramp at 0.5 V within 0.0001 mV of a 0.05 ns step cap at tt_27C_1v80 and ss_m20C_1v62, and within 0.40 mV at ff_85C_1v98, which is two cycles of the ramp's 0.2 mV a cycle (row `decision_resolution`, 1 mV or less). A ripple figure still carries the spread of its firing pattern.
 - The noise figures are estimates from `.noise` and no transient carries noise.
 - LVS of the routed logic is not run.
-- In the default mode at 0.5 V and 300 uA the transistors gave 31.6 and 30.7 mV of ripple at ss_m20C_1v62 and ff_85C_1v98 before the 2:3 stage, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode gives 12.4 to 17.8 mV there (Modes, above).
+- In the default mode at 0.5 V and 300 uA the transistors gave 31.6 and 30.7 mV of ripple at ss_m20C_1v62 and ff_85C_1v98 before the 2:3 stage, just over the 30 mV that the ripple row sets at 100 uA. Two-code mode stays within the 20 mV of its own row there (Modes, above).
 - Two-code mode does not regulate below about 100 uA at 0.5 V.
 - Fast attack is armed only by a quiet window (fewer than 4 firings) or a sparse one at code 0. After a short overload from a heavier load, the runs of four widen the code, and it comes back one step for each window with fewer than 7 firings (reasoned from the rules, not simulated).
 - A change of RATIO while P2 is on may give VOUT a brief path to ground through S5, S2D and S6, because S5 and S6 turn off as S2D turns on. The ratio change testbench shows no dip below 0.69 V, but the overlap itself was not measured.
