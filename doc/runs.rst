@@ -447,7 +447,7 @@ Decision resolution (``decision_resolution``)               ff_85C_1v98   0.00 m
 Ripple at 0.5 V, 300 uA, two-code mode                      ff_85C_1v98   15.9 mV   17.8 mV
 ==========================================================  ============  ========  ========
 
-The move to code 4 at tt_27C_1v80 first showed when S7 was widened and S8 to S10 joined the switch matrix (section 2:3 switch matrix). The causes of the other moves were not looked into in this record.
+At 0.5 V and 100 uA the converter testbench already settled at code 4 after 96 cycles at tt_27C_1v80 on revision a1041d9 (section 2:3 stage losses). The revision at which that point left code 3 was not traced, and the causes of the other moves were not looked into in this record.
 
 Whole-circuit runs in CI
 ------------------------
